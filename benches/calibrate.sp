@@ -1,0 +1,67 @@
+zifamp power-up calibration with the logic in d_cosim
+
+.include ../spice/zifamp.spice
+.include zifamp_cal_logic.inc
+.include bench_top.inc
+
+* quiet mixer
+Vip mixp 0 {vicm}
+Vin mixn 0 {vicm}
+Rsp mixp inp 100
+Rsn mixn inn 100
+
+Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q zifamp
+Xlogic vddl 0 clk en q sh cclk half done t5 t4 t3 t2 t1 t0 zifamp_cal_logic
+
+.tran 10n 26u
+.save v(vdd) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(en) v(vcmref) v(sh) v(cclk) v(q)
+
+.control
+run
+let en_level = v(en) / v(vdd)
+let done_level = v(done) / v(vdd)
+meas tran t_en when en_level=0.5 rise=1
+meas tran t_done when done_level=0.5 rise=1
+let vin_ota = v(xdut.gp) - v(xdut.gn)
+let vout = v(outp) - v(outn)
+meas tran vos_pre avg vin_ota from=9u to=10u
+meas tran vos_ota avg vin_ota from=25u to=26u
+meas tran vout_diff avg vout from=25u to=26u
+meas tran vcm_end avg v(outp) from=25u to=26u
+meas tran vcmn_end avg v(outn) from=25u to=26u
+meas tran vref_end avg v(vcmref) from=25u to=26u
+let vos_pre_uv = abs(vos_pre) * 1e6
+let vos_ota_uv = abs(vos_ota) * 1e6
+let vos_stage_uv = abs(vout_diff) / 4 * 1e6
+let vcm_err_mv = abs((vcm_end + vcmn_end) / 2 - vref_end) * 1e3
+
+* signed trim code, positive when the magnitude goes to trimp
+let n = length(time) - 1
+let half_vdd = v(vdd)[n] / 2
+let magnitude = 16 * (v(t4)[n] gt half_vdd) + 8 * (v(t3)[n] gt half_vdd) + 4 * (v(t2)[n] gt half_vdd) + 2 * (v(t1)[n] gt half_vdd) + (v(t0)[n] gt half_vdd)
+let trim_code = magnitude * (1 - 2 * (v(t5)[n] gt half_vdd))
+
+* last time either output leaves 1 % of its final value
+let fp = v(outp)[n]
+let fn = v(outn)[n]
+let ep = abs(v(outp) - fp) - 0.01 * fp
+let eneg = abs(v(outn) - fn) - 0.01 * fn
+let k = n
+while k gt 0
+  if ep[k] gt 0
+    break
+  end
+  if eneg[k] gt 0
+    break
+  end
+  let k = k - 1
+end
+let t_settle = time[k]
+let t_ready = t_done
+if t_settle gt t_done
+  let t_ready = t_settle
+end
+let t_ready_us = (t_ready - t_en) * 1e6
+print vos_pre_uv vos_ota_uv vos_stage_uv trim_code t_ready_us vcm_err_mv
+.endc
+.end

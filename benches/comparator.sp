@@ -1,0 +1,80 @@
+zifamp comparator: decision time at 1 mV and input offset from a slow ramp
+
+.include sg13g2_stdcell.spice
+
+Vdd vdd 0 {vdd}
+
+* clock, three 2 MHz cycles then 60 at 10 MHz
+* the two pulse trains are stacked in series and never overlap
+Vclks clksum 0 PULSE(0 {vdd} 0.5u 1n 1n 249n 500n 3)
+Vclkf clksrc clksum PULSE(0 {vdd} 2.1u 1n 1n 49n 100n 60)
+Rclk clksrc clkin 50
+Xbuf clk clkin vdd 0 sg13g2_buf_2
+
+* input, half the differential on each side of 0.6 V
+* -20 mV presets q low, +1 mV and -1 mV are timed, then -15 mV to +15 mV at 0.5 mV per fast cycle
+Vcm cm 0 0.6
+Vhalfp srcp cm PWL(0 -10m 0.75u -10m 0.76u 0.5m 1.25u 0.5m 1.26u -0.5m 1.75u -0.5m 1.8u -7.5m 2.1u -7.5m 8.1u 7.5m)
+Vhalfn cm srcn PWL(0 -10m 0.75u -10m 0.76u 0.5m 1.25u 0.5m 1.26u -0.5m 1.75u -0.5m 1.8u -7.5m 2.1u -7.5m 8.1u 7.5m)
+Rsrcp srcp inp 1k
+Rsrcn srcn inn 1k
+Cloadp inp 0 1p
+Cloadn inn 0 1p
+
+Xcomp vdd 0 clk inp inn q zifamp_comp
+
+* logic input
+* estimated wire load
+Cwire q 0 5f
+Aq [q] [qd] qbridge
+.model qbridge adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
+
+.control
+save v(vdd) v(clk) v(q) v(inp) v(inn)
+tran 0.1n 8.15u 0 2n
+
+let vddv = v(vdd)[0]
+let vh = vddv/2
+
+* decisions at +1 mV and -1 mV
+* q is forced past vdd/2 at the end of each evaluate phase, so the time measures cannot fail, and a
+* missed or wrong decision reads as the whole 250 ns
+meas tran tclkp when v(clk)=$&vh rise=2
+meas tran tclkn when v(clk)=$&vh rise=3
+meas tran qbefore find v(q) at=$&tclkp
+let tendp = tclkp + 240n
+let tendn = tclkn + 240n
+meas tran qafterp find v(q) at=$&tendp
+meas tran qaftern find v(q) at=$&tendn
+let tlimp = tclkp + 250n
+let tlimn = tclkn + 250n
+let qrise = (time le tlimp)*(qbefore lt vh)*v(q) + (time gt tlimp)*vddv
+let qfall = (time le tlimn)*(qafterp gt vh)*(vddv - v(q)) + (time gt tlimn)*vddv
+meas tran tqp when qrise=$&vh rise=1 from=$&tclkp
+meas tran tqn when qfall=$&vh rise=1 from=$&tclkn
+let t_dec_pos_ns = (tqp - tclkp)*1e9
+let t_dec_neg_ns = (tqn - tclkn)*1e9
+let dec_ok = (qbefore lt 0.1*vddv)*(qafterp gt 0.9*vddv)*(qaftern lt 0.1*vddv)
+
+* offset from the ramp
+* q is watched from half a cycle after the first ramp decision, and an offset beyond the ramp reads as -15 or +15 mV
+let tper = 100n
+meas tran tramp when v(clk)=$&vh rise=4
+let twatch = tramp + tper/2
+let tlimo = tramp + 60*tper
+let qramp = (time ge twatch)*(time le tlimo)*v(q) + (time gt tlimo)*vddv
+meas tran tflip when qramp=$&vh rise=1 from=$&tramp
+let tdecide = tramp + floor((tflip - tramp)/tper)*tper
+let vdiff = v(inp) - v(inn)
+meas tran vdecide find vdiff at=$&tdecide
+let vos_mv = vdecide*1e3
+let vos_abs_mv = abs(vos_mv)
+
+print t_dec_pos_ns
+print t_dec_neg_ns
+print dec_ok
+print vos_mv
+print vos_abs_mv
+.endc
+
+.end

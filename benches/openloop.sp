@@ -1,0 +1,45 @@
+zifamp open-loop gain and unity-gain frequency
+* the loop is broken at the ota inputs: a large inductor closes it at dc, a large capacitor drives them at ac
+
+.include ../spice/zifamp_core.spice
+.include ../spice/zifamp_bias.spice
+.include ../spice/zifamp_trim.spice
+.include ../spice/zifamp_fbnet.spice
+.include bench_supplies.inc
+
+* ota inputs broken from the network
+Lbp gpn gpo 1e9
+Lbn gnn gno 1e9
+Cbp gpo acp 1
+Cbn gno acn 1
+Eacp acp 0 vd 0 0.5
+Eacn acn 0 vd 0 -0.5
+Vd vd 0 dc 0 ac 1
+
+Xcore vdd 0 gpo gno outp outn trimp trimn vcmref ib_ota ib_cmfb zifamp_core
+Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
+Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
+Xfb 0 inp inn gpn gnn outp outn 0 zifamp_fbnet
+Xcompload vdd 0 0 outp outn qx zifamp_comp
+CLp outp 0 1p
+CLn outn 0 1p
+
+.control
+op
+let vsd_p = v(xcore.xota.tail) - v(xcore.xota.x1)
+let vsd_n = v(xcore.xota.tail) - v(xcore.xota.x2)
+let vsd_pair_min_v = vsd_p
+if vsd_n < vsd_p
+  let vsd_pair_min_v = vsd_n
+end
+let v_tail_v = v(xcore.xota.tail)
+let vsd_tail_v = v(vdd) - v(xcore.xota.tail)
+print vsd_pair_min_v v_tail_v vsd_tail_v
+ac dec 20 1 1e9
+let adb = db(v(outn) - v(outp))
+meas ac a0_db find adb at=1
+meas ac ugf_hz when adb=0 fall=1
+let ugf_mhz = ugf_hz / 1e6
+print ugf_mhz
+.endc
+.end

@@ -1,0 +1,5 @@
+.PHONY: sizing
+
+sizing:
+	$(PYTHON) -m sizing.devices
+	$(PYTHON) -m sizing.sizes

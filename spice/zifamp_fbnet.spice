@@ -1,0 +1,24 @@
+* gain network and calibration short
+.subckt zifamp_fbnet vss inp inn gp gn outp outn sh
+
+* inputs, one 1 kohm unit
+XRIP inp gp vss rppd w=2u l=7.42u $ 1 kohm unit, 2 um wide so contact and width errors stay small
+XRIN inn gn vss rppd w=2u l=7.42u
+
+* feedback, four units in series
+XRFP1 gp fp1 vss rppd w=2u l=7.42u
+XRFP2 fp1 fp2 vss rppd w=2u l=7.42u
+XRFP3 fp2 fp3 vss rppd w=2u l=7.42u
+XRFP4 fp3 outp vss rppd w=2u l=7.42u
+XRFN1 gn fn1 vss rppd w=2u l=7.42u
+XRFN2 fn1 fn2 vss rppd w=2u l=7.42u
+XRFN3 fn2 fn3 vss rppd w=2u l=7.42u
+XRFN4 fn3 outn vss rppd w=2u l=7.42u
+
+* input short for detection
+XMSH gp sh gn vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+
+* estimated wire loads
+Cw1 gp vss 10f
+Cw2 gn vss 10f
+.ends zifamp_fbnet
