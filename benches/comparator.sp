@@ -7,12 +7,13 @@ Vdd vdd 0 {vdd}
 * clock, three 2 MHz cycles then 60 at 10 MHz
 * the two pulse trains are stacked in series and never overlap
 Vclks clksum 0 PULSE(0 {vdd} 0.5u 1n 1n 249n 500n 3)
-Vclkf clksrc clksum PULSE(0 {vdd} 2.1u 1n 1n 49n 100n 60)
+Vclkf clksrc clksum PULSE(0 {vdd} 2.15u 1n 1n 49n 100n 60)
 Rclk clksrc clkin 50
 Xbuf clk clkin vdd 0 sg13g2_buf_2
 
 * input, half the differential on each side of 0.6 V
-* -20 mV presets q low, +1 mV and -1 mV are timed, then -15 mV to +15 mV at 0.5 mV per fast cycle
+* -20 mV presets q low, +1 mV and -1 mV are timed, then a ramp from -15 mV to +15 mV at 0.5 mV per fast
+* cycle. the fast edges fall halfway between whole steps (-14.75 mV first) so that none sees exactly 0 V
 Vcm cm 0 0.6
 Vhalfp srcp cm PWL(0 -10m 0.75u -10m 0.76u 0.5m 1.25u 0.5m 1.26u -0.5m 1.75u -0.5m 1.8u -7.5m 2.1u -7.5m 8.1u 7.5m)
 Vhalfn cm srcn PWL(0 -10m 0.75u -10m 0.76u 0.5m 1.25u 0.5m 1.26u -0.5m 1.75u -0.5m 1.8u -7.5m 2.1u -7.5m 8.1u 7.5m)
@@ -31,7 +32,7 @@ Aq [q] [qd] qbridge
 
 .control
 save v(vdd) v(clk) v(q) v(inp) v(inn)
-tran 0.1n 8.15u 0 2n
+tran 0.1n 8.2u 0 2n
 
 let vddv = v(vdd)[0]
 let vh = vddv/2
@@ -57,7 +58,8 @@ let t_dec_neg_ns = (tqn - tclkn)*1e9
 let dec_ok = (qbefore lt 0.1*vddv)*(qafterp gt 0.9*vddv)*(qaftern lt 0.1*vddv)
 
 * offset from the ramp
-* q is watched from half a cycle after the first ramp decision, and an offset beyond the ramp reads as -15 or +15 mV
+* q is watched from half a cycle after the first ramp decision, so an offset beyond the ramp reads as
+* -14.75 mV or +15 mV
 let tper = 100n
 meas tran tramp when v(clk)=$&vh rise=4
 let twatch = tramp + tper/2

@@ -19,10 +19,10 @@ XRR2 ref vss vss rppd w=0.5u l=192u
 XMPT tail ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, 1/5 of the diode
 XRD1 tail s1 vss rppd w=0.5u l=192u $ 100 kohm degeneration sets gm near 7 uS while the tail slews y at 0.25 V/us
 XRD2 tail s2 vss rppd w=0.5u l=192u
-XMP1 y sense s1 s1 sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion at 1 uA
-XMP2 dm ref s2 s2 sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN1 dm dm vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for ro and matching
-XMN2 y dm vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP1 y sense s1 s1 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion at 1 uA, 8 um2 for matching
+XMP2 dm ref s2 s2 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN1 dm dm vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 16 um2, so its mismatch refers to the input at about 1 mV
+XMN2 y dm vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCY y vss cap_cmim w=73u l=73u $ 8 pF puts the crossover near 0.3 MHz
 
 * transconductor into the cmfb diode, degenerated to hold down the loop gain

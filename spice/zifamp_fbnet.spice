@@ -16,7 +16,7 @@ XRFN3 fn2 fn3 vss rppd w=2u l=7.42u
 XRFN4 fn3 outn vss rppd w=2u l=7.42u
 
 * input short for detection
-XMSH gp sh gn vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMSH gp sh gn vss sg13_lv_nmos w=90u l=0.13u ng=18 as=18.6p ad=17.1p ps=107.4u pd=96.84u $ 43 ohm at ss_cold with the channel at 0.365 V (40 um gave 97 ohm), so the detection gain stays above 125
 
 * estimated wire loads
 Cw1 gp vss 10f

@@ -1,14 +1,14 @@
 * 6-bit sign-magnitude current trim dac with a half-lsb cell
 .subckt zifamp_trim_unit vdd vss bias sp sn sd trimp trimn
-XMPU u bias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.67 uA, 1/15 of the diode
+XMPU u bias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.83 uA, 1/12 of the diode; 8 um2 holds a unit's mismatch near 1 %
 XMSP trimp sp u vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSN trimn sn u vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSD vss sd u vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends zifamp_trim_unit
 
 .subckt zifamp_trim_half vdd vss bias sp sn sd trimp trimn
-XMPU1 m bias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two units in series give half the unit current
-XMPU2 u bias m vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPU1 m bias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units in series give half the unit current
+XMPU2 u bias m vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSP trimp sp u vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSN trimn sn u vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSD vss sd u vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -23,8 +23,8 @@ XMN2 mid b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 
 .subckt zifamp_trim vdd vss ib half t5 t4 t3 t2 t1 t0 trimp trimn
 
-* bias diode, 10 uA from zifamp_bias in 15 unit fingers
-XMPB ib ib vdd vdd sg13_lv_pmos w=15u l=2u ng=15 as=3p ad=3p ps=22u pd=22u $ lsb 0.67 uA, 0.45 mV at gm1 1.5 mS
+* bias diode
+XMPB ib ib vdd vdd sg13_lv_pmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ 10 uA from zifamp_bias in 12 unit fingers; lsb 0.83 uA, about 0.5 mV at gm1 1.6 mS
 
 * sign
 XMPI t5b t5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -250,31 +250,111 @@ def test_missing_kit_raises(monkeypatch):
 
 # sizes from a synthetic table
 
+def synthetic():
+    return sizes.derive(devices.read_table(CASES / "devices.csv"))
+
+
 def test_sizes_known_answers():
-    result = sizes.derive(devices.read_table(CASES / "devices.csv"))
-    pair = result["pair"]
-    assert within(pair["gm"], 1.25e-3, 1e-9)
-    assert within(result["compensation"]["cc"], 1.25e-3 / (2 * math.pi * 50e6), 1e-9)
+    result = synthetic()
+    ota = result["zifamp_ota"]
 
-    device = devices.read_table(CASES / "devices.csv")[("sg13_lv_pmos", 0.5)]
-    current = extract.ekv_current(pair["vsg"], device["vth"], device["n"], device["k_n"],
-                                  pair["w"] / pair["l"])
-    assert within(current, 75e-6, 0.01)
+    # pmos l=1u: n 1.22, K_n 83 uA/V2, 120 uA in 200/1 gives IC 3.63 and gm/Id 12.8 /V
+    assert within(ota["XMP1"].gm, 1.540e-3, 0.005)
 
-    load, nmos = result["load"], result["stage2_nmos"]
-    assert load["l"] == 0.5
-    assert nmos["l"] == load["l"]
-    assert within(nmos["w"] / load["w"], 6.0, 1e-9)
-    assert nmos["gm"] >= 5e-3
-    assert within(result["trim"]["current"] / pair["gm"], 0.45e-3, 0.05)
-    assert result["comparator"]["w"] * result["comparator"]["l"] >= (3.9 / 2.5) ** 2
+    # nmos l=2u: vth 0.23 V, IC 9.42 at 120 uA in 40/2
+    assert abs(ota["XMN3"].vgs - 0.4206) < 1e-3
+    assert within(ota["XMN8"].current, 600e-6 * math.exp(0.27 * (0.6 - ota.notes["load_drain"])), 1e-9)
+    assert within(ota["XMN8"].current, 676.6e-6, 0.005)
+    assert within(ota.notes["ugf"], 1.540e-3 / (2 * math.pi * 3.6096e-12), 0.005)
+    assert within(result["zifamp_trim"].notes["lsb"], 0.531e-3, 0.01)
+    assert within(result["zifamp_comp"].notes["area"], 2 * (3.9 / 1.13) ** 2, 1e-9)
+    assert within(result["zifamp_fbnet"].notes["short_ohm"], 51.9, 0.02)
+
+
+def test_sizes_follow_the_rules():
+    result = synthetic()
+    ota, cmfb = result["zifamp_ota"], result["zifamp_cmfb"]
+    assert (ota["XMPT"].w, ota["XMPT"].ng) == (240.0, 24)
+    assert (ota["XMP1"].w, ota["XMP1"].l, ota["XMP1"].ng) == (200.0, 1.0, 20)
+    assert ota["XMN8"].w == 5 * ota["XMN3"].w
+    assert ota["XMP12"].w == 23 * cmfb["XMPD"].w
+    assert (ota["XCC1"].w, ota["XCC1"].l) == (49.0, 49.0)
+    assert (result["zifamp_trim"]["XMPB"].w, result["zifamp_trim"]["XMPB"].ng) == (24.0, 12)
+    assert (result["zifamp_comp"]["XM1"].w, result["zifamp_comp"]["XM1"].ng) == (24.0, 6)
+    assert result["zifamp_fbnet"]["XMSH"].ng == 18
 
 
 def test_sizes_independent_of_row_order():
-    forward = sizes.derive(devices.read_table(CASES / "devices.csv"))
-    backward = sizes.derive(devices.read_table(CASES / "devices_reversed.csv"))
-    for key in ("pair", "load", "stage2_nmos", "stage2_pmos", "tail", "trim", "cmfb", "comparator"):
-        assert (forward[key]["w"], forward[key]["l"]) == (backward[key]["w"], backward[key]["l"])
+    forward = sizes.all_devices(synthetic())
+    backward = sizes.all_devices(sizes.derive(devices.read_table(CASES / "devices_reversed.csv")))
+    assert forward == backward
+
+
+# rppd and cap_cmim against the kit at tt, 27 C (operating points of the kit's own subcircuits)
+
+@pytest.mark.parametrize("width, length, ohm", [(0.5, 192.0, 97640.16), (0.5, 9.6, 5015.07),
+                                                (2.0, 7.42, 993.87), (1.0, 20.0, 5208.34)])
+def test_rppd_resistance_matches_kit(width, length, ohm):
+    assert within(sizes.rppd_resistance(width, length), ohm, 1e-4)
+
+
+def test_rppd_length_inverts_resistance():
+    assert sizes.rppd_length(100e3, 0.5) == 196.65
+    assert sizes.rppd_length(1e3, 2.0) == 7.47
+    assert within(sizes.rppd_resistance(0.5, sizes.rppd_length(15e3, 0.5)), 15e3, 1e-3)
+
+
+def test_rppd_below_contacts_raises():
+    with pytest.raises(sizes.SizingError, match="contacts"):
+        sizes.rppd_length(100.0, 0.5)
+
+
+def test_cmim_side():
+    assert sizes.capacitor("cell", ["XC"], 3.6e-12).w == 49.0
+    assert sizes.capacitor("cell", ["XC"], 8e-12).w == 73.0
+
+
+# tables that break a rule
+
+def edited_table(tmp_path, kind, length, column, factor=None):
+    lines = (CASES / "devices.csv").read_text().splitlines()
+    header = [line for line in lines if line.startswith("device,")][0].split(",")
+    kept = []
+    for line in lines:
+        cells = line.split(",")
+        if cells[:2] == [kind, length]:
+            if factor is None:
+                continue
+            index = header.index(column)
+            cells[index] = f"{float(cells[index]) * factor:.4f}"
+        kept.append(",".join(cells))
+    path = tmp_path / "devices.csv"
+    path.write_text("\n".join(kept) + "\n")
+    return devices.read_table(path)
+
+
+def test_missing_length_raises(tmp_path):
+    table = edited_table(tmp_path, "sg13_lv_pmos", "1", None)
+    with pytest.raises(sizes.SizingError, match="sg13_lv_pmos at l = 1 um"):
+        sizes.derive(table)
+
+
+def test_low_gm1_raises(tmp_path):
+    table = edited_table(tmp_path, "sg13_lv_pmos", "1", "k_n_ua_per_v2", 0.25)
+    with pytest.raises(sizes.SizingError, match="gm1"):
+        sizes.derive(table)
+
+
+def test_high_load_vgs_raises(tmp_path):
+    table = edited_table(tmp_path, "sg13_lv_nmos", "2", "vth_v", 1.5)
+    with pytest.raises(sizes.SizingError, match="vgs"):
+        sizes.derive(table)
+
+
+def test_comparator_over_budget_raises(monkeypatch):
+    monkeypatch.setattr(sizes, "LATCH_PMOS", (8.0, 0.2, 1.5))
+    with pytest.raises(sizes.SizingError, match="comparator"):
+        sizes.derive(devices.read_table(CASES / "devices.csv"))
 
 
 @pytest.mark.parametrize("name, error", [("missing.csv", FileNotFoundError),

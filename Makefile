@@ -1,0 +1,41 @@
+PYTHON_BASE ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: all venv demo test review-cases clean
+
+all: venv rtl sizing
+
+sizing: venv
+
+include rtl/Makefile.inc
+include sizing/Makefile.inc
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# whole circuit at tt, then the plot of its outputs
+demo: venv rtl
+	$(SIGNOFF) sim signoff/zifamp.toml function --corner tt
+	$(PYTHON) doc/plot_function.py build/signoff/zifamp.sim.function/spec/function/tt/function_tt.dat doc/function_tt.png
+
+test: venv rtl
+	$(PYTHON) -m pytest -q tests
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# cases from the design review, recorded in doc/review_cases.md
+review-cases: venv rtl
+	$(PYTHON) tests/review_cases.py --out doc/review_cases.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+zifamp third harmonic at 1 vpp differential output, 1 MHz
+
+.include ../spice/zifamp.spice
+.include bench_code.inc
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Iib vdd ibias 10u
+Rib vdd ibias 10meg
+Vcm vcmsrc 0 0.6
+Rcm vcmsrc vcmref 500
+
+* 275 mVpp at the mixer gives 250 mVpp at the pins behind its 100 ohm
+Vip mixp 0 sin({vicm} 68.75m 1meg 0)
+Vin mixn 0 sin({vicm} -68.75m 1meg 0)
+Rsp mixp inp 100
+Rsn mixn inn 100
+
+Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q zifamp
+CLp outp 0 1p
+CLn outn 0 1p
+
+.options klu=0
+.tran 2n 15u 5u 2n
+.save v(outp) v(outn)
+
+.control
+run
+linearize v(outp) v(outn)
+
+* fourier coefficients over exactly 10 periods, the last sample left out
+let last = length(time) - 2
+let t = time[0,last]
+let vout = v(outp)[0,last] - v(outn)[0,last]
+let w = 2 * pi * 1e6
+let a1 = 2 * mean(vout * cos(w * t))
+let b1 = 2 * mean(vout * sin(w * t))
+let a3 = 2 * mean(vout * cos(3 * w * t))
+let b3 = 2 * mean(vout * sin(3 * w * t))
+let h1 = sqrt(a1 * a1 + b1 * b1)
+let h3 = sqrt(a3 * a3 + b3 * b3)
+let hd3_dbc = 20 * log10(h3 / h1)
+let vout_pp = 2 * h1
+let window_us = (t[last] - t[0]) * 1e6
+print window_us vout_pp hd3_dbc
+.endc
+.end

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before design work, and again later from the plan and the specification alone. Each
+finding below is a failing case worked through the plan, with its severity (high means that a locked row
+fails as planned), the fix or the reason for none, and the test or run that covers it. Rows, benches and
+cases are named as in ``signoff/zifamp.toml``. Results are in ``spec/table.md`` after a run of
+``signoff run signoff/zifamp.toml`` and in ``doc/review_cases.md`` after ``make review-cases``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A search that clears a bit on every flip keeps floor(\|Vos\|/LSB). At ss_hot (LSB 0.55 mV) a sample
+       at +4.39 mV ends on code 7 with 0.54 mV left.
+     - high
+     - The half-LSB cell of zifamp_trim adds LSB/2 in the direction of the offset while ``half`` is high, so
+       the kept code is round(\|Vos\|/LSB). It is dumped at ``done``.
+     - offset_cal; planted-offset cases at 7.98 LSB at tt and ss_cold (``make review-cases``); dac_half.
+       model_offset is not built yet.
+   * - 2
+     - An output reset switch passing 0.6 V at 1.08 V is about 9 kohm at ss_cold, and even an ideal short
+       leaves stage 1 holding the last decision.
+     - high
+     - No reset switch. Each decision starts with a cycle in closed loop (``sh`` low) that settles both
+       stages before Ssh closes.
+     - offset_cal at ss_cold and ss_hot; the planted case at 8.02 LSB, whose trial 8 follows the railed
+       outputs of trial 16.
+   * - 3
+     - With the feedback opened in calibration the OTA inputs sat 65 to 86 mV below their operating
+       common mode, which moved gm1 and so the trim by up to 0.4 mV.
+     - high
+     - The network stays connected in calibration and only Ssh opens the differential loop, so the inputs
+       keep their operating common mode.
+     - offset_cal at ss_cold (vicm 0.30 V) and ff_cold (vicm 0.20 V); trim_cover at both.
+   * - 4
+     - Cc is multiplied at the output common mode (C_L + 7 Cc), which puts the CM pole at 1.4 to 2 MHz and
+       left the CM loop with 24 to 47 degrees.
+     - high
+     - The CMFB error amplifier holds the dominant pole at node y (8 pF) with its crossover near 0.3 MHz,
+       and its transconductor into the cmfb diode is degenerated to keep the loop gain down.
+     - pm_cmfb at every corner (stability, Tian's method at the cmfb net); startup from both rails.
+   * - 5
+     - The comparator's offset was budgeted at 1 sigma; at 3 sigma the residual came to 0.56 mV.
+     - medium
+     - The detection gain A0/(1 + A0 Ron/2Rf) stays above 125 with Ssh at 43 ohm at ss_cold.
+     - offset_cal; comp_offset; the comparator alone at ss_cold (``make review-cases``).
+   * - 6
+     - Stage 1's output at the Vgs of stage 2 (0.57 to 0.69 V) left a long pair 0 to 0.05 V from source to
+       drain at ff_cold with vicm 0.20 V.
+     - high
+     - Longer NMOS loads and stage 2 (1 um) put stage 1's output common mode near 0.39 V.
+     - dc_gain at vicm 0.20, 0.25 and 0.30 V at every corner; the openloop bench prints vsd_pair_min_v and
+       vsd_tail_v with each.
+   * - 7
+     - HD3 had no budget; the loop gain at 3 MHz is only about 3.6.
+     - low
+     - A budget line was added. The row is a stretch row.
+     - hd3 (stretch).
+   * - 8
+     - CI time rests on the length of one whole-circuit run.
+     - medium
+     - The whole-circuit runs were timed (about 40 s each on one thread at tt) and the CI wall time is
+       recorded in the README.
+     - README.
+   * - 9
+     - Start-up could pass with the output common mode stuck at a wrong voltage, since t_cm_us measures the
+       approach to the output's own final value. Code 31 also asks the CMFB for about 42 uA more per side.
+     - high
+     - Startup, calibrate, function and trim print the settled common-mode error against vcmref. The startup
+       outputs are held at either rail until 2 us after enable and released, at codes 0, +31 and -31.
+     - cm_startup, cm_calibrate, cm_function, cm_trim (at most 25 mV).
+   * - 10
+     - Nothing measured the comparator's offset or the DAC's steps under mismatch, so offset statistics
+       could pass falsely.
+     - medium
+     - The comparator bench finds its offset from a slow ramp, and the dacsteps bench measures the steps at
+       the carries 7 to 8 and 15 to 16 of either sign and the half-LSB cell, all under mismatch samples.
+       Feeding these spreads and the detection gain at the strobe into the model's population waits for the
+       model, which is listed in ``signoff/pending``.
+     - comp_offset, dac_dnl, dac_half; model_offset when the model is built.

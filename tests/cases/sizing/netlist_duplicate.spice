@@ -1,0 +1,5 @@
+* one instance name twice in a subcircuit
+.subckt cell_a a b vss
+XM1 a b vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1 b a vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends cell_a

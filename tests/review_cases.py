@@ -1,0 +1,117 @@
+"""Design review cases that need more than one simulation: the planted offsets and the comparator alone."""
+import argparse
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "signoff/zifamp.toml"
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+PLANTED = [("tt", 7.98), ("ss_cold", 7.98), ("tt", 8.02), ("ss_cold", 8.02)]
+TOLERANCE_UV = 70.0
+
+
+def figures(text):
+    """Every 'name = number' line of an ngspice log, as {name: [values]}. Unparsable values fail."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise ValueError(f"{match[1]} has no number: {line.strip()!r}") from None
+        if math.isnan(value):
+            raise ValueError(f"{match[1]} is not a number: {line.strip()!r}")
+        found.setdefault(match[1].lower(), []).append(value)
+    return found
+
+
+def one(table, name):
+    values = table.get(name)
+    if not values:
+        raise KeyError(f"the run printed no {name}")
+    return values[-1]
+
+
+def planted_source(lsb_uv, own_uv, target_lsb):
+    """The series source that brings the total pre-trim offset to target_lsb LSB.
+
+    own_uv is V(gp) - V(gn) in closed loop, the negative of the ota's own input offset.
+    """
+    if lsb_uv <= 0:
+        raise ValueError(f"the LSB must be positive, not {lsb_uv}")
+    return (target_lsb * lsb_uv + own_uv) * 1e-6
+
+
+def verdict(code, vos_total_uv, lsb_uv, expected_code=8):
+    return abs(code) == expected_code and vos_total_uv <= lsb_uv / 2 + TOLERANCE_UV
+
+
+def simulate(bench, corner, extra=()):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", *extra]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log = ROOT / f"build/signoff/zifamp.sim.{bench}/spec/{bench}/{corner}/run.log"
+    if done.returncode != 0 or not log.is_file():
+        raise RuntimeError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+    return figures(log.read_text(errors="replace"))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", required=True)
+    out = Path(parser.parse_args().out)
+
+    rows, failures = [], 0
+    for corner, target in PLANTED:
+        trim = simulate("trim", corner)
+        lsb_uv, own_uv = one(trim, "lsb_uv"), one(trim, "vos_signed_uv")
+        source = planted_source(lsb_uv, own_uv, target)
+        run = simulate("planted", corner, ["--at", f"vplant={source:.9g}"])
+        code, vos_uv = int(round(one(run, "trim_code"))), one(run, "vos_total_uv")
+        passed = verdict(code, vos_uv, lsb_uv)
+        failures += not passed
+        rows.append(f"| {corner} | {target:.2f} | {lsb_uv:.1f} | {one(run, 'vos_pre_uv'):.1f} | {code} "
+                     f"| {vos_uv:.1f} | {lsb_uv / 2 + TOLERANCE_UV:.1f} | {'met' if passed else 'missed'} |")
+
+    comparator = []
+    for corner in ("ss_cold",):
+        run = simulate("comparator", corner)
+        passed = one(run, "dec_ok") == 1 and max(one(run, "t_dec_pos_ns"), one(run, "t_dec_neg_ns")) <= 150
+        failures += not passed
+        comparator.append(f"| {corner} | {one(run, 't_dec_pos_ns'):.1f} | {one(run, 't_dec_neg_ns'):.1f} "
+                          f"| {int(one(run, 'dec_ok'))} | {'met' if passed else 'missed'} |")
+
+    out.write_text("\n".join([
+        "# Design review cases",
+        "",
+        "Written by `make review-cases` (tests/review_cases.py) from schematic runs with no mismatch.",
+        "",
+        "## Planted offset",
+        "",
+        "A DC source in series with the OTA's gp input brings the total pre-trim offset to the target, counted in",
+        "the average LSB of the trim bench at the same corner. The search must end on code 8 with |Vos| at most",
+        f"LSB/2 + {TOLERANCE_UV:.0f} uV.",
+        "",
+        "| corner | target (LSB) | LSB (uV) | pre-trim (uV) | code | \\|Vos\\| after (uV) | limit (uV) | result |",
+        "|---|---|---|---|---|---|---|---|",
+        *rows,
+        "",
+        "## Comparator alone",
+        "",
+        "The comparator bench at 1.08 V deciding +1 mV and then -1 mV at 0.6 V common mode, within 150 ns.",
+        "",
+        "| corner | +1 mV (ns) | -1 mV (ns) | both right | result |",
+        "|---|---|---|---|---|",
+        *comparator,
+        "",
+    ]))
+    print(out.read_text())
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
