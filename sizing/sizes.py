@@ -28,9 +28,8 @@ LENGTH_GRID_UM = 0.01
 PLATE_GRID_UM = 1.0
 FINGER_UM = 10.0
 
-# drawn rppd lengths may leave out the 0.012 um width offset (2.4 % at w=0.5u), well inside the
-# 10 % sheet spread between res_bcs and res_wcs
-RPPD_TOLERANCE = 0.03
+# drawn rppd lengths are rounded to 10 nm
+RPPD_TOLERANCE = 0.002
 
 # ota bias: every pmos on the ib net runs at the diode's density, so each ratio is a finger count
 OTA_DIODE_A = 20e-6  # the ota's two units from zifamp_bias
@@ -46,11 +45,12 @@ PAIR_DENSITY = 0.6e-6  # moderate inversion, for gm1 without a wide gate at gp a
 PAIR_LENGTH_UM = 1.0  # lambda 0.07 /V instead of 0.12 /V at 0.5 um, for stage 1's gain
 GM1_MIN_S = 1.25e-3  # 1 mS at ss_hot after the 20 % loss there
 LOAD_LENGTH_UM = 2.0  # low vth for a 0.4 V common mode, and gate area against flicker noise
-LOAD_DENSITY = 3e-6  # 120 uA in 40 um
+LOAD_DENSITY = 3.75e-6  # 120 uA in 32 um, which lifts stage 1's common mode to 0.42 V for the cascode's room
 CASCODE_LENGTH_UM = 0.5  # low vth, so the cascode leaves room for the load
+CASCODE_DENSITY = 1.5e-6  # twice the load's width, for a saturation voltage near 0.12 V
 REPLICA_A = CASCODE_GATE_A
-REPLICA_DENSITY = 2.5e-6  # near the loads' 3 uA/um in a whole 4 um
-CASCODE_SHIFT_OHM = 15e3  # 0.15 V from the cascode gate down to the replica
+REPLICA_DENSITY = 3.125e-6  # near the loads' 3.75 uA/um in 3.2 um
+CASCODE_SHIFT_OHM = 17e3  # 0.17 V from the cascode gate down to the replica, shared between load and cascode
 SENSE_OHM = 300e3  # stage 1's common-mode sense, a few times the pair's ro
 NARROW_RPPD_UM = 0.5  # the kit's narrowest rppd keeps the large resistors short
 STAGE1_CM_TARGET_V = 0.4  # leaves the pair 0.15 V from source to drain at every vicm
@@ -263,7 +263,7 @@ def ota(table):
     replica = mosfet(table, cell, ["XMN7"], NMOS, LOAD_LENGTH_UM, REPLICA_A, REPLICA_A / REPLICA_DENSITY,
                      role="load replica")
     cascode_gate = replica.vgs + CASCODE_GATE_A * CASCODE_SHIFT_OHM
-    cascode = mosfet(table, cell, ["XMN5", "XMN6"], NMOS, CASCODE_LENGTH_UM, PAIR_A, PAIR_A / LOAD_DENSITY,
+    cascode = mosfet(table, cell, ["XMN5", "XMN6"], NMOS, CASCODE_LENGTH_UM, PAIR_A, PAIR_A / CASCODE_DENSITY,
                      role="cascode")
     load_drain = source_voltage(lookup(table, NMOS, CASCODE_LENGTH_UM), cascode.inversion, cascode_gate)
     cascode.vgs = cascode_gate - load_drain

@@ -5,15 +5,15 @@
 * l=1u has the lower vth (0.35 V against 0.53 V at 0.13u, ss -40 C), so the pair still conducts near 0.3 V
 XM1 da inp tail vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 XM2 db inn tail vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-* about 200 uA at vgs=vdd (210 uA/um, ss -40 C) decides 1 mV in about 2 ns there. a stronger tail
+* about 200 uA at vgs=vdd (210 uA/um, ss -40 C) decides 1 mV in 2.5 ns there. a stronger tail
 * drags outa and outb further down together before they separate
 XM0 tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cross-coupled latch
-* nmos 3.9 mV*um / sqrt(8u*1u) * sqrt(2) = 1.95 mV, reaching the input at 0.09 V/V, so 0.2 mV
+* nmos 3.9 mV*um / sqrt(8u*1u) * sqrt(2) = 1.95 mV, which reaches the input at 0.12 V/V (0.24 mV)
 XM3 outa outb da vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XM4 outb outa db vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* pmos 2.2 mV*um / sqrt(8u*0.2u) * sqrt(2) = 2.5 mV, reaching the input at 0.21 V/V, so 0.5 mV.
+* pmos 2.2 mV*um / sqrt(8u*0.2u) * sqrt(2) = 2.5 mV, which reaches the input at 0.25 V/V (0.6 mV).
 * short and wide for fast regeneration, which holds the winning side above 0.5 V at ss -40 C
 XM5 outa outb vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XM6 outb outa vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -29,7 +29,7 @@ XM10 db clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * each latch output sees one inverter gate whatever q holds. nand gates driven straight from outa
 * and outb loaded them by the state of q and gave 11 mV of hysteresis.
 * the 2u/0.5u nmos against a 0.3u pmos puts the threshold at 0.40 V (ss -40 C) to 0.46 V (ff -40 C),
-* below the 0.50 V and 0.70 V to which the winning side dips there
+* below the 0.51 V and 0.72 V to which the winning side dips there
 XM11 seta outa vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM12 seta outa vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM13 setb outb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

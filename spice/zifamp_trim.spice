@@ -1,7 +1,7 @@
 * 6-bit sign-magnitude current trim dac with a half-lsb cell
 .subckt zifamp_trim_unit vdd vss bias sp sn sd trimp trimn
 XMPU u bias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.83 uA, 1/12 of the diode; 8 um2 holds a unit's mismatch near 1 %
-XMSP trimp sp u vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSP trimp sp u vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small switches, each steers under 1 uA
 XMSN trimn sn u vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSD vss sd u vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends zifamp_trim_unit
@@ -15,7 +15,7 @@ XMSD vss sd u vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 .ends zifamp_trim_half
 
 .subckt zifamp_trim_nand vdd vss a b y
-XMP1 y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP1 y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small gate, it drives a few switch gates at dc
 XMP2 y b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN1 y a mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN2 mid b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -27,7 +27,7 @@ XMN2 mid b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XMPB ib ib vdd vdd sg13_lv_pmos w=24u l=4u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ 10 uA from zifamp_bias in 12 unit fingers; lsb 0.83 uA, about 0.5 mV at gm1 1.6 mS
 
 * sign
-XMPI t5b t5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPI t5b t5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives six nand inputs
 XMNI t5b t5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * steering decode, low selects; t5 high sends the magnitude to trimn

@@ -262,9 +262,9 @@ def test_sizes_known_answers():
     assert within(ota["XMP1"].gm, 1.540e-3, 0.005)
 
     # nmos l=2u: vth 0.23 V, IC 9.42 at 120 uA in 40/2
-    assert abs(ota["XMN3"].vgs - 0.4206) < 1e-3
+    assert abs(ota["XMN3"].vgs - 0.4444) < 1e-3
     assert within(ota["XMN8"].current, 600e-6 * math.exp(0.27 * (0.6 - ota.notes["load_drain"])), 1e-9)
-    assert within(ota["XMN8"].current, 676.6e-6, 0.005)
+    assert within(ota["XMN8"].current, 664.6e-6, 0.005)
     assert within(ota.notes["ugf"], 1.540e-3 / (2 * math.pi * 3.6096e-12), 0.005)
     assert within(result["zifamp_trim"].notes["lsb"], 0.531e-3, 0.01)
     assert within(result["zifamp_comp"].notes["area"], 2 * (3.9 / 1.13) ** 2, 1e-9)
