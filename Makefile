@@ -22,10 +22,10 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# whole circuit at tt, then the plot of its outputs
+# whole circuit at tt, then the plot of its first fixed-seed mismatch sample, which has an offset to trim
 demo: venv rtl
-	$(SIGNOFF) sim signoff/zifamp.toml function --corner tt
-	$(PYTHON) doc/plot_function.py build/signoff/zifamp.sim.function/spec/function/tt/function_tt.dat doc/function_tt.png
+	$(SIGNOFF) sim signoff/zifamp.toml function --corner tt --samples 2
+	$(PYTHON) doc/plot_function.py build/signoff/zifamp.sim.function/spec/function/tt_sample_1/function_tt.dat doc/function_tt.png
 
 test: venv rtl
 	$(PYTHON) -m pytest -q tests

@@ -42,24 +42,14 @@ let magnitude = 16 * (v(t4)[n] gt half_vdd) + 8 * (v(t3)[n] gt half_vdd) + 4 * (
 let trim_code = magnitude * (1 - 2 * (v(t5)[n] gt half_vdd))
 
 * last time either output leaves 1 % of its final value
-let fp = v(outp)[n]
-let fn = v(outn)[n]
-let ep = abs(v(outp) - fp) - 0.01 * fp
-let eneg = abs(v(outn) - fn) - 0.01 * fn
-let k = n
-while k gt 0
-  if ep[k] gt 0
-    break
-  end
-  if eneg[k] gt 0
-    break
-  end
-  let k = k - 1
-end
-let t_settle = time[k]
+let settle_a = v(outp)
+let settle_b = v(outn)
+let settle_band_a = 0.01 * v(outp)[n]
+let settle_band_b = 0.01 * v(outn)[n]
+.include measure_settle.inc
 let t_ready = t_done
-if t_settle gt t_done
-  let t_ready = t_settle
+if settle_time gt t_done
+  let t_ready = settle_time
 end
 let t_ready_us = (t_ready - t_en) * 1e6
 print vos_pre_uv vos_ota_uv vos_stage_uv trim_code t_ready_us vcm_err_mv

@@ -30,18 +30,13 @@ linearize v(outp) v(outn)
 
 * fourier coefficients over exactly 10 periods, the last sample left out
 let last = length(time) - 2
-let t = time[0,last]
-let vout = v(outp)[0,last] - v(outn)[0,last]
-let w = 2 * pi * 1e6
-let a1 = 2 * mean(vout * cos(w * t))
-let b1 = 2 * mean(vout * sin(w * t))
-let a3 = 2 * mean(vout * cos(3 * w * t))
-let b3 = 2 * mean(vout * sin(3 * w * t))
-let h1 = sqrt(a1 * a1 + b1 * b1)
-let h3 = sqrt(a3 * a3 + b3 * b3)
-let hd3_dbc = 20 * log10(h3 / h1)
-let vout_pp = 2 * h1
-let window_us = (t[last] - t[0]) * 1e6
+let fourier_time = time[0,last]
+let fourier_signal = v(outp)[0,last] - v(outn)[0,last]
+let fourier_hz = 1e6
+.include measure_fourier.inc
+let hd3_dbc = fourier_hd3_dbc
+let vout_pp = 2 * fourier_h1
+let window_us = (fourier_time[last] - fourier_time[0]) * 1e6
 print window_us vout_pp hd3_dbc
 .endc
 .end

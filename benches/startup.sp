@@ -52,15 +52,14 @@ foreach code 0 31 -31
     let vcm = (v(outp) + v(outn)) / 2
     let n = length(time) - 1
     let final = vcm[n]
-    let excess = abs(vcm - final) - 6m
-    let k = n
-    while k gt 0
-      if excess[k] gt 0
-        break
-      end
-      let k = k - 1
-    end
-    let t_cm_us = (time[k] - 1u) * 1e6
+
+    * last time the common mode leaves 6 mV of its final value
+    let settle_a = vcm
+    let settle_b = vcm
+    let settle_band_a = 6m
+    let settle_band_b = 6m
+    .include measure_settle.inc
+    let t_cm_us = (settle_time - 1u) * 1e6
     let vcm_err_mv = abs(final - v(vcmref)[n]) * 1e3
     print t_cm_us vcm_err_mv
   end

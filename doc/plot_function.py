@@ -27,7 +27,7 @@ def main(data_path, png_path):
     axes[2].step(time_us, code, where="post", lw=0.8)
     axes[2].set_ylabel("trim code")
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title("zifamp at tt, schematic: power-up, calibration, 1 MHz tone")
+    axes[0].set_title("zifamp, tt, schematic, mismatch sample 1")
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -11,4 +11,5 @@ Cw1 outp vss 30f
 Cw2 outn vss 30f
 Cw3 trimp vss 20f
 Cw4 trimn vss 20f
+Cw5 q vss 5f
 .ends zifamp

@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PLANTED = [("tt", 7.98), ("ss_cold", 7.98), ("tt", 8.02), ("ss_cold", 8.02)]
 TOLERANCE_UV = 70.0
+PAIR_ROOM_V = 0.15
+TAIL_ROOM_V = 0.12
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 
 def figures(text):
@@ -54,10 +57,29 @@ def verdict(code, vos_total_uv, lsb_uv, expected_code=8):
 def simulate(bench, corner, extra=()):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", *extra]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = ROOT / f"build/signoff/zifamp.sim.{bench}/spec/{bench}/{corner}/run.log"
-    if done.returncode != 0 or not log.is_file():
+    # signoff empties the folder first, so the run's own log is the only one there
+    logs = list((ROOT / f"build/signoff/zifamp.sim.{bench}/spec/{bench}").glob(f"{corner}*/run.log"))
+    if done.returncode != 0 or len(logs) != 1:
         raise RuntimeError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
-    return figures(log.read_text(errors="replace"))
+    return figures(logs[0].read_text(errors="replace"))
+
+
+def headroom_verdict(vsd_pair_v, vsd_tail_v, gain_db):
+    return vsd_pair_v >= PAIR_ROOM_V and vsd_tail_v >= TAIL_ROOM_V and gain_db >= 55
+
+
+def openloop(corner):
+    """The openloop bench at one corner, as {vicm: figures} for the ends of the input common-mode range."""
+    command = ["signoff", "sim", CONFIG, "openloop", "--corner", corner, "--samples", "0"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder = ROOT / "build/signoff/zifamp.sim.openloop/spec/openloop"
+    found = {}
+    for vicm in ("0.2", "0.3"):
+        log = folder / f"{corner}_vicm_{vicm}" / "run.log"
+        if done.returncode != 0 or not log.is_file():
+            raise RuntimeError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+        found[vicm] = figures(log.read_text(errors="replace"))
+    return found
 
 
 def main():
@@ -85,6 +107,14 @@ def main():
         comparator.append(f"| {corner} | {one(run, 't_dec_pos_ns'):.1f} | {one(run, 't_dec_neg_ns'):.1f} "
                           f"| {int(one(run, 'dec_ok'))} | {'met' if passed else 'missed'} |")
 
+    headroom = []
+    for corner in CORNERS:
+        for vicm, run in openloop(corner).items():
+            pair, tail, gain = one(run, "vsd_pair_min_v"), one(run, "vsd_tail_v"), one(run, "a0_db")
+            passed = headroom_verdict(pair, tail, gain)
+            failures += not passed
+            headroom.append(f"| {corner} | {vicm} | {pair:.3f} | {tail:.3f} | {gain:.1f} | {'met' if passed else 'missed'} |")
+
     out.write_text("\n".join([
         "# Design review cases",
         "",
@@ -107,6 +137,15 @@ def main():
         "| corner | +1 mV (ns) | -1 mV (ns) | both right | result |",
         "|---|---|---|---|---|",
         *comparator,
+        "",
+        "## Input pair headroom",
+        "",
+        f"The openloop bench at both ends of the mixer's common-mode range. The pair must keep {PAIR_ROOM_V} V from",
+        f"source to drain and the tail {TAIL_ROOM_V} V, with the open-loop gain at least 55 dB.",
+        "",
+        "| corner | vicm (V) | pair vsd (V) | tail vsd (V) | A0 (dB) | result |",
+        "|---|---|---|---|---|---|",
+        *headroom,
         "",
     ]))
     print(out.read_text())

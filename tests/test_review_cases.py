@@ -40,3 +40,10 @@ def test_verdict_code_and_residual():
     assert review_cases.verdict(-8, 320.0, 500.0)
     assert not review_cases.verdict(7, 100.0, 500.0)
     assert not review_cases.verdict(8, 330.0, 500.0)
+
+
+def test_headroom_verdict_each_limit():
+    assert review_cases.headroom_verdict(0.20, 0.20, 58.0)
+    assert not review_cases.headroom_verdict(0.14, 0.20, 58.0)
+    assert not review_cases.headroom_verdict(0.20, 0.11, 58.0)
+    assert not review_cases.headroom_verdict(0.20, 0.20, 54.9)

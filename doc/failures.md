@@ -28,3 +28,32 @@ that keeps the detection gain above 125. It is now 90/0.13 um, 43 ohm.
 Three bench faults stopped runs before any figure was printed: a bare `>` in an ngspice control block is
 an output redirection (comparisons use `gt` and `lt`), `{vdd}` is not expanded there (levels are read
 from `v(vdd)`), and each `op` keeps its vectors in its own plot, so later analyses refer to `op1.name`.
+
+## Stage 1 loads at the edge of saturation
+
+An operating-point check after the pair and loads moved to 120 uA a side showed the NMOS loads with
+0.19 V from drain to source at tt against a saturation voltage of 0.20 V, because the cascode gate sat
+only 0.15 V above the load's replica. Raising the shift alone starved the cascode instead. The cascodes
+were doubled to 80 um (saturation voltage 0.13 V), the shift became 17 kohm (0.17 V), and the loads
+went to 32 um so that stage 1's common mode rose to 0.42 V. Loads and cascodes now keep 0.03 to 0.07 V
+above saturation at tt, ss_cold, ss_hot and ff_cold.
+
+## rppd values 2.4 % low
+
+The resistor lengths were first drawn from 260 ohm/sq over the drawn width. The kit's model adds
+0.012 um to the width (0.006 um in the subcircuit and 0.006 um in r3_cmc), so every 0.5 um resistor came
+out 2.4 % low, which sizing/sizes.py found against ngspice. The lengths now give the nominal values, and
+the sizing test holds them to 0.2 %.
+
+## Comparator output latch
+
+A NAND set-reset latch driven straight from the StrongARM's outputs loaded them unequally with the state
+of q, which gave about 11 mV of offset. Each output now drives one inverter into a NOR latch. A first
+tail of 4 um let both outputs fall to about 0.45 V together before regeneration, which set both sides of
+the output latch for a moment and glitched q with 11 mV at the input. A 1 um tail, shorter PMOS in the
+latch and low-threshold inverters removed the glitch at tt, ss_cold and ff_cold.
+
+## Unknown logic outputs at time zero
+
+In Icarus the calibration logic's flops stayed unknown at time zero with en low from the start, since they
+never saw a falling edge of en. Every output is now gated with en as well, so it reads 0 from time zero.
