@@ -1,4 +1,4 @@
-* last time either signal is out of its band around its own final value
+* time of the last sample at which either signal is out of its band around its own final value
 unlet settle_time settle_ok
 let settle_last = length(time) - 1
 let settle_ok = (length(settle_a) eq length(time)) * (length(settle_b) eq length(time)) * (length(settle_band_a) eq 1) * (length(settle_band_b) eq 1) * (settle_band_a gt 0) * (settle_band_b gt 0)

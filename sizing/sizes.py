@@ -78,11 +78,11 @@ CMFB_DEGENERATION_OHM = 100e3  # lowers the error amplifier's gm for the 0.3 MHz
 CMFB_MIRROR_AREA_UM2 = 16.0  # its mismatch refers to the input at about 1 mV
 CMFB_MIRROR_LENGTH_UM = 8.0
 DIVIDER_OHM = 100e3  # sense and reference units, far above the 5.1 kohm network
-Y_CAP_F = 8e-12  # dominant pole of the common-mode loop, crossover near 0.3 MHz
+Y_CAP_F = 14e-12  # dominant pole of the common-mode loop, crossover 0.26 to 0.47 MHz over the corners
 TRANSCONDUCTOR_A = CMFB_DIODE_A
 TRANSCONDUCTOR_DENSITY = 1e-6  # at l=1u
 TRANSCONDUCTOR_LENGTH_UM = 1.0
-TRANSCONDUCTOR_DEGENERATION_OHM = 5e3  # holds down the common-mode loop gain
+TRANSCONDUCTOR_DEGENERATION_OHM = 2.5e3  # holds down the loop gain and leaves y near the mirror diode, for a small systematic offset
 
 # bias
 BIAS_UNIT_A = 10e-6  # the bench current

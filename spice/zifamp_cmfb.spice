@@ -23,10 +23,10 @@ XMP1 y sense s1 s1 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMP2 dm ref s2 s2 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN1 dm dm vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 16 um2, so its mismatch refers to the input at about 1 mV
 XMN2 y dm vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCY y vss cap_cmim w=73u l=73u $ 8 pF puts the crossover at 0.39 MHz at tt and 0.52 MHz at ff_cold
+XCY y vss cap_cmim w=97u l=97u $ 14 pF puts the crossover near 0.4 MHz
 
 * transconductor into the cmfb diode, degenerated to hold down the loop gain
-XMNS cmfb y sd0 vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 20 uA at its balance point, 25 uA simulated at tt with y at 0.42 V
-XRSD sd0 vss vss rppd w=0.5u l=9.57u $ 5 kohm
+XMNS cmfb y sd0 vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 20 uA at its balance point; with 2.5 kohm below it y sits near the mirror diode, which keeps the systematic offset small
+XRSD sd0 vss vss rppd w=0.5u l=4.65u $ 2.5 kohm
 XMPD cmfb cmfb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 20 uA at 2 uA/um, the steered loads are 23x
 .ends zifamp_cmfb

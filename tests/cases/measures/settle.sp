@@ -24,11 +24,18 @@ let settle_band_b = 10m
 let a_alone = settle_time
 
 let settle_a = v(b)
-let settle_b = v(b)
+let settle_b = v(c)
 let settle_band_a = 5m
+let settle_band_b = 10m
+.include measure_settle.inc
+let b_first = settle_time
+
+let settle_a = v(c)
+let settle_b = v(b)
+let settle_band_a = 10m
 let settle_band_b = 5m
 .include measure_settle.inc
-let b_alone = settle_time
+let b_second = settle_time
 
 let settle_a = v(a)
 let settle_b = v(b)
@@ -51,6 +58,6 @@ let settle_band_b = 10m
 .include measure_settle.inc
 let never_out = settle_time
 
-print a_alone b_alone late_a late_b never_out
+print a_alone b_first b_second late_a late_b never_out
 .endc
 .end

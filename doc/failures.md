@@ -14,9 +14,11 @@ terminals swapped, so the OTA inputs sat at -0.25 V. With the sources turned rou
 The trim bench's ten mismatch samples at tt put the settled output common mode up to 30 mV from vcmref.
 The CMFB error amplifier's pair (2/1 um) and its NMOS mirror (1/4 um) were too small, and the mirror's
 mismatch, referred to the degenerated pair, was about 7 mV at the sense node, doubled at the output.
-The pair became 4/2 um and the mirror 2/8 um, and the worst of the ten samples fell to 19.6 mV. The part
-that is left follows the rppd dividers and degeneration resistors, as a run with their mismatch switched
-off showed. The project's own rows hold the error within 25 mV.
+The pair became 4/2 um and the mirror 2/8 um, and the worst of the ten samples fell to 19.6 mV. About
+5 mV of what was left was systematic: node y sat 0.06 V above the mirror's diode, so the mirror's two
+halves ran at different drain voltages. With 2.5 kohm instead of 5 kohm under the transconductor, y sits
+near the diode and the worst sample fell to 13.4 mV. The loop's crossover rose with it, so Cy went from
+8 to 14 pF. The project's own rows hold the error within 25 mV.
 
 ## Input short too resistive at ss_cold
 

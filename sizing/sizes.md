@@ -39,10 +39,10 @@ The tail's saturation voltage is 0.171 V by the estimate, above the 0.12 V of ro
 | XMPT | error amplifier tail | pmos | 2 | 1 | 1 | 2.00 | 6.00 | 10.5 | 21.0 | 0.484 | 0.207 | 7184 |
 | XMP1, XMP2 | error amplifier pair | pmos | 4 | 2 | 1 | 1.00 | 3.01 | 13.8 | 13.8 | 0.426 | 0.171 | 22883 |
 | XMN1, XMN2 | error amplifier mirror | nmos | 2 | 8 | 1 | 1.00 | 6.04 | 10.6 | 10.6 | 0.351 | 0.207 | 5698 |
-| XMNS | transconductor | nmos | 20 | 1 | 2 | 20.0 | 1.61 | 16.9 | 338 | 0.326 | 0.148 | 149 |
+| XMNS | transconductor | nmos | 20 | 1 | 2 | 20.0 | 1.61 | 16.9 | 338 | 0.315 | 0.148 | 149 |
 | XMPD | cmfb diode | pmos | 10 | 0.5 | 1 | 20.0 | 5.96 | 10.3 | 206 | 0.498 | 0.207 | 435 |
 
-Each side of the error amplifier's pair has gm 13.8 uS, and 100 kOhm of degeneration brings it to 5.8 uS. The tail slews y at 0.25 V/us. The transconductor's source sits 0.10 V up on its degeneration, so y rests near 0.426 V. The steered loads in the OTA are 23 times the cmfb diode.
+Each side of the error amplifier's pair has gm 13.8 uS, and 100 kOhm of degeneration brings it to 5.8 uS. The tail slews y at 0.14 V/us. The transconductor's source sits 0.05 V up on its degeneration, so y rests near 0.365 V. The steered loads in the OTA are 23 times the cmfb diode.
 
 ## Bias (zifamp_bias)
 
@@ -98,8 +98,8 @@ The drawn columns are read from spice/.
 | XRD1, XRD2 | pair degeneration | 100 kOhm | 0.5 | 196.65 | 196.65 | 100 kOhm |
 | XRA1, XRA2, XRA3, XRA4, XRB1 | sense divider | 100 kOhm | 0.5 | 196.65 | 196.65 | 100 kOhm |
 | XRR1, XRR2 | reference divider | 100 kOhm | 0.5 | 196.65 | 196.65 | 100 kOhm |
-| XRSD | transconductor degeneration | 5 kOhm | 0.5 | 9.57 | 9.57 | 5 kOhm |
-| XCY | dominant pole | 8.01 pF | 73 | 73 | 73 | 8.01 pF |
+| XRSD | transconductor degeneration | 2.5 kOhm | 0.5 | 4.65 | 4.65 | 2.501 kOhm |
+| XCY | dominant pole | 14.1 pF | 97 | 97 | 96.5 | 14 pF |
 | XRB | gate shift | 15 kOhm | 0.5 | 29.26 | 29.26 | 15 kOhm |
 | XRIP, XRIN, XRFP1, XRFP2, XRFP3, XRFP4, XRFN1, XRFN2, XRFN3, XRFN4 | network unit | 1 kOhm | 2 | 7.47 | 7.47 | 1 kOhm |
 
