@@ -41,8 +41,8 @@ CASCODE_GATE_A = 10e-6  # one bias unit across the 15 kohm shift
 
 # ota pair and loads
 PAIR_A = TAIL_A / 2
-PAIR_DENSITY = 0.6e-6  # moderate inversion, for gm1 without a wide gate at gp and gn
-PAIR_LENGTH_UM = 1.0  # lambda 0.07 /V instead of 0.12 /V at 0.5 um, for stage 1's gain
+PAIR_DENSITY = 0.4e-6  # moderate inversion, for gm1 without too wide a gate at gp and gn
+PAIR_LENGTH_UM = 1.5  # ro for stage 1's gain; at 2 um the gate capacitance at gp and gn cost 20 degrees of margin
 GM1_MIN_S = 1.25e-3  # 1 mS at ss_hot after the 20 % loss there
 LOAD_LENGTH_UM = 2.0  # low vth for a 0.4 V common mode, and gate area against flicker noise
 LOAD_DENSITY = 3.75e-6  # 120 uA in 32 um, which lifts stage 1's common mode to 0.42 V for the cascode's room
@@ -62,7 +62,7 @@ STAGE2_RATIO = 5  # 600 uA for gm2 near 6 mS, mirrored from the loads at the sam
 CMFB_DIODE_A = 20e-6  # transconductor current at its balance point
 CMFB_DIODE_DENSITY = 2e-6  # at l=0.5u, so 23 steered fingers carry 460 uA
 STEERED_RATIO = 23  # fixed and steered loads together carry about stage 2's current
-CC_F = 3.6e-12  # gm1 / (2 pi Cc) above 40 MHz at ss_hot
+CC_F = 4.05e-12  # ugf near 85 MHz at ff_cold for the phase margin, above 40 MHz at ss_hot
 RZ_OHM = 300.0  # above 1/gm2, so the zero sits in the left half plane
 WIDE_RPPD_UM = 2.0  # contact and width errors stay small on the resistors that set a ratio or a zero
 NETWORK_OHM = 5.1e3  # Rf plus Rin plus the 100 ohm source, loading each output
@@ -125,7 +125,7 @@ by 0.5 um at 75 uA a side, the tail 1060 um by 0.5 um for 150 uA, the loads 14.5
 86.8 um by 0.5 um at 450 uA, with a PMOS stage 2 load of 321 um by 1 um, Cc of 3.98 pF and a trim unit of \
 1.22 um by 8 um.
 
-Simulation moved the circuit away from it, and the rules changed with it. The pair moved to l=1 um for \
+Simulation moved the circuit away from it, and the rules changed with it. The pair moved to l=1.5 um for \
 stage 1's gain, and its current rose to 120 uA a side to lower its noise. The NMOS loads and stage 2 \
 moved to l=2 um, where the larger gate area lowers flicker noise and ro rises. The tail was sized for weak \
 inversion inside 0.12 V, which made it 1060 um wide. It is now sized by the same 1 uA/um at l=0.5 um as the \

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN_DIR = ROOT / "build" / "sizing"
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
+LENGTHS_UM = (0.13, 0.25, 0.5, 1.0, 1.5, 2.0, 4.0, 8.0)
 WIDTH_UM = 1.0
 TEMPERATURE_C = 27.0
 SUPPLY_V = 1.2

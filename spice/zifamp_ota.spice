@@ -9,15 +9,15 @@ XMPB ib ib vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=2
 XMPT tail ib vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ 240 uA at the diode's density; 0.20 V across it at ss_cold in the openloop bench
 
 * input pair, body tied to its source
-XMP1 x1 gp tail tail sg13_lv_pmos w=200u l=1u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ 120 uA a side at 0.6 uA/um, moderate inversion (IC 3.6 from n 1.23, K_n 83 uA/V2): gm1 1.54 mS estimated, 1.65 mS simulated at tt; lambda 0.07/V at l=1u for stage 1's gain
-XMP2 x2 gn tail tail sg13_lv_pmos w=200u l=1u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+XMP1 x1 gp tail tail sg13_lv_pmos w=300u l=1.5u ng=30 as=60p ad=57p ps=332u pd=311.4u $ 120 uA a side at 0.4 uA/um, moderate inversion (IC 3.6 from n 1.22, K_n 84 uA/V2): gm1 1.55 mS estimated, 1.66 mS simulated at tt; l=1.5u (lambda 0.05/V) for stage 1's gain, as l=2u cost 20 degrees of phase margin
+XMP2 x2 gn tail tail sg13_lv_pmos w=300u l=1.5u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
 * cascoded nmos loads; gates follow stage 1's own common mode through rsense
 XMN5 x1 vcasc trimp vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ 1.5 uA/um at l=0.5u keeps its vds,sat at 0.13 V (tt), so the load below it keeps 0.26 V against its 0.21 V
 XMN6 x2 vcasc trimn vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 XMN3 trimp cm1 vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 3.75 uA/um; vth 0.23 V at l=2u puts vgs, and so stage 1's output common mode, at 0.42 V (tt); 64 um2 keeps its flicker noise below the pair's
 XMN4 trimn cm1 vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XRS1 x1 cm1 vss rppd w=0.5u l=590.49u $ 300 kohm, 2.5 times the pair's ro of 1/(0.07/V * 120 uA)
+XRS1 x1 cm1 vss rppd w=0.5u l=590.49u $ 300 kohm, 1.9 times the pair's ro of 1/(0.053/V * 120 uA)
 XRS2 x2 cm1 vss rppd w=0.5u l=590.49u
 
 * cascode gate, one load's vgs plus 10 uA across 17 kohm
@@ -34,9 +34,9 @@ XMP12 outn cmfb vdd vdd sg13_lv_pmos w=230u l=0.5u ng=23 as=45.2p ad=45.2p ps=24
 XMP13 outp cmfb vdd vdd sg13_lv_pmos w=230u l=0.5u ng=23 as=45.2p ad=45.2p ps=249u pd=249u
 
 * miller compensation
-XCC1 x1 z1 cap_cmim w=49u l=49u $ 3.6 pF at 1.5 fF/um2; gm1/(2 pi cc) 68 MHz estimated, ugf 65 MHz simulated at tt and 49 MHz at ss_hot
+XCC1 x1 z1 cap_cmim w=52u l=52u $ 4.06 pF at 1.5 fF/um2; gm1/(2 pi cc) 61 MHz estimated, ugf 60 MHz simulated at tt and 46 MHz at ss_hot
 XRZ1 z1 outn vss rppd w=2u l=2.05u $ 300 ohm, above 1/gm2 so the zero sits in the left half plane
-XCC2 x2 z2 cap_cmim w=49u l=49u
+XCC2 x2 z2 cap_cmim w=52u l=52u
 XRZ2 z2 outp vss rppd w=2u l=2.05u
 
 * estimated wire loads

@@ -258,14 +258,14 @@ def test_sizes_known_answers():
     result = synthetic()
     ota = result["zifamp_ota"]
 
-    # pmos l=1u: n 1.22, K_n 83 uA/V2, 120 uA in 200/1 gives IC 3.63 and gm/Id 12.8 /V
-    assert within(ota["XMP1"].gm, 1.540e-3, 0.005)
+    # pmos l=1.5u: n 1.22, K_n 84 uA/V2, 120 uA in 300/1.5 gives IC 3.59 and gm/Id 12.9 /V
+    assert within(ota["XMP1"].gm, 1.547e-3, 0.005)
 
     # nmos l=2u: vth 0.23 V, IC 9.42 at 120 uA in 40/2
     assert abs(ota["XMN3"].vgs - 0.4444) < 1e-3
     assert within(ota["XMN8"].current, 600e-6 * math.exp(0.27 * (0.6 - ota.notes["load_drain"])), 1e-9)
     assert within(ota["XMN8"].current, 664.6e-6, 0.005)
-    assert within(ota.notes["ugf"], 1.540e-3 / (2 * math.pi * 3.6096e-12), 0.005)
+    assert within(ota.notes["ugf"], 1.547e-3 / (2 * math.pi * 4.0643e-12), 0.005)
     assert within(result["zifamp_trim"].notes["lsb"], 0.531e-3, 0.01)
     assert within(result["zifamp_comp"].notes["area"], 2 * (3.9 / 1.13) ** 2, 1e-9)
     assert within(result["zifamp_fbnet"].notes["short_ohm"], 51.9, 0.02)
@@ -275,10 +275,10 @@ def test_sizes_follow_the_rules():
     result = synthetic()
     ota, cmfb = result["zifamp_ota"], result["zifamp_cmfb"]
     assert (ota["XMPT"].w, ota["XMPT"].ng) == (240.0, 24)
-    assert (ota["XMP1"].w, ota["XMP1"].l, ota["XMP1"].ng) == (200.0, 1.0, 20)
+    assert (ota["XMP1"].w, ota["XMP1"].l, ota["XMP1"].ng) == (300.0, 1.5, 30)
     assert ota["XMN8"].w == 5 * ota["XMN3"].w
     assert ota["XMP12"].w == 23 * cmfb["XMPD"].w
-    assert (ota["XCC1"].w, ota["XCC1"].l) == (49.0, 49.0)
+    assert (ota["XCC1"].w, ota["XCC1"].l) == (52.0, 52.0)
     assert (result["zifamp_trim"]["XMPB"].w, result["zifamp_trim"]["XMPB"].ng) == (24.0, 12)
     assert (result["zifamp_comp"]["XM1"].w, result["zifamp_comp"]["XM1"].ng) == (24.0, 6)
     assert result["zifamp_fbnet"]["XMSH"].ng == 18
@@ -334,13 +334,13 @@ def edited_table(tmp_path, kind, length, column, factor=None):
 
 
 def test_missing_length_raises(tmp_path):
-    table = edited_table(tmp_path, "sg13_lv_pmos", "1", None)
-    with pytest.raises(sizes.SizingError, match="sg13_lv_pmos at l = 1 um"):
+    table = edited_table(tmp_path, "sg13_lv_pmos", "1.5", None)
+    with pytest.raises(sizes.SizingError, match="sg13_lv_pmos at l = 1.5 um"):
         sizes.derive(table)
 
 
 def test_low_gm1_raises(tmp_path):
-    table = edited_table(tmp_path, "sg13_lv_pmos", "1", "k_n_ua_per_v2", 0.25)
+    table = edited_table(tmp_path, "sg13_lv_pmos", "1.5", "k_n_ua_per_v2", 0.25)
     with pytest.raises(sizes.SizingError, match="gm1"):
         sizes.derive(table)
 
