@@ -43,7 +43,8 @@ cases are named as in ``signoff/zifamp.toml``. Results are in ``spec/table.md`` 
      - Cc is multiplied at the output common mode (C_L + 7 Cc), which puts the CM pole at 1.4 to 2 MHz and
        left the CM loop with 24 to 47 degrees.
      - high
-     - The CMFB error amplifier holds the dominant pole at node y (8 pF) with its crossover near 0.3 MHz,
+     - The CMFB error amplifier holds the dominant pole at node y (14 pF) with its crossover at 0.26 to
+       0.47 MHz over the corners,
        and its transconductor into the cmfb diode is degenerated to keep the loop gain down.
      - pm_cmfb at every corner (stability, Tian's method at the cmfb net); startup from both rails.
    * - 5

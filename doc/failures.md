@@ -59,3 +59,10 @@ latch and low-threshold inverters removed the glitch at tt, ss_cold and ff_cold.
 
 In Icarus the calibration logic's flops stayed unknown at time zero with en low from the start, since they
 never saw a falling edge of en. Every output is now gated with en as well, so it reads 0 from time zero.
+
+## Faster CMFB slewing raised the common-mode error
+
+Start-up from the supply rail at ss_hot took 8.0 us, most of it the CMFB's node y slewing on its 2 uA tail
+into 14 pF. A 4 uA tail brought it to 7.0 us, but the degeneration resistors then dropped 0.2 V, and
+their mismatch raised the worst common-mode error of the trim bench's samples at tt from 13.4 to 24.2 mV.
+The tail stays at 2 uA.

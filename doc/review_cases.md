@@ -10,10 +10,10 @@ LSB/2 + 70 uV.
 
 | corner | target (LSB) | LSB (uV) | pre-trim (uV) | code | \|Vos\| after (uV) | limit (uV) | result |
 |---|---|---|---|---|---|---|---|
-| tt | 7.98 | 506.2 | 4020.1 | 8 | 26.9 | 323.1 | met |
-| ss_cold | 7.98 | 454.5 | 3614.3 | 8 | 19.5 | 297.3 | met |
-| tt | 8.02 | 506.2 | 4040.2 | 8 | 6.8 | 323.1 | met |
-| ss_cold | 8.02 | 454.5 | 3632.4 | 8 | 1.4 | 297.3 | met |
+| tt | 7.98 | 503.9 | 4005.5 | 8 | 24.0 | 322.0 | met |
+| ss_cold | 7.98 | 451.9 | 3595.2 | 8 | 17.3 | 295.9 | met |
+| tt | 8.02 | 503.9 | 4025.6 | 8 | 3.9 | 322.0 | met |
+| ss_cold | 8.02 | 451.9 | 3613.3 | 8 | 0.7 | 295.9 | met |
 
 ## Comparator alone
 
@@ -22,3 +22,19 @@ The comparator bench at 1.08 V deciding +1 mV and then -1 mV at 0.6 V common mod
 | corner | +1 mV (ns) | -1 mV (ns) | both right | result |
 |---|---|---|---|---|
 | ss_cold | 2.5 | 2.4 | 1 | met |
+
+## Input pair headroom
+
+The openloop bench at both ends of the mixer's common-mode range. The pair must keep 0.15 V from
+source to drain and the tail 0.12 V, with the open-loop gain at least 55 dB.
+
+| corner | vicm (V) | pair vsd (V) | tail vsd (V) | A0 (dB) | result |
+|---|---|---|---|---|---|
+| tt | 0.2 | 0.321 | 0.459 | 60.4 | met |
+| tt | 0.3 | 0.399 | 0.382 | 62.1 | met |
+| ss_cold | 0.2 | 0.342 | 0.276 | 62.3 | met |
+| ss_cold | 0.3 | 0.422 | 0.200 | 63.9 | met |
+| ss_hot | 0.2 | 0.304 | 0.321 | 58.2 | met |
+| ss_hot | 0.3 | 0.384 | 0.245 | 60.2 | met |
+| ff_cold | 0.2 | 0.328 | 0.603 | 62.1 | met |
+| ff_cold | 0.3 | 0.406 | 0.526 | 63.7 | met |
