@@ -162,7 +162,7 @@ class Device:
 
     @property
     def file(self):
-        # helper subcircuits such as zifamp_trim_unit live in their block's file
+        # inner subcircuits such as zifamp_trim_unit live in their block's file
         return SPICE_DIR / ("_".join(self.cell.split("_")[:2]) + ".spice")
 
 

@@ -66,3 +66,10 @@ Start-up from the supply rail at ss_hot took 8.0 us, most of it the CMFB's node 
 into 14 pF. A 4 uA tail brought it to 7.0 us, but the degeneration resistors then dropped 0.2 V, and
 their mismatch raised the worst common-mode error of the trim bench's samples at tt from 13.4 to 24.2 mV.
 The tail stays at 2 uA.
+
+## A small common-mode error read as a unit error
+
+`make demo` failed on its first mismatch sample: the function bench printed vcm_err_mv = 0.09, and
+signoff took so small a value against a 25 mV limit for a figure printed without its prefix, so the row
+was not measured. Every bench that prints vcm_err_mv, and the comparator bench for its offset, now lists
+those figures in as_printed.
