@@ -37,9 +37,15 @@ let vcm_err_mv = abs((vcm_end + vcmn_end) / 2 - vref_end) * 1e3
 
 * signed trim code, positive when the magnitude goes to trimp
 let n = length(time) - 1
-let half_vdd = v(vdd)[n] / 2
-let magnitude = 16 * (v(t4)[n] gt half_vdd) + 8 * (v(t3)[n] gt half_vdd) + 4 * (v(t2)[n] gt half_vdd) + 2 * (v(t1)[n] gt half_vdd) + (v(t0)[n] gt half_vdd)
-let trim_code = magnitude * (1 - 2 * (v(t5)[n] gt half_vdd))
+let code_bits = vector(6)
+let code_bits[0] = v(t5)[n]
+let code_bits[1] = v(t4)[n]
+let code_bits[2] = v(t3)[n]
+let code_bits[3] = v(t2)[n]
+let code_bits[4] = v(t1)[n]
+let code_bits[5] = v(t0)[n]
+let code_threshold = v(vdd)[n] / 2
+.include measure_code.inc
 
 * last time either output leaves 1 % of its final value
 let settle_a = v(outp)

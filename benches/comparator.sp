@@ -37,39 +37,35 @@ tran 0.1n 8.2u 0 2n
 let vddv = v(vdd)[0]
 let vh = vddv/2
 
-* decisions at +1 mV and -1 mV
-* q is forced past vdd/2 at the end of each evaluate phase, so the time measures cannot fail, and a
-* missed or wrong decision reads as the whole 250 ns
+* decisions at +1 mV and -1 mV, each within the 250 ns evaluate phase and read 10 ns before it ends
 meas tran tclkp when v(clk)=$&vh rise=2
 meas tran tclkn when v(clk)=$&vh rise=3
-meas tran qbefore find v(q) at=$&tclkp
-let tendp = tclkp + 240n
-let tendn = tclkn + 240n
-meas tran qafterp find v(q) at=$&tendp
-meas tran qaftern find v(q) at=$&tendn
-let tlimp = tclkp + 250n
-let tlimn = tclkn + 250n
-let qrise = (time le tlimp)*(qbefore lt vh)*v(q) + (time gt tlimp)*vddv
-let qfall = (time le tlimn)*(qafterp gt vh)*(vddv - v(q)) + (time gt tlimn)*vddv
-meas tran tqp when qrise=$&vh rise=1 from=$&tclkp
-meas tran tqn when qfall=$&vh rise=1 from=$&tclkn
-let t_dec_pos_ns = (tqp - tclkp)*1e9
-let t_dec_neg_ns = (tqn - tclkn)*1e9
-let dec_ok = (qbefore lt 0.1*vddv)*(qafterp gt 0.9*vddv)*(qaftern lt 0.1*vddv)
+let decide_q = v(q)
+let decide_high = vddv
+let decide_window = 250n
+let decide_read = 240n
+let decide_edge = tclkp
+let decide_rise = 1
+.include measure_decide.inc
+let t_dec_pos_ns = decide_time*1e9
+let dec_ok_pos = decide_ok
+let decide_edge = tclkn
+let decide_rise = 0
+.include measure_decide.inc
+let t_dec_neg_ns = decide_time*1e9
+let dec_ok = dec_ok_pos*decide_ok
 
-* offset from the ramp
-* q is watched from half a cycle after the first ramp decision, so an offset beyond the ramp reads as
-* -14.75 mV or +15 mV
-let tper = 100n
+* offset from the ramp, one decision each 100 ns from the fourth clock edge on. an offset beyond the ramp
+* reads as -14.75 mV or +15 mV
 meas tran tramp when v(clk)=$&vh rise=4
-let twatch = tramp + tper/2
-let tlimo = tramp + 60*tper
-let qramp = (time ge twatch)*(time le tlimo)*v(q) + (time gt tlimo)*vddv
-meas tran tflip when qramp=$&vh rise=1 from=$&tramp
-let tdecide = tramp + floor((tflip - tramp)/tper)*tper
-let vdiff = v(inp) - v(inn)
-meas tran vdecide find vdiff at=$&tdecide
-let vos_mv = vdecide*1e3
+let flip_q = v(q)
+let flip_input = v(inp) - v(inn)
+let flip_high = vddv
+let flip_edge = tramp
+let flip_period = 100n
+let flip_edges = 60
+.include measure_flip.inc
+let vos_mv = flip_level*1e3
 let vos_abs_mv = abs(vos_mv)
 
 print t_dec_pos_ns

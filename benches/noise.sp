@@ -35,14 +35,26 @@ noise v(outp,outn) vd dec 20 10k 10meg
 setplot noise1
 
 * 20 points a decade from 10 kHz put 100 kHz at index 20 and 1 MHz at index 40
-let f_100khz = frequency[20]
-let f_1mhz = frequency[40]
-let vn_100khz_nv = inoise_spectrum[20] * 1e9
-let vn_1mhz_nv = inoise_spectrum[40] * 1e9
+let spot_spectrum = inoise_spectrum
+let spot_index = 20
+let spot_hz = 100k
+.include measure_spot.inc
+let f_100khz = spot_frequency
+let vn_100khz_nv = spot_value * 1e9
+let spot_index = 40
+let spot_hz = 1meg
+.include measure_spot.inc
+let f_1mhz = spot_frequency
+let vn_1mhz_nv = spot_value * 1e9
 print f_100khz f_1mhz vn_1mhz_nv vn_100khz_nv
+
 noise v(chk) ichk lin 3 0.9meg 1.1meg
 setplot noise3
-let rppd_1k_nv = onoise_spectrum[1] * 1e9
+let spot_spectrum = onoise_spectrum
+let spot_index = 1
+let spot_hz = 1meg
+.include measure_spot.inc
+let rppd_1k_nv = spot_value * 1e9
 print rppd_1k_nv
 .endc
 .end

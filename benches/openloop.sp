@@ -28,10 +28,7 @@ CLn outn 0 1p
 op
 let vsd_p = v(xcore.xota.tail) - v(xcore.xota.x1)
 let vsd_n = v(xcore.xota.tail) - v(xcore.xota.x2)
-let vsd_pair_min_v = vsd_p
-if vsd_n < vsd_p
-  let vsd_pair_min_v = vsd_n
-end
+let vsd_pair_min_v = min(vsd_p, vsd_n)
 let v_tail_v = v(xcore.xota.tail)
 let vsd_tail_v = v(vdd) - v(xcore.xota.tail)
 print vsd_pair_min_v v_tail_v vsd_tail_v

@@ -37,17 +37,17 @@ alter @idp[acmag] = 0.5
 alter @idn[acmag] = 0.5
 alter @idn[acphase] = 180
 ac dec 20 1k 1g
-let tv = -(ac1.v(outp) - ac1.v(outn)) / (ac1.v(outpl) - ac1.v(outnl))
-let idrv = ac2.i(vdp) - ac2.i(vdn)
-let ti = -idrv / (1 - idrv)
-let tdm = (tv * ti - 1) / (tv + ti + 2)
-let tdm_db = db(tdm)
-let tdm_ph = 180 / pi * cph(tdm)
-meas ac f_dm_hz when tdm_db=0 fall=1
-meas ac ph_dm find tdm_ph when tdm_db=0 fall=1
-let pm_dm_deg = 180 + ph_dm
-let f_dm_mhz = f_dm_hz / 1e6
+
+* differential loop, unit differential current injected
+let loop_vdrive = ac1.v(outp) - ac1.v(outn)
+let loop_vload = ac1.v(outpl) - ac1.v(outnl)
+let loop_idrive = ac2.i(vdp) - ac2.i(vdn)
+let loop_iload = 1 - loop_idrive
+.include measure_loop.inc
+let pm_dm_deg = loop_pm_deg
+let f_dm_mhz = loop_f0_hz / 1e6
 print pm_dm_deg f_dm_mhz
+
 alter @idp[acmag] = 0
 alter @idn[acmag] = 0
 alter @vc[acmag] = 1
@@ -55,16 +55,16 @@ ac dec 20 1 1g
 alter @vc[acmag] = 0
 alter @ic[acmag] = 1
 ac dec 20 1 1g
-let tvc = -ac3.v(cmfb) / ac3.v(cmfbl)
-let tic = -ac4.i(vc) / (1 - ac4.i(vc))
-let tcm = (tvc * tic - 1) / (tvc + tic + 2)
-let tcm_db = db(tcm)
-let tcm_ph = 180 / pi * cph(tcm)
-meas ac f_cm_hz when tcm_db=0 fall=1
-meas ac ph_cm find tcm_ph when tcm_db=0 fall=1
-meas ac t_cm_dc_db find tcm_db at=1
-let pm_cm_deg = 180 + ph_cm
-let f_cm_mhz = f_cm_hz / 1e6
-print pm_cm_deg f_cm_mhz
+
+* common-mode loop
+let loop_vdrive = ac3.v(cmfb)
+let loop_vload = ac3.v(cmfbl)
+let loop_idrive = ac4.i(vc)
+let loop_iload = 1 - loop_idrive
+.include measure_loop.inc
+let pm_cm_deg = loop_pm_deg
+let f_cm_mhz = loop_f0_hz / 1e6
+let t_cm_dc_db = loop_dc_db
+print pm_cm_deg f_cm_mhz t_cm_dc_db
 .endc
 .end

@@ -37,23 +37,18 @@ let cm0 = op1.cm0
 let vosp = op2.vosp
 let cmp = op2.cmp
 let vos_pre_uv = abs(vos0) * 1e6
-let lsb_uv = abs(vosp - vosn) / 62 * 1e6
 
-* reach on the side that opposes the pre-trim offset
-let reach = abs(vosn - vos0)
-if abs(vosp - vos0) gt reach
-  let reach = abs(vosp - vos0)
-end
-if vos0 * (vosp - vos0) lt 0
-  let reach = abs(vosp - vos0)
-end
-if vos0 * (vosn - vos0) lt 0
-  let reach = abs(vosn - vos0)
-end
-let cover = abs(vos0) / reach
+* lsb from the ends, reach on the side that opposes the pre-trim offset
+let cover_vos0 = vos0
+let cover_vos_plus = vosp
+let cover_vos_minus = vosn
+.include measure_cover.inc
+let lsb_uv = abs(cover_lsb) * 1e6
 let vcm_err_mv = abs(cm0) * 1e3
 let vos_signed_uv = vos0 * 1e6
-print vos_pre_uv lsb_uv cover vcm_err_mv vos_signed_uv
+print vos_pre_uv
+print lsb_uv cover
+print vcm_err_mv vos_signed_uv
 let vcm_err_mv = abs(cmp) * 1e3
 print vcm_err_mv
 let vcm_err_mv = abs(cmn) * 1e3

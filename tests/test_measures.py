@@ -54,7 +54,7 @@ def fourier_bad(tmp_path_factory):
 def test_benches_include_the_snippets():
     for bench, snippet in (("calibrate", "measure_settle.inc"), ("startup", "measure_settle.inc"),
                            ("hd3", "measure_fourier.inc")):
-        assert INCLUDE.findall((BENCHES / f"{bench}.sp").read_text()) == [snippet]
+        assert INCLUDE.findall((BENCHES / f"{bench}.sp").read_text()).count(snippet) == 1
 
 
 def test_settle_known_times(settle):

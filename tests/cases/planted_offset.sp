@@ -35,9 +35,15 @@ meas tran vos_end avg vin_net from=23u to=24u
 let vos_pre_uv = abs(vos_pre) * 1e6
 let vos_total_uv = abs(vos_end) * 1e6
 let n = length(time) - 1
-let half_vdd = v(vdd)[n] / 2
-let magnitude = 16 * (v(t4)[n] gt half_vdd) + 8 * (v(t3)[n] gt half_vdd) + 4 * (v(t2)[n] gt half_vdd) + 2 * (v(t1)[n] gt half_vdd) + (v(t0)[n] gt half_vdd)
-let trim_code = magnitude * (1 - 2 * (v(t5)[n] gt half_vdd))
+let code_bits = vector(6)
+let code_bits[0] = v(t5)[n]
+let code_bits[1] = v(t4)[n]
+let code_bits[2] = v(t3)[n]
+let code_bits[3] = v(t2)[n]
+let code_bits[4] = v(t1)[n]
+let code_bits[5] = v(t0)[n]
+let code_threshold = v(vdd)[n] / 2
+.include ../../benches/measure_code.inc
 let done_end = v(done)[n] / v(vdd)[n]
 print vos_pre_uv vos_total_uv trim_code done_end
 .endc

@@ -1,0 +1,127 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measures_common import run_case  # noqa: E402
+from test_measures import BENCHES, INCLUDE  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "measures_loop"
+
+OPENLOOP_OP = re.compile(r"^op\n(.*?^print [^\n]*\n)", re.M | re.S)
+HEADROOM_MARK = "* open-loop bench operating-point figures\n"
+HEADROOM_PARAMS = ".param vx1=0.40 vx2=0.45"
+
+
+def two_pole(gain, pole1_hz, pole2_hz):
+    # |T| = 1 is a quadratic in f squared
+    a = 1 / (pole1_hz * pole2_hz) ** 2
+    b = 1 / pole1_hz**2 + 1 / pole2_hz**2
+    c = 1 - gain**2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossover / pole1_hz) + math.atan(crossover / pole2_hz))
+    return crossover, margin
+
+
+def run_headroom(folder, params=HEADROOM_PARAMS, drop=None):
+    lines = OPENLOOP_OP.search((BENCHES / "openloop.sp").read_text()).group(1)
+    text = (CASES / "headroom.sp").read_text().replace(HEADROOM_MARK, lines).replace(HEADROOM_PARAMS, params)
+    if drop:
+        text = text.replace(drop, "")
+    source = folder / "case"
+    source.mkdir()
+    (source / "headroom.sp").write_text(text)
+    return run_case(source / "headroom.sp", folder)
+
+
+@pytest.fixture(scope="module")
+def loop(tmp_path_factory):
+    return run_case(CASES / "loop.sp", tmp_path_factory.mktemp("loop"))
+
+
+@pytest.fixture(scope="module")
+def loop_bad(tmp_path_factory):
+    return run_case(CASES / "loop_bad.sp", tmp_path_factory.mktemp("loop_bad"))
+
+
+@pytest.fixture(scope="module")
+def spot(tmp_path_factory):
+    return run_case(CASES / "spot.sp", tmp_path_factory.mktemp("spot"))
+
+
+def test_benches_include_the_snippets():
+    assert INCLUDE.findall((BENCHES / "stability.sp").read_text()) == ["measure_loop.inc"] * 2
+    assert INCLUDE.findall((BENCHES / "noise.sp").read_text()) == ["measure_spot.inc"] * 3
+
+
+def test_loop_differential_known_margin(loop):
+    figures, log = loop
+    crossover, margin = two_pole(100, 100e3, 10e6)
+    assert figures["dm_pm_deg"] == [pytest.approx(margin, abs=0.1)], log
+    assert figures["dm_f0_hz"] == [pytest.approx(crossover, rel=3e-3)], log
+    assert figures["dm_dc_db"] == [pytest.approx(40.0, abs=0.01)], log
+
+
+def test_loop_single_ended_known_margin(loop):
+    figures, log = loop
+    crossover, margin = two_pole(1000, 1e3, 2e6)
+    assert figures["cm_pm_deg"] == [pytest.approx(margin, abs=0.1)], log
+    assert figures["cm_f0_hz"] == [pytest.approx(crossover, rel=3e-3)], log
+    assert figures["cm_dc_db"] == [pytest.approx(60.0, abs=0.01)], log
+
+
+def test_loop_positive_feedback_gives_no_margin(loop):
+    figures, log = loop
+    assert figures["positive_t_start"] == [pytest.approx(-1000, rel=1e-3)], log
+    assert "positive_pm_deg" not in figures, log
+
+
+def test_loop_reversed_probes_give_no_margin(loop):
+    figures, log = loop
+    # probes turned against the signal read -T / (1 + 2 T), below unity and negative
+    assert figures["reversed_t_start"] == [pytest.approx(-1000 / 2001, rel=1e-3)], log
+    assert "reversed_pm_deg" not in figures, log
+    assert log.count("error: measure_loop found no negative feedback") == 2
+
+
+def test_loop_missing_or_garbled_input_fails(loop_bad):
+    figures, log = loop_bad
+    for case in ("missing_iload", "short_vload", "zero_vload", "no_crossover"):
+        assert case not in figures, log
+    assert log.count("error: measure_loop needs") == 2
+    assert log.count("error: measure_loop found no negative feedback") == 1
+    assert log.count("error: measure_loop found no crossover") == 1
+    assert figures["repaired"] == [pytest.approx(two_pole(1000, 1e3, 2e6)[1], abs=0.1)], log
+
+
+@pytest.mark.parametrize("params", [HEADROOM_PARAMS, ".param vx1=0.45 vx2=0.40"])
+def test_openloop_least_pair_room_in_both_orders(tmp_path, params):
+    figures, log = run_headroom(tmp_path, params)
+    assert figures["vsd_pair_min_v"] == [pytest.approx(0.33, abs=1e-9)], log
+    assert figures["v_tail_v"] == [pytest.approx(0.78, abs=1e-9)], log
+    assert figures["vsd_tail_v"] == [pytest.approx(0.42, abs=1e-9)], log
+
+
+def test_openloop_missing_drain_fails(tmp_path):
+    figures, log = run_headroom(tmp_path, drop="Vx2 x2 0 {vx2}\n")
+    assert "vsd_pair_min_v" not in figures, log
+
+
+def test_spot_known_values(spot):
+    figures, log = spot
+    root_4ktr = math.sqrt(4 * 1.380649e-23 * 300.15 * 1e3)
+    assert figures["f_100khz"] == [pytest.approx(100e3, rel=1e-9)], log
+    assert figures["at_100khz"] == [pytest.approx(root_4ktr / math.sqrt(2), rel=2e-3)], log
+    assert figures["f_1mhz"] == [pytest.approx(1e6, rel=1e-9)], log
+    assert figures["at_1mhz"] == [pytest.approx(root_4ktr / math.sqrt(101), rel=2e-3)], log
+    assert figures["coarse_1mhz"] == [pytest.approx(root_4ktr / math.sqrt(101), rel=2e-3)], log
+
+
+def test_spot_wrong_frequency_or_garbled_input_fails(spot):
+    figures, log = spot
+    for case in ("index_off", "past_sweep", "short_spectrum", "coarse_100khz", "missing"):
+        assert case not in figures, log
+    assert log.count("error: measure_spot") == 5

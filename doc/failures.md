@@ -73,3 +73,12 @@ The tail stays at 2 uA.
 signoff took so small a value against a 25 mV limit for a figure printed without its prefix, so the row
 was not measured. Every bench that prints vcm_err_mv, and the comparator bench for its offset, now lists
 those figures in as_printed.
+
+## Phase margins read optimistic
+
+The stability bench first took the current-injection ratio of Tian's method with the wrong sign for the way
+its probes are wired. On an ideal loop whose loop gain is 66.7 at DC the old sign gave 204, and the
+bench's margins came out about 8 degrees high (81 against 73 degrees for the differential loop at tt). The
+combination now lives in benches/measure_loop.inc, whose tests check it against two-pole loops with
+known margins. The worst margins are 69.7 degrees (differential) and 77.0 degrees (common mode), both at
+ff_cold.
