@@ -59,8 +59,8 @@ yet and are listed in signoff/pending.
 | Pre-trim OTA offset over the trim reach on the side that opposes it (the trim range covers every sample) | at most 1 | 0.077138 | ratio | ff_cold sample 10 | 0.0051615 | 0.077138 | met on the schematic |
 | Open-loop DC gain, loaded by the feedback network and 1 pF per side, across the input common-mode range | at least 55 | 58.16 | dB | ss_hot vicm=0.2 | 58.16 | 63.89 | met on the schematic |
 | Open-loop unity-gain frequency (extracted core) | at least 30 | 45.275 | MHz | ss_hot | 45.275 | 84.13 | met on the schematic |
-| Phase margin of the differential loop at gain 4 | at least 55 | 76.996 | deg | ff_cold | 76.996 | 84.24 | met on the schematic |
-| Phase margin of the common-mode feedback loop | at least 55 | 82.707 | deg | ff_cold | 82.707 | 85.277 | met on the schematic |
+| Phase margin of the differential loop at gain 4 | at least 55 | 69.67 | deg | ff_cold | 69.67 | 75.946 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 55 | 76.997 | deg | ff_cold | 76.997 | 81.217 | met on the schematic |
 | From enable to calibration done and both outputs settled within 1% of their final values | at most 50 | 19.652 | us | ss_hot | 19.508 | 19.652 | met on the schematic |
 | Supply current while amplifying, typical | at most 3 | 1.9025 | mA | tt | 1.9025 | 1.9025 | met on the schematic |
 | Whole circuit with its logic: powers up, calibrates, then amplifies a 1 MHz tone by 4 (+-3%) | at least 3.88, at most 4.12 | 3.9736 | V/V | tt | 3.9736 | 3.9736 | met on the schematic |
