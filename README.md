@@ -99,7 +99,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 which holds the rows not met yet and the parts not built yet (model, logic bench, flow, layout, planted
 faults).
 
-`.ci/run` on a fresh clone with an empty HOME took 3 min 42 s of wall time on 8 cores, of which
+`.ci/run` on a fresh clone with an empty HOME took 3 min 21 s of wall time on 8 cores, of which
 about 3 min is `signoff run` and the rest is setting up the Python environment.
 
 ## Files
