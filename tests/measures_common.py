@@ -1,6 +1,18 @@
+import re
 import subprocess
+from pathlib import Path
 
-from test_measures import FIGURE, NGSPICE, inline
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+NGSPICE = "/usr/local/bin/ngspice"
+
+INCLUDE = re.compile(r"^[ \t]*\.include[ \t]+(measure_\w+\.inc)[ \t]*$", re.M)
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def inline(text):
+    # signoff inlines every include of a deck, also inside .control
+    return INCLUDE.sub(lambda match: (BENCHES / match.group(1)).read_text().rstrip("\n"), text)
 
 
 def run_case(path, folder):

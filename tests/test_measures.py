@@ -1,34 +1,18 @@
-import re
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-CASES = Path(__file__).resolve().parent / "cases" / "measures"
-NGSPICE = "/usr/local/bin/ngspice"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measures_common import BENCHES, INCLUDE, run_case  # noqa: E402
 
-INCLUDE = re.compile(r"^[ \t]*\.include[ \t]+(measure_\w+\.inc)[ \t]*$", re.M)
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+CASES = Path(__file__).resolve().parent / "cases" / "measures"
 
 NS = 1e-9
 
 
-def inline(text):
-    # signoff inlines every include of a deck, also inside .control
-    return INCLUDE.sub(lambda match: (BENCHES / match.group(1)).read_text().rstrip("\n"), text)
-
-
 def run_deck(name, folder):
-    deck = folder / name
-    deck.write_text(inline((CASES / name).read_text()))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run([NGSPICE, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for key, value in FIGURE.findall(result.stdout):
-        figures.setdefault(key, []).append(float(value))
-    return figures, result.stdout + result.stderr
+    return run_case(CASES / name, folder)
 
 
 @pytest.fixture(scope="module")

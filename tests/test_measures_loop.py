@@ -6,8 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measures_common import run_case  # noqa: E402
-from test_measures import BENCHES, INCLUDE  # noqa: E402
+from measures_common import BENCHES, INCLUDE, run_case  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "measures_loop"
 
