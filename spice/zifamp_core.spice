@@ -2,7 +2,4 @@
 .subckt zifamp_core vdd vss gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb
 Xota vdd vss gp gn outp outn trimp trimn cmfb ib_ota zifamp_ota
 Xcmfb vdd vss outp outn vcmref cmfb ib_cmfb zifamp_cmfb
-
-* estimated wire load
-Cw1 cmfb vss 20f
 .ends zifamp_core

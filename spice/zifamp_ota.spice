@@ -38,9 +38,4 @@ XCC1 x1 z1 cap_cmim w=52u l=52u $ 4.06 pF at 1.5 fF/um2; gm1/(2 pi cc) 61 MHz es
 XRZ1 z1 outn vss rppd w=2u l=2.05u $ 300 ohm, above 1/gm2 so the zero sits in the left half plane
 XCC2 x2 z2 cap_cmim w=52u l=52u
 XRZ2 z2 outp vss rppd w=2u l=2.05u
-
-* estimated wire loads
-Cw1 x1 vss 10f
-Cw2 x2 vss 10f
-Cw3 tail vss 10f
 .ends zifamp_ota
