@@ -1,6 +1,7 @@
 zifamp comparator: decision time at 1 mV and input offset from a slow ramp
 
 .include sg13g2_stdcell.spice
+.include ../spice/zifamp_comp.spice
 
 Vdd vdd 0 {vdd}
 

@@ -5,6 +5,7 @@ zifamp open-loop gain and unity-gain frequency
 .include ../spice/zifamp_bias.spice
 .include ../spice/zifamp_trim.spice
 .include ../spice/zifamp_fbnet.spice
+.include ../spice/zifamp_comp.spice
 .include bench_supplies.inc
 
 * ota inputs broken from the network
@@ -16,7 +17,7 @@ Eacp acp 0 vd 0 0.5
 Eacn acn 0 vd 0 -0.5
 Vd vd 0 dc 0 ac 1
 
-Xcore vdd 0 gpo gno outp outn trimp trimn vcmref ib_ota ib_cmfb zifamp_core
+Xcore vdd 0 gpo gno outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn zifamp_core
 Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
 Xfb 0 inp inn gpn gnn outp outn 0 zifamp_fbnet

@@ -4,6 +4,7 @@ zifamp calibration with a planted offset in series with one ota input
 .include ../../spice/zifamp_bias.spice
 .include ../../spice/zifamp_trim.spice
 .include ../../spice/zifamp_fbnet.spice
+.include ../../spice/zifamp_comp.spice
 .include ../../benches/zifamp_cal_logic.inc
 .include ../../benches/bench_top.inc
 
@@ -16,7 +17,7 @@ Rsp mixp inp 100
 Rsn mixn inn 100
 
 * the blocks of zifamp, with vplant between the network's gp and the ota's
-Xcore vdd 0 gpo gn outp outn trimp trimn vcmref ib_ota ib_cmfb zifamp_core
+Xcore vdd 0 gpo gn outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn zifamp_core
 Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim half t5 t4 t3 t2 t1 t0 trimp trimn zifamp_trim
 Xcomp vdd 0 cclk outp outn q zifamp_comp
