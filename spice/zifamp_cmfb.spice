@@ -17,13 +17,13 @@ XRR2 ref vss vss rppd w=0.5u l=196.65u
 
 * error amplifier, dominant pole at y
 XMPT tail ib vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, 1/5 of the diode
-XRD1 tail s1 vss rppd w=0.5u l=196.65u $ 100 kohm degeneration sets gm near 6 uS while the tail slews y at 0.25 V/us
+XRD1 tail s1 vss rppd w=0.5u l=196.65u $ 100 kohm degeneration sets gm near 6 uS while the tail slews y at 0.2 V/us
 XRD2 tail s2 vss rppd w=0.5u l=196.65u
 XMP1 y sense s1 s1 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ moderate inversion at 1 uA (IC 3), 8 um2 for matching
 XMP2 dm ref s2 s2 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN1 dm dm vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 16 um2, so its mismatch refers to the input at about 1 mV
 XMN2 y dm vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCY y vss cap_cmim w=97u l=97u $ 14 pF puts the crossover near 0.4 MHz
+XCY y vss cap_cmim w=82u l=82u $ 10 pF: crossover 0.39 to 0.75 MHz with 70 degrees or more, and y slews 40 % faster at start-up than with 14 pF
 
 * transconductor into the cmfb diode, degenerated to hold down the loop gain
 XMNS cmfb y sd0 vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 20 uA at its balance point; with 2.5 kohm below it y sits near the mirror diode, which keeps the systematic offset small

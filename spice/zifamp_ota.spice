@@ -13,16 +13,16 @@ XMP1 x1 gp tail tail sg13_lv_pmos w=300u l=1.5u ng=30 as=60p ad=57p ps=332u pd=3
 XMP2 x2 gn tail tail sg13_lv_pmos w=300u l=1.5u ng=30 as=60p ad=57p ps=332u pd=311.4u
 
 * cascoded nmos loads; gates follow stage 1's own common mode through rsense
-XMN5 x1 vcasc trimp vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ 1.5 uA/um at l=0.5u keeps its vds,sat at 0.13 V (tt), so the load below it keeps 0.26 V against its 0.21 V
-XMN6 x2 vcasc trimn vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XMN5 x1 vcasc trimp vss sg13_lv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ 0.75 uA/um at l=0.5u, vds,sat 0.12 V at tt; load and cascode share the loads' vgs less both saturation voltages, so each mV saved here is room
+XMN6 x2 vcasc trimn vss sg13_lv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 XMN3 trimp cm1 vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 3.75 uA/um; vth 0.23 V at l=2u puts vgs, and so stage 1's output common mode, at 0.42 V (tt); 64 um2 keeps its flicker noise below the pair's
 XMN4 trimn cm1 vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XRS1 x1 cm1 vss rppd w=0.5u l=590.49u $ 300 kohm, 1.9 times the pair's ro of 1/(0.053/V * 120 uA)
 XRS2 x2 cm1 vss rppd w=0.5u l=590.49u
 
-* cascode gate, one load's vgs plus 10 uA across 17 kohm
+* cascode gate, one load's vgs plus 10 uA across 13 kohm
 XMPC vcasc ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10 uA
-XRC vcasc vrep vss rppd w=0.5u l=33.2u $ 17 kohm, 0.17 V above the replica
+XRC vcasc vrep vss rppd w=0.5u l=25.32u $ 13 kohm, 0.13 V above the replica: of the shifts from 13 to 21 kohm it gave the most gain at ff, 85 C
 XMN7 vrep vrep vss vss sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ load replica at 3.1 uA/um, near the loads' 3.75 uA/um
 
 * second stage, 5x the loads

@@ -15,19 +15,19 @@ An rppd is R = 260 ohm/sq x L / (W + 0.012 um) + 2 x 35 ohm um / W at tt. The ki
 | XMPB | bias diode | pmos | 20 | 0.5 | 2 | 20.0 | 2.98 | 13.4 | 268 | 0.445 | 0.171 | 435 |
 | XMPT | tail | pmos | 240 | 0.5 | 24 | 240 | 2.98 | 13.4 | 3220 | 0.445 | 0.171 | 36.2 |
 | XMP1, XMP2 | input pair | pmos | 300 | 1.5 | 30 | 120 | 3.61 | 12.9 | 1548 | 0.440 | 0.179 | 158 |
-| XMN5, XMN6 | cascode | nmos | 80 | 0.5 | 8 | 120 | 1.28 | 17.9 | 2143 | 0.374 | 0.142 | 19.9 |
+| XMN5, XMN6 | cascode | nmos | 160 | 0.5 | 16 | 120 | 0.64 | 21.5 | 2579 | 0.338 | 0.126 | 19.9 |
 | XMN3, XMN4 | stage 1 load | nmos | 32 | 2 | 4 | 120 | 11.69 | 8.0 | 961 | 0.440 | 0.256 | 31.1 |
 | XMPC | cascode gate source | pmos | 10 | 0.5 | 1 | 10.0 | 2.98 | 13.4 | 134 | 0.445 | 0.171 | 870 |
 | XMN7 | load replica | nmos | 3.2 | 2 | 1 | 10.0 | 9.74 | 8.7 | 86.5 | 0.420 | 0.241 | 373 |
-| XMN8, XMN9 | stage 2 | nmos | 160 | 2 | 16 | 665 | 11.69 | 8.0 | 5327 | 0.440 | 0.256 | 5.60 |
+| XMN8, XMN9 | stage 2 | nmos | 160 | 2 | 16 | 666 | 11.69 | 8.0 | 5333 | 0.440 | 0.256 | 5.60 |
 | XMP10, XMP11 | stage 2 fixed load | pmos | 150 | 0.5 | 15 | 150 | 2.98 | 13.4 | 2012 | 0.445 | 0.171 | 58.0 |
 | XMP12, XMP13 | stage 2 steered load | pmos | 230 | 0.5 | 23 | 460 | 5.96 | 10.3 | 4738 | 0.498 | 0.207 | 18.9 |
 
 Every PMOS on the ib net runs at 1 uA/um at l=0.5 um, so the tail is 12 times the diode and each ratio is a finger count. gm1 is 1.55 mS against the 1.25 mS that keeps it above 1 mS at ss_hot, and gm1 / (2 pi Cc) is 61 MHz.
 
-The loads' Vgs of 0.440 V sets stage 1's output common mode. The cascode gate sits at the replica's 0.420 V plus 0.17 V, 0.590 V, which leaves 0.216 V on the loads with the cascodes' body effect through n. This is below the loads' saturation voltage of 0.256 V, so the estimate puts them at the edge of saturation, and the openloop bench's gain is the check.
+The loads' Vgs of 0.440 V sets stage 1's output common mode. The cascode gate sits at the replica's 0.420 V plus 0.13 V, 0.550 V, which leaves 0.212 V on the loads with the cascodes' body effect through n. This is below the loads' saturation voltage of 0.256 V, so the estimate puts them at the edge of saturation, and the openloop bench's gain is the check.
 
-Stage 2 is 5 times the loads, 600 uA for equal drain voltages. Its drain at 0.6 V against the loads' 0.22 V adds exp(lambda dVds) = 1.108, so it carries 665 uA with gm2 5.33 mS. The fixed and steered PMOS loads carry 610 uA at the CMFB's balance point, and the CMFB moves the steered part to supply stage 2 and the network. Into ro 5.6 kOhm, the PMOS loads' 14.3 kOhm and the 5.1 kOhm network, stage 2's gain is 12.0 (21.6 dB). Rz is 1.60 times 1/gm2, and the sense resistors are 1.90 times the pair's ro.
+Stage 2 is 5 times the loads, 600 uA for equal drain voltages. Its drain at 0.6 V against the loads' 0.21 V adds exp(lambda dVds) = 1.110, so it carries 666 uA with gm2 5.33 mS. The fixed and steered PMOS loads carry 610 uA at the CMFB's balance point, and the CMFB moves the steered part to supply stage 2 and the network. Into ro 5.6 kOhm, the PMOS loads' 14.3 kOhm and the 5.1 kOhm network, stage 2's gain is 12.0 (21.6 dB). Rz is 1.60 times 1/gm2, and the sense resistors are 1.90 times the pair's ro.
 
 The tail's saturation voltage is 0.171 V by the estimate, above the 0.12 V of room that it must keep at ss_cold. The openloop bench checks that room.
 
@@ -42,7 +42,7 @@ The tail's saturation voltage is 0.171 V by the estimate, above the 0.12 V of ro
 | XMNS | transconductor | nmos | 20 | 1 | 2 | 20.0 | 1.61 | 16.9 | 338 | 0.315 | 0.148 | 149 |
 | XMPD | cmfb diode | pmos | 10 | 0.5 | 1 | 20.0 | 5.96 | 10.3 | 206 | 0.498 | 0.207 | 435 |
 
-Each side of the error amplifier's pair has gm 13.8 uS, and 100 kOhm of degeneration brings it to 5.8 uS. The tail slews y at 0.14 V/us. The transconductor's source sits 0.05 V up on its degeneration, so y rests near 0.365 V. The steered loads in the OTA are 23 times the cmfb diode.
+Each side of the error amplifier's pair has gm 13.8 uS, and 100 kOhm of degeneration brings it to 5.8 uS. The tail slews y at 0.2 V/us. The transconductor's source sits 0.05 V up on its degeneration, so y rests near 0.365 V. The steered loads in the OTA are 23 times the cmfb diode.
 
 ## Bias (zifamp_bias)
 
@@ -69,7 +69,7 @@ Each sink is built from 10 uA units of one 10 um finger. The 15 kOhm resistor pu
 | XMSP, XMSN, XMSD | unit cell switches | pmos | 0.5 | 0.13 | 1 |  |  |  |  |  |  |  |
 | XMSP, XMSN, XMSD | half cell switches | pmos | 0.5 | 0.13 | 1 |  |  |  |  |  |  |  |
 
-The diode is 12 unit fingers of 2 um, so a unit carries 0.833 uA and the half cell, two units in series, half of it. The cascode passes 0.985 of an injected current past the load's ro, so the LSB referred to the input is 0.530 mV at gm1 1.55 mS. With Avt 2.2 mV um a unit's sigma(Vt) is 0.78 mV, or 0.67 % of its current. The switches are not sized from an operating point.
+The diode is 12 unit fingers of 2 um, so a unit carries 0.833 uA and the half cell, two units in series, half of it. The cascode passes 0.988 of an injected current past the load's ro, so the LSB referred to the input is 0.532 mV at gm1 1.55 mS. With Avt 2.2 mV um a unit's sigma(Vt) is 0.78 mV, or 0.67 % of its current. The switches are not sized from an operating point.
 
 ## Feedback network (zifamp_fbnet)
 
@@ -92,14 +92,14 @@ The drawn columns are read from spice/.
 | instances | role | value | W (um) | L (um) | drawn L (um) | drawn value |
 |---|---|---|---|---|---|---|
 | XRS1, XRS2 | stage 1 common-mode sense | 300 kOhm | 0.5 | 590.49 | 590.49 | 300 kOhm |
-| XRC | cascode gate shift | 17 kOhm | 0.5 | 33.2 | 33.2 | 17 kOhm |
+| XRC | cascode gate shift | 13 kOhm | 0.5 | 25.32 | 33.2 | 17 kOhm |
 | XCC1, XCC2 | Miller capacitor | 4.06 pF | 52 | 52 | 52 | 4.06 pF |
 | XRZ1, XRZ2 | zero resistor | 0.3 kOhm | 2 | 2.05 | 2.05 | 0.2999 kOhm |
 | XRD1, XRD2 | pair degeneration | 100 kOhm | 0.5 | 196.65 | 196.65 | 100 kOhm |
 | XRA1, XRA2, XRA3, XRA4, XRB1 | sense divider | 100 kOhm | 0.5 | 196.65 | 196.65 | 100 kOhm |
 | XRR1, XRR2 | reference divider | 100 kOhm | 0.5 | 196.65 | 196.65 | 100 kOhm |
 | XRSD | transconductor degeneration | 2.5 kOhm | 0.5 | 4.65 | 4.65 | 2.501 kOhm |
-| XCY | dominant pole | 14.1 pF | 97 | 97 | 97 | 14.1 pF |
+| XCY | dominant pole | 10.1 pF | 82 | 82 | 97 | 14.1 pF |
 | XRB | gate shift | 15 kOhm | 0.5 | 29.26 | 29.26 | 15 kOhm |
 | XRIP, XRIN, XRFP1, XRFP2, XRFP3, XRFP4, XRFN1, XRFN2, XRFN3, XRFN4 | network unit | 1 kOhm | 2 | 7.47 | 7.47 | 1 kOhm |
 
