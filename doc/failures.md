@@ -82,3 +82,35 @@ bench's margins came out about 8 degrees high (81 against 73 degrees for the dif
 combination now lives in benches/measure_loop.inc, whose tests check it against two-pole loops with
 known margins. The worst margins are 69.7 degrees (differential) and 77.0 degrees (common mode), both at
 ff_cold.
+
+## Stage-1 cascodes out of saturation at ff, 85 C
+
+A crossing run of the openloop bench at ff, 85 C and 1.08 V (schematic) gave 55.4 dB at vicm 0.20 V, 0.4 dB
+above the limit, with the stage-1 cascodes 0.05 V below saturation. The load and its cascode share one
+voltage, the loads' Vgs (stage 1's output common mode, which stage 2 mirrors) less both saturation voltages.
+At that crossing this is 0.377 - 0.249 - 0.155 = -0.026 V, so the cascode gate shift only moves the
+shortfall from one device to the other. These changes were simulated there (openloop at vicm 0.25 V unless
+noted) and did not help:
+
+| change | gain at ff, 85 C, 1.08 V | why |
+|---|---|---|
+| shift from 13 to 21 kohm, cascodes as drawn | 56.8 to 55.1 dB | the split moves, the shortfall stays |
+| loads 16/2 um and stage 2 80/2 um (twice the density) | 50.8 dB | stage 1's common mode rose 0.1 V, but the pair lost drain room and stage 2 its gm/I |
+| loads and stage 2 at l=1 um | 55.2 dB | threshold 18 mV higher, ro lower |
+| pair 200/2 um or 300/2 um | 55.6 and 56.6 dB | the narrow pair raised noise at 1 MHz at ss_hot to 14.0 nV/rtHz |
+| no cascode | 50.3 dB | the loads' ro alone |
+
+The cascodes are now 160 um wide (0.75 uA/um), which lowers their saturation voltage by 13 mV, and the
+shift is 13 kohm. The same crossing gives 55.98 dB at vicm 0.20 V, and the four corners are unchanged within
+0.1 dB (58.2 dB least, ss_hot at vicm 0.20 V). At the four corners the loads keep 0.040 to 0.054 V and the
+cascodes 0.024 to 0.14 V above saturation, so the loads did not gain room: the room was given to whichever
+device raised the gain. The crossing stays as row dc_gain_ff_hot of signoff/zifamp.toml.
+
+## Start-up slowed by the CMFB's dominant pole
+
+With 14 pF at node y, start-up from the supply rail at ss_hot took 8.0 us of the 10 us allowed. While the
+outputs are held at a rail, y runs to 0.03 V or 0.54 V, and after release it slews back to 0.37 V on the
+2 uA tail, about 0.09 V/us at ss_hot. The 2 uA tail stays (see above), and y now has 10 pF: start-up takes
+6.1 us at ss_hot and 6.2 us at ss_cold, the common-mode margin at ff_cold falls from 77.0 to 69.8 degrees
+(crossover 0.75 MHz), and the worst common-mode error of the trim bench's ten samples at tt stays 13.5 mV.
+8 pF gave 5.35 us, but only 60.2 degrees at ff_cold. All schematic runs.
