@@ -1,0 +1,9 @@
+deck that instantiates the comparator without including it
+.include ../../../spice/zifamp_core.spice
+.include ../../../spice/zifamp_ota.spice
+.include ../../../spice/zifamp_cmfb.spice
+Xcore vdd 0 gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn zifamp_core
+Xcomp vdd 0 clk outp outn q
++ zifamp_comp
+Rload outp 0 1k
+.end
