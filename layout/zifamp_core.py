@@ -1,0 +1,461 @@
+import os
+import sys
+
+base = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api/source/python")]
+import klayout.db as db
+
+sys.modules["pya"] = db
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# device sizes: name -> (l, finger width, fingers); w = finger width * fingers, as in the netlists
+MOS = {
+    "ota.XMPB": (0.5, 10, 2),
+    "ota.XMPT": (0.5, 10, 24),
+    "ota.XMP1": (1.5, 10, 30),
+    "ota.XMP2": (1.5, 10, 30),
+    "ota.XMN5": (0.5, 10, 8),
+    "ota.XMN6": (0.5, 10, 8),
+    "ota.XMN3": (2, 8, 4),
+    "ota.XMN4": (2, 8, 4),
+    "ota.XMPC": (0.5, 10, 1),
+    "ota.XMN7": (2, 3.2, 1),
+    "ota.XMN8": (2, 10, 16),
+    "ota.XMN9": (2, 10, 16),
+    "ota.XMP10": (0.5, 10, 15),
+    "ota.XMP11": (0.5, 10, 15),
+    "ota.XMP12": (0.5, 10, 23),
+    "ota.XMP13": (0.5, 10, 23),
+    "cmfb.XMPB": (1, 10, 1),
+    "cmfb.XMPT": (1, 2, 1),
+    "cmfb.XMP1": (2, 4, 1),
+    "cmfb.XMP2": (2, 4, 1),
+    "cmfb.XMN1": (8, 2, 1),
+    "cmfb.XMN2": (8, 2, 1),
+    "cmfb.XMNS": (1, 10, 2),
+    "cmfb.XMPD": (0.5, 10, 1),
+}
+
+# rppd: name -> (w, schematic l, bends); a bent unit gets the PCell's own stripe length
+RES = {
+    "ota.XRS1": (0.5, 590.49, 11),
+    "ota.XRS2": (0.5, 590.49, 11),
+    "ota.XRC": (0.5, 33.2, 1),
+    "ota.XRZ1": (2, 2.05, 0),
+    "ota.XRZ2": (2, 2.05, 0),
+    "cmfb.XRA1": (0.5, 196.65, 3),
+    "cmfb.XRA2": (0.5, 196.65, 3),
+    "cmfb.XRA3": (0.5, 196.65, 3),
+    "cmfb.XRA4": (0.5, 196.65, 3),
+    "cmfb.XRB1": (0.5, 196.65, 3),
+    "cmfb.XRR1": (0.5, 196.65, 3),
+    "cmfb.XRR2": (0.5, 196.65, 3),
+    "cmfb.XRD1": (0.5, 196.65, 3),
+    "cmfb.XRD2": (0.5, 196.65, 3),
+    "cmfb.XRSD": (0.5, 4.65, 1),
+}
+
+# cap_cmim: name -> side
+CAP = {"ota.XCC1": 52, "ota.XCC2": 52, "cmfb.XCY": 97}
+MIM_MAX_SIDE = 75  # MIM.g: at most 5625 um2 a device, so a larger cap is drawn as two halves in parallel
+
+PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "trimp", "trimn", "vcmref", "ib_ota", "ib_cmfb", "sensep", "sensen"]
+POWER = {"vdd": 2.0, "vss": 2.0}
+RES_SPACE = 0.18
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("zifamp_core")
+target = [top]
+LAYER = {name: layout.layer(*spec) for name, spec in {
+    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
+    "NWell": (31, 0), "Metal4.label": (50, 25),
+}.items()}
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def place(cell, x, y, mirror=False):
+    target[0].insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))))
+
+
+def rect(layer, x1, y1, x2, y2):
+    target[0].shapes(LAYER[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(x, y, bottom, top_layer, columns=1, rows=1):
+    place(pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows), x, y)
+
+
+def shapes_of(cell, layer, datatype=0):
+    index = layout.find_layer(layer, datatype)
+    found = []
+    if index is not None:
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            found.append(shapes.shape().dbox.transformed(shapes.dtrans()))
+            shapes.next()
+    return found
+
+
+def um(value):
+    return f"{round(value, 3):g}u"
+
+
+def width_of(net):
+    return POWER.get(net, 0.6)
+
+
+connections = []  # (net, y, x where the block's Metal3 ends, line width)
+
+
+def tracks(points, direction, start, order, x_left):
+    """Metal2 from each terminal to its net's Metal3 track, tracks stacked away from the block."""
+    level, track_y = start, {}
+    assert {net for _, _, net in points} <= set(order), points
+    order = [net for net in order if any(name == net for _, _, name in points)]
+    for net in order:
+        half = width_of(net) / 2
+        level += direction * half
+        track_y[net] = level
+        level += direction * (half + 0.6)
+    for x, y, net in points:
+        rect("Metal2", x - 0.15, y, x + 0.15, track_y[net] + direction * 0.3)
+        via(x, track_y[net], "Metal2", "Metal3")
+    for net in order:
+        xs = [x for x, _, name in points if name == net]
+        half = width_of(net) / 2
+        rect("Metal3", x_left, track_y[net] - half, max(xs) + 0.3, track_y[net] + half)
+        connections.append((net, track_y[net], x_left, width_of(net)))
+    return track_y, level
+
+
+class MosRow:
+    """Segments of one PCell each, side by side, sharing gate lines (top, bottom) and tracks."""
+
+    def __init__(self, kind, segments, top_gate, bottom_gate, up, down, ring, dummy_ties=False, gap=1.2):
+        self.kind, self.segments, self.top_gate, self.bottom_gate = kind, segments, top_gate, bottom_gate
+        self.up, self.down, self.ring, self.dummies, self.gap = up, down, ring, dummy_ties, gap
+        self.cells = []
+        x = 0
+        for l, finger, columns, gates in segments:
+            cell = pcell(kind, w=um(finger * len(gates)), l=um(l), ng=len(gates))
+            active = [box for box in shapes_of(cell, 1) if box.height() >= finger - 1e-6]
+            self.cells.append((cell, x, finger, columns, gates))
+            x += max(box.right for box in active) + gap
+        self.length = x - gap
+        self.height = max(finger for _, finger, _, _ in segments)
+
+    def draw(self, x0, y0):
+        """Places the row with its diffusion bottom at y0 and its left diffusion edge at x0."""
+        height = self.height
+        top_y, bottom_y = y0 + height + 0.55, y0 - 0.55
+        dummy_y = y0 + height + 1.2
+        points_up, points_down = [], []
+        bars = {"top": [], "bottom": []}
+        for cell, dx, finger, columns, gates in self.cells:
+            xs = x0 + dx
+            place(cell, xs, y0)
+            strips = sorted({round(box.center().x, 3) for box in shapes_of(cell, 6) if box.center().y < finger})
+            polys = sorted({(round(box.left, 3), round(box.right, 3)) for box in shapes_of(cell, 5)})
+            assert len(strips) == len(columns) and len(polys) == len(gates), (self.kind, len(strips), len(polys))
+            vias = max(1, min(10, int((finger - 0.3) / 0.41)))
+            for cx, net in zip(strips, columns):
+                cx += xs
+                via(cx, y0 + finger / 2, "Metal1", "Metal2", 1, vias)
+                edge = y0 + finger / 2
+                (points_up if net in self.up else points_down).append((cx, edge, net))
+                assert net in self.up or net in self.down, net
+            for index, ((left, right), net) in enumerate(zip(polys, gates)):
+                left, right, gx = xs + left, xs + right, xs + (left + right) / 2
+                if net == self.top_gate:
+                    rect("GatPoly", left, y0 + finger, right, top_y + 0.15)
+                    via(gx, top_y, "GatPoly", "Metal1")
+                    bars["top"].append((left, right))
+                elif net == self.bottom_gate:
+                    rect("GatPoly", left, y0, right, bottom_y - 0.15)
+                    via(gx, bottom_y, "GatPoly", "Metal1")
+                    bars["bottom"].append((left, right))
+                else:
+                    # dummy: its gate joins the column beside it, which carries the same net
+                    side = 0 if index == 0 else len(strips) - 1
+                    assert self.dummies and net == columns[side], net
+                    cx = xs + strips[side]
+                    rect("GatPoly", left, y0 + finger, right, dummy_y + 0.15)
+                    via(gx, dummy_y, "GatPoly", "Metal1")
+                    rect("Metal1", min(gx, cx) - 0.13, dummy_y - 0.13, max(gx, cx) + 0.13, dummy_y + 0.13)
+                    via(cx, dummy_y, "Metal1", "Metal2")
+        exit_x = x0 - 0.9
+        for where, y, net in (("top", top_y, self.top_gate), ("bottom", bottom_y, self.bottom_gate)):
+            if not bars[where]:
+                continue
+            # one poly bar per segment, so that no bar crosses a dummy or the other gate's fingers
+            for cell, dx, finger, columns, gates in self.cells:
+                xs, xe = x0 + dx, x0 + dx + cell.dbbox().right
+                mine = [span for span in bars[where] if xs - 0.5 <= span[0] <= xe]
+                if mine:
+                    rect("GatPoly", mine[0][0], y - 0.15, mine[-1][1], y + 0.15)
+            rect("Metal1", exit_x - 0.35, y - 0.13, max(span[1] for span in bars[where]), y + 0.13)
+            via(exit_x, y, "Metal1", "Metal3", 2, 2)
+            connections.append((net, y, exit_x, 0.6))
+        inner_top = (dummy_y + 0.5) if self.dummies else top_y + 0.6
+        inner = (x0 - 1.8, bottom_y - 0.6, x0 + self.length + 1.8, inner_top)
+        outer = self.draw_ring(inner)
+        tracks(points_up, 1, outer[3] + 0.6, self.up, x0 - 3.0)
+        tracks(points_down, -1, outer[1] - 0.6, self.down, x0 - 3.0)
+
+    def draw_ring(self, inner):
+        left, bottom, right, top_edge = inner
+        tap = "ntap1" if self.kind == "pmos" else "ptap1"
+        long_side = right - left + 2
+        place(pcell(tap, w=um(long_side), l="1u"), left - 1, top_edge)
+        place(pcell(tap, w=um(long_side), l="1u"), left - 1, bottom - 1)
+        place(pcell(tap, w="1u", l=um(top_edge - bottom)), left - 1, bottom)
+        place(pcell(tap, w="1u", l=um(top_edge - bottom)), right, bottom)
+        outer = (left - 1, bottom - 1, right + 1, top_edge + 1)
+        # the tap cells leave their metal short of their ends, so the corners get metal of their own
+        for x1, y1, x2, y2 in ((outer[0], top_edge, outer[2], outer[3]), (outer[0], outer[1], outer[2], bottom),
+                               (outer[0], outer[1], left, outer[3]), (right, outer[1], outer[2], outer[3])):
+            rect("Metal1", x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08)
+        if tap == "ntap1":
+            rect("NWell", outer[0] - 0.24, outer[1] - 0.24, outer[2] + 0.24, outer[3] + 0.24)
+        y = (bottom + top_edge) / 2
+        via(left - 0.5, y, "Metal1", "Metal3", 2, 2)
+        connections.append((self.ring, y, left - 0.5, 0.6))
+        return outer
+
+
+def snap(value, grid=0.01):
+    return round(round(value / grid) * grid, 3)
+
+
+def stripe_length(w, l, bends):
+    return snap((l - bends * (2 * w + RES_SPACE)) / (bends + 1))
+
+
+class ResRow:
+    """rppd units side by side, both ends of a bent unit at its foot."""
+
+    def __init__(self, units, down, up=(), gap=1.2):
+        self.units, self.down, self.up, self.gap = units, down, list(up), gap
+        self.cells, x = [], 0
+        for name, nets in units:
+            w, l, bends = RES[name]
+            params = dict(w=um(w), l=um(stripe_length(w, l, bends)), b=bends)
+            if bends:
+                params["ps"] = um(RES_SPACE)
+            cell = pcell("rppd", **params)
+            self.cells.append((cell, x, nets))
+            x += cell.dbbox().width() + gap
+        self.length = x - gap
+        self.height = max(cell.dbbox().top for cell, _, _ in self.cells)
+
+    def draw(self, x0, y0):
+        points_up, points_down = [], []
+        for cell, dx, nets in self.cells:
+            box = cell.dbbox()
+            place(cell, x0 + dx - box.left, y0)
+            pads = sorted((pad.center().y > 0, pad.center().x) for pad in shapes_of(cell, 8, 2))
+            for (upper, px), net in zip(pads, nets):
+                pad_y = [p.center().y for p in shapes_of(cell, 8, 2) if round(p.center().x, 3) == round(px, 3)]
+                py = y0 + (max(pad_y) if upper else min(pad_y))
+                px += x0 + dx - box.left
+                via(px, py, "Metal1", "Metal2")
+                (points_up if upper else points_down).append((px, py, net))
+        if points_up:
+            tracks(points_up, 1, y0 + 3.0, self.up, x0 - 1.0)
+        tracks(points_down, -1, y0 - 1.0, self.down, x0 - 1.0)
+
+
+class CapRow:
+    """cap_cmim side by side; the top plate (first net) and bottom plate leave at the foot."""
+
+    def __init__(self, caps, down, gap=6.0):
+        self.down, self.gap, self.caps = down, gap, []
+        for name, nets in caps:
+            side = CAP[name]
+            if side > MIM_MAX_SIDE:
+                self.caps += [(snap(side / 2 ** 0.5), nets)] * 2
+            else:
+                self.caps.append((side, nets))
+        self.length = sum(side for side, _ in self.caps) + gap * (len(self.caps) - 1)
+        self.height = max(side for side, _ in self.caps)
+
+    def draw(self, x0, y0):
+        points, x = [], x0
+        for side, (plate, bottom) in self.caps:
+            place(pcell("cmim", w=um(side), l=um(side)), x, y0)
+            foot = y0 - 4.2
+            top_x, bottom_x = x + side / 2 - 4, x + side / 2 + 4
+            target[0].shapes(layout.layer(126, 0)).insert(db.DBox(top_x - 1, foot, top_x + 1, y0 + 1))
+            via(top_x, foot, "Metal2", "TopMetal1", 2, 2)
+            target[0].shapes(layout.layer(67, 0)).insert(db.DBox(bottom_x - 0.5, foot, bottom_x + 0.5, y0))
+            via(bottom_x, foot, "Metal2", "Metal5", 2, 2)
+            points += [(top_x, foot, plate), (bottom_x, foot, bottom)]
+            x += side + self.gap
+        tracks(points, -1, y0 - 6.0, self.down, x0 - 1.0)
+
+
+def finger_pattern(a, b, source, fingers_each, drain_ends):
+    """Columns and finger owners of two devices interdigitated on one diffusion.
+
+    With drains at the ends the fingers run ABBA ABBA; with sources at the ends AABB BBAA."""
+    if drain_ends:
+        columns = [(a if k % 4 == 0 else b) if k % 2 == 0 else source for k in range(2 * fingers_each + 1)]
+    else:
+        pairs, order = fingers_each // 2, []
+        while len(order) < 2 * pairs:
+            order += [a, b, b, a]
+        columns = [source]
+        for drain in order[:2 * pairs]:
+            columns += [drain, source]
+    owners = [columns[k] if columns[k] != source else columns[k + 1] for k in range(len(columns) - 1)]
+    return columns, owners
+
+
+def gates_for(owners, table):
+    return [table[owner] for owner in owners]
+
+
+# stage-2 pmos loads: fixed (ib) and steered (cmfb), outn/outp interdigitated
+cols_fixed, own_fixed = finger_pattern("outn", "outp", "vdd", MOS["ota.XMP10"][2], True)
+cols_steer, own_steer = finger_pattern("outn", "outp", "vdd", MOS["ota.XMP12"][2], True)
+row_loads = MosRow("pmos", [
+    (MOS["ota.XMP10"][0], MOS["ota.XMP10"][1], cols_fixed, ["ib_ota"] * len(own_fixed)),
+    (MOS["ota.XMP12"][0], MOS["ota.XMP12"][1], cols_steer, ["cmfb"] * len(own_steer)),
+], "ib_ota", "cmfb", up=["outn", "outp"], down=["vdd"], ring="vdd")
+
+# ota bias pmos: cascode source, bias diode, tail; and the cmfb mirror diode
+tail_fingers = MOS["ota.XMPT"][2]
+cols_bias = ["vcasc", "vdd", "ib_ota", "vdd"] + ["tail", "vdd"] * (tail_fingers // 2) + ["cmfb"]
+gates_bias = ["ib_ota"] * (1 + 2 + tail_fingers) + ["cmfb"]
+assert MOS["ota.XMPB"][2] == 2 and MOS["ota.XMPC"][2] == 1 and MOS["cmfb.XMPD"][2] == 1
+row_bias = MosRow("pmos", [(MOS["ota.XMPT"][0], MOS["ota.XMPT"][1], cols_bias, gates_bias)],
+                  "ib_ota", "cmfb", up=["vcasc", "ib_ota", "tail", "cmfb"], down=["vdd"], ring="vdd")
+
+# cmfb bias pmos
+row_cbias = MosRow("pmos", [
+    (MOS["cmfb.XMPB"][0], MOS["cmfb.XMPB"][1], ["ib_cmfb", "vdd"], ["ib_cmfb"]),
+    (MOS["cmfb.XMPT"][0], MOS["cmfb.XMPT"][1], ["vdd", "ctail"], ["ib_cmfb"]),
+], "ib_cmfb", None, up=["ib_cmfb", "ctail"], down=["vdd"], ring="vdd")
+
+# input pair: ABBA on one diffusion, a dummy finger at either end tied to x1
+pair_cols, pair_owners = finger_pattern("x1", "x2", "tail", MOS["ota.XMP1"][2], True)
+row_pair = MosRow("pmos", [(MOS["ota.XMP1"][0], MOS["ota.XMP1"][1], ["x1"] + pair_cols + ["x1"],
+                            ["x1"] + gates_for(pair_owners, {"x1": "gp", "x2": "gn"}) + ["x1"])],
+                  "gp", "gn", up=["x1", "x2"], down=["tail"], ring="tail", dummy_ties=True)
+
+# cmfb pair, each in its own well
+row_cpair1 = MosRow("pmos", [(MOS["cmfb.XMP1"][0], MOS["cmfb.XMP1"][1], ["y", "s1"], ["sense"])],
+                    "sense", None, up=["y"], down=["s1"], ring="s1")
+row_cpair2 = MosRow("pmos", [(MOS["cmfb.XMP2"][0], MOS["cmfb.XMP2"][1], ["dm", "s2"], ["ref"])],
+                    "ref", None, up=["dm"], down=["s2"], ring="s2")
+
+# cascodes, mirrored about the row's centre
+cascode = ["x1", "trimp"] * (MOS["ota.XMN5"][2] // 2) + ["x1"]
+row_cascodes = MosRow("nmos", [
+    (MOS["ota.XMN5"][0], MOS["ota.XMN5"][1], cascode, ["vcasc"] * MOS["ota.XMN5"][2]),
+    (MOS["ota.XMN6"][0], MOS["ota.XMN6"][1], [{"x1": "x2", "trimp": "trimn"}[net] for net in cascode[::-1]],
+     ["vcasc"] * MOS["ota.XMN6"][2]),
+], "vcasc", None, up=["x1", "x2"], down=["trimp", "trimn"], ring="vss")
+
+# stage-1 loads interdigitated, with the cascode-gate replica beside them
+cols_load, own_load = finger_pattern("trimp", "trimn", "vss", MOS["ota.XMN3"][2], False)
+row_loads1 = MosRow("nmos", [
+    (MOS["ota.XMN3"][0], MOS["ota.XMN3"][1], cols_load, ["cm1"] * len(own_load)),
+    (MOS["ota.XMN7"][0], MOS["ota.XMN7"][1], ["vrep", "vss"], ["vrep"]),
+], "cm1", "vrep", up=["trimp", "trimn", "vrep"], down=["vss"], ring="vss")
+
+# stage 2 interdigitated
+cols_two, own_two = finger_pattern("outn", "outp", "vss", MOS["ota.XMN8"][2], False)
+row_stage2 = MosRow("nmos", [(MOS["ota.XMN8"][0], MOS["ota.XMN8"][1], cols_two,
+                              gates_for(own_two, {"outn": "x1", "outp": "x2"}))],
+                    "x1", "x2", up=["outn", "outp"], down=["vss"], ring="vss")
+
+# cmfb nmos mirror and transconductor
+row_cmirror = MosRow("nmos", [(MOS["cmfb.XMN1"][0], MOS["cmfb.XMN1"][1], ["dm", "vss", "y"], ["dm", "dm"])],
+                     "dm", None, up=["dm", "y"], down=["vss"], ring="vss")
+row_trans = MosRow("nmos", [(MOS["cmfb.XMNS"][0], MOS["cmfb.XMNS"][1], ["sd0", "cmfb", "sd0"], ["y", "y"])],
+                   "y", None, up=["cmfb"], down=["sd0"], ring="vss")
+
+# resistors: matched cmfb units centred, the pair's common-mode sense either side, rz outermost
+row_res = ResRow([
+    ("ota.XRC", ("vcasc", "vrep")),
+    ("ota.XRZ1", ("z1", "outn")),
+    ("ota.XRS1", ("x1", "cm1")),
+    ("cmfb.XRD1", ("ctail", "s1")),
+    ("cmfb.XRA1", ("sensep", "sa")),
+    ("cmfb.XRA3", ("sensen", "sb")),
+    ("cmfb.XRR1", ("vcmref", "ref")),
+    ("cmfb.XRB1", ("sense", "vss")),
+    ("cmfb.XRR2", ("ref", "vss")),
+    ("cmfb.XRA4", ("sb", "sense")),
+    ("cmfb.XRA2", ("sa", "sense")),
+    ("cmfb.XRD2", ("ctail", "s2")),
+    ("ota.XRS2", ("x2", "cm1")),
+    ("ota.XRZ2", ("z2", "outp")),
+    ("cmfb.XRSD", ("sd0", "vss")),
+], down=["vss", "sa", "sb", "sense", "ref", "x1", "x2", "cm1", "ctail", "s1", "s2", "sensep", "sensen",
+         "vcmref", "vcasc", "vrep", "sd0", "z1", "z2"], up=["outn", "outp"])
+
+row_miller = CapRow([("ota.XCC1", ("x1", "z1")), ("ota.XCC2", ("x2", "z2"))], down=["x1", "z1", "x2", "z2"])
+row_cy = CapRow([("cmfb.XCY", ("y", "vss"))], down=["y", "vss"])
+
+stack = [row_miller, row_loads, row_bias, row_cbias, row_pair, row_cpair1, row_cpair2, row_cascodes,
+         row_loads1, row_stage2, row_cmirror, row_trans, row_res, row_cy]
+
+
+# channel trunks on Metal4, ports first
+TRUNKS = PORTS + ["x1", "x2", "z1", "z2", "cm1", "vcasc", "vrep", "tail", "cmfb", "y", "dm", "ctail", "s1", "s2",
+                  "sense", "ref", "sd0"]
+
+
+def main(path):
+    placed, cursor = [], 0.0
+    for index, row in enumerate(stack):
+        cell = layout.create_cell(f"zifamp_core_row{index}")
+        target[0] = cell
+        start = len(connections)
+        row.draw(snap(-row.length / 2), 0.0)
+        box = cell.dbbox()
+        shift = snap(cursor - box.top)
+        target[0] = top
+        place(cell, 0, shift)
+        connections[start:] = [(net, y + shift, x, line) for net, y, x, line in connections[start:]]
+        placed.append(box.moved(db.DVector(0, shift)))
+        cursor = box.bottom + shift - 3.0
+
+    # trunks
+    edge = snap(min(box.left for box in placed) - 3.0)
+    trunk_x, x = {}, edge
+    for net in reversed(TRUNKS):
+        x -= width_of(net) / 2 + 0.8
+        trunk_x[net] = x
+        x -= width_of(net) / 2
+    seen = {net for net, _, _, _ in connections}
+    assert seen <= set(TRUNKS) | {"sa", "sb"}, seen - set(TRUNKS)
+    for net in TRUNKS:
+        ys = [y for name, y, _, _ in connections if name == net]
+        assert ys, net
+        half = width_of(net) / 2
+        tx = trunk_x[net]
+        rect("Metal4", tx - half, min(ys) - 0.6, tx + half, max(ys) + 0.6)
+        for name, y, start, line in connections:
+            if name == net:
+                rect("Metal3", tx - 0.4, y - line / 2, start, y + line / 2)
+                via(tx, y, "Metal3", "Metal4", 2, 2)
+        if net in PORTS:
+            top.shapes(LAYER["Metal4.label"]).insert(db.DText(net, db.DTrans(db.DVector(tx, max(ys)))))
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    layout.write(path)
+    print(f"zifamp_core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
