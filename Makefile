@@ -8,12 +8,13 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 .PHONY: all venv demo test review-cases clean
 
-all: venv rtl sizing
+all: venv rtl sizing layout
 
 sizing: venv
 
 include rtl/Makefile.inc
 include sizing/Makefile.inc
+include layout/Makefile.inc
 
 venv: $(VENV)/.installed
 
@@ -23,18 +24,18 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # whole circuit at tt, then the plot of its first fixed-seed mismatch sample, which has an offset to trim
-demo: venv rtl
+demo: venv rtl layout
 	$(SIGNOFF) sim signoff/zifamp.toml function --corner tt --samples 2
 	$(PYTHON) doc/plot_function.py build/signoff/zifamp.sim.function/spec/function/tt_sample_1/function_tt.dat doc/function_tt.png
 
-test: venv rtl
+test: venv rtl layout
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # cases from the design review, recorded in doc/review_cases.md
-review-cases: venv rtl
+review-cases: venv rtl layout
 	$(PYTHON) tests/review_cases.py --out doc/review_cases.md
 
 clean:
