@@ -8,56 +8,48 @@ import klayout.db as db
 sys.modules["pya"] = db
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-# device sizes: name -> (l, finger width, fingers); w = finger width * fingers, as in the netlists
-MOS = {
-    "ota.XMPB": (0.5, 10, 2),
-    "ota.XMPT": (0.5, 10, 24),
-    "ota.XMP1": (1.5, 10, 30),
-    "ota.XMP2": (1.5, 10, 30),
-    "ota.XMN5": (0.5, 10, 8),
-    "ota.XMN6": (0.5, 10, 8),
-    "ota.XMN3": (2, 8, 4),
-    "ota.XMN4": (2, 8, 4),
-    "ota.XMPC": (0.5, 10, 1),
-    "ota.XMN7": (2, 3.2, 1),
-    "ota.XMN8": (2, 10, 16),
-    "ota.XMN9": (2, 10, 16),
-    "ota.XMP10": (0.5, 10, 15),
-    "ota.XMP11": (0.5, 10, 15),
-    "ota.XMP12": (0.5, 10, 23),
-    "ota.XMP13": (0.5, 10, 23),
-    "cmfb.XMPB": (1, 10, 1),
-    "cmfb.XMPT": (1, 2, 1),
-    "cmfb.XMP1": (2, 4, 1),
-    "cmfb.XMP2": (2, 4, 1),
-    "cmfb.XMN1": (8, 2, 1),
-    "cmfb.XMN2": (8, 2, 1),
-    "cmfb.XMNS": (1, 10, 2),
-    "cmfb.XMPD": (0.5, 10, 1),
-}
+SPICE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice")
 
-# rppd: name -> (w, schematic l, bends); a bent unit gets the PCell's own stripe length
-RES = {
-    "ota.XRS1": (0.5, 590.49, 11),
-    "ota.XRS2": (0.5, 590.49, 11),
-    "ota.XRC": (0.5, 33.2, 1),
-    "ota.XRZ1": (2, 2.05, 0),
-    "ota.XRZ2": (2, 2.05, 0),
-    "cmfb.XRA1": (0.5, 196.65, 3),
-    "cmfb.XRA2": (0.5, 196.65, 3),
-    "cmfb.XRA3": (0.5, 196.65, 3),
-    "cmfb.XRA4": (0.5, 196.65, 3),
-    "cmfb.XRB1": (0.5, 196.65, 3),
-    "cmfb.XRR1": (0.5, 196.65, 3),
-    "cmfb.XRR2": (0.5, 196.65, 3),
-    "cmfb.XRD1": (0.5, 196.65, 3),
-    "cmfb.XRD2": (0.5, 196.65, 3),
-    "cmfb.XRSD": (0.5, 4.65, 1),
+# rppd stripes: odd bends keep both ends at the foot, 11 and 3 give stripes of about 48 um
+BENDS = {
+    "ota.XRS1": 11, "ota.XRS2": 11, "ota.XRC": 1, "ota.XRZ1": 0, "ota.XRZ2": 0, "cmfb.XRSD": 1,
+    "cmfb.XRA1": 3, "cmfb.XRA2": 3, "cmfb.XRA3": 3, "cmfb.XRA4": 3, "cmfb.XRB1": 3,
+    "cmfb.XRR1": 3, "cmfb.XRR2": 3, "cmfb.XRD1": 3, "cmfb.XRD2": 3,
 }
-
-# cap_cmim: name -> side
-CAP = {"ota.XCC1": 52, "ota.XCC2": 52, "cmfb.XCY": 97}
 MIM_MAX_SIDE = 75  # MIM.g: at most 5625 um2 a device, so a larger cap is drawn as two halves in parallel
+
+
+def micron(text):
+    scale = {"u": 1, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
+
+
+def sizes(block):
+    """Every device's size, read from the block's own netlist."""
+    mos, res, cap = {}, {}, {}
+    with open(os.path.join(SPICE, f"zifamp_{block}.spice")) as netlist:
+        for line in netlist:
+            words = line.split("$")[0].split()
+            if not words or words[0][0].upper() != "X":
+                continue
+            name = f"{block}.{words[0]}"
+            model = [word for word in words[1:] if "=" not in word][-1]
+            values = {key: micron(value) for key, value in (word.split("=", 1) for word in words if "=" in word)
+                      if key in ("w", "l")}
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                fingers = round(float(next(word for word in words if word.startswith("ng=")).split("=")[1]))
+                finger = round(values["w"] / fingers, 3)
+                assert abs(finger * 100 - round(finger * 100)) < 1e-6, f"{name}: finger width {finger} um is off the 10 nm grid"
+                mos[name] = (values["l"], finger, fingers)
+            elif model == "rppd":
+                res[name] = (values["w"], values["l"], BENDS[name])
+            elif model == "cap_cmim":
+                assert values["w"] == values["l"], name
+                cap[name] = values["w"]
+    return mos, res, cap
+
+
+MOS, RES, CAP = ({**ota, **cmfb} for ota, cmfb in zip(sizes("ota"), sizes("cmfb")))
 
 PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "trimp", "trimn", "vcmref", "ib_ota", "ib_cmfb", "sensep", "sensen"]
 POWER = {"vdd": 2.0, "vss": 2.0}
@@ -305,8 +297,8 @@ class CapRow:
 def finger_pattern(a, b, source, fingers_each, drain_ends):
     """Columns and finger owners of two devices interdigitated on one diffusion.
 
-    With drains at the ends the fingers run ABBA ABBA; with sources at the ends AABB BBAA."""
-    if drain_ends:
+    With drains at the ends the fingers run ABBA ABBA; with sources at the ends AABB BBAA, which takes an even count."""
+    if drain_ends or fingers_each % 2:
         columns = [(a if k % 4 == 0 else b) if k % 2 == 0 else source for k in range(2 * fingers_each + 1)]
     else:
         pairs, order = fingers_each // 2, []
@@ -323,6 +315,9 @@ def gates_for(owners, table):
     return [table[owner] for owner in owners]
 
 
+for left, right in (("XMP10", "XMP11"), ("XMP12", "XMP13"), ("XMP1", "XMP2"), ("XMN3", "XMN4"), ("XMN8", "XMN9")):
+    assert MOS[f"ota.{left}"] == MOS[f"ota.{right}"], f"{left} and {right} share a diffusion, so they must match"
+
 # stage-2 pmos loads: fixed (ib) and steered (cmfb), outn/outp interdigitated
 cols_fixed, own_fixed = finger_pattern("outn", "outp", "vdd", MOS["ota.XMP10"][2], True)
 cols_steer, own_steer = finger_pattern("outn", "outp", "vdd", MOS["ota.XMP12"][2], True)
@@ -331,18 +326,23 @@ row_loads = MosRow("pmos", [
     (MOS["ota.XMP12"][0], MOS["ota.XMP12"][1], cols_steer, ["cmfb"] * len(own_steer)),
 ], "ib_ota", "cmfb", up=["outn", "outp"], down=["vdd"], ring="vdd")
 
+def alone(name, drain, gate, source):
+    l, finger, fingers = MOS[name]
+    return l, finger, [source if k % 2 == 0 else drain for k in range(fingers + 1)], [gate] * fingers
+
+
 # ota bias pmos: cascode source, bias diode, tail; and the cmfb mirror diode
-tail_fingers = MOS["ota.XMPT"][2]
-cols_bias = ["vcasc", "vdd", "ib_ota", "vdd"] + ["tail", "vdd"] * (tail_fingers // 2) + ["cmfb"]
-gates_bias = ["ib_ota"] * (1 + 2 + tail_fingers) + ["cmfb"]
-assert MOS["ota.XMPB"][2] == 2 and MOS["ota.XMPC"][2] == 1 and MOS["cmfb.XMPD"][2] == 1
-row_bias = MosRow("pmos", [(MOS["ota.XMPT"][0], MOS["ota.XMPT"][1], cols_bias, gates_bias)],
-                  "ib_ota", "cmfb", up=["vcasc", "ib_ota", "tail", "cmfb"], down=["vdd"], ring="vdd")
+row_bias = MosRow("pmos", [
+    alone("ota.XMPC", "vcasc", "ib_ota", "vdd"),
+    alone("ota.XMPB", "ib_ota", "ib_ota", "vdd"),
+    alone("ota.XMPT", "tail", "ib_ota", "vdd"),
+    alone("cmfb.XMPD", "cmfb", "cmfb", "vdd"),
+], "ib_ota", "cmfb", up=["vcasc", "ib_ota", "tail", "cmfb"], down=["vdd"], ring="vdd")
 
 # cmfb bias pmos
 row_cbias = MosRow("pmos", [
-    (MOS["cmfb.XMPB"][0], MOS["cmfb.XMPB"][1], ["ib_cmfb", "vdd"], ["ib_cmfb"]),
-    (MOS["cmfb.XMPT"][0], MOS["cmfb.XMPT"][1], ["vdd", "ctail"], ["ib_cmfb"]),
+    alone("cmfb.XMPB", "ib_cmfb", "ib_cmfb", "vdd"),
+    alone("cmfb.XMPT", "ctail", "ib_cmfb", "vdd"),
 ], "ib_cmfb", None, up=["ib_cmfb", "ctail"], down=["vdd"], ring="vdd")
 
 # input pair: ABBA on one diffusion, a dummy finger at either end tied to x1
@@ -352,24 +352,21 @@ row_pair = MosRow("pmos", [(MOS["ota.XMP1"][0], MOS["ota.XMP1"][1], ["x1"] + pai
                   "gp", "gn", up=["x1", "x2"], down=["tail"], ring="tail", dummy_ties=True)
 
 # cmfb pair, each in its own well
-row_cpair1 = MosRow("pmos", [(MOS["cmfb.XMP1"][0], MOS["cmfb.XMP1"][1], ["y", "s1"], ["sense"])],
+row_cpair1 = MosRow("pmos", [alone("cmfb.XMP1", "y", "sense", "s1")],
                     "sense", None, up=["y"], down=["s1"], ring="s1")
-row_cpair2 = MosRow("pmos", [(MOS["cmfb.XMP2"][0], MOS["cmfb.XMP2"][1], ["dm", "s2"], ["ref"])],
+row_cpair2 = MosRow("pmos", [alone("cmfb.XMP2", "dm", "ref", "s2")],
                     "ref", None, up=["dm"], down=["s2"], ring="s2")
 
 # cascodes, mirrored about the row's centre
-cascode = ["x1", "trimp"] * (MOS["ota.XMN5"][2] // 2) + ["x1"]
-row_cascodes = MosRow("nmos", [
-    (MOS["ota.XMN5"][0], MOS["ota.XMN5"][1], cascode, ["vcasc"] * MOS["ota.XMN5"][2]),
-    (MOS["ota.XMN6"][0], MOS["ota.XMN6"][1], [{"x1": "x2", "trimp": "trimn"}[net] for net in cascode[::-1]],
-     ["vcasc"] * MOS["ota.XMN6"][2]),
-], "vcasc", None, up=["x1", "x2"], down=["trimp", "trimn"], ring="vss")
+left_cascode = alone("ota.XMN5", "x1", "vcasc", "trimp")
+right_cascode = alone("ota.XMN6", "x2", "vcasc", "trimn")
+row_cascodes = MosRow("nmos", [left_cascode, right_cascode[:2] + (right_cascode[2][::-1], right_cascode[3])], "vcasc", None, up=["x1", "x2"], down=["trimp", "trimn"], ring="vss")
 
 # stage-1 loads interdigitated, with the cascode-gate replica beside them
 cols_load, own_load = finger_pattern("trimp", "trimn", "vss", MOS["ota.XMN3"][2], False)
 row_loads1 = MosRow("nmos", [
     (MOS["ota.XMN3"][0], MOS["ota.XMN3"][1], cols_load, ["cm1"] * len(own_load)),
-    (MOS["ota.XMN7"][0], MOS["ota.XMN7"][1], ["vrep", "vss"], ["vrep"]),
+    alone("ota.XMN7", "vrep", "vrep", "vss"),
 ], "cm1", "vrep", up=["trimp", "trimn", "vrep"], down=["vss"], ring="vss")
 
 # stage 2 interdigitated
@@ -379,9 +376,10 @@ row_stage2 = MosRow("nmos", [(MOS["ota.XMN8"][0], MOS["ota.XMN8"][1], cols_two,
                     "x1", "x2", up=["outn", "outp"], down=["vss"], ring="vss")
 
 # cmfb nmos mirror and transconductor
+assert MOS["cmfb.XMN1"] == MOS["cmfb.XMN2"] and MOS["cmfb.XMN1"][2] == 1
 row_cmirror = MosRow("nmos", [(MOS["cmfb.XMN1"][0], MOS["cmfb.XMN1"][1], ["dm", "vss", "y"], ["dm", "dm"])],
                      "dm", None, up=["dm", "y"], down=["vss"], ring="vss")
-row_trans = MosRow("nmos", [(MOS["cmfb.XMNS"][0], MOS["cmfb.XMNS"][1], ["sd0", "cmfb", "sd0"], ["y", "y"])],
+row_trans = MosRow("nmos", [alone("cmfb.XMNS", "cmfb", "y", "sd0")],
                    "y", None, up=["cmfb"], down=["sd0"], ring="vss")
 
 # resistors: matched cmfb units centred, the pair's common-mode sense either side, rz outermost
