@@ -10,13 +10,13 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 SPICE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice")
 
-# rppd stripes: odd bends keep both ends at the foot, 11 and 3 give stripes of about 48 um
+# odd bends keep both ends of an rppd at its foot, and 11 or 3 bends give stripes of about 48 um
 BENDS = {
     "ota.XRS1": 11, "ota.XRS2": 11, "ota.XRC": 1, "ota.XRZ1": 0, "ota.XRZ2": 0, "cmfb.XRSD": 1,
     "cmfb.XRA1": 3, "cmfb.XRA2": 3, "cmfb.XRA3": 3, "cmfb.XRA4": 3, "cmfb.XRB1": 3,
     "cmfb.XRR1": 3, "cmfb.XRR2": 3, "cmfb.XRD1": 3, "cmfb.XRD2": 3,
 }
-MIM_MAX_SIDE = 75  # MIM.g: at most 5625 um2 a device, so a larger cap is drawn as two halves in parallel
+MIM_MAX_SIDE = 75  # MIM.g allows 5625 um2 a device, so a larger cap is drawn as two halves in parallel
 
 
 def micron(text):
@@ -73,8 +73,8 @@ def pcell(name, **params):
     return pcells[key]
 
 
-def place(cell, x, y, mirror=False):
-    target[0].insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))))
+def place(cell, x, y):
+    target[0].insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
 
 
 def rect(layer, x1, y1, x2, y2):
@@ -132,8 +132,8 @@ class MosRow:
     """Segments of one PCell each, side by side, sharing gate lines (top, bottom) and tracks."""
 
     def __init__(self, kind, segments, top_gate, bottom_gate, up, down, ring, dummy_ties=False, gap=1.2):
-        self.kind, self.segments, self.top_gate, self.bottom_gate = kind, segments, top_gate, bottom_gate
-        self.up, self.down, self.ring, self.dummies, self.gap = up, down, ring, dummy_ties, gap
+        self.kind, self.top_gate, self.bottom_gate = kind, top_gate, bottom_gate
+        self.up, self.down, self.ring, self.dummies = up, down, ring, dummy_ties
         self.cells = []
         x = 0
         for l, finger, columns, gates in segments:
@@ -146,9 +146,8 @@ class MosRow:
 
     def draw(self, x0, y0):
         """Places the row with its diffusion bottom at y0 and its left diffusion edge at x0."""
-        height = self.height
-        top_y, bottom_y = y0 + height + 0.55, y0 - 0.55
-        dummy_y = y0 + height + 1.2
+        top_y, bottom_y = y0 + self.height + 0.55, y0 - 0.55
+        dummy_y = y0 + self.height + 1.2
         points_up, points_down = [], []
         bars = {"top": [], "bottom": []}
         for cell, dx, finger, columns, gates in self.cells:
@@ -161,9 +160,8 @@ class MosRow:
             for cx, net in zip(strips, columns):
                 cx += xs
                 via(cx, y0 + finger / 2, "Metal1", "Metal2", 1, vias)
-                edge = y0 + finger / 2
-                (points_up if net in self.up else points_down).append((cx, edge, net))
                 assert net in self.up or net in self.down, net
+                (points_up if net in self.up else points_down).append((cx, y0 + finger / 2, net))
             for index, ((left, right), net) in enumerate(zip(polys, gates)):
                 left, right, gx = xs + left, xs + right, xs + (left + right) / 2
                 if net == self.top_gate:
@@ -175,7 +173,7 @@ class MosRow:
                     via(gx, bottom_y, "GatPoly", "Metal1")
                     bars["bottom"].append((left, right))
                 else:
-                    # dummy: its gate joins the column beside it, which carries the same net
+                    # a dummy's gate joins the column beside it, which carries the same net
                     side = 0 if index == 0 else len(strips) - 1
                     assert self.dummies and net == columns[side], net
                     cx = xs + strips[side]
@@ -235,7 +233,7 @@ class ResRow:
     """rppd units side by side, both ends of a bent unit at its foot."""
 
     def __init__(self, units, down, up=(), gap=1.2):
-        self.units, self.down, self.up, self.gap = units, down, list(up), gap
+        self.down, self.up = down, list(up)
         self.cells, x = [], 0
         for name, nets in units:
             w, l, bends = RES[name]
@@ -318,13 +316,14 @@ def gates_for(owners, table):
 for left, right in (("XMP10", "XMP11"), ("XMP12", "XMP13"), ("XMP1", "XMP2"), ("XMN3", "XMN4"), ("XMN8", "XMN9")):
     assert MOS[f"ota.{left}"] == MOS[f"ota.{right}"], f"{left} and {right} share a diffusion, so they must match"
 
-# stage-2 pmos loads: fixed (ib) and steered (cmfb), outn/outp interdigitated
+# stage-2 pmos loads, fixed and steered
 cols_fixed, own_fixed = finger_pattern("outn", "outp", "vdd", MOS["ota.XMP10"][2], True)
 cols_steer, own_steer = finger_pattern("outn", "outp", "vdd", MOS["ota.XMP12"][2], True)
 row_loads = MosRow("pmos", [
     (MOS["ota.XMP10"][0], MOS["ota.XMP10"][1], cols_fixed, ["ib_ota"] * len(own_fixed)),
     (MOS["ota.XMP12"][0], MOS["ota.XMP12"][1], cols_steer, ["cmfb"] * len(own_steer)),
 ], "ib_ota", "cmfb", up=["outn", "outp"], down=["vdd"], ring="vdd")
+
 
 def alone(name, drain, gate, source):
     l, finger, fingers = MOS[name]
@@ -345,7 +344,7 @@ row_cbias = MosRow("pmos", [
     alone("cmfb.XMPT", "ctail", "ib_cmfb", "vdd"),
 ], "ib_cmfb", None, up=["ib_cmfb", "ctail"], down=["vdd"], ring="vdd")
 
-# input pair: ABBA on one diffusion, a dummy finger at either end tied to x1
+# input pair, ABBA with a dummy finger at either end
 pair_cols, pair_owners = finger_pattern("x1", "x2", "tail", MOS["ota.XMP1"][2], True)
 row_pair = MosRow("pmos", [(MOS["ota.XMP1"][0], MOS["ota.XMP1"][1], ["x1"] + pair_cols + ["x1"],
                             ["x1"] + gates_for(pair_owners, {"x1": "gp", "x2": "gn"}) + ["x1"])],
@@ -360,7 +359,8 @@ row_cpair2 = MosRow("pmos", [alone("cmfb.XMP2", "dm", "ref", "s2")],
 # cascodes, mirrored about the row's centre
 left_cascode = alone("ota.XMN5", "x1", "vcasc", "trimp")
 right_cascode = alone("ota.XMN6", "x2", "vcasc", "trimn")
-row_cascodes = MosRow("nmos", [left_cascode, right_cascode[:2] + (right_cascode[2][::-1], right_cascode[3])], "vcasc", None, up=["x1", "x2"], down=["trimp", "trimn"], ring="vss")
+row_cascodes = MosRow("nmos", [left_cascode, right_cascode[:2] + (right_cascode[2][::-1], right_cascode[3])],
+                      "vcasc", None, up=["x1", "x2"], down=["trimp", "trimn"], ring="vss")
 
 # stage-1 loads interdigitated, with the cascode-gate replica beside them
 cols_load, own_load = finger_pattern("trimp", "trimn", "vss", MOS["ota.XMN3"][2], False)
@@ -382,7 +382,7 @@ row_cmirror = MosRow("nmos", [(MOS["cmfb.XMN1"][0], MOS["cmfb.XMN1"][1], ["dm", 
 row_trans = MosRow("nmos", [alone("cmfb.XMNS", "cmfb", "y", "sd0")],
                    "y", None, up=["cmfb"], down=["sd0"], ring="vss")
 
-# resistors: matched cmfb units centred, the pair's common-mode sense either side, rz outermost
+# resistor bank, symmetric about the axis
 row_res = ResRow([
     ("ota.XRC", ("vcasc", "vrep")),
     ("ota.XRZ1", ("z1", "outn")),
