@@ -147,7 +147,8 @@ class MosRow:
     def draw(self, x0, y0):
         """Places the row with its diffusion bottom at y0 and its left diffusion edge at x0."""
         top_y, bottom_y = y0 + self.height + 0.55, y0 - 0.55
-        dummy_y = y0 + self.height + 1.2
+        dummy_y = {1: y0 + self.height + 1.2, -1: y0 - 1.2}
+        dummy_sides = set()
         points_up, points_down = [], []
         bars = {"top": [], "bottom": []}
         for cell, dx, finger, columns, gates in self.cells:
@@ -173,14 +174,16 @@ class MosRow:
                     via(gx, bottom_y, "GatPoly", "Metal1")
                     bars["bottom"].append((left, right))
                 else:
-                    # a dummy's gate joins the column beside it, which carries the same net
+                    # a dummy's gate joins the column beside it on the side where that column's strip runs
                     side = 0 if index == 0 else len(strips) - 1
                     assert self.dummies and net == columns[side], net
-                    cx = xs + strips[side]
-                    rect("GatPoly", left, y0 + finger, right, dummy_y + 0.15)
-                    via(gx, dummy_y, "GatPoly", "Metal1")
-                    rect("Metal1", min(gx, cx) - 0.13, dummy_y - 0.13, max(gx, cx) + 0.13, dummy_y + 0.13)
-                    via(cx, dummy_y, "Metal1", "Metal2")
+                    cx, way = xs + strips[side], 1 if net in self.up else -1
+                    y = dummy_y[way]
+                    rect("GatPoly", left, y0 + finger * (way > 0), right, y + 0.15 * way)
+                    via(gx, y, "GatPoly", "Metal1")
+                    rect("Metal1", min(gx, cx) - 0.13, y - 0.13, max(gx, cx) + 0.13, y + 0.13)
+                    via(cx, y, "Metal1", "Metal2")
+                    dummy_sides.add(way)
         exit_x = x0 - 0.9
         for where, y, net in (("top", top_y, self.top_gate), ("bottom", bottom_y, self.bottom_gate)):
             if not bars[where]:
@@ -188,14 +191,15 @@ class MosRow:
             # one poly bar per segment, so that no bar crosses a dummy or the other gate's fingers
             for cell, dx, finger, columns, gates in self.cells:
                 xs, xe = x0 + dx, x0 + dx + cell.dbbox().right
-                mine = [span for span in bars[where] if xs - 0.5 <= span[0] <= xe]
+                mine = [span for span in bars[where] if xs <= span[0] <= xe]
                 if mine:
                     rect("GatPoly", mine[0][0], y - 0.15, mine[-1][1], y + 0.15)
             rect("Metal1", exit_x - 0.35, y - 0.13, max(span[1] for span in bars[where]), y + 0.13)
             via(exit_x, y, "Metal1", "Metal3", 2, 2)
             connections.append((net, y, exit_x, 0.6))
-        inner_top = (dummy_y + 0.5) if self.dummies else top_y + 0.6
-        inner = (x0 - 1.8, bottom_y - 0.6, x0 + self.length + 1.8, inner_top)
+        inner_top = dummy_y[1] + 0.5 if 1 in dummy_sides else top_y + 0.6
+        inner_bottom = dummy_y[-1] - 0.5 if -1 in dummy_sides else bottom_y - 0.6
+        inner = (x0 - 1.8, inner_bottom, x0 + self.length + 1.8, inner_top)
         outer = self.draw_ring(inner)
         tracks(points_up, 1, outer[3] + 0.6, self.up, x0 - 3.0)
         tracks(points_down, -1, outer[1] - 0.6, self.down, x0 - 3.0)
@@ -344,11 +348,14 @@ row_cbias = MosRow("pmos", [
     alone("cmfb.XMPT", "ctail", "ib_cmfb", "vdd"),
 ], "ib_cmfb", None, up=["ib_cmfb", "ctail"], down=["vdd"], ring="vdd")
 
-# input pair, ABBA with a dummy finger at either end
+# input pair, ABBA between dummy fingers on diffusions of their own, so that neither drain carries a dummy
 pair_cols, pair_owners = finger_pattern("x1", "x2", "tail", MOS["ota.XMP1"][2], True)
-row_pair = MosRow("pmos", [(MOS["ota.XMP1"][0], MOS["ota.XMP1"][1], ["x1"] + pair_cols + ["x1"],
-                            ["x1"] + gates_for(pair_owners, {"x1": "gp", "x2": "gn"}) + ["x1"])],
-                  "gp", "gn", up=["x1", "x2"], down=["tail"], ring="tail", dummy_ties=True)
+pair_dummy = (MOS["ota.XMP1"][0], MOS["ota.XMP1"][1], ["tail", "tail"], ["tail"])
+row_pair = MosRow("pmos", [
+    pair_dummy,
+    (MOS["ota.XMP1"][0], MOS["ota.XMP1"][1], pair_cols, gates_for(pair_owners, {"x1": "gp", "x2": "gn"})),
+    pair_dummy,
+], "gp", "gn", up=["x1", "x2"], down=["tail"], ring="tail", dummy_ties=True, gap=0.7)
 
 # cmfb pair, each in its own well
 row_cpair1 = MosRow("pmos", [alone("cmfb.XMP1", "y", "sense", "s1")],
