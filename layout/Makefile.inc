@@ -8,3 +8,8 @@ layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS): layout/zifamp_core.py layout/Makefile.inc spice/zifamp_ota.spice spice/zifamp_cmfb.spice
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/zifamp_core.py $@
+
+# the layout's picture in the documentation, redrawn by hand after a layout change
+.PHONY: picture
+picture: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_GDS) doc/zifamp_core.png
