@@ -13,6 +13,8 @@ CASES = Path(__file__).resolve().parent / "cases" / "measures_loop"
 OPENLOOP_OP = re.compile(r"^op\n(.*?^print [^\n]*\n)", re.M | re.S)
 HEADROOM_MARK = "* open-loop bench operating-point figures\n"
 HEADROOM_PARAMS = ".param vx1=0.40 vx2=0.45"
+STABILITY_CONTROL = re.compile(r"^\.control\n.*?^\.endc\n", re.M | re.S)
+STABILITY_MARK = "* stability bench control section\n"
 
 
 def two_pole(gain, pole1_hz, pole2_hz):
@@ -34,6 +36,15 @@ def run_headroom(folder, params=HEADROOM_PARAMS, drop=None):
     source.mkdir()
     (source / "headroom.sp").write_text(text)
     return run_case(source / "headroom.sp", folder)
+
+
+def run_pair(folder):
+    control = STABILITY_CONTROL.search((BENCHES / "stability.sp").read_text()).group(0)
+    text = (CASES / "loop_pair.sp").read_text().replace(STABILITY_MARK, control)
+    source = folder / "case"
+    source.mkdir()
+    (source / "loop_pair.sp").write_text(text)
+    return run_case(source / "loop_pair.sp", folder)
 
 
 @pytest.fixture(scope="module")
@@ -84,6 +95,18 @@ def test_loop_reversed_probes_give_no_margin(loop):
     assert figures["reversed_t_start"] == [pytest.approx(-1000 / 2001, rel=1e-3)], log
     assert "reversed_pm_deg" not in figures, log
     assert log.count("error: measure_loop found no negative feedback") == 2
+
+
+def test_stability_bench_reads_both_loops_of_a_known_pair(tmp_path):
+    figures, log = run_pair(tmp_path)
+    crossover, margin = two_pole(100, 100e3, 10e6)
+    assert figures["pm_dm_deg"] == [pytest.approx(margin, abs=0.1)], log
+    assert figures["f_dm_mhz"] == [pytest.approx(crossover / 1e6, rel=3e-3)], log
+    # the in-phase case sees the common-mode loop alone: 74.1 deg, where twice or half its gain gives 62.2 or 81.9
+    crossover, margin = two_pole(300, 10e3, 10e6)
+    assert figures["pm_cm_deg"] == [pytest.approx(margin, abs=0.1)], log
+    assert figures["f_cm_mhz"] == [pytest.approx(crossover / 1e6, rel=3e-3)], log
+    assert figures["t_cm_dc_db"] == [pytest.approx(20 * math.log10(300), abs=0.01)], log
 
 
 def test_loop_missing_or_garbled_input_fails(loop_bad):
