@@ -34,9 +34,16 @@ let fourier_time = time[0,last]
 let fourier_signal = v(outp)[0,last] - v(outn)[0,last]
 let fourier_hz = 1e6
 .include measure_fourier.inc
-let hd3_dbc = fourier_hd3_dbc
 let vout_pp = 2 * fourier_h1
 let window_us = (fourier_time[last] - fourier_time[0]) * 1e6
-print window_us vout_pp hd3_dbc
+print window_us vout_pp
+
+* the row is stated at 1 vpp, and a loss of gain would flatter hd3
+if abs(vout_pp - 1) le 0.05
+  let hd3_dbc = fourier_hd3_dbc
+  print hd3_dbc
+else
+  echo hd3 withheld: vout_pp is not within 5 % of the 1 Vpp at which the row is stated
+end
 .endc
 .end

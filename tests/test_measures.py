@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -9,10 +10,24 @@ from measures_common import BENCHES, INCLUDE, run_case  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases" / "measures"
 
 NS = 1e-9
+HD3_ANALYSIS = re.compile(r"^\.tran .*?^\.endc\n", re.M | re.S)
+HD3_MARK = "* hd3 bench analysis and control section\n"
+HD3_WITHHELD = "hd3 withheld: vout_pp is not within 5 %"
 
 
 def run_deck(name, folder):
     return run_case(CASES / name, folder)
+
+
+def run_hd3(folder, amp, drop=()):
+    analysis = HD3_ANALYSIS.search((BENCHES / "hd3.sp").read_text()).group(0)
+    text = (CASES / "hd3_gate.sp").read_text().replace(HD3_MARK, analysis).replace(".param amp = 1", f".param amp = {amp}")
+    for line in drop:
+        text = text.replace(line, "")
+    source = folder / "case"
+    source.mkdir()
+    (source / "hd3_gate.sp").write_text(text)
+    return run_case(source / "hd3_gate.sp", folder)
 
 
 @pytest.fixture(scope="module")
@@ -91,3 +106,25 @@ def test_fourier_garbled_window_fails(fourier_bad):
         assert case not in figures, log
     assert log.count("error: measure_fourier") == 4
     assert figures["repaired"] == [pytest.approx(0.5, rel=5e-3)], log
+
+
+@pytest.mark.parametrize("amp", [1.0, 0.96, 1.04])
+def test_hd3_bench_prints_hd3_near_1vpp(tmp_path, amp):
+    figures, log = run_hd3(tmp_path, amp)
+    assert figures["vout_pp"] == [pytest.approx(amp, rel=5e-3)], log
+    assert figures["hd3_dbc"] == [pytest.approx(-40.0, abs=0.2)], log
+    assert HD3_WITHHELD not in log
+
+
+@pytest.mark.parametrize("amp", [0.94, 1.06, 0.5, 2.0])
+def test_hd3_bench_withholds_hd3_away_from_1vpp(tmp_path, amp):
+    figures, log = run_hd3(tmp_path, amp)
+    assert figures["vout_pp"] == [pytest.approx(amp, rel=5e-3)], log
+    assert "hd3_dbc" not in figures, log
+    assert HD3_WITHHELD in log
+
+
+def test_hd3_bench_missing_output_fails(tmp_path):
+    figures, log = run_hd3(tmp_path, 1.0, drop=("Vn3 outn n1 sin(0 {-amp / 400} 3meg)\n", "Rn outn 0 1k\n"))
+    assert "vout_pp" not in figures, log
+    assert "hd3_dbc" not in figures, log
