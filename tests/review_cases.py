@@ -9,7 +9,11 @@ from pathlib import Path
 CONFIG = "signoff/zifamp.toml"
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-PLANTED = [("tt", 7.98), ("ss_cold", 7.98), ("tt", 8.02), ("ss_cold", 8.02)]
+PLANTED = [
+    ("tt", 7.98), ("ss_cold", 7.98), ("tt", 8.02), ("ss_cold", 8.02),
+    ("ss_hot", -7.98), ("ss_hot", -8.02), ("ff_cold", -7.98), ("ff_cold", -8.02),
+    ("ss_hot", 30.98), ("ss_hot", -30.98), ("ff_cold", 30.98), ("ff_cold", -30.98),
+]
 TOLERANCE_UV = 70.0
 PAIR_ROOM_V = 0.15
 TAIL_ROOM_V = 0.12
@@ -50,12 +54,20 @@ def planted_source(lsb_uv, own_uv, target_lsb):
     return (target_lsb * lsb_uv + own_uv) * 1e-6
 
 
-def verdict(code, vos_total_uv, lsb_uv, expected_code=8):
-    return abs(code) == expected_code and vos_total_uv <= lsb_uv / 2 + TOLERANCE_UV
+def expected_code(target_lsb):
+    """The code that the search must keep: the target rounded to the nearest step, with its sign."""
+    code = int(math.floor(abs(target_lsb) + 0.5))
+    if code > 31:
+        raise ValueError(f"{target_lsb} LSB lies beyond the trim reach of 31")
+    return code if target_lsb >= 0 else -code
+
+
+def verdict(code, vos_total_uv, lsb_uv, expected):
+    return code == expected and vos_total_uv <= lsb_uv / 2 + TOLERANCE_UV
 
 
 def simulate(bench, corner, extra=()):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", *extra]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", *extra]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     # signoff empties the folder first, so the run's own log is the only one there
     logs = list((ROOT / f"build/signoff/zifamp.sim.{bench}/spec/{bench}").glob(f"{corner}*/run.log"))
@@ -70,7 +82,7 @@ def headroom_verdict(vsd_pair_v, vsd_tail_v, gain_db):
 
 def openloop(corner):
     """The openloop bench at one corner, as {vicm: figures} for the ends of the input common-mode range."""
-    command = ["signoff", "sim", CONFIG, "openloop", "--corner", corner, "--samples", "0"]
+    command = ["signoff", "sim", CONFIG, "openloop", "--corner", corner, "--samples", "0", "-j", "2"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folder = ROOT / "build/signoff/zifamp.sim.openloop/spec/openloop"
     found = {}
@@ -87,16 +99,18 @@ def main():
     parser.add_argument("--out", required=True)
     out = Path(parser.parse_args().out)
 
-    rows, failures = [], 0
+    rows, failures, trims = [], 0, {}
     for corner, target in PLANTED:
-        trim = simulate("trim", corner)
-        lsb_uv, own_uv = one(trim, "lsb_uv"), one(trim, "vos_signed_uv")
+        if corner not in trims:
+            trims[corner] = simulate("trim", corner)
+        lsb_uv, own_uv = one(trims[corner], "lsb_uv"), one(trims[corner], "vos_signed_uv")
         source = planted_source(lsb_uv, own_uv, target)
         run = simulate("planted", corner, ["--at", f"vplant={source:.9g}"])
         code, vos_uv = int(round(one(run, "trim_code"))), one(run, "vos_total_uv")
-        passed = verdict(code, vos_uv, lsb_uv)
+        expected = expected_code(target)
+        passed = verdict(code, vos_uv, lsb_uv, expected)
         failures += not passed
-        rows.append(f"| {corner} | {target:.2f} | {lsb_uv:.1f} | {one(run, 'vos_pre_uv'):.1f} | {code} "
+        rows.append(f"| {corner} | {target:.2f} | {lsb_uv:.1f} | {one(run, 'vos_pre_uv'):.1f} | {expected} | {code} "
                      f"| {vos_uv:.1f} | {lsb_uv / 2 + TOLERANCE_UV:.1f} | {'met' if passed else 'missed'} |")
 
     comparator = []
@@ -123,11 +137,15 @@ def main():
         "## Planted offset",
         "",
         "A DC source in series with the OTA's gp input brings the total pre-trim offset to the target, counted in",
-        "the average LSB of the trim bench at the same corner. The search must end on code 8 with |Vos| at most",
-        f"LSB/2 + {TOLERANCE_UV:.0f} uV.",
+        "the average LSB of the trim bench at the same corner. The search must end on the target rounded to the",
+        f"nearest code, with the target's sign, and leave |Vos| at most LSB/2 + {TOLERANCE_UV:.0f} uV. Targets of",
+        "7.98 and 8.02 lie either side of code 8, where the search must settle the carry from 7, and targets of",
+        "30.98 lie just inside the end of the range. A positive target is an OTA input offset that the magnitude",
+        "into trimp removes.",
         "",
-        "| corner | target (LSB) | LSB (uV) | pre-trim (uV) | code | \\|Vos\\| after (uV) | limit (uV) | result |",
-        "|---|---|---|---|---|---|---|---|",
+        "| corner | target (LSB) | LSB (uV) | pre-trim (uV) | expected code | code | \\|Vos\\| after (uV) "
+        "| limit (uV) | result |",
+        "|---|---|---|---|---|---|---|---|---|",
         *rows,
         "",
         "## Comparator alone",

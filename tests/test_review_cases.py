@@ -36,10 +36,28 @@ def test_planted_source_known_answer():
 
 
 def test_verdict_code_and_residual():
-    assert review_cases.verdict(8, 300.0, 500.0)
-    assert review_cases.verdict(-8, 320.0, 500.0)
-    assert not review_cases.verdict(7, 100.0, 500.0)
-    assert not review_cases.verdict(8, 330.0, 500.0)
+    assert review_cases.verdict(8, 300.0, 500.0, 8)
+    assert review_cases.verdict(-8, 320.0, 500.0, -8)
+    assert not review_cases.verdict(7, 100.0, 500.0, 8)
+    assert not review_cases.verdict(8, 330.0, 500.0, 8)
+
+
+def test_verdict_wrong_sign_fails_in_both_orders():
+    assert not review_cases.verdict(-8, 10.0, 500.0, 8)
+    assert not review_cases.verdict(8, 10.0, 500.0, -8)
+    assert not review_cases.verdict(31, 10.0, 500.0, -31)
+
+
+def test_expected_code_rounds_with_sign():
+    assert review_cases.expected_code(7.98) == 8
+    assert review_cases.expected_code(8.02) == 8
+    assert review_cases.expected_code(7.4) == 7
+    assert review_cases.expected_code(-7.98) == -8
+    assert review_cases.expected_code(-8.02) == -8
+    assert review_cases.expected_code(30.98) == 31
+    assert review_cases.expected_code(-30.98) == -31
+    with pytest.raises(ValueError):
+        review_cases.expected_code(31.6)
 
 
 def test_headroom_verdict_each_limit():
