@@ -15,6 +15,7 @@ sizing: venv
 include rtl/Makefile.inc
 include sizing/Makefile.inc
 include layout/Makefile.inc
+include crossings/Makefile.inc
 
 venv: $(VENV)/.installed
 
