@@ -14,6 +14,7 @@ sizing: venv
 
 include rtl/Makefile.inc
 include sizing/Makefile.inc
+include layout/rules.mk
 
 venv: $(VENV)/.installed
 
