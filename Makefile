@@ -15,6 +15,7 @@ sizing: venv
 include rtl/Makefile.inc
 include sizing/Makefile.inc
 include layout/rules.mk
+include mismatch/Makefile.inc
 
 venv: $(VENV)/.installed
 
