@@ -40,6 +40,25 @@ def latchup(reach, contacted=True, diagonal=False, in_nwell=False):
     return draw
 
 
+def ring(inner):
+    # contacted tie ring with a hole of inner um and a 1 um N+ square at its centre, whose centre is inner/2 um
+    # from the ring
+    def draw(cell, layout):
+        half = inner / 2
+        polygon = db.DPolygon(db.DBox(-half - 1, -half - 1, half + 1, half + 1))
+        polygon.insert_hole(db.DBox(-half, -half, half, half))
+        cell.shapes(layout.layer(*ACTIV)).insert(polygon)
+        for x1, y1, x2, y2 in ((-half - 1.2, -half - 1.2, half + 1.2, -half + 0.2),
+                               (-half - 1.2, half - 0.2, half + 1.2, half + 1.2),
+                               (-half - 1.2, -half, -half + 0.2, half),
+                               (half - 0.2, -half, half + 1.2, half)):
+            box(cell, layout, PSD, x1, y1, x2, y2)
+        box(cell, layout, CONT, -half - 0.58, -0.08, -half - 0.42, 0.08)
+        box(cell, layout, ACTIV, -0.5, -0.5, 0.5, 0.5)
+
+    return draw
+
+
 def beside(metal, width, run, gap, narrow=None, length=None, side=1):
     narrow = narrow or {"M1": 0.16, "TM2": 2.0}.get(metal, 0.2)
     length = length or run + 2
@@ -63,6 +82,8 @@ CASES = {
     "lub_diagonal_pass": (latchup(19.9, diagonal=True), None),
     "lub_diagonal_fail": (latchup(20.1, diagonal=True), "LU.b"),
     "lub_uncontacted_tie": (latchup(5.0, contacted=False), "LU.b"),
+    "lub_ring_pass": (ring(39.8), None),
+    "lub_ring_fail": (ring(40.2), "LU.b"),
     "lub_in_nwell": (latchup(30.0, in_nwell=True), None),
 
     "m1e_space_pass": (beside("M1", 0.31, 1.5, 0.23), None),
