@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # Layer numbers and the derivations of N+ active, p-well and substrate tie follow the kit's KLayout DRC deck
 # (layer definitions and common derivations), except that a tie must also be contacted here and DigiSub is not
-# read. Values are those of
-# the SG13G2 layout rules, sections 5.16 (M1.e, M1.f), 5.17 (Mn.e, Mn.f), 5.25 (TM2.bR) and 7.2 (LU.b).
+# read. Values are those of the SG13G2 layout rules, sections 5.16 (M1.e, M1.f), 5.17 (Mn.e, Mn.f),
+# 5.25 (TM2.bR) and 7.2 (LU.b).
 
 import argparse
 import math
