@@ -15,7 +15,9 @@ sizing: venv
 include rtl/Makefile.inc
 include sizing/Makefile.inc
 include layout/Makefile.inc
+include layout/rules.mk
 include crossings/Makefile.inc
+include mismatch/Makefile.inc
 
 venv: $(VENV)/.installed
 
@@ -29,7 +31,7 @@ demo: venv rtl layout
 	$(SIGNOFF) sim signoff/zifamp.toml function --corner tt --samples 2
 	$(PYTHON) doc/plot_function.py build/signoff/zifamp.sim.function/spec/function/tt_sample_1/function_tt.dat doc/function_tt.png
 
-test: venv rtl layout
+test: venv rtl layout rules
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
