@@ -43,10 +43,11 @@ cases are named as in ``signoff/zifamp.toml``. Results are in ``spec/table.md`` 
      - Cc is multiplied at the output common mode (C_L + 7 Cc), which puts the CM pole at 1.4 to 2 MHz and
        left the CM loop with 24 to 47 degrees.
      - high
-     - The CMFB error amplifier holds the dominant pole at node y (14 pF) with its crossover at 0.26 to
-       0.47 MHz over the corners,
-       and its transconductor into the cmfb diode is degenerated to keep the loop gain down.
-     - pm_cmfb at every corner (stability, Tian's method at the cmfb net); startup from both rails.
+     - The CMFB error amplifier holds the dominant pole at node y (10 pF, 14 pF before row 14) with its
+       crossover at 0.39 to 0.75 MHz over the corners, and its transconductor into the cmfb diode is
+       degenerated to keep the loop gain down.
+     - pm_cmfb at every corner (stability, Tian's method with in-phase injection at the core's outputs, see
+       row 11); startup from both rails.
    * - 5
      - The comparator's offset was budgeted at 1 sigma; at 3 sigma the residual came to 0.56 mV.
      - medium
@@ -86,3 +87,55 @@ cases are named as in ``signoff/zifamp.toml``. Results are in ``spec/table.md`` 
        Feeding these spreads and the detection gain at the strobe into the model's population waits for the
        model, which is listed in ``signoff/pending``.
      - comp_offset, dac_dnl, dac_half; model_offset when the model is built.
+   * - 11
+     - The stability bench broke the common-mode loop on the cmfb net between zifamp_ota and zifamp_cmfb.
+       That net is inside the drawn core, which is extracted flat, and the feedback network's common-mode
+       path stayed outside the loop that was measured.
+     - high
+     - The CMFB senses the outputs through its own pins (sensep, sensen), which the level above joins to
+       outp and outn. The bench breaks both loops at the core's outputs: the differential loop as before,
+       the common-mode loop by in-phase injection at the same probes. The common-mode margins read 3 to 7
+       degrees lower than at the inner net.
+     - pm_cmfb and pm_diff at every corner on the extracted core; the known loop pair in
+       ``tests/test_measures_loop.py`` (74.1 degrees read against 74.1 expected in phase); ``doc/crossings.md``.
+   * - 12
+     - ``benches/openloop.sp`` instantiated zifamp_comp without including it, so a configuration that lists
+       only zifamp_core stopped with "unknown subckt zifamp_comp". The comparator bench and a planted-offset
+       deck had the same slip.
+     - medium
+     - Every deck includes each block that it instantiates.
+     - ``tests/test_deck_includes.py`` on every deck; ``signoff/zifamp_core.toml`` runs openloop with only the
+       core listed.
+   * - 13
+     - The stage-1 loads sat 0.03 to 0.07 V above saturation. At ff, 85 C and 1.08 V the cascodes left
+       saturation and the gain fell to 55.4 dB at vicm 0.20 V. Load and cascode share the loads' Vgs less
+       both saturation voltages, which is 26 mV short there, so no cascode bias saves both.
+     - high
+     - The cascodes were widened to 160 um, 13 mV less saturation voltage, and the gate shift lowered to
+       13 kohm, which gave the most gain at that crossing. The crossing is kept as a row. The loads did not
+       gain room (0.040 to 0.054 V at the four corners), and ``doc/failures.md`` lists the changes that were
+       simulated and did not help.
+     - dc_gain at vicm 0.20, 0.25 and 0.30 V at every corner; dc_gain_ff_hot (ff, 85 C, 1.08 V);
+       ``make crossings`` (``doc/crossings.md``).
+   * - 14
+     - Start-up took 8.0 of the 10 us at ss_hot, mostly node y of the CMFB slewing on 2 uA into 14 pF. The
+       extracted core adds capacitance, and a larger tail had raised the common-mode error under mismatch.
+     - medium
+     - Cy is 10 pF and the tail stays 2 uA. Start-up takes 6.1 us at ss_hot on the schematic. The
+       common-mode crossover rises to at most 0.75 MHz, which the phase margin allows.
+     - startup and cm_startup from both rails at codes 0 and +-31; cm_trim over ten mismatch samples;
+       pm_cmfb.
+   * - 15
+     - The two fixed mismatch samples of offset_cal end on codes -1 and 0, and the planted cases covered
+       code 8 of one sign only, so the search's upper bits and the negative side were not exercised.
+     - medium
+     - Planted cases of the other sign and at +-30.98 LSB, which must end on +-31, at ss_hot and ff_cold.
+       The verdict compares the signed code with the target rounded to the nearest code.
+     - ``make review-cases`` (``doc/review_cases.md``, \|Vos\| at most LSB/2 + 70 uV);
+       ``tests/test_review_cases.py``.
+   * - 16
+     - The hd3 row was judged at whatever amplitude the circuit delivered, so a loss of gain would have
+       lowered HD3 and passed.
+     - low
+     - The bench prints hd3_dbc only when vout_pp is within 5 % of 1 V, and says why otherwise.
+     - hd3 (stretch); the hd3 gate cases in ``tests/test_measures.py``.
