@@ -114,3 +114,25 @@ outputs are held at a rail, y runs to 0.03 V or 0.54 V, and after release it sle
 6.1 us at ss_hot and 6.2 us at ss_cold, the common-mode margin at ff_cold falls from 77.0 to 69.8 degrees
 (crossover 0.75 MHz), and the worst common-mode error of the trim bench's ten samples at tt stays 13.5 mV.
 8 pF gave 5.35 us, but only 60.2 degrees at ff_cold. All schematic runs.
+
+## Common-mode margin read on an inner net
+
+The stability bench broke the common-mode loop on the cmfb net between the OTA and the CMFB, which the
+extracted core no longer has as a separate node, and the feedback network's common-mode path stayed outside
+the loop. With the CMFB sensing through its own pins and in-phase injection at the core's outputs, the
+common-mode margins read 3 to 7 degrees lower (72.2 degrees least, ss_cold, schematic).
+
+## Planted-offset verdict ignored the code's sign
+
+The review cases compared abs(code) with the expected magnitude, so a search that ended on the wrong side
+would have passed. The verdict now compares the signed code with the target rounded to the nearest code.
+
+## First drawn core against the kit's rules
+
+The kit's DRC found five faults in the first drawn core. Cy as one 97 um MIM broke MIM.g (at most
+5625 um2 a device), so a larger capacitor is drawn as two halves in parallel, which LVS merges. Centred rows
+put cell origins off the 5 nm grid, so every offset is snapped to 10 nm. The tap cells stop their Metal1
+short of their ends, which left 0.1 um notches at ring corners (M1.b), so each side of a ring gets full-length
+Metal1. A 2 x 1 via stack at a gate exit left 0.14 um2 of Metal2 against 0.144 um2 (M2.d), so a 2 x 2 stack
+is used. The input pair's dummy diffusions 0.5 um from the array left a 0.14 um pSD gap against 0.31 um
+(pSD.b), so the gap is 0.7 um.
