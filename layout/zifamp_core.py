@@ -16,7 +16,7 @@ BENDS = {
     "cmfb.XRA1": 3, "cmfb.XRA2": 3, "cmfb.XRA3": 3, "cmfb.XRA4": 3, "cmfb.XRB1": 3,
     "cmfb.XRR1": 3, "cmfb.XRR2": 3, "cmfb.XRD1": 3, "cmfb.XRD2": 3,
 }
-MIM_MAX_SIDE = 75  # MIM.g allows 5625 um2 a device, so a larger cap is drawn as two halves in parallel
+MIM_MAX_SIDE = 75  # MIM.g allows 5625 um2 a device
 
 
 def micron(text):
@@ -60,7 +60,7 @@ layout.dbu = 0.001
 top = layout.create_cell("zifamp_core")
 target = [top]
 LAYER = {name: layout.layer(*spec) for name, spec in {
-    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
+    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
     "NWell": (31, 0), "Metal4.label": (50, 25),
 }.items()}
 pcells = {}
@@ -104,7 +104,7 @@ def width_of(net):
     return POWER.get(net, 0.6)
 
 
-connections = []  # (net, y, x where the block's Metal3 ends, line width)
+connections = []  # (net, y, x where the part's Metal3 ends, line width, x where it turns to Metal5)
 
 
 def tracks(points, direction, start, order, x_left):
@@ -124,7 +124,7 @@ def tracks(points, direction, start, order, x_left):
         xs = [x for x, _, name in points if name == net]
         half = width_of(net) / 2
         rect("Metal3", x_left, track_y[net] - half, max(xs) + 0.3, track_y[net] + half)
-        connections.append((net, track_y[net], x_left, width_of(net)))
+        connections.append((net, track_y[net], x_left, width_of(net), None))
     return track_y, level
 
 
@@ -196,7 +196,7 @@ class MosRow:
                     rect("GatPoly", mine[0][0], y - 0.15, mine[-1][1], y + 0.15)
             rect("Metal1", exit_x - 0.35, y - 0.13, max(span[1] for span in bars[where]), y + 0.13)
             via(exit_x, y, "Metal1", "Metal3", 2, 2)
-            connections.append((net, y, exit_x, 0.6))
+            connections.append((net, y, exit_x, 0.6, None))
         inner_top = dummy_y[1] + 0.5 if 1 in dummy_sides else top_y + 0.6
         inner_bottom = dummy_y[-1] - 0.5 if -1 in dummy_sides else bottom_y - 0.6
         inner = (x0 - 1.8, inner_bottom, x0 + self.length + 1.8, inner_top)
@@ -221,7 +221,7 @@ class MosRow:
             rect("NWell", outer[0] - 0.24, outer[1] - 0.24, outer[2] + 0.24, outer[3] + 0.24)
         y = (bottom + top_edge) / 2
         via(left - 0.5, y, "Metal1", "Metal3", 2, 2)
-        connections.append((self.ring, y, left - 0.5, 0.6))
+        connections.append((self.ring, y, left - 0.5, 0.6, None))
         return outer
 
 
@@ -268,32 +268,26 @@ class ResRow:
 
 
 class CapRow:
-    """cap_cmim side by side; the top plate (first net) and bottom plate leave at the foot."""
+    """One cap_cmim; the top plate (first net) and bottom plate leave at its head or foot."""
 
-    def __init__(self, caps, down, gap=6.0):
-        self.down, self.gap, self.caps = down, gap, []
-        for name, nets in caps:
-            side = CAP[name]
-            if side > MIM_MAX_SIDE:
-                self.caps += [(snap(side / 2 ** 0.5), nets)] * 2
-            else:
-                self.caps.append((side, nets))
-        self.length = sum(side for side, _ in self.caps) + gap * (len(self.caps) - 1)
-        self.height = max(side for side, _ in self.caps)
+    def __init__(self, side, nets, head=False, mirror=False):
+        self.side, self.nets, self.head, self.mirror = side, nets, head, mirror
+        self.length = self.height = side
 
     def draw(self, x0, y0):
-        points, x = [], x0
-        for side, (plate, bottom) in self.caps:
-            place(pcell("cmim", w=um(side), l=um(side)), x, y0)
-            foot = y0 - 4.2
-            top_x, bottom_x = x + side / 2 - 4, x + side / 2 + 4
-            target[0].shapes(layout.layer(126, 0)).insert(db.DBox(top_x - 1, foot, top_x + 1, y0 + 1))
-            via(top_x, foot, "Metal2", "TopMetal1", 2, 2)
-            target[0].shapes(layout.layer(67, 0)).insert(db.DBox(bottom_x - 0.5, foot, bottom_x + 0.5, y0))
-            via(bottom_x, foot, "Metal2", "Metal5", 2, 2)
-            points += [(top_x, foot, plate), (bottom_x, foot, bottom)]
-            x += side + self.gap
-        tracks(points, -1, y0 - 6.0, self.down, x0 - 1.0)
+        side, (plate, bottom) = self.side, self.nets
+        place(pcell("cmim", w=um(side), l=um(side)), x0, y0)
+        way = 1 if self.head else -1
+        edge = y0 + side if self.head else y0
+        end = edge + 4.2 * way
+        top_x, bottom_x = x0 + side / 2 - 4, x0 + side / 2 + 4
+        if self.mirror:
+            top_x, bottom_x = bottom_x, top_x
+        target[0].shapes(layout.layer(126, 0)).insert(db.DBox(top_x - 1, end, top_x + 1, edge - way))
+        via(top_x, end, "Metal2", "TopMetal1", 2, 2)
+        target[0].shapes(layout.layer(67, 0)).insert(db.DBox(bottom_x - 0.5, end, bottom_x + 0.5, edge))
+        via(bottom_x, end, "Metal2", "Metal5", 2, 2)
+        tracks([(top_x, end, plate), (bottom_x, end, bottom)], way, edge + 6.0 * way, [plate, bottom], x0 - 1.0)
 
 
 def finger_pattern(a, b, source, fingers_each, drain_ends):
@@ -348,14 +342,23 @@ row_cbias = MosRow("pmos", [
     alone("cmfb.XMPT", "ctail", "ib_cmfb", "vdd"),
 ], "ib_cmfb", None, up=["ib_cmfb", "ctail"], down=["vdd"], ring="vdd")
 
-# input pair, ABBA between dummy fingers on diffusions of their own, so that neither drain carries a dummy
-pair_cols, pair_owners = finger_pattern("x1", "x2", "tail", MOS["ota.XMP1"][2], True)
+# input pair in two rows, ABBA between dummy fingers on diffusions of their own, so that neither drain carries a
+# dummy; the lower row starts with the other device, which makes the centroids common in both directions
+assert MOS["ota.XMP1"][2] % 2 == 0
 pair_dummy = (MOS["ota.XMP1"][0], MOS["ota.XMP1"][1], ["tail", "tail"], ["tail"])
-row_pair = MosRow("pmos", [
-    pair_dummy,
-    (MOS["ota.XMP1"][0], MOS["ota.XMP1"][1], pair_cols, gates_for(pair_owners, {"x1": "gp", "x2": "gn"})),
-    pair_dummy,
-], "gp", "gn", up=["x1", "x2"], down=["tail"], ring="tail", dummy_ties=True, gap=0.7)
+
+
+def pair_row(first, second):
+    columns, owners = finger_pattern(first, second, "tail", MOS["ota.XMP1"][2] // 2, True)
+    return MosRow("pmos", [
+        pair_dummy,
+        (MOS["ota.XMP1"][0], MOS["ota.XMP1"][1], columns, gates_for(owners, {"x1": "gp", "x2": "gn"})),
+        pair_dummy,
+    ], "gp", "gn", up=["x1", "x2"], down=["tail"], ring="tail", dummy_ties=True, gap=0.7)
+
+
+row_pair_upper = pair_row("x1", "x2")
+row_pair_lower = pair_row("x2", "x1")
 
 # cmfb pair, each in its own well
 row_cpair1 = MosRow("pmos", [alone("cmfb.XMP1", "y", "sense", "s1")],
@@ -382,12 +385,12 @@ row_stage2 = MosRow("nmos", [(MOS["ota.XMN8"][0], MOS["ota.XMN8"][1], cols_two,
                               gates_for(own_two, {"outn": "x1", "outp": "x2"}))],
                     "x1", "x2", up=["outn", "outp"], down=["vss"], ring="vss")
 
-# cmfb nmos mirror and transconductor
+# cmfb nmos mirror and transconductor in one ring
 assert MOS["cmfb.XMN1"] == MOS["cmfb.XMN2"] and MOS["cmfb.XMN1"][2] == 1
-row_cmirror = MosRow("nmos", [(MOS["cmfb.XMN1"][0], MOS["cmfb.XMN1"][1], ["dm", "vss", "y"], ["dm", "dm"])],
-                     "dm", None, up=["dm", "y"], down=["vss"], ring="vss")
-row_trans = MosRow("nmos", [alone("cmfb.XMNS", "cmfb", "y", "sd0")],
-                   "y", None, up=["cmfb"], down=["sd0"], ring="vss")
+row_cmfb_nmos = MosRow("nmos", [
+    (MOS["cmfb.XMN1"][0], MOS["cmfb.XMN1"][1], ["dm", "vss", "y"], ["dm", "dm"]),
+    alone("cmfb.XMNS", "cmfb", "y", "sd0"),
+], "dm", "y", up=["dm", "y", "cmfb"], down=["vss", "sd0"], ring="vss")
 
 # resistor bank, symmetric about the axis
 row_res = ResRow([
@@ -409,57 +412,114 @@ row_res = ResRow([
 ], down=["vss", "sa", "sb", "sense", "ref", "x1", "x2", "cm1", "ctail", "s1", "s2", "sensep", "sensen",
          "vcmref", "vcasc", "vrep", "sd0", "z1", "z2"], up=["outn", "outp"])
 
-row_miller = CapRow([("ota.XCC1", ("x1", "z1")), ("ota.XCC2", ("x2", "z2"))], down=["x1", "z1", "x2", "z2"])
-row_cy = CapRow([("cmfb.XCY", ("y", "vss"))], down=["y", "vss"])
 
-stack = [row_miller, row_loads, row_bias, row_cbias, row_pair, row_cpair1, row_cpair2, row_cascodes,
-         row_loads1, row_stage2, row_cmirror, row_trans, row_res, row_cy]
+def cap_side(name):
+    """A cap above MIM.g is drawn as two halves in parallel."""
+    side = CAP[name]
+    return snap(side / 2 ** 0.5) if side > MIM_MAX_SIDE else side
 
+
+assert CAP["ota.XCC1"] == CAP["ota.XCC2"] <= MIM_MAX_SIDE < CAP["cmfb.XCY"]
+cap_cc1 = CapRow(CAP["ota.XCC1"], ("x1", "z1"), head=True)
+cap_cc2 = CapRow(CAP["ota.XCC2"], ("x2", "z2"), head=True, mirror=True)
+cap_cy_left = CapRow(cap_side("cmfb.XCY"), ("y", "vss"))
+cap_cy_right = CapRow(cap_side("cmfb.XCY"), ("y", "vss"), mirror=True)
+
+# differential path down the axis; the cmfb and bias rows beside it on the right, between the caps
+CENTRE = [row_loads, row_pair_upper, row_pair_lower, row_cascodes, row_loads1, row_stage2, row_res]
+RIGHT = [row_bias, row_cbias, row_cpair1, row_cpair2, row_cmfb_nmos]
+GAP = 3.0
 
 # channel trunks on Metal4, ports first
 TRUNKS = PORTS + ["x1", "x2", "z1", "z2", "cm1", "vcasc", "vrep", "tail", "cmfb", "y", "dm", "ctail", "s1", "s2",
                   "sense", "ref", "sd0"]
+TRUNK_SPACE = 0.5
+
+
+parts = []
+
+
+def draw(row, x0=0.0):
+    cell = layout.create_cell(f"zifamp_core_part{len(parts)}")
+    parts.append(cell)
+    target[0] = cell
+    start = len(connections)
+    row.draw(x0, 0.0)
+    target[0] = top
+    return cell, cell.dbbox(), start, len(connections)
+
+
+def put(part, dx, dy, metal5=False):
+    """Places a drawn part; a part right of the axis reaches the channel on Metal5, over the rows beside it."""
+    cell, box, start, end = part
+    dx, dy = snap(dx), snap(dy)
+    place(cell, dx, dy)
+    moved = box.moved(db.DVector(dx, dy))
+    switch = moved.left - 1.0 if metal5 else None
+    connections[start:end] = [(net, y + dy, x + dx, line, switch) for net, y, x, line, _ in connections[start:end]]
+    return moved
 
 
 def main(path):
+    # centre column, top down
     placed, cursor = [], 0.0
-    for index, row in enumerate(stack):
-        cell = layout.create_cell(f"zifamp_core_row{index}")
-        target[0] = cell
-        start = len(connections)
-        row.draw(snap(-row.length / 2), 0.0)
-        box = cell.dbbox()
-        shift = snap(cursor - box.top)
-        target[0] = top
-        place(cell, 0, shift)
-        connections[start:] = [(net, y + shift, x, line) for net, y, x, line in connections[start:]]
-        placed.append(box.moved(db.DVector(0, shift)))
-        cursor = box.bottom + shift - 3.0
+    for row in CENTRE:
+        part = draw(row, snap(-row.length / 2))
+        placed.append(put(part, 0, cursor - part[1].top))
+        cursor = placed[-1].bottom - GAP
+    centre_bottom = placed[-1].bottom
+    half = max(-min(box.left for box in placed), max(box.right for box in placed)) + GAP + 1.6
+
+    # miller caps level with the top of the column, mirrored about the axis
+    cc_top = placed[0].top
+    placed.append(put(draw(cap_cc1), -half - cap_cc1.side, cc_top - cap_cc1.side))
+    placed.append(put(draw(cap_cc2), half, cc_top - cap_cc2.side, metal5=True))
+
+    # cmfb and bias rows stacked on the right, clear of both caps' plates
+    cursor = cc_top - cap_cc2.side - 0.6 - GAP
+    for row in RIGHT:
+        part = draw(row)
+        placed.append(put(part, half - part[1].left, cursor - part[1].top, metal5=True))
+        cursor = placed[-1].bottom - GAP
+
+    # cy halves level with the bottom of the column, below every row on the right
+    cy_side = cap_cy_left.side
+    cy_bottom = min(cursor - 0.6 - cy_side, centre_bottom - 1.0)
+    placed.append(put(draw(cap_cy_left), -half - cy_side, cy_bottom))
+    placed.append(put(draw(cap_cy_right), half, cy_bottom, metal5=True))
 
     # trunks
-    edge = snap(min(box.left for box in placed) - 3.0)
+    edge = snap(min(box.left for box in placed) - GAP)
     trunk_x, x = {}, edge
     for net in reversed(TRUNKS):
-        x -= width_of(net) / 2 + 0.8
+        x -= width_of(net) / 2 + TRUNK_SPACE
         trunk_x[net] = x
         x -= width_of(net) / 2
-    seen = {net for net, _, _, _ in connections}
+    seen = {net for net, _, _, _, _ in connections}
     assert seen <= set(TRUNKS) | {"sa", "sb"}, seen - set(TRUNKS)
     for net in TRUNKS:
-        ys = [y for name, y, _, _ in connections if name == net]
+        ys = [y for name, y, _, _, _ in connections if name == net]
         assert ys, net
-        half = width_of(net) / 2
+        half_width = width_of(net) / 2
         tx = trunk_x[net]
-        rect("Metal4", tx - half, min(ys) - 0.6, tx + half, max(ys) + 0.6)
-        for name, y, start, line in connections:
-            if name == net:
+        rect("Metal4", tx - half_width, min(ys) - 0.6, tx + half_width, max(ys) + 0.6)
+        for name, y, start, line, switch in connections:
+            if name != net:
+                continue
+            if switch is None:
                 rect("Metal3", tx - 0.4, y - line / 2, start, y + line / 2)
                 via(tx, y, "Metal3", "Metal4", 2, 2)
+            else:
+                rect("Metal3", switch - 0.35, y - line / 2, start, y + line / 2)
+                via(switch, y, "Metal3", "Metal5", 2, 2)
+                rect("Metal5", tx - 0.4, y - line / 2, switch + 0.35, y + line / 2)
+                via(tx, y, "Metal4", "Metal5", 2, 2)
         if net in PORTS:
             top.shapes(LAYER["Metal4.label"]).insert(db.DText(net, db.DTrans(db.DVector(tx, max(ys)))))
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
-    print(f"zifamp_core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+    box = top.dbbox()
+    print(f"zifamp_core: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
 
 
 if __name__ == "__main__":
