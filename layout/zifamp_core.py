@@ -17,6 +17,7 @@ BENDS = {
     "cmfb.XRR1": 3, "cmfb.XRR2": 3, "cmfb.XRD1": 3, "cmfb.XRD2": 3,
 }
 MIM_MAX_SIDE = 75  # MIM.g allows 5625 um2 a device
+CAP_JOIN = 2.0  # between stacked halves, so that their TopMetal1 plates keep TM1.b apart beside the join
 
 
 def micron(text):
@@ -104,10 +105,10 @@ def width_of(net):
     return POWER.get(net, 0.6)
 
 
-connections = []  # (net, y, x where the part's Metal3 ends, line width, x where it turns to Metal5)
+connections = []  # (net, y, x where the part's Metal3 ends, line width, x where it turns to Metal4)
 
 
-def tracks(points, direction, start, order, x_left):
+def tracks(points, direction, start, order, x_left, space=0.6):
     """Metal2 from each terminal to its net's Metal3 track, tracks stacked away from the block."""
     level, track_y = start, {}
     assert {net for _, _, net in points} <= set(order), points
@@ -116,7 +117,7 @@ def tracks(points, direction, start, order, x_left):
         half = width_of(net) / 2
         level += direction * half
         track_y[net] = level
-        level += direction * (half + 0.6)
+        level += direction * (half + space)
     for x, y, net in points:
         rect("Metal2", x - 0.15, y, x + 0.15, track_y[net] + direction * 0.3)
         via(x, track_y[net], "Metal2", "Metal3")
@@ -268,26 +269,35 @@ class ResRow:
 
 
 class CapRow:
-    """One cap_cmim; the top plate (first net) and bottom plate leave at its head or foot."""
+    """cap_cmim in one or two halves stacked and joined; the top plate (first net) and bottom plate leave at the
+    head of the upper half or the foot of the lower one."""
 
-    def __init__(self, side, nets, head=False, mirror=False):
-        self.side, self.nets, self.head, self.mirror = side, nets, head, mirror
-        self.length = self.height = side
+    def __init__(self, side, nets, halves=1, head=False, mirror=False):
+        self.side, self.nets, self.halves, self.head, self.mirror = side, nets, halves, head, mirror
+        self.length = side
+        self.height = halves * side + (halves - 1) * CAP_JOIN
 
     def draw(self, x0, y0):
         side, (plate, bottom) = self.side, self.nets
-        place(pcell("cmim", w=um(side), l=um(side)), x0, y0)
-        way = 1 if self.head else -1
-        edge = y0 + side if self.head else y0
-        end = edge + 4.2 * way
         top_x, bottom_x = x0 + side / 2 - 4, x0 + side / 2 + 4
         if self.mirror:
             top_x, bottom_x = bottom_x, top_x
+        for k in range(self.halves):
+            place(pcell("cmim", w=um(side), l=um(side)), x0, y0 + k * (side + CAP_JOIN))
+            if k:
+                seam = y0 + k * (side + CAP_JOIN)
+                target[0].shapes(layout.layer(126, 0)).insert(db.DBox(top_x - 1, seam - CAP_JOIN - 1, top_x + 1, seam + 1))
+                rect("Metal5", x0 - 0.6, seam - CAP_JOIN, x0 + side + 0.6, seam)
+        way = 1 if self.head else -1
+        edge = y0 + self.height if self.head else y0
+        end = edge + 4.2 * way
         target[0].shapes(layout.layer(126, 0)).insert(db.DBox(top_x - 1, end, top_x + 1, edge - way))
         via(top_x, end, "Metal2", "TopMetal1", 2, 2)
-        target[0].shapes(layout.layer(67, 0)).insert(db.DBox(bottom_x - 0.5, end, bottom_x + 0.5, edge))
+        rect("Metal5", bottom_x - 0.5, end, bottom_x + 0.5, edge)
         via(bottom_x, end, "Metal2", "Metal5", 2, 2)
-        tracks([(top_x, end, plate), (bottom_x, end, bottom)], way, edge + 6.0 * way, [plate, bottom], x0 - 1.0)
+        # the plates' lines run far side by side, so they are held apart to keep their coupling off the cap
+        tracks([(top_x, end, plate), (bottom_x, end, bottom)], way, edge + 6.0 * way, [plate, bottom], x0 - 1.0,
+               space=2.4)
 
 
 def finger_pattern(a, b, source, fingers_each, drain_ends):
@@ -409,8 +419,8 @@ row_res = ResRow([
     ("ota.XRS2", ("x2", "cm1")),
     ("ota.XRZ2", ("z2", "outp")),
     ("cmfb.XRSD", ("sd0", "vss")),
-], down=["vss", "sa", "sb", "sense", "ref", "x1", "x2", "cm1", "ctail", "s1", "s2", "sensep", "sensen",
-         "vcmref", "vcasc", "vrep", "sd0", "z1", "z2"], up=["outn", "outp"])
+], down=["vss", "x1", "sa", "z1", "sb", "sense", "x2", "ref", "z2", "cm1", "ctail", "s1", "s2", "sensep",
+         "vcmref", "sensen", "vcasc", "vrep", "sd0"], up=["outn", "outp"])
 
 
 def cap_side(name):
@@ -422,17 +432,19 @@ def cap_side(name):
 assert CAP["ota.XCC1"] == CAP["ota.XCC2"] <= MIM_MAX_SIDE < CAP["cmfb.XCY"]
 cap_cc1 = CapRow(CAP["ota.XCC1"], ("x1", "z1"), head=True)
 cap_cc2 = CapRow(CAP["ota.XCC2"], ("x2", "z2"), head=True, mirror=True)
-cap_cy_left = CapRow(cap_side("cmfb.XCY"), ("y", "vss"))
-cap_cy_right = CapRow(cap_side("cmfb.XCY"), ("y", "vss"), mirror=True)
+cap_cy = CapRow(cap_side("cmfb.XCY"), ("y", "vss"), halves=2)
 
-# differential path down the axis; the cmfb and bias rows beside it on the right, between the caps
+# differential path down the axis, the cmfb and bias rows on its right below cc2, cy on its left below cc1
 CENTRE = [row_loads, row_pair_upper, row_pair_lower, row_cascodes, row_loads1, row_stage2, row_res]
 RIGHT = [row_bias, row_cbias, row_cpair1, row_cpair2, row_cmfb_nmos]
-GAP = 3.0
+GAP = 2.0
 
-# channel trunks on Metal4, ports first
-TRUNKS = PORTS + ["x1", "x2", "z1", "z2", "cm1", "vcasc", "vrep", "tail", "cmfb", "y", "dm", "ctail", "s1", "s2",
-                  "sense", "ref", "sd0"]
+# channel trunks on Metal4, in this order from the outside in; the stage-1 outputs, Miller nodes, outputs and
+# inputs are each kept apart by a bias or supply trunk, because their coupling adds to Cc or loads the outputs
+TRUNKS = ["sensep", "vcmref", "sensen", "ib_cmfb", "ctail", "s1", "s2", "sense", "ref", "dm", "y", "sd0", "cmfb",
+          "gp", "vdd", "gn", "ib_ota", "outn", "vrep", "outp", "trimp", "tail", "trimn",
+          "x1", "vcasc", "z1", "vss", "z2", "cm1", "x2"]
+assert sorted(TRUNKS) == sorted(set(TRUNKS)) and set(PORTS) <= set(TRUNKS)
 TRUNK_SPACE = 0.5
 
 
@@ -449,13 +461,14 @@ def draw(row, x0=0.0):
     return cell, cell.dbbox(), start, len(connections)
 
 
-def put(part, dx, dy, metal5=False):
-    """Places a drawn part; a part right of the axis reaches the channel on Metal5, over the rows beside it."""
+def put(part, dx, dy, far=False):
+    """Places a drawn part; a part right of the axis crosses the core on Metal4, under the caps on the left, and
+    the channel on Metal5."""
     cell, box, start, end = part
     dx, dy = snap(dx), snap(dy)
     place(cell, dx, dy)
     moved = box.moved(db.DVector(dx, dy))
-    switch = moved.left - 1.0 if metal5 else None
+    switch = moved.left - 1.0 if far else None
     connections[start:end] = [(net, y + dy, x + dx, line, switch) for net, y, x, line, _ in connections[start:end]]
     return moved
 
@@ -473,23 +486,23 @@ def main(path):
     # miller caps level with the top of the column, mirrored about the axis
     cc_top = placed[0].top
     placed.append(put(draw(cap_cc1), -half - cap_cc1.side, cc_top - cap_cc1.side))
-    placed.append(put(draw(cap_cc2), half, cc_top - cap_cc2.side, metal5=True))
+    placed.append(put(draw(cap_cc2), half, cc_top - cap_cc2.side, far=True))
 
-    # cmfb and bias rows stacked on the right, clear of both caps' plates
+    # cmfb and bias rows stacked on the right, clear of the cap's plate
     cursor = cc_top - cap_cc2.side - 0.6 - GAP
     for row in RIGHT:
         part = draw(row)
-        placed.append(put(part, half - part[1].left, cursor - part[1].top, metal5=True))
+        placed.append(put(part, half - part[1].left, cursor - part[1].top, far=True))
         cursor = placed[-1].bottom - GAP
 
-    # cy halves level with the bottom of the column, below every row on the right
-    cy_side = cap_cy_left.side
-    cy_bottom = min(cursor - 0.6 - cy_side, centre_bottom - 1.0)
-    placed.append(put(draw(cap_cy_left), -half - cy_side, cy_bottom))
-    placed.append(put(draw(cap_cy_right), half, cy_bottom, metal5=True))
+    # cy below cc1, its foot below the column
+    cy_bottom = centre_bottom - 1.0
+    assert cy_bottom + cap_cy.height + 0.6 + GAP < cc_top - cap_cc1.side - 0.6, "cy reaches cc1"
+    placed.append(put(draw(cap_cy), -half - cap_cy.side, cy_bottom))
 
     # trunks
     edge = snap(min(box.left for box in placed) - GAP)
+    crossing = edge + 1.0
     trunk_x, x = {}, edge
     for net in reversed(TRUNKS):
         x -= width_of(net) / 2 + TRUNK_SPACE
@@ -511,8 +524,10 @@ def main(path):
                 via(tx, y, "Metal3", "Metal4", 2, 2)
             else:
                 rect("Metal3", switch - 0.35, y - line / 2, start, y + line / 2)
-                via(switch, y, "Metal3", "Metal5", 2, 2)
-                rect("Metal5", tx - 0.4, y - line / 2, switch + 0.35, y + line / 2)
+                via(switch, y, "Metal3", "Metal4", 2, 2)
+                rect("Metal4", crossing - 0.35, y - line / 2, switch + 0.35, y + line / 2)
+                via(crossing, y, "Metal4", "Metal5", 2, 2)
+                rect("Metal5", tx - 0.4, y - line / 2, crossing + 0.35, y + line / 2)
                 via(tx, y, "Metal4", "Metal5", 2, 2)
         if net in PORTS:
             top.shapes(LAYER["Metal4.label"]).insert(db.DText(net, db.DTrans(db.DVector(tx, max(ys)))))
