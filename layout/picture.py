@@ -2,8 +2,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH_PX = 360
-HEIGHT_PX = 800
+LONG_SIDE_PX = 800
 
 
 def main(gds, png):
@@ -13,8 +12,10 @@ def main(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
+    box = view.cellview(0).layout().top_cell().dbbox()
+    scale = LONG_SIDE_PX / max(box.width(), box.height())
     view.zoom_fit()
-    view.save_image(png, WIDTH_PX, HEIGHT_PX)
+    view.save_image(png, round(box.width() * scale), round(box.height() * scale))
 
 
 if __name__ == "__main__":

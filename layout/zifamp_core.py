@@ -270,10 +270,11 @@ class ResRow:
 
 class CapRow:
     """cap_cmim in one or two halves stacked and joined; the top plate (first net) and bottom plate leave at the
-    head of the upper half or the foot of the lower one."""
+    head of the upper half or the foot of the lower one. With a zero resistor the bottom plate goes no further than
+    the resistor, which sits in the head and leaves on its far end's net."""
 
-    def __init__(self, side, nets, halves=1, head=False, mirror=False):
-        self.side, self.nets, self.halves, self.head, self.mirror = side, nets, halves, head, mirror
+    def __init__(self, side, nets, halves=1, head=False, mirror=False, rz=None):
+        self.side, self.nets, self.halves, self.head, self.mirror, self.rz = side, nets, halves, head, mirror, rz
         self.length = side
         self.height = halves * side + (halves - 1) * CAP_JOIN
 
@@ -295,9 +296,24 @@ class CapRow:
         via(top_x, end, "Metal2", "TopMetal1", 2, 2)
         rect("Metal5", bottom_x - 0.5, end, bottom_x + 0.5, edge)
         via(bottom_x, end, "Metal2", "Metal5", 2, 2)
+        start, points = edge + 6.0 * way, [(top_x, end, plate), (bottom_x, end, bottom)]
+        if self.rz:
+            assert self.head, "the zero resistor is drawn in the head only"
+            name, bottom = self.rz
+            w, l, bends = RES[name]
+            assert bends == 0, name
+            cell = pcell("rppd", w=um(w), l=um(l), b=0)
+            pads = sorted(shapes_of(cell, 8, 2), key=lambda pad: pad.center().y)
+            origin = db.DVector(bottom_x - cell.dbbox().center().x, end + 1.2 - pads[0].bottom)
+            place(cell, origin.x, origin.y)
+            low, high = (pad.moved(origin).center().y for pad in (pads[0], pads[-1]))
+            via(bottom_x, low, "Metal1", "Metal2")
+            rect("Metal2", bottom_x - 0.15, end, bottom_x + 0.15, low)
+            via(bottom_x, high, "Metal1", "Metal2")
+            points = [(top_x, end, plate), (bottom_x, high, bottom)]
+            start = cell.dbbox().moved(origin).top + 1.0
         # the plates' lines run far side by side, so they are held apart to keep their coupling off the cap
-        tracks([(top_x, end, plate), (bottom_x, end, bottom)], way, edge + 6.0 * way, [plate, bottom], x0 - 1.0,
-               space=2.4)
+        tracks(points, way, start, [plate, bottom], x0 - 1.0, space=2.4)
 
 
 def finger_pattern(a, b, source, fingers_each, drain_ends):
@@ -405,7 +421,6 @@ row_cmfb_nmos = MosRow("nmos", [
 # resistor bank, symmetric about the axis
 row_res = ResRow([
     ("ota.XRC", ("vcasc", "vrep")),
-    ("ota.XRZ1", ("z1", "outn")),
     ("ota.XRS1", ("x1", "cm1")),
     ("cmfb.XRD1", ("ctail", "s1")),
     ("cmfb.XRA1", ("sensep", "sa")),
@@ -417,10 +432,9 @@ row_res = ResRow([
     ("cmfb.XRA2", ("sa", "sense")),
     ("cmfb.XRD2", ("ctail", "s2")),
     ("ota.XRS2", ("x2", "cm1")),
-    ("ota.XRZ2", ("z2", "outp")),
     ("cmfb.XRSD", ("sd0", "vss")),
-], down=["vss", "x1", "sa", "z1", "sb", "sense", "x2", "ref", "z2", "cm1", "ctail", "s1", "s2", "sensep",
-         "vcmref", "sensen", "vcasc", "vrep", "sd0"], up=["outn", "outp"])
+], down=["x1", "sa", "sb", "sense", "x2", "ref", "cm1", "ctail", "s1", "s2", "sensep", "vcmref", "sensen", "vcasc",
+         "vrep", "sd0", "vss"])
 
 
 def cap_side(name):
@@ -430,8 +444,8 @@ def cap_side(name):
 
 
 assert CAP["ota.XCC1"] == CAP["ota.XCC2"] <= MIM_MAX_SIDE < CAP["cmfb.XCY"]
-cap_cc1 = CapRow(CAP["ota.XCC1"], ("x1", "z1"), head=True)
-cap_cc2 = CapRow(CAP["ota.XCC2"], ("x2", "z2"), head=True, mirror=True)
+cap_cc1 = CapRow(CAP["ota.XCC1"], ("x1", "z1"), head=True, rz=("ota.XRZ1", "outn"))
+cap_cc2 = CapRow(CAP["ota.XCC2"], ("x2", "z2"), head=True, mirror=True, rz=("ota.XRZ2", "outp"))
 cap_cy = CapRow(cap_side("cmfb.XCY"), ("y", "vss"), halves=2)
 
 # differential path down the axis, the cmfb and bias rows on its right below cc2, cy on its left below cc1
@@ -442,8 +456,8 @@ GAP = 2.0
 # channel trunks on Metal4, in this order from the outside in; the stage-1 outputs, Miller nodes, outputs and
 # inputs are each kept apart by a bias or supply trunk, because their coupling adds to Cc or loads the outputs
 TRUNKS = ["sensep", "vcmref", "sensen", "ib_cmfb", "ctail", "s1", "s2", "sense", "ref", "dm", "y", "sd0", "cmfb",
-          "gp", "vdd", "gn", "ib_ota", "outn", "vrep", "outp", "trimp", "tail", "trimn",
-          "x1", "vcasc", "z1", "vss", "z2", "cm1", "x2"]
+          "gp", "vdd", "gn", "vrep", "outn", "tail", "outp", "trimp", "trimn",
+          "x1", "vcasc", "vss", "cm1", "ib_ota", "x2"]
 assert sorted(TRUNKS) == sorted(set(TRUNKS)) and set(PORTS) <= set(TRUNKS)
 TRUNK_SPACE = 0.5
 
