@@ -61,7 +61,7 @@ layout.dbu = 0.001
 top = layout.create_cell("zifamp_core")
 target = [top]
 LAYER = {name: layout.layer(*spec) for name, spec in {
-    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
     "NWell": (31, 0), "Metal4.label": (50, 25),
 }.items()}
 pcells = {}
@@ -273,8 +273,9 @@ class CapRow:
     head of the upper half or the foot of the lower one. With a zero resistor the bottom plate goes no further than
     the resistor, which sits in the head and leaves on its far end's net."""
 
-    def __init__(self, side, nets, halves=1, head=False, mirror=False, rz=None):
+    def __init__(self, side, nets, halves=1, head=False, mirror=False, rz=None, plate_outside=True):
         self.side, self.nets, self.halves, self.head, self.mirror, self.rz = side, nets, halves, head, mirror, rz
+        self.plate_outside = plate_outside
         self.length = side
         self.height = halves * side + (halves - 1) * CAP_JOIN
 
@@ -292,8 +293,9 @@ class CapRow:
         way = 1 if self.head else -1
         edge = y0 + self.height if self.head else y0
         end = edge + 4.2 * way
-        target[0].shapes(layout.layer(126, 0)).insert(db.DBox(top_x - 1, end, top_x + 1, edge - way))
-        via(top_x, end, "Metal2", "TopMetal1", 2, 2)
+        if self.plate_outside:
+            target[0].shapes(layout.layer(126, 0)).insert(db.DBox(top_x - 1, end, top_x + 1, edge - way))
+            via(top_x, end, "Metal2", "TopMetal1", 2, 2)
         rect("Metal5", bottom_x - 0.5, end, bottom_x + 0.5, edge)
         via(bottom_x, end, "Metal2", "Metal5", 2, 2)
         start, points = edge + 6.0 * way, [(top_x, end, plate), (bottom_x, end, bottom)]
@@ -310,10 +312,10 @@ class CapRow:
             via(bottom_x, low, "Metal1", "Metal2")
             rect("Metal2", bottom_x - 0.15, end, bottom_x + 0.15, low)
             via(bottom_x, high, "Metal1", "Metal2")
-            points = [(top_x, end, plate), (bottom_x, high, bottom)]
+            points = [(top_x, end, plate)] * self.plate_outside + [(bottom_x, high, bottom)]
             start = cell.dbbox().moved(origin).top + 1.0
         # the plates' lines run far side by side, so they are held apart to keep their coupling off the cap
-        tracks(points, way, start, [plate, bottom], x0 - 1.0, space=2.4)
+        tracks(points, way, start, [plate, bottom][1 - self.plate_outside:], x0 - 1.0, space=2.4)
 
 
 def finger_pattern(a, b, source, fingers_each, drain_ends):
@@ -444,8 +446,8 @@ def cap_side(name):
 
 
 assert CAP["ota.XCC1"] == CAP["ota.XCC2"] <= MIM_MAX_SIDE < CAP["cmfb.XCY"]
-cap_cc1 = CapRow(CAP["ota.XCC1"], ("x1", "z1"), head=True, rz=("ota.XRZ1", "outn"))
-cap_cc2 = CapRow(CAP["ota.XCC2"], ("x2", "z2"), head=True, mirror=True, rz=("ota.XRZ2", "outp"))
+cap_cc1 = CapRow(CAP["ota.XCC1"], ("x1", "z1"), head=True, rz=("ota.XRZ1", "outn"), plate_outside=False)
+cap_cc2 = CapRow(CAP["ota.XCC2"], ("x2", "z2"), head=True, mirror=True, rz=("ota.XRZ2", "outp"), plate_outside=False)
 cap_cy = CapRow(cap_side("cmfb.XCY"), ("y", "vss"), halves=2)
 
 # differential path down the axis, the cmfb and bias rows on its right below cc2, cy on its left below cc1
@@ -494,6 +496,8 @@ def main(path):
         part = draw(row, snap(-row.length / 2))
         placed.append(put(part, 0, cursor - part[1].top))
         cursor = placed[-1].bottom - GAP
+        if row is row_pair_upper:
+            pair_tracks = {net: y for net, y, _, _, _ in connections[part[2]:part[3]] if net in ("x1", "x2")}
     centre_bottom = placed[-1].bottom
     half = max(-min(box.left for box in placed), max(box.right for box in placed)) + GAP + 1.6
 
@@ -501,6 +505,13 @@ def main(path):
     cc_top = placed[0].top
     placed.append(put(draw(cap_cc1), -half - cap_cc1.side, cc_top - cap_cc1.side))
     placed.append(put(draw(cap_cc2), half, cc_top - cap_cc2.side, far=True))
+
+    # each miller cap's top plate straight across to the upper pair row's drain track beside it
+    for sign, net in ((-1, "x1"), (1, "x2")):
+        y, x = pair_tracks[net], sign * (half - 2.2)
+        rect("Metal3", 0, y - 0.3, x + sign * 0.35, y + 0.3)
+        via(x, y, "Metal3", "TopMetal1", 2, 2)
+        rect("TopMetal1", x, y - 1, sign * (half + 2), y + 1)
 
     # cmfb and bias rows stacked on the right, clear of the cap's plate
     cursor = cc_top - cap_cc2.side - 0.6 - GAP
