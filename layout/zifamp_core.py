@@ -459,9 +459,10 @@ GAP = 2.0
 # inputs are each kept apart by a bias or supply trunk, because their coupling adds to Cc or loads the outputs
 TRUNKS = ["sensep", "vcmref", "sensen", "ib_cmfb", "ctail", "s1", "s2", "sense", "ref", "dm", "y", "sd0", "cmfb",
           "gp", "vdd", "gn", "vrep", "outn", "tail", "outp", "trimp", "trimn",
-          "x1", "vcasc", "vss", "cm1", "ib_ota", "x2"]
+          "vcasc", "vss", "cm1", "ib_ota"]
 assert sorted(TRUNKS) == sorted(set(TRUNKS)) and set(PORTS) <= set(TRUNKS)
 TRUNK_SPACE = 0.5
+STRAPS = {"x1": -1, "x2": 1}  # the stage-1 outputs stay beside the column, on the side of their own cap
 
 
 parts = []
@@ -497,7 +498,7 @@ def main(path):
         placed.append(put(part, 0, cursor - part[1].top))
         cursor = placed[-1].bottom - GAP
         if row is row_pair_upper:
-            pair_tracks = {net: y for net, y, _, _, _ in connections[part[2]:part[3]] if net in ("x1", "x2")}
+            pair_tracks = {net: y for net, y, _, _, _ in connections[part[2]:part[3]] if net in STRAPS}
     centre_bottom = placed[-1].bottom
     half = max(-min(box.left for box in placed), max(box.right for box in placed)) + GAP + 1.6
 
@@ -506,18 +507,31 @@ def main(path):
     placed.append(put(draw(cap_cc1), -half - cap_cc1.side, cc_top - cap_cc1.side))
     placed.append(put(draw(cap_cc2), half, cc_top - cap_cc2.side, far=True))
 
-    # each miller cap's top plate straight across to the upper pair row's drain track beside it
-    for sign, net in ((-1, "x1"), (1, "x2")):
-        y, x = pair_tracks[net], sign * (half - 2.2)
-        rect("Metal3", 0, y - 0.3, x + sign * 0.35, y + 0.3)
-        via(x, y, "Metal3", "TopMetal1", 2, 2)
+    # stage-1 outputs on Metal5 straps beside the column, x1 on the left and x2 on the right; each miller cap's
+    # top plate joins its strap level with the upper pair row's drain track
+    pads = []
+    for net, sign in STRAPS.items():
+        x = sign * (half - 2.6)
+        ys = [y for name, y, _, _, _ in connections if name == net]
+        for name, y, start, line, _ in connections:
+            if name == net:
+                rect("Metal3", x - sign * 0.35, y - line / 2, start, y + line / 2)
+                via(x, y, "Metal3", "TopMetal1" if y == pair_tracks[net] else "Metal5", 2, 2)
+        rect("Metal5", x - 0.3, min(ys) - 0.35, x + 0.3, max(ys) + 0.35)
+        y = pair_tracks[net]
         rect("TopMetal1", x, y - 1, sign * (half + 2), y + 1)
+        pads += ys
 
-    # cmfb and bias rows stacked on the right, clear of the cap's plate
+    # cmfb and bias rows stacked on the right, clear of the cap's plate; a row moves down until none of its lines,
+    # which cross the core on Metal4, meets a strap's via
     cursor = cc_top - cap_cc2.side - 0.6 - GAP
     for row in RIGHT:
         part = draw(row)
-        placed.append(put(part, half - part[1].left, cursor - part[1].top, far=True))
+        lines = [(y, line) for _, y, _, line, _ in connections[part[2]:part[3]]]
+        dy = cursor - part[1].top
+        while any(abs(y + dy - pad) < line / 2 + 0.35 + 0.3 for y, line in lines for pad in pads):
+            dy -= 0.2
+        placed.append(put(part, half - part[1].left, dy, far=True))
         cursor = placed[-1].bottom - GAP
 
     # cy below cc1, its foot below the column
@@ -534,7 +548,7 @@ def main(path):
         trunk_x[net] = x
         x -= width_of(net) / 2
     seen = {net for net, _, _, _, _ in connections}
-    assert seen <= set(TRUNKS) | {"sa", "sb"}, seen - set(TRUNKS)
+    assert seen <= set(TRUNKS) | set(STRAPS) | {"sa", "sb"}, seen - set(TRUNKS)
     for net in TRUNKS:
         ys = [y for name, y, _, _, _ in connections if name == net]
         assert ys, net
