@@ -269,53 +269,21 @@ class ResRow:
 
 
 class CapRow:
-    """cap_cmim in one or two halves stacked and joined; the top plate (first net) and bottom plate leave at the
-    head of the upper half or the foot of the lower one. With a zero resistor the bottom plate goes no further than
-    the resistor, which sits in the head and leaves on its far end's net."""
+    """cap_cmim in one or two halves stacked and joined; its plates are wired from the side in main()."""
 
-    def __init__(self, side, nets, halves=1, head=False, mirror=False, rz=None, plate_outside=True):
-        self.side, self.nets, self.halves, self.head, self.mirror, self.rz = side, nets, halves, head, mirror, rz
-        self.plate_outside = plate_outside
+    def __init__(self, side, halves=1):
+        self.side, self.halves = side, halves
         self.length = side
         self.height = halves * side + (halves - 1) * CAP_JOIN
 
     def draw(self, x0, y0):
-        side, (plate, bottom) = self.side, self.nets
-        top_x, bottom_x = x0 + side / 2 - 4, x0 + side / 2 + 4
-        if self.mirror:
-            top_x, bottom_x = bottom_x, top_x
+        side, middle = self.side, x0 + self.side / 2
         for k in range(self.halves):
             place(pcell("cmim", w=um(side), l=um(side)), x0, y0 + k * (side + CAP_JOIN))
             if k:
                 seam = y0 + k * (side + CAP_JOIN)
-                target[0].shapes(layout.layer(126, 0)).insert(db.DBox(top_x - 1, seam - CAP_JOIN - 1, top_x + 1, seam + 1))
+                rect("TopMetal1", middle - 1, seam - CAP_JOIN - 1, middle + 1, seam + 1)
                 rect("Metal5", x0 - 0.6, seam - CAP_JOIN, x0 + side + 0.6, seam)
-        way = 1 if self.head else -1
-        edge = y0 + self.height if self.head else y0
-        end = edge + 4.2 * way
-        if self.plate_outside:
-            target[0].shapes(layout.layer(126, 0)).insert(db.DBox(top_x - 1, end, top_x + 1, edge - way))
-            via(top_x, end, "Metal2", "TopMetal1", 2, 2)
-        rect("Metal5", bottom_x - 0.5, end, bottom_x + 0.5, edge)
-        via(bottom_x, end, "Metal2", "Metal5", 2, 2)
-        start, points = edge + 6.0 * way, [(top_x, end, plate), (bottom_x, end, bottom)]
-        if self.rz:
-            assert self.head, "the zero resistor is drawn in the head only"
-            name, bottom = self.rz
-            w, l, bends = RES[name]
-            assert bends == 0, name
-            cell = pcell("rppd", w=um(w), l=um(l), b=0)
-            pads = sorted(shapes_of(cell, 8, 2), key=lambda pad: pad.center().y)
-            origin = db.DVector(bottom_x - cell.dbbox().center().x, end + 1.2 - pads[0].bottom)
-            place(cell, origin.x, origin.y)
-            low, high = (pad.moved(origin).center().y for pad in (pads[0], pads[-1]))
-            via(bottom_x, low, "Metal1", "Metal2")
-            rect("Metal2", bottom_x - 0.15, end, bottom_x + 0.15, low)
-            via(bottom_x, high, "Metal1", "Metal2")
-            points = [(top_x, end, plate)] * self.plate_outside + [(bottom_x, high, bottom)]
-            start = cell.dbbox().moved(origin).top + 1.0
-        # the plates' lines run far side by side, so they are held apart to keep their coupling off the cap
-        tracks(points, way, start, [plate, bottom][1 - self.plate_outside:], x0 - 1.0, space=2.4)
 
 
 def finger_pattern(a, b, source, fingers_each, drain_ends):
@@ -446,9 +414,10 @@ def cap_side(name):
 
 
 assert CAP["ota.XCC1"] == CAP["ota.XCC2"] <= MIM_MAX_SIDE < CAP["cmfb.XCY"]
-cap_cc1 = CapRow(CAP["ota.XCC1"], ("x1", "z1"), head=True, rz=("ota.XRZ1", "outn"), plate_outside=False)
-cap_cc2 = CapRow(CAP["ota.XCC2"], ("x2", "z2"), head=True, mirror=True, rz=("ota.XRZ2", "outp"), plate_outside=False)
-cap_cy = CapRow(cap_side("cmfb.XCY"), ("y", "vss"), halves=2)
+cap_cc1 = CapRow(CAP["ota.XCC1"])
+cap_cc2 = CapRow(CAP["ota.XCC2"])
+cap_cy = CapRow(cap_side("cmfb.XCY"), halves=2)
+assert RES["ota.XRZ1"] == RES["ota.XRZ2"] and RES["ota.XRZ1"][2] == 0
 
 # differential path down the axis, the cmfb and bias rows on its right below cc2, cy on its left below cc1
 CENTRE = [row_loads, row_pair_upper, row_pair_lower, row_cascodes, row_loads1, row_stage2, row_res]
@@ -503,9 +472,9 @@ def main(path):
     half = max(-min(box.left for box in placed), max(box.right for box in placed)) + GAP + 1.6
 
     # miller caps level with the top of the column, mirrored about the axis
-    cc_top = placed[0].top
+    cc_top = placed[0].top - 0.6
     placed.append(put(draw(cap_cc1), -half - cap_cc1.side, cc_top - cap_cc1.side))
-    placed.append(put(draw(cap_cc2), half, cc_top - cap_cc2.side, far=True))
+    placed.append(put(draw(cap_cc2), half, cc_top - cap_cc2.side))
 
     # stage-1 outputs on Metal5 straps beside the column, x1 on the left and x2 on the right; each miller cap's
     # top plate joins its strap level with the upper pair row's drain track
@@ -534,10 +503,50 @@ def main(path):
         placed.append(put(part, half - part[1].left, dy, far=True))
         cursor = placed[-1].bottom - GAP
 
-    # cy below cc1, its foot below the column
-    cy_bottom = centre_bottom - 1.0
+    # cy below cc1, level with the bottom of the column
+    cy_bottom = centre_bottom + 0.6
     assert cy_bottom + cap_cy.height + 0.6 + GAP < cc_top - cap_cc1.side - 0.6, "cy reaches cc1"
     placed.append(put(draw(cap_cy), -half - cap_cy.side, cy_bottom))
+
+    # the caps are wired from their outer sides, on levels that no line towards the channel takes: Metal3 lines
+    # of the column, Metal4 lines of the right-hand parts and the straps' vias
+    taken = [(y, line / 2) for _, y, _, line, _ in connections] + [(y, 0.35) for y in pads]
+
+    def level(top_y, bottom_y, away=None):
+        y = snap(top_y)
+        while any(abs(y - other) < half_width + 0.35 + 0.3 for other, half_width in taken) or \
+                (away is not None and abs(y - away) < 4.0):
+            y = snap(y - 0.05)
+            assert y > bottom_y, "no free level beside a cap"
+        taken.append((y, 0.35))
+        return y
+
+    # zero resistors outside the miller caps; outp crosses the core on Metal4 like the right-hand parts
+    out_y = level(cc_top - 1.0, cc_top - cap_cc1.side + 1.0)
+    z_y = level(out_y - 4.0, cc_top - cap_cc1.side + 1.0, away=out_y)
+    w, l, _ = RES["ota.XRZ1"]
+    resistor = pcell("rppd", w=um(w), l=um(l), b=0)
+    ends = sorted(shapes_of(resistor, 8, 2), key=lambda pad: pad.center().y)
+    for sign, (out, plate_edge) in ((-1, ("outn", -half - cap_cc1.side - 0.6)), (1, ("outp", half + cap_cc2.side + 0.6))):
+        x = plate_edge + sign * 2.2
+        origin = db.DVector(x - resistor.dbbox().center().x, (out_y + z_y) / 2 - (ends[0].center().y + ends[-1].center().y) / 2)
+        place(resistor, origin.x, origin.y)
+        for pad, y in zip(ends, sorted((z_y, out_y))):
+            pad_y = pad.center().y + origin.y
+            via(x, pad_y, "Metal1", "Metal2")
+            rect("Metal2", x - 0.15, min(pad_y, y), x + 0.15, max(pad_y, y))
+        via(x, z_y, "Metal2", "Metal5", 2, 2)
+        rect("Metal5", x, z_y - 0.5, plate_edge - sign * 0.6, z_y + 0.5)
+        via(x, out_y, "Metal2", "Metal3", 2, 2)
+        connections.append((out, out_y, x, 0.6, x if sign > 0 else None))
+
+    # cy's plates from its left side
+    x = -half - cap_cy.side - 0.6 - 2.2
+    for net, layer in (("y", "TopMetal1"), ("vss", "Metal5")):
+        y = level(cy_bottom + cap_cy.height - 1.0, cy_bottom + 1.0)
+        via(x, y, "Metal3", layer, 2, 2)
+        rect(layer, x, y - (1 if layer == "TopMetal1" else 0.5), x + 2.2 + 0.6 + 2, y + (1 if layer == "TopMetal1" else 0.5))
+        connections.append((net, y, x, 0.6, None))
 
     # trunks
     edge = snap(min(box.left for box in placed) - GAP)
