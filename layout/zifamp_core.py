@@ -10,11 +10,11 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 SPICE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice")
 
-# odd bends keep both ends of an rppd at its foot, and 11 or 3 bends give stripes of about 48 um
+# odd bends keep both ends of an rppd at its foot, and 17 or 5 bends give stripes of about 32 um
 BENDS = {
-    "ota.XRS1": 11, "ota.XRS2": 11, "ota.XRC": 1, "ota.XRZ1": 0, "ota.XRZ2": 0, "cmfb.XRSD": 1,
-    "cmfb.XRA1": 3, "cmfb.XRA2": 3, "cmfb.XRA3": 3, "cmfb.XRA4": 3, "cmfb.XRB1": 3,
-    "cmfb.XRR1": 3, "cmfb.XRR2": 3, "cmfb.XRD1": 3, "cmfb.XRD2": 3,
+    "ota.XRS1": 17, "ota.XRS2": 17, "ota.XRC": 1, "ota.XRZ1": 0, "ota.XRZ2": 0, "cmfb.XRSD": 1,
+    "cmfb.XRA1": 5, "cmfb.XRA2": 5, "cmfb.XRA3": 5, "cmfb.XRA4": 5, "cmfb.XRB1": 5,
+    "cmfb.XRR1": 5, "cmfb.XRR2": 5, "cmfb.XRD1": 5, "cmfb.XRD2": 5,
 }
 MIM_MAX_SIDE = 75  # MIM.g allows 5625 um2 a device
 CAP_JOIN = 2.0  # between stacked halves, so that their TopMetal1 plates keep TM1.b apart beside the join
@@ -549,7 +549,7 @@ def main(path):
         connections.append((net, y, x, 0.6, None))
 
     # trunks
-    edge = snap(min(box.left for box in placed) - GAP)
+    edge = snap(top.dbbox().left - GAP)
     crossing = edge + 1.0
     trunk_x, x = {}, edge
     for net in reversed(TRUNKS):
