@@ -108,7 +108,7 @@ def width_of(net):
 connections = []  # (net, y, x where the part's Metal3 ends, line width, x where it turns to Metal4)
 
 
-def tracks(points, direction, start, order, x_left, space=0.6):
+def tracks(points, direction, start, order, x_left):
     """Metal2 from each terminal to its net's Metal3 track, tracks stacked away from the block."""
     level, track_y = start, {}
     assert {net for _, _, net in points} <= set(order), points
@@ -117,7 +117,7 @@ def tracks(points, direction, start, order, x_left, space=0.6):
         half = width_of(net) / 2
         level += direction * half
         track_y[net] = level
-        level += direction * (half + space)
+        level += direction * (half + 0.6)
     for x, y, net in points:
         rect("Metal2", x - 0.15, y, x + 0.15, track_y[net] + direction * 0.3)
         via(x, track_y[net], "Metal2", "Metal3")
@@ -235,37 +235,32 @@ def stripe_length(w, l, bends):
 
 
 class ResRow:
-    """rppd units side by side, both ends of a bent unit at its foot."""
+    """rppd units side by side, each bent an odd number of times so that both its ends are at its foot."""
 
-    def __init__(self, units, down, up=(), gap=1.2):
-        self.down, self.up = down, list(up)
+    def __init__(self, units, down, gap=1.2):
+        self.down = down
         self.cells, x = [], 0
         for name, nets in units:
             w, l, bends = RES[name]
-            params = dict(w=um(w), l=um(stripe_length(w, l, bends)), b=bends)
-            if bends:
-                params["ps"] = um(RES_SPACE)
-            cell = pcell("rppd", **params)
+            assert bends % 2, f"{name}: an even bend count puts one end at the top"
+            cell = pcell("rppd", w=um(w), l=um(stripe_length(w, l, bends)), b=bends, ps=um(RES_SPACE))
             self.cells.append((cell, x, nets))
             x += cell.dbbox().width() + gap
         self.length = x - gap
         self.height = max(cell.dbbox().top for cell, _, _ in self.cells)
 
     def draw(self, x0, y0):
-        points_up, points_down = [], []
+        points = []
         for cell, dx, nets in self.cells:
             box = cell.dbbox()
             place(cell, x0 + dx - box.left, y0)
-            pads = sorted((pad.center().y > 0, pad.center().x) for pad in shapes_of(cell, 8, 2))
-            for (upper, px), net in zip(pads, nets):
-                pad_y = [p.center().y for p in shapes_of(cell, 8, 2) if round(p.center().x, 3) == round(px, 3)]
-                py = y0 + (max(pad_y) if upper else min(pad_y))
-                px += x0 + dx - box.left
-                via(px, py, "Metal1", "Metal2")
-                (points_up if upper else points_down).append((px, py, net))
-        if points_up:
-            tracks(points_up, 1, y0 + 3.0, self.up, x0 - 1.0)
-        tracks(points_down, -1, y0 - 1.0, self.down, x0 - 1.0)
+            pads = sorted(shapes_of(cell, 8, 2), key=lambda pad: pad.center().x)
+            assert all(pad.center().y < box.center().y for pad in pads), cell.name
+            for pad, net in zip(pads, nets):
+                x, y = x0 + dx - box.left + pad.center().x, y0 + pad.center().y
+                via(x, y, "Metal1", "Metal2")
+                points.append((x, y, net))
+        tracks(points, -1, y0 - 1.0, self.down, x0 - 1.0)
 
 
 class CapRow:
