@@ -417,7 +417,7 @@ assert RES["ota.XRZ1"] == RES["ota.XRZ2"] and RES["ota.XRZ1"][2] == 0
 # differential path down the axis, the cmfb and bias rows on its right below cc2, cy on its left below cc1
 CENTRE = [row_loads, row_pair_upper, row_pair_lower, row_cascodes, row_loads1, row_stage2, row_res]
 RIGHT = [row_bias, row_cbias, row_cpair1, row_cpair2, row_cmfb_nmos]
-GAP = 2.0
+GAP = 1.0
 
 # channel trunks on Metal4, in this order from the outside in; the stage-1 outputs, Miller nodes, outputs and
 # inputs are each kept apart by a bias or supply trunk, because their coupling adds to Cc or loads the outputs
