@@ -105,6 +105,11 @@ def width_of(net):
     return POWER.get(net, 0.6)
 
 
+def trunk_width(net):
+    """Signal trunks stay under 0.39 um, so that M4 keeps its plain spacing, with one via column."""
+    return POWER.get(net, 0.38)
+
+
 connections = []  # (net, y, x where the part's Metal3 ends, line width, x where it turns to Metal4)
 
 
@@ -548,15 +553,15 @@ def main(path):
     crossing = edge + 1.0
     trunk_x, x = {}, edge
     for net in reversed(TRUNKS):
-        x -= width_of(net) / 2 + TRUNK_SPACE
+        x -= trunk_width(net) / 2 + TRUNK_SPACE
         trunk_x[net] = x
-        x -= width_of(net) / 2
+        x -= trunk_width(net) / 2
     seen = {net for net, _, _, _, _ in connections}
     assert seen <= set(TRUNKS) | set(STRAPS) | {"sa", "sb"}, seen - set(TRUNKS)
     for net in TRUNKS:
         ys = [y for name, y, _, _, _ in connections if name == net]
         assert ys, net
-        half_width = width_of(net) / 2
+        half_width, columns = trunk_width(net) / 2, 2 if net in POWER else 1
         tx = trunk_x[net]
         rect("Metal4", tx - half_width, min(ys) - 0.6, tx + half_width, max(ys) + 0.6)
         for name, y, start, line, switch in connections:
@@ -564,14 +569,14 @@ def main(path):
                 continue
             if switch is None:
                 rect("Metal3", tx - 0.4, y - line / 2, start, y + line / 2)
-                via(tx, y, "Metal3", "Metal4", 2, 2)
+                via(tx, y, "Metal3", "Metal4", columns, 2)
             else:
                 rect("Metal3", switch - 0.35, y - line / 2, start, y + line / 2)
                 via(switch, y, "Metal3", "Metal4", 2, 2)
                 rect("Metal4", crossing - 0.35, y - line / 2, switch + 0.35, y + line / 2)
                 via(crossing, y, "Metal4", "Metal5", 2, 2)
                 rect("Metal5", tx - 0.4, y - line / 2, crossing + 0.35, y + line / 2)
-                via(tx, y, "Metal4", "Metal5", 2, 2)
+                via(tx, y, "Metal4", "Metal5", columns, 2)
         if net in PORTS:
             top.shapes(LAYER["Metal4.label"]).insert(db.DText(net, db.DTrans(db.DVector(tx, max(ys)))))
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
