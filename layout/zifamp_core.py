@@ -61,8 +61,8 @@ layout.dbu = 0.001
 top = layout.create_cell("zifamp_core")
 target = [top]
 LAYER = {name: layout.layer(*spec) for name, spec in {
-    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "Metal4.label": (50, 25),
+    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "Metal4.label": (50, 25),
 }.items()}
 pcells = {}
 
@@ -424,8 +424,8 @@ CENTRE = [row_loads, row_pair_upper, row_pair_lower, row_cascodes, row_loads1, r
 RIGHT = [row_bias, row_cbias, row_cpair1, row_cpair2, row_cmfb_nmos]
 GAP = 1.0
 
-# channel trunks on Metal4, in this order from the outside in; the stage-1 outputs, Miller nodes, outputs and
-# inputs are each kept apart by a bias or supply trunk, because their coupling adds to Cc or loads the outputs
+# channel trunks on Metal4, in this order from the outside in; the inputs and the outputs are each kept apart by a
+# bias or supply trunk
 TRUNKS = ["sensep", "vcmref", "sensen", "ib_cmfb", "ctail", "s1", "s2", "sense", "ref", "dm", "y", "sd0", "cmfb",
           "gp", "vdd", "gn", "vrep", "outn", "tail", "outp", "trimp", "trimn",
           "vcasc", "vss", "cm1", "ib_ota"]
@@ -527,9 +527,10 @@ def main(path):
     w, l, _ = RES["ota.XRZ1"]
     resistor = pcell("rppd", w=um(w), l=um(l), b=0)
     ends = sorted(shapes_of(resistor, 8, 2), key=lambda pad: pad.center().y)
-    for sign, (out, plate_edge) in ((-1, ("outn", -half - cap_cc1.side - 0.6)), (1, ("outp", half + cap_cc2.side + 0.6))):
+    middle = (ends[0].center().y + ends[-1].center().y) / 2
+    for sign, out, plate_edge in ((-1, "outn", -half - cap_cc1.side - 0.6), (1, "outp", half + cap_cc2.side + 0.6)):
         x = plate_edge + sign * 2.2
-        origin = db.DVector(x - resistor.dbbox().center().x, (out_y + z_y) / 2 - (ends[0].center().y + ends[-1].center().y) / 2)
+        origin = db.DVector(x - resistor.dbbox().center().x, (out_y + z_y) / 2 - middle)
         place(resistor, origin.x, origin.y)
         for pad, y in zip(ends, sorted((z_y, out_y))):
             pad_y = pad.center().y + origin.y
@@ -542,10 +543,10 @@ def main(path):
 
     # cy's plates from its left side
     x = -half - cap_cy.side - 0.6 - 2.2
-    for net, layer in (("y", "TopMetal1"), ("vss", "Metal5")):
+    for net, layer, strip in (("y", "TopMetal1", 2.0), ("vss", "Metal5", 1.0)):
         y = level(cy_bottom + cap_cy.height - 1.0, cy_bottom + 1.0)
         via(x, y, "Metal3", layer, 2, 2)
-        rect(layer, x, y - (1 if layer == "TopMetal1" else 0.5), x + 2.2 + 0.6 + 2, y + (1 if layer == "TopMetal1" else 0.5))
+        rect(layer, x, y - strip / 2, x + 2.2 + 0.6 + 2, y + strip / 2)
         connections.append((net, y, x, 0.6, None))
 
     # trunks
