@@ -10,13 +10,14 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 SPICE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice")
 
-# odd bends keep both ends of an rppd at its foot, and 11 or 3 bends give stripes of about 48 um
+# odd bends keep both ends of an rppd at its foot, and 17 or 5 bends give stripes of about 32 um
 BENDS = {
-    "ota.XRS1": 11, "ota.XRS2": 11, "ota.XRC": 1, "ota.XRZ1": 0, "ota.XRZ2": 0, "cmfb.XRSD": 1,
-    "cmfb.XRA1": 3, "cmfb.XRA2": 3, "cmfb.XRA3": 3, "cmfb.XRA4": 3, "cmfb.XRB1": 3,
-    "cmfb.XRR1": 3, "cmfb.XRR2": 3, "cmfb.XRD1": 3, "cmfb.XRD2": 3,
+    "ota.XRS1": 17, "ota.XRS2": 17, "ota.XRC": 1, "ota.XRZ1": 0, "ota.XRZ2": 0, "cmfb.XRSD": 1,
+    "cmfb.XRA1": 5, "cmfb.XRA2": 5, "cmfb.XRA3": 5, "cmfb.XRA4": 5, "cmfb.XRB1": 5,
+    "cmfb.XRR1": 5, "cmfb.XRR2": 5, "cmfb.XRD1": 5, "cmfb.XRD2": 5,
 }
-MIM_MAX_SIDE = 75  # MIM.g allows 5625 um2 a device, so a larger cap is drawn as two halves in parallel
+MIM_MAX_SIDE = 75  # MIM.g allows 5625 um2 a device
+CAP_JOIN = 2.0  # between stacked halves, so that their TopMetal1 plates keep TM1.b apart beside the join
 
 
 def micron(text):
@@ -60,8 +61,8 @@ layout.dbu = 0.001
 top = layout.create_cell("zifamp_core")
 target = [top]
 LAYER = {name: layout.layer(*spec) for name, spec in {
-    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
-    "NWell": (31, 0), "Metal4.label": (50, 25),
+    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "Metal4.label": (50, 25),
 }.items()}
 pcells = {}
 
@@ -104,7 +105,12 @@ def width_of(net):
     return POWER.get(net, 0.6)
 
 
-connections = []  # (net, y, x where the block's Metal3 ends, line width)
+def trunk_width(net):
+    """Signal trunks stay under 0.39 um, so that M4 keeps its plain spacing, with one via column."""
+    return POWER.get(net, 0.38)
+
+
+connections = []  # (net, y, x where the part's Metal3 ends, line width, x where it turns to Metal4)
 
 
 def tracks(points, direction, start, order, x_left):
@@ -124,7 +130,7 @@ def tracks(points, direction, start, order, x_left):
         xs = [x for x, _, name in points if name == net]
         half = width_of(net) / 2
         rect("Metal3", x_left, track_y[net] - half, max(xs) + 0.3, track_y[net] + half)
-        connections.append((net, track_y[net], x_left, width_of(net)))
+        connections.append((net, track_y[net], x_left, width_of(net), None))
     return track_y, level
 
 
@@ -196,7 +202,7 @@ class MosRow:
                     rect("GatPoly", mine[0][0], y - 0.15, mine[-1][1], y + 0.15)
             rect("Metal1", exit_x - 0.35, y - 0.13, max(span[1] for span in bars[where]), y + 0.13)
             via(exit_x, y, "Metal1", "Metal3", 2, 2)
-            connections.append((net, y, exit_x, 0.6))
+            connections.append((net, y, exit_x, 0.6, None))
         inner_top = dummy_y[1] + 0.5 if 1 in dummy_sides else top_y + 0.6
         inner_bottom = dummy_y[-1] - 0.5 if -1 in dummy_sides else bottom_y - 0.6
         inner = (x0 - 1.8, inner_bottom, x0 + self.length + 1.8, inner_top)
@@ -221,7 +227,7 @@ class MosRow:
             rect("NWell", outer[0] - 0.24, outer[1] - 0.24, outer[2] + 0.24, outer[3] + 0.24)
         y = (bottom + top_edge) / 2
         via(left - 0.5, y, "Metal1", "Metal3", 2, 2)
-        connections.append((self.ring, y, left - 0.5, 0.6))
+        connections.append((self.ring, y, left - 0.5, 0.6, None))
         return outer
 
 
@@ -234,66 +240,50 @@ def stripe_length(w, l, bends):
 
 
 class ResRow:
-    """rppd units side by side, both ends of a bent unit at its foot."""
+    """rppd units side by side, each bent an odd number of times so that both its ends are at its foot."""
 
-    def __init__(self, units, down, up=(), gap=1.2):
-        self.down, self.up = down, list(up)
+    def __init__(self, units, down, gap=1.2):
+        self.down = down
         self.cells, x = [], 0
         for name, nets in units:
             w, l, bends = RES[name]
-            params = dict(w=um(w), l=um(stripe_length(w, l, bends)), b=bends)
-            if bends:
-                params["ps"] = um(RES_SPACE)
-            cell = pcell("rppd", **params)
+            assert bends % 2, f"{name}: an even bend count puts one end at the top"
+            cell = pcell("rppd", w=um(w), l=um(stripe_length(w, l, bends)), b=bends, ps=um(RES_SPACE))
             self.cells.append((cell, x, nets))
             x += cell.dbbox().width() + gap
         self.length = x - gap
         self.height = max(cell.dbbox().top for cell, _, _ in self.cells)
 
     def draw(self, x0, y0):
-        points_up, points_down = [], []
+        points = []
         for cell, dx, nets in self.cells:
             box = cell.dbbox()
             place(cell, x0 + dx - box.left, y0)
-            pads = sorted((pad.center().y > 0, pad.center().x) for pad in shapes_of(cell, 8, 2))
-            for (upper, px), net in zip(pads, nets):
-                pad_y = [p.center().y for p in shapes_of(cell, 8, 2) if round(p.center().x, 3) == round(px, 3)]
-                py = y0 + (max(pad_y) if upper else min(pad_y))
-                px += x0 + dx - box.left
-                via(px, py, "Metal1", "Metal2")
-                (points_up if upper else points_down).append((px, py, net))
-        if points_up:
-            tracks(points_up, 1, y0 + 3.0, self.up, x0 - 1.0)
-        tracks(points_down, -1, y0 - 1.0, self.down, x0 - 1.0)
+            pads = sorted(shapes_of(cell, 8, 2), key=lambda pad: pad.center().x)
+            assert all(pad.center().y < box.center().y for pad in pads), cell.name
+            for pad, net in zip(pads, nets):
+                x, y = x0 + dx - box.left + pad.center().x, y0 + pad.center().y
+                via(x, y, "Metal1", "Metal2")
+                points.append((x, y, net))
+        tracks(points, -1, y0 - 1.0, self.down, x0 - 1.0)
 
 
 class CapRow:
-    """cap_cmim side by side; the top plate (first net) and bottom plate leave at the foot."""
+    """cap_cmim in one or two halves stacked and joined; its plates are wired from the side in main()."""
 
-    def __init__(self, caps, down, gap=6.0):
-        self.down, self.gap, self.caps = down, gap, []
-        for name, nets in caps:
-            side = CAP[name]
-            if side > MIM_MAX_SIDE:
-                self.caps += [(snap(side / 2 ** 0.5), nets)] * 2
-            else:
-                self.caps.append((side, nets))
-        self.length = sum(side for side, _ in self.caps) + gap * (len(self.caps) - 1)
-        self.height = max(side for side, _ in self.caps)
+    def __init__(self, side, halves=1):
+        self.side, self.halves = side, halves
+        self.length = side
+        self.height = halves * side + (halves - 1) * CAP_JOIN
 
     def draw(self, x0, y0):
-        points, x = [], x0
-        for side, (plate, bottom) in self.caps:
-            place(pcell("cmim", w=um(side), l=um(side)), x, y0)
-            foot = y0 - 4.2
-            top_x, bottom_x = x + side / 2 - 4, x + side / 2 + 4
-            target[0].shapes(layout.layer(126, 0)).insert(db.DBox(top_x - 1, foot, top_x + 1, y0 + 1))
-            via(top_x, foot, "Metal2", "TopMetal1", 2, 2)
-            target[0].shapes(layout.layer(67, 0)).insert(db.DBox(bottom_x - 0.5, foot, bottom_x + 0.5, y0))
-            via(bottom_x, foot, "Metal2", "Metal5", 2, 2)
-            points += [(top_x, foot, plate), (bottom_x, foot, bottom)]
-            x += side + self.gap
-        tracks(points, -1, y0 - 6.0, self.down, x0 - 1.0)
+        side, middle = self.side, x0 + self.side / 2
+        for k in range(self.halves):
+            place(pcell("cmim", w=um(side), l=um(side)), x0, y0 + k * (side + CAP_JOIN))
+            if k:
+                seam = y0 + k * (side + CAP_JOIN)
+                rect("TopMetal1", middle - 1, seam - CAP_JOIN - 1, middle + 1, seam + 1)
+                rect("Metal5", x0 - 0.6, seam - CAP_JOIN, x0 + side + 0.6, seam)
 
 
 def finger_pattern(a, b, source, fingers_each, drain_ends):
@@ -348,14 +338,23 @@ row_cbias = MosRow("pmos", [
     alone("cmfb.XMPT", "ctail", "ib_cmfb", "vdd"),
 ], "ib_cmfb", None, up=["ib_cmfb", "ctail"], down=["vdd"], ring="vdd")
 
-# input pair, ABBA between dummy fingers on diffusions of their own, so that neither drain carries a dummy
-pair_cols, pair_owners = finger_pattern("x1", "x2", "tail", MOS["ota.XMP1"][2], True)
+# input pair in two rows, ABBA between dummy fingers on diffusions of their own, so that neither drain carries a
+# dummy; the lower row starts with the other device, which makes the centroids common in both directions
+assert MOS["ota.XMP1"][2] % 2 == 0
 pair_dummy = (MOS["ota.XMP1"][0], MOS["ota.XMP1"][1], ["tail", "tail"], ["tail"])
-row_pair = MosRow("pmos", [
-    pair_dummy,
-    (MOS["ota.XMP1"][0], MOS["ota.XMP1"][1], pair_cols, gates_for(pair_owners, {"x1": "gp", "x2": "gn"})),
-    pair_dummy,
-], "gp", "gn", up=["x1", "x2"], down=["tail"], ring="tail", dummy_ties=True, gap=0.7)
+
+
+def pair_row(first, second):
+    columns, owners = finger_pattern(first, second, "tail", MOS["ota.XMP1"][2] // 2, True)
+    return MosRow("pmos", [
+        pair_dummy,
+        (MOS["ota.XMP1"][0], MOS["ota.XMP1"][1], columns, gates_for(owners, {"x1": "gp", "x2": "gn"})),
+        pair_dummy,
+    ], "gp", "gn", up=["x1", "x2"], down=["tail"], ring="tail", dummy_ties=True, gap=0.7)
+
+
+row_pair_upper = pair_row("x1", "x2")
+row_pair_lower = pair_row("x2", "x1")
 
 # cmfb pair, each in its own well
 row_cpair1 = MosRow("pmos", [alone("cmfb.XMP1", "y", "sense", "s1")],
@@ -382,17 +381,16 @@ row_stage2 = MosRow("nmos", [(MOS["ota.XMN8"][0], MOS["ota.XMN8"][1], cols_two,
                               gates_for(own_two, {"outn": "x1", "outp": "x2"}))],
                     "x1", "x2", up=["outn", "outp"], down=["vss"], ring="vss")
 
-# cmfb nmos mirror and transconductor
+# cmfb nmos mirror and transconductor in one ring
 assert MOS["cmfb.XMN1"] == MOS["cmfb.XMN2"] and MOS["cmfb.XMN1"][2] == 1
-row_cmirror = MosRow("nmos", [(MOS["cmfb.XMN1"][0], MOS["cmfb.XMN1"][1], ["dm", "vss", "y"], ["dm", "dm"])],
-                     "dm", None, up=["dm", "y"], down=["vss"], ring="vss")
-row_trans = MosRow("nmos", [alone("cmfb.XMNS", "cmfb", "y", "sd0")],
-                   "y", None, up=["cmfb"], down=["sd0"], ring="vss")
+row_cmfb_nmos = MosRow("nmos", [
+    (MOS["cmfb.XMN1"][0], MOS["cmfb.XMN1"][1], ["dm", "vss", "y"], ["dm", "dm"]),
+    alone("cmfb.XMNS", "cmfb", "y", "sd0"),
+], "dm", "y", up=["dm", "y", "cmfb"], down=["vss", "sd0"], ring="vss")
 
 # resistor bank, symmetric about the axis
 row_res = ResRow([
     ("ota.XRC", ("vcasc", "vrep")),
-    ("ota.XRZ1", ("z1", "outn")),
     ("ota.XRS1", ("x1", "cm1")),
     ("cmfb.XRD1", ("ctail", "s1")),
     ("cmfb.XRA1", ("sensep", "sa")),
@@ -404,62 +402,188 @@ row_res = ResRow([
     ("cmfb.XRA2", ("sa", "sense")),
     ("cmfb.XRD2", ("ctail", "s2")),
     ("ota.XRS2", ("x2", "cm1")),
-    ("ota.XRZ2", ("z2", "outp")),
     ("cmfb.XRSD", ("sd0", "vss")),
-], down=["vss", "sa", "sb", "sense", "ref", "x1", "x2", "cm1", "ctail", "s1", "s2", "sensep", "sensen",
-         "vcmref", "vcasc", "vrep", "sd0", "z1", "z2"], up=["outn", "outp"])
-
-row_miller = CapRow([("ota.XCC1", ("x1", "z1")), ("ota.XCC2", ("x2", "z2"))], down=["x1", "z1", "x2", "z2"])
-row_cy = CapRow([("cmfb.XCY", ("y", "vss"))], down=["y", "vss"])
-
-stack = [row_miller, row_loads, row_bias, row_cbias, row_pair, row_cpair1, row_cpair2, row_cascodes,
-         row_loads1, row_stage2, row_cmirror, row_trans, row_res, row_cy]
+], down=["x1", "sa", "sb", "sense", "x2", "ref", "cm1", "ctail", "s1", "s2", "sensep", "vcmref", "sensen", "vcasc",
+         "vrep", "sd0", "vss"])
 
 
-# channel trunks on Metal4, ports first
-TRUNKS = PORTS + ["x1", "x2", "z1", "z2", "cm1", "vcasc", "vrep", "tail", "cmfb", "y", "dm", "ctail", "s1", "s2",
-                  "sense", "ref", "sd0"]
+def cap_side(name):
+    """A cap above MIM.g is drawn as two halves in parallel."""
+    side = CAP[name]
+    return snap(side / 2 ** 0.5) if side > MIM_MAX_SIDE else side
+
+
+assert CAP["ota.XCC1"] == CAP["ota.XCC2"] <= MIM_MAX_SIDE < CAP["cmfb.XCY"]
+cap_cc1 = CapRow(CAP["ota.XCC1"])
+cap_cc2 = CapRow(CAP["ota.XCC2"])
+cap_cy = CapRow(cap_side("cmfb.XCY"), halves=2)
+assert RES["ota.XRZ1"] == RES["ota.XRZ2"] and RES["ota.XRZ1"][2] == 0
+
+# differential path down the axis, the cmfb and bias rows on its right below cc2, cy on its left below cc1
+CENTRE = [row_loads, row_pair_upper, row_pair_lower, row_cascodes, row_loads1, row_stage2, row_res]
+RIGHT = [row_bias, row_cbias, row_cpair1, row_cpair2, row_cmfb_nmos]
+GAP = 1.0
+
+# channel trunks on Metal4, in this order from the outside in; the inputs and the outputs are each kept apart by a
+# bias or supply trunk
+TRUNKS = ["sensep", "vcmref", "sensen", "ib_cmfb", "ctail", "s1", "s2", "sense", "ref", "dm", "y", "sd0", "cmfb",
+          "gp", "vdd", "gn", "vrep", "outn", "tail", "outp", "trimp", "trimn",
+          "vcasc", "vss", "cm1", "ib_ota"]
+assert sorted(TRUNKS) == sorted(set(TRUNKS)) and set(PORTS) <= set(TRUNKS)
+TRUNK_SPACE = 0.5
+STRAPS = {"x1": -1, "x2": 1}  # the stage-1 outputs stay beside the column, on the side of their own cap
+
+
+parts = []
+
+
+def draw(row, x0=0.0):
+    cell = layout.create_cell(f"zifamp_core_part{len(parts)}")
+    parts.append(cell)
+    target[0] = cell
+    start = len(connections)
+    row.draw(x0, 0.0)
+    target[0] = top
+    return cell, cell.dbbox(), start, len(connections)
+
+
+def put(part, dx, dy, far=False):
+    """Places a drawn part; a part right of the axis crosses the core on Metal4, under the caps on the left, and
+    the channel on Metal5."""
+    cell, box, start, end = part
+    dx, dy = snap(dx), snap(dy)
+    place(cell, dx, dy)
+    moved = box.moved(db.DVector(dx, dy))
+    switch = moved.left - 1.0 if far else None
+    connections[start:end] = [(net, y + dy, x + dx, line, switch) for net, y, x, line, _ in connections[start:end]]
+    return moved
 
 
 def main(path):
+    # centre column, top down
     placed, cursor = [], 0.0
-    for index, row in enumerate(stack):
-        cell = layout.create_cell(f"zifamp_core_row{index}")
-        target[0] = cell
-        start = len(connections)
-        row.draw(snap(-row.length / 2), 0.0)
-        box = cell.dbbox()
-        shift = snap(cursor - box.top)
-        target[0] = top
-        place(cell, 0, shift)
-        connections[start:] = [(net, y + shift, x, line) for net, y, x, line in connections[start:]]
-        placed.append(box.moved(db.DVector(0, shift)))
-        cursor = box.bottom + shift - 3.0
+    for row in CENTRE:
+        part = draw(row, snap(-row.length / 2))
+        placed.append(put(part, 0, cursor - part[1].top))
+        cursor = placed[-1].bottom - GAP
+        if row is row_pair_upper:
+            pair_tracks = {net: y for net, y, _, _, _ in connections[part[2]:part[3]] if net in STRAPS}
+    centre_bottom = placed[-1].bottom
+    half = max(-min(box.left for box in placed), max(box.right for box in placed)) + GAP + 1.6
+
+    # miller caps level with the top of the column, mirrored about the axis
+    cc_top = placed[0].top - 0.6
+    placed.append(put(draw(cap_cc1), -half - cap_cc1.side, cc_top - cap_cc1.side))
+    placed.append(put(draw(cap_cc2), half, cc_top - cap_cc2.side))
+
+    # stage-1 outputs on Metal5 straps beside the column, x1 on the left and x2 on the right; each miller cap's
+    # top plate joins its strap level with the upper pair row's drain track
+    pads = []
+    for net, sign in STRAPS.items():
+        x = sign * (half - 2.6)
+        ys = [y for name, y, _, _, _ in connections if name == net]
+        for name, y, start, line, _ in connections:
+            if name == net:
+                rect("Metal3", x - sign * 0.35, y - line / 2, start, y + line / 2)
+                via(x, y, "Metal3", "TopMetal1" if y == pair_tracks[net] else "Metal5", 2, 2)
+        rect("Metal5", x - 0.3, min(ys) - 0.35, x + 0.3, max(ys) + 0.35)
+        y = pair_tracks[net]
+        rect("TopMetal1", x, y - 1, sign * (half + 2), y + 1)
+        pads += ys
+
+    # cmfb and bias rows stacked on the right, clear of the cap's plate; a row moves down until none of its lines,
+    # which cross the core on Metal4, meets a strap's via
+    cursor = cc_top - cap_cc2.side - 0.6 - GAP
+    for row in RIGHT:
+        part = draw(row)
+        lines = [(y, line) for _, y, _, line, _ in connections[part[2]:part[3]]]
+        dy = cursor - part[1].top
+        while any(abs(y + dy - pad) < line / 2 + 0.35 + 0.3 for y, line in lines for pad in pads):
+            dy -= 0.2
+        placed.append(put(part, half - part[1].left, dy, far=True))
+        cursor = placed[-1].bottom - GAP
+
+    # cy below cc1, level with the bottom of the column
+    cy_bottom = centre_bottom + 0.6
+    assert cy_bottom + cap_cy.height + 0.6 + GAP < cc_top - cap_cc1.side - 0.6, "cy reaches cc1"
+    placed.append(put(draw(cap_cy), -half - cap_cy.side, cy_bottom))
+
+    # the caps are wired from their outer sides, on levels that no line towards the channel takes: Metal3 lines
+    # of the column, Metal4 lines of the right-hand parts and the straps' vias
+    taken = [(y, line / 2) for _, y, _, line, _ in connections] + [(y, 0.35) for y in pads]
+
+    def level(top_y, bottom_y, away=None):
+        y = snap(top_y)
+        while any(abs(y - other) < half_width + 0.35 + 0.3 for other, half_width in taken) or \
+                (away is not None and abs(y - away) < 4.0):
+            y = snap(y - 0.05)
+            assert y > bottom_y, "no free level beside a cap"
+        taken.append((y, 0.35))
+        return y
+
+    # zero resistors outside the miller caps; outp crosses the core on Metal4 like the right-hand parts
+    out_y = level(cc_top - 1.0, cc_top - cap_cc1.side + 1.0)
+    z_y = level(out_y - 4.0, cc_top - cap_cc1.side + 1.0, away=out_y)
+    w, l, _ = RES["ota.XRZ1"]
+    resistor = pcell("rppd", w=um(w), l=um(l), b=0)
+    ends = sorted(shapes_of(resistor, 8, 2), key=lambda pad: pad.center().y)
+    middle = (ends[0].center().y + ends[-1].center().y) / 2
+    for sign, out, plate_edge in ((-1, "outn", -half - cap_cc1.side - 0.6), (1, "outp", half + cap_cc2.side + 0.6)):
+        x = plate_edge + sign * 2.2
+        origin = db.DVector(x - resistor.dbbox().center().x, (out_y + z_y) / 2 - middle)
+        place(resistor, origin.x, origin.y)
+        for pad, y in zip(ends, sorted((z_y, out_y))):
+            pad_y = pad.center().y + origin.y
+            via(x, pad_y, "Metal1", "Metal2")
+            rect("Metal2", x - 0.15, min(pad_y, y), x + 0.15, max(pad_y, y))
+        via(x, z_y, "Metal2", "Metal5", 2, 2)
+        rect("Metal5", x, z_y - 0.5, plate_edge - sign * 0.6, z_y + 0.5)
+        via(x, out_y, "Metal2", "Metal3", 2, 2)
+        connections.append((out, out_y, x, 0.6, x if sign > 0 else None))
+
+    # cy's plates from its left side
+    x = -half - cap_cy.side - 0.6 - 2.2
+    for net, layer, strip in (("y", "TopMetal1", 2.0), ("vss", "Metal5", 1.0)):
+        y = level(cy_bottom + cap_cy.height - 1.0, cy_bottom + 1.0)
+        via(x, y, "Metal3", layer, 2, 2)
+        rect(layer, x, y - strip / 2, x + 2.2 + 0.6 + 2, y + strip / 2)
+        connections.append((net, y, x, 0.6, None))
 
     # trunks
-    edge = snap(min(box.left for box in placed) - 3.0)
+    edge = snap(top.dbbox().left - GAP)
+    crossing = edge + 1.0
     trunk_x, x = {}, edge
     for net in reversed(TRUNKS):
-        x -= width_of(net) / 2 + 0.8
+        x -= trunk_width(net) / 2 + TRUNK_SPACE
         trunk_x[net] = x
-        x -= width_of(net) / 2
-    seen = {net for net, _, _, _ in connections}
-    assert seen <= set(TRUNKS) | {"sa", "sb"}, seen - set(TRUNKS)
+        x -= trunk_width(net) / 2
+    seen = {net for net, _, _, _, _ in connections}
+    assert seen <= set(TRUNKS) | set(STRAPS) | {"sa", "sb"}, seen - set(TRUNKS)
     for net in TRUNKS:
-        ys = [y for name, y, _, _ in connections if name == net]
+        ys = [y for name, y, _, _, _ in connections if name == net]
         assert ys, net
-        half = width_of(net) / 2
+        half_width, columns = trunk_width(net) / 2, 2 if net in POWER else 1
         tx = trunk_x[net]
-        rect("Metal4", tx - half, min(ys) - 0.6, tx + half, max(ys) + 0.6)
-        for name, y, start, line in connections:
-            if name == net:
+        rect("Metal4", tx - half_width, min(ys) - 0.6, tx + half_width, max(ys) + 0.6)
+        for name, y, start, line, switch in connections:
+            if name != net:
+                continue
+            if switch is None:
                 rect("Metal3", tx - 0.4, y - line / 2, start, y + line / 2)
-                via(tx, y, "Metal3", "Metal4", 2, 2)
+                via(tx, y, "Metal3", "Metal4", columns, 2)
+            else:
+                rect("Metal3", switch - 0.35, y - line / 2, start, y + line / 2)
+                via(switch, y, "Metal3", "Metal4", 2, 2)
+                rect("Metal4", crossing - 0.35, y - line / 2, switch + 0.35, y + line / 2)
+                via(crossing, y, "Metal4", "Metal5", 2, 2)
+                rect("Metal5", tx - 0.4, y - line / 2, crossing + 0.35, y + line / 2)
+                via(tx, y, "Metal4", "Metal5", columns, 2)
         if net in PORTS:
             top.shapes(LAYER["Metal4.label"]).insert(db.DText(net, db.DTrans(db.DVector(tx, max(ys)))))
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
-    print(f"zifamp_core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+    box = top.dbbox()
+    print(f"zifamp_core: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
 
 
 if __name__ == "__main__":
