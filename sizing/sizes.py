@@ -52,6 +52,7 @@ REPLICA_A = CASCODE_GATE_A
 REPLICA_DENSITY = 3.125e-6  # near the loads' 3.75 uA/um in 3.2 um
 CASCODE_SHIFT_OHM = 13e3  # 0.13 V from the cascode gate down to the replica, the split of the shared room that gave the most gain at ff, 85 C
 SENSE_OHM = 300e3  # stage 1's common-mode sense, a few times the pair's ro
+SENSE_BYPASS_F = 1e-12  # across each sense resistor; without it stage 1's common mode rang at 1.3 MHz after a kick
 NARROW_RPPD_UM = 0.5  # the kit's narrowest rppd keeps the large resistors short
 STAGE1_CM_TARGET_V = 0.4  # leaves the pair 0.15 V from source to drain at every vicm
 STAGE1_CM_WINDOW_V = 0.05
@@ -288,6 +289,7 @@ def ota(table):
 
     sense = resistor(cell, ["XRS1", "XRS2"], SENSE_OHM, NARROW_RPPD_UM, role="stage 1 common-mode sense")
     shift = resistor(cell, ["XRC"], CASCODE_SHIFT_OHM, NARROW_RPPD_UM, role="cascode gate shift")
+    bypass = capacitor(cell, ["XCS1", "XCS2"], SENSE_BYPASS_F, role="common-mode sense bypass")
     cc = capacitor(cell, ["XCC1", "XCC2"], CC_F, role="Miller capacitor")
     rz = resistor(cell, ["XRZ1", "XRZ2"], RZ_OHM, WIDE_RPPD_UM, role="zero resistor")
 
@@ -298,7 +300,7 @@ def ota(table):
              "stage2_gain": stage2.gm * output_ohm, "sense_over_ro": SENSE_OHM / pair.ro,
              "rz_gm2": RZ_OHM * stage2.gm}
     return Block([diode, tail, pair, cascode, load, gate_source, replica, stage2, fixed, steered,
-                  sense, shift, cc, rz], notes)
+                  sense, bypass, shift, cc, rz], notes)
 
 
 def cmfb(table):

@@ -19,6 +19,8 @@ XMN3 trimp cm1 vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u 
 XMN4 trimn cm1 vss vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XRS1 x1 cm1 vss rppd w=0.5u l=590.49u $ 300 kohm, 1.9 times the pair's ro of 1/(0.053/V * 120 uA)
 XRS2 x2 cm1 vss rppd w=0.5u l=590.49u
+XCS1 x1 cm1 cap_cmim w=26u l=26u $ 1 pF across each sense resistor holds stage 1's common-mode loop, whose pole at cm1 left it ringing at 1.3 MHz
+XCS2 x2 cm1 cap_cmim w=26u l=26u
 
 * cascode gate, one load's vgs plus 10 uA across 13 kohm
 XMPC vcasc ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10 uA

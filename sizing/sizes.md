@@ -92,14 +92,15 @@ The drawn columns are read from spice/.
 | instances | role | value | W (um) | L (um) | drawn L (um) | drawn value |
 |---|---|---|---|---|---|---|
 | XRS1, XRS2 | stage 1 common-mode sense | 300 kOhm | 0.5 | 590.49 | 590.49 | 300 kOhm |
-| XRC | cascode gate shift | 13 kOhm | 0.5 | 25.32 | 33.2 | 17 kOhm |
+| XCS1, XCS2 | common-mode sense bypass | 1.02 pF | 26 | 26 | 26 | 1.02 pF |
+| XRC | cascode gate shift | 13 kOhm | 0.5 | 25.32 | 25.32 | 13 kOhm |
 | XCC1, XCC2 | Miller capacitor | 4.06 pF | 52 | 52 | 52 | 4.06 pF |
 | XRZ1, XRZ2 | zero resistor | 0.3 kOhm | 2 | 2.05 | 2.05 | 0.2999 kOhm |
 | XRD1, XRD2 | pair degeneration | 100 kOhm | 0.5 | 196.65 | 196.65 | 100 kOhm |
 | XRA1, XRA2, XRA3, XRA4, XRB1 | sense divider | 100 kOhm | 0.5 | 196.65 | 196.65 | 100 kOhm |
 | XRR1, XRR2 | reference divider | 100 kOhm | 0.5 | 196.65 | 196.65 | 100 kOhm |
 | XRSD | transconductor degeneration | 2.5 kOhm | 0.5 | 4.65 | 4.65 | 2.501 kOhm |
-| XCY | dominant pole | 10.1 pF | 82 | 82 | 97 | 14.1 pF |
+| XCY | dominant pole | 10.1 pF | 82 | 82 | 82 | 10.1 pF |
 | XRB | gate shift | 15 kOhm | 0.5 | 29.26 | 29.26 | 15 kOhm |
 | XRIP, XRIN, XRFP1, XRFP2, XRFP3, XRFP4, XRFN1, XRFN2, XRFN3, XRFN4 | network unit | 1 kOhm | 2 | 7.47 | 7.47 | 1 kOhm |
 
