@@ -30,13 +30,13 @@ op
 alter @vdp[acmag] = 0.5
 alter @vdn[acmag] = 0.5
 alter @vdn[acphase] = 180
-ac dec 20 1k 1g
+ac dec 50 1k 1g
 alter @vdp[acmag] = 0
 alter @vdn[acmag] = 0
 alter @idp[acmag] = 0.5
 alter @idn[acmag] = 0.5
 alter @idn[acphase] = 180
-ac dec 20 1k 1g
+ac dec 50 1k 1g
 
 * differential loop, one unit of differential current
 let loop_vdrive = ac1.v(outp) - ac1.v(outn)
@@ -55,12 +55,12 @@ alter @idn[acphase] = 0
 alter @vdp[acmag] = 0.5
 alter @vdn[acmag] = 0.5
 alter @vdn[acphase] = 0
-ac dec 20 1 1g
+ac dec 50 1 1g
 alter @vdp[acmag] = 0
 alter @vdn[acmag] = 0
 alter @idp[acmag] = 0.5
 alter @idn[acmag] = 0.5
-ac dec 20 1 1g
+ac dec 50 1 1g
 
 * common-mode loop, half a unit into each side
 let loop_vdrive = ac3.v(outp) + ac3.v(outn)

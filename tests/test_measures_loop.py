@@ -3,6 +3,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -25,6 +26,29 @@ def two_pole(gain, pole1_hz, pole2_hz):
     crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
     margin = 180 - math.degrees(math.atan(crossover / pole1_hz) + math.atan(crossover / pole2_hz))
     return crossover, margin
+
+
+def crossings(transfer):
+    """Every unity-gain crossing of a loop gain on a fine grid, as (frequency, margin in degrees)."""
+    frequency = np.logspace(0, 9, 900001)
+    gain = transfer(2j * np.pi * frequency)
+    db = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    index = np.nonzero(np.sign(db[1:]) != np.sign(db[:-1]))[0]
+    return [(frequency[i], 180 + phase[i]) for i in index]
+
+
+def resonant_loop(s):
+    # the resonant loop of tests/cases/measures_loop/loop_resonant.sp
+    ratio = 10e3 / (10e3 + 1)
+    resonance = 1 / (1e-6 * 6.3326e-9 * s**2 + 2.0106 * 6.3326e-9 * s + 1)
+    return 500 * ratio / (1 + s * 100e3 * 1.5915494e-9) * resonance
+
+
+def notch_loop(s):
+    ratio = 10e3 / (10e3 + 1)
+    series = 2.5133 + s * 100e-6 + 1 / (s * 25.330296e-9)
+    return 1000 * ratio / (1 + s * 100e3 * 1.5915494e-9) * series / (60.319 + series)
 
 
 def run_headroom(folder, params=HEADROOM_PARAMS, drop=None):
@@ -50,6 +74,11 @@ def run_pair(folder):
 @pytest.fixture(scope="module")
 def loop(tmp_path_factory):
     return run_case(CASES / "loop.sp", tmp_path_factory.mktemp("loop"))
+
+
+@pytest.fixture(scope="module")
+def resonant(tmp_path_factory):
+    return run_case(CASES / "loop_resonant.sp", tmp_path_factory.mktemp("resonant"))
 
 
 @pytest.fixture(scope="module")
@@ -107,6 +136,24 @@ def test_stability_bench_reads_both_loops_of_a_known_pair(tmp_path):
     assert figures["pm_cm_deg"] == [pytest.approx(margin, abs=0.1)], log
     assert figures["f_cm_mhz"] == [pytest.approx(crossover / 1e6, rel=3e-3)], log
     assert figures["t_cm_dc_db"] == [pytest.approx(20 * math.log10(300), abs=0.01)], log
+
+
+def test_loop_worst_crossing_last(resonant):
+    figures, log = resonant
+    found = crossings(resonant_loop)
+    assert len(found) == 3 and found[-1][1] < 0 < found[0][1]
+    assert figures["resonant_pm_deg"] == [pytest.approx(found[-1][1], abs=1.0)], log
+    assert figures["resonant_worst_hz"] == [pytest.approx(found[-1][0], rel=2e-3)], log
+    assert figures["resonant_f0_hz"] == [pytest.approx(found[0][0], rel=2e-3)], log
+
+
+def test_loop_worst_crossing_first(resonant):
+    figures, log = resonant
+    found = crossings(notch_loop)
+    assert len(found) == 3 and found[0][1] < min(found[1][1], found[2][1])
+    assert figures["notch_pm_deg"] == [pytest.approx(found[0][1], abs=1.0)], log
+    assert figures["notch_worst_hz"] == [pytest.approx(found[0][0], rel=2e-3)], log
+    assert figures["notch_f0_hz"] == [pytest.approx(found[0][0], rel=2e-3)], log
 
 
 def test_loop_missing_or_garbled_input_fails(loop_bad):
