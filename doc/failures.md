@@ -136,3 +136,17 @@ short of their ends, which left 0.1 um notches at ring corners (M1.b), so each s
 Metal1. A 2 x 1 via stack at a gate exit left 0.14 um2 of Metal2 against 0.144 um2 (M2.d), so a 2 x 2 stack
 is used. The input pair's dummy diffusions 0.5 um from the array left a 0.14 um pSD gap against 0.31 um
 (pSD.b), so the gap is 0.7 um.
+
+## Stage 1's common mode rang after a kick
+
+On the first extracted core, start-up at ss_cold and at two crossings (ss, -40 C, 1.08 V, vicm 0.20 V, and
+ff, -40 C, 1.32 V with wcs passives) took 13 to 14 us and left up to 146 mV of common-mode error. A 200 ns
+common-mode current kick at the outputs showed why: the output common mode oscillated at 1.3 MHz with
++-75 mV on the extracted core at ss_cold, and rang for about eight cycles on the schematic. The stability
+bench had read 68 degrees, because it took the margin at the first crossover only. The extracted
+common-mode loop gain rose back to 0 dB at 1.41 MHz with -173.5 degrees of phase. The resonance is stage 1's
+own common-mode loop, from x1 and x2 through the 300 kohm sense resistors to cm1 and the load gates, with
+its pole at cm1. A 1 pF MIM capacitor across each sense resistor settles the kick in about two cycles at the
+four corners (schematic), costs 2 MHz of unity-gain frequency at ss_hot, and keeps the differential margin
+within 0.6 degrees. The loop measurement now takes the least margin over every unity-gain crossing, and the
+stability bench sweeps at 50 points a decade.
