@@ -39,12 +39,15 @@ def met(status):
 
 
 def row_names(paths):
-    """Row names by their 'about' text, from the configuration and the limits that it includes."""
-    names = {}
+    """Row names by their 'about' text, and the rows that set their own temperature or supply, which a crossing
+    would only override."""
+    names, pinned = {}, set()
     for path in paths:
         for spec in tomllib.loads((ROOT / path).read_text()).get("spec", []):
             names[spec["about"]] = spec["name"]
-    return names
+            if {"temp", "vdd"} & set(spec.get("at", {})):
+                pinned.add(spec["name"])
+    return names, pinned
 
 
 def corners(path):
@@ -74,7 +77,7 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=2)
     arguments = parser.parse_args()
 
-    names = row_names(["signoff/zifamp.limits.toml", "signoff/zifamp.toml"])
+    names, pinned = row_names(["signoff/zifamp.limits.toml", "signoff/zifamp.toml"])
     corner_table, result_table, misses = [], [], []
     for corner in corners(CONFIG):
         corner_table.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']} "
@@ -89,6 +92,8 @@ def main():
                 continue
             for row in rows:
                 name = names.get(row["about"].replace("\\|", "|"), row["about"])
+                if name in pinned:
+                    continue
                 result_table.append(f"| {block} | {bench} | {corner} | {name} | {row['limit']} {row['unit']} "
                                     f"| {row['worst']:.4g} | {row['where']} | {row['status']} | {out} |")
                 if not met(row["status"]):
@@ -105,7 +110,9 @@ def main():
         "The corners are defined in crossings/zifamp_crossings.toml, which includes signoff/zifamp.toml and adds",
         "corners only, so every row and limit is the one that CI holds the design to (the specification's limits",
         "in signoff/zifamp.limits.toml and the project's own rows). Rows with mismatch samples run their own",
-        "fixed-seed samples. Every figure comes from the schematic netlists. This page is written by",
+        "fixed-seed samples. Rows that set their own temperature or supply are left out. As in CI,",
+        "the core is simulated from its extracted layout (capacitance only) and the other blocks from their",
+        "schematics, which is why signoff's result column reads 'on the schematic'. This page is written by",
         "`make crossings` (crossings/crossings.py), and the run column names each run's folder under build/.",
         "",
         "## Corners",

@@ -33,6 +33,7 @@ def test_table_rows_garbled_or_missing_fails():
 
 def test_every_crossing_corner_and_row_name_is_found():
     assert [corner["name"] for corner in crossings.corners(crossings.CONFIG)] == list(crossings.CORNER_NAMES)
-    names = crossings.row_names(["signoff/zifamp.limits.toml", "signoff/zifamp.toml"])
+    names, pinned = crossings.row_names(["signoff/zifamp.limits.toml", "signoff/zifamp.toml"])
+    assert pinned == {"dc_gain_ff_hot"}
     assert names["Open-loop unity-gain frequency (extracted core)"] == "ugf"
     assert names["Half-LSB cell against half the average LSB, mismatch samples"] == "dac_half"
