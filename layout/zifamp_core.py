@@ -253,6 +253,7 @@ class ResRow:
             x += cell.dbbox().width() + gap
         self.length = x - gap
         self.height = max(cell.dbbox().top for cell, _, _ in self.cells)
+        self.body_bottom = min(shape.bottom for cell, _, _ in self.cells for shape in shapes_of(cell, 5))
 
     def draw(self, x0, y0):
         points = []
@@ -417,6 +418,9 @@ assert CAP["ota.XCC1"] == CAP["ota.XCC2"] <= MIM_MAX_SIDE < CAP["cmfb.XCY"]
 cap_cc1 = CapRow(CAP["ota.XCC1"])
 cap_cc2 = CapRow(CAP["ota.XCC2"])
 cap_cy = CapRow(cap_side("cmfb.XCY"), halves=2)
+assert CAP["ota.XCS1"] == CAP["ota.XCS2"] <= MIM_MAX_SIDE
+cap_cs1 = CapRow(CAP["ota.XCS1"])
+cap_cs2 = CapRow(CAP["ota.XCS2"])
 assert RES["ota.XRZ1"] == RES["ota.XRZ2"] and RES["ota.XRZ1"][2] == 0
 
 # differential path down the axis, the cmfb and bias rows on its right below cc2, cy on its left below cc1
@@ -468,6 +472,8 @@ def main(path):
         cursor = placed[-1].bottom - GAP
         if row is row_pair_upper:
             pair_tracks = {net: y for net, y, _, _, _ in connections[part[2]:part[3]] if net in STRAPS}
+        if row is row_res:
+            cm1_track = next(y for net, y, _, _, _ in connections[part[2]:part[3]] if net == "cm1")
     centre_bottom = placed[-1].bottom
     half = max(-min(box.left for box in placed), max(box.right for box in placed)) + GAP + 1.6
 
@@ -490,6 +496,29 @@ def main(path):
         y = pair_tracks[net]
         rect("TopMetal1", x, y - 1, sign * (half + 2), y + 1)
         pads += ys
+
+    # sense caps over the resistor bank, mirrored, each just inside its own strap; M5.f keeps the bottom plate
+    # 0.6 um off the strap and its vias
+    bank = placed[len(CENTRE) - 1]
+    bodies_top = bank.top
+    bodies_bottom = bank.top - row_res.height + row_res.body_bottom
+    for sign, cap in ((-1, cap_cs1), (1, cap_cs2)):
+        strap_x = sign * (half - 2.6)
+        outer = strap_x - sign * (0.35 + 0.75 + 0.6)
+        y0 = snap((bodies_top + bodies_bottom - cap.side) / 2)
+        assert bodies_bottom <= y0 - 0.6 and y0 + cap.side + 0.6 <= bodies_top, "a sense cap overhangs the bank"
+        x0 = snap(outer if sign < 0 else outer - cap.side)
+        put(draw(cap), x0, y0)
+
+        # top plate to the strap on TopMetal1 at mid height
+        y = snap(y0 + cap.side / 2)
+        via(strap_x, y, "Metal5", "TopMetal1", 2, 2)
+        rect("TopMetal1", strap_x, y - 1, x0 + cap.side / 2, y + 1)
+
+        # bottom plate down to the cm1 track on a Metal5 tab at the cap's centre line
+        x = snap(x0 + cap.side / 2)
+        via(x, cm1_track, "Metal3", "Metal5", 2, 2)
+        rect("Metal5", x - 0.5, cm1_track - 0.35, x + 0.5, y0)
 
     # cmfb and bias rows stacked on the right, clear of the cap's plate; a row moves down until none of its lines,
     # which cross the core on Metal4, meets a strap's via
