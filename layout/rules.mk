@@ -2,5 +2,5 @@
 
 CORE_GDS ?= $(LAYOUT_GDS)
 
-rules: venv $(LAYOUT_GDS)
-	$(PYTHON) layout/rules.py $(CORE_GDS) --top zifamp_core
+rules: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/rules.py $(CORE_GDS) --top zifamp_core
