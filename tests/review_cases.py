@@ -132,7 +132,8 @@ def main():
     out.write_text("\n".join([
         "# Design review cases",
         "",
-        "Written by `make review-cases` (tests/review_cases.py) from schematic runs with no mismatch.",
+        "Written by `make review-cases` (tests/review_cases.py) from runs with no mismatch, with the core from its",
+        "extracted layout (capacitance only) and the other blocks as schematics.",
         "",
         "## Planted offset",
         "",
