@@ -7,7 +7,9 @@ the specification's ranges allow. Each block's shortest bench runs once at each 
 The corners are defined in crossings/zifamp_crossings.toml, which includes signoff/zifamp.toml and adds
 corners only, so every row and limit is the one that CI holds the design to (the specification's limits
 in signoff/zifamp.limits.toml and the project's own rows). Rows with mismatch samples run their own
-fixed-seed samples. Every figure comes from the schematic netlists. This page is written by
+fixed-seed samples. Rows that set their own temperature or supply are left out. As in CI,
+the core is simulated from its extracted layout (capacitance only) and the other blocks from their
+schematics, which is why signoff's result column reads 'on the schematic'. This page is written by
 `make crossings` (crossings/crossings.py), and the run column names each run's folder under build/.
 
 ## Corners
@@ -23,42 +25,38 @@ fixed-seed samples. Every figure comes from the schematic netlists. This page is
 
 | block | bench | corner | row | limit | worst | where | result | run |
 |---|---|---|---|---|---|---|---|---|
-| core | openloop | ss_cold_lowcm | dc_gain | at least 55 dB | 62.27 | ss_cold_lowcm vicm=0.2 | met on the schematic | build/crossings/openloop-ss_cold_lowcm |
-| core | openloop | ss_cold_lowcm | ugf | at least 30 MHz | 63.32 | ss_cold_lowcm | met on the schematic | build/crossings/openloop-ss_cold_lowcm |
-| core | openloop | ss_cold_lowcm | dc_gain_ff_hot | at least 55 dB | 58.19 | ss_cold_lowcm temp=85 vdd=1.08 vicm=0.2 | met on the schematic | build/crossings/openloop-ss_cold_lowcm |
-| core | openloop | ff_hot_low | dc_gain | at least 55 dB | 56 | ff_hot_low vicm=0.2 | met on the schematic | build/crossings/openloop-ff_hot_low |
-| core | openloop | ff_hot_low | ugf | at least 30 MHz | 56.1 | ff_hot_low | met on the schematic | build/crossings/openloop-ff_hot_low |
-| core | openloop | ff_hot_low | dc_gain_ff_hot | at least 55 dB | 56 | ff_hot_low temp=85 vdd=1.08 vicm=0.2 | met on the schematic | build/crossings/openloop-ff_hot_low |
-| core | openloop | ss_hot_bcs | dc_gain | at least 55 dB | 56.9 | ss_hot_bcs vicm=0.2 | met on the schematic | build/crossings/openloop-ss_hot_bcs |
-| core | openloop | ss_hot_bcs | ugf | at least 30 MHz | 52.76 | ss_hot_bcs | met on the schematic | build/crossings/openloop-ss_hot_bcs |
-| core | openloop | ss_hot_bcs | dc_gain_ff_hot | at least 55 dB | 56.9 | ss_hot_bcs temp=85 vdd=1.08 vicm=0.2 | met on the schematic | build/crossings/openloop-ss_hot_bcs |
-| core | openloop | ff_cold_wcs | dc_gain | at least 55 dB | 63.08 | ff_cold_wcs vicm=0.2 | met on the schematic | build/crossings/openloop-ff_cold_wcs |
-| core | openloop | ff_cold_wcs | ugf | at least 30 MHz | 71.3 | ff_cold_wcs | met on the schematic | build/crossings/openloop-ff_cold_wcs |
-| core | openloop | ff_cold_wcs | dc_gain_ff_hot | at least 55 dB | 56.4 | ff_cold_wcs temp=85 vdd=1.08 vicm=0.2 | met on the schematic | build/crossings/openloop-ff_cold_wcs |
-| core | stability | ss_cold_lowcm | pm_diff | at least 55 deg | 73.78 | ss_cold_lowcm | met on the schematic | build/crossings/stability-ss_cold_lowcm |
-| core | stability | ss_cold_lowcm | pm_cmfb | at least 55 deg | 72.38 | ss_cold_lowcm | met on the schematic | build/crossings/stability-ss_cold_lowcm |
-| core | stability | ff_hot_low | pm_diff | at least 55 deg | 72.31 | ff_hot_low | met on the schematic | build/crossings/stability-ff_hot_low |
-| core | stability | ff_hot_low | pm_cmfb | at least 55 deg | 72.07 | ff_hot_low | met on the schematic | build/crossings/stability-ff_hot_low |
-| core | stability | ss_hot_bcs | pm_diff | at least 55 deg | 73.41 | ss_hot_bcs | met on the schematic | build/crossings/stability-ss_hot_bcs |
-| core | stability | ss_hot_bcs | pm_cmfb | at least 55 deg | 68.59 | ss_hot_bcs | met on the schematic | build/crossings/stability-ss_hot_bcs |
-| core | stability | ff_cold_wcs | pm_diff | at least 55 deg | 72.05 | ff_cold_wcs | met on the schematic | build/crossings/stability-ff_cold_wcs |
-| core | stability | ff_cold_wcs | pm_cmfb | at least 55 deg | 72.15 | ff_cold_wcs | met on the schematic | build/crossings/stability-ff_cold_wcs |
-| bias and core | startup | ss_cold_lowcm | startup | at most 10 us | 12.51 | ss_cold_lowcm | missed on the schematic | build/crossings/startup-ss_cold_lowcm |
-| bias and core | startup | ss_cold_lowcm | cm_startup | at most 25 mV | 5.763 | ss_cold_lowcm | met on the schematic | build/crossings/startup-ss_cold_lowcm |
-| bias and core | startup | ff_hot_low | startup | at most 10 us | 5.154 | ff_hot_low | met on the schematic | build/crossings/startup-ff_hot_low |
-| bias and core | startup | ff_hot_low | cm_startup | at most 25 mV | 3.513 | ff_hot_low | met on the schematic | build/crossings/startup-ff_hot_low |
-| bias and core | startup | ss_hot_bcs | startup | at most 10 us | 5.959 | ss_hot_bcs | met on the schematic | build/crossings/startup-ss_hot_bcs |
-| bias and core | startup | ss_hot_bcs | cm_startup | at most 25 mV | 1.737 | ss_hot_bcs | met on the schematic | build/crossings/startup-ss_hot_bcs |
-| bias and core | startup | ff_cold_wcs | startup | at most 10 us | 13.75 | ff_cold_wcs | missed on the schematic | build/crossings/startup-ff_cold_wcs |
-| bias and core | startup | ff_cold_wcs | cm_startup | at most 25 mV | 1.697 | ff_cold_wcs | met on the schematic | build/crossings/startup-ff_cold_wcs |
-| trim | dacsteps | ss_cold_lowcm | dac_dnl | at most 0.25 LSB | 0.09915 | ss_cold_lowcm sample 3 | met on the schematic | build/crossings/dacsteps-ss_cold_lowcm |
-| trim | dacsteps | ss_cold_lowcm | dac_half | at most 0.15 LSB | 0.005293 | ss_cold_lowcm sample 3 | met on the schematic | build/crossings/dacsteps-ss_cold_lowcm |
-| trim | dacsteps | ff_hot_low | dac_dnl | at most 0.25 LSB | 0.07862 | ff_hot_low sample 3 | met on the schematic | build/crossings/dacsteps-ff_hot_low |
-| trim | dacsteps | ff_hot_low | dac_half | at most 0.15 LSB | 0.00466 | ff_hot_low sample 5 | met on the schematic | build/crossings/dacsteps-ff_hot_low |
-| trim | dacsteps | ss_hot_bcs | dac_dnl | at most 0.25 LSB | 0.07755 | ss_hot_bcs sample 3 | met on the schematic | build/crossings/dacsteps-ss_hot_bcs |
-| trim | dacsteps | ss_hot_bcs | dac_half | at most 0.15 LSB | 0.0064 | ss_hot_bcs sample 5 | met on the schematic | build/crossings/dacsteps-ss_hot_bcs |
-| trim | dacsteps | ff_cold_wcs | dac_dnl | at most 0.25 LSB | 0.09846 | ff_cold_wcs sample 3 | met on the schematic | build/crossings/dacsteps-ff_cold_wcs |
-| trim | dacsteps | ff_cold_wcs | dac_half | at most 0.15 LSB | 0.008153 | ff_cold_wcs sample 3 | met on the schematic | build/crossings/dacsteps-ff_cold_wcs |
+| core | openloop | ss_cold_lowcm | dc_gain | at least 55 dB | 62.26 | ss_cold_lowcm vicm=0.2 | met on the schematic | build/crossings/openloop-ss_cold_lowcm |
+| core | openloop | ss_cold_lowcm | ugf | at least 30 MHz | 61.27 | ss_cold_lowcm | met on the schematic | build/crossings/openloop-ss_cold_lowcm |
+| core | openloop | ff_hot_low | dc_gain | at least 55 dB | 55.99 | ff_hot_low vicm=0.2 | met on the schematic | build/crossings/openloop-ff_hot_low |
+| core | openloop | ff_hot_low | ugf | at least 30 MHz | 54.18 | ff_hot_low | met on the schematic | build/crossings/openloop-ff_hot_low |
+| core | openloop | ss_hot_bcs | dc_gain | at least 55 dB | 56.89 | ss_hot_bcs vicm=0.2 | met on the schematic | build/crossings/openloop-ss_hot_bcs |
+| core | openloop | ss_hot_bcs | ugf | at least 30 MHz | 50.84 | ss_hot_bcs | met on the schematic | build/crossings/openloop-ss_hot_bcs |
+| core | openloop | ff_cold_wcs | dc_gain | at least 55 dB | 63.07 | ff_cold_wcs vicm=0.2 | met on the schematic | build/crossings/openloop-ff_cold_wcs |
+| core | openloop | ff_cold_wcs | ugf | at least 30 MHz | 68.83 | ff_cold_wcs | met on the schematic | build/crossings/openloop-ff_cold_wcs |
+| core | stability | ss_cold_lowcm | pm_diff | at least 55 deg | 73.15 | ss_cold_lowcm | met on the schematic | build/crossings/stability-ss_cold_lowcm |
+| core | stability | ss_cold_lowcm | pm_cmfb | at least 55 deg | 66.84 | ss_cold_lowcm | met on the schematic | build/crossings/stability-ss_cold_lowcm |
+| core | stability | ff_hot_low | pm_diff | at least 55 deg | 71.8 | ff_hot_low | met on the schematic | build/crossings/stability-ff_hot_low |
+| core | stability | ff_hot_low | pm_cmfb | at least 55 deg | 67.42 | ff_hot_low | met on the schematic | build/crossings/stability-ff_hot_low |
+| core | stability | ss_hot_bcs | pm_diff | at least 55 deg | 72.89 | ss_hot_bcs | met on the schematic | build/crossings/stability-ss_hot_bcs |
+| core | stability | ss_hot_bcs | pm_cmfb | at least 55 deg | 63.72 | ss_hot_bcs | met on the schematic | build/crossings/stability-ss_hot_bcs |
+| core | stability | ff_cold_wcs | pm_diff | at least 55 deg | 71.39 | ff_cold_wcs | met on the schematic | build/crossings/stability-ff_cold_wcs |
+| core | stability | ff_cold_wcs | pm_cmfb | at least 55 deg | 66.4 | ff_cold_wcs | met on the schematic | build/crossings/stability-ff_cold_wcs |
+| bias and core | startup | ss_cold_lowcm | startup | at most 10 us | 6.457 | ss_cold_lowcm | met on the schematic | build/crossings/startup-ss_cold_lowcm |
+| bias and core | startup | ss_cold_lowcm | cm_startup | at most 25 mV | 5.303 | ss_cold_lowcm | met on the schematic | build/crossings/startup-ss_cold_lowcm |
+| bias and core | startup | ff_hot_low | startup | at most 10 us | 5.126 | ff_hot_low | met on the schematic | build/crossings/startup-ff_hot_low |
+| bias and core | startup | ff_hot_low | cm_startup | at most 25 mV | 3.505 | ff_hot_low | met on the schematic | build/crossings/startup-ff_hot_low |
+| bias and core | startup | ss_hot_bcs | startup | at most 10 us | 5.303 | ss_hot_bcs | met on the schematic | build/crossings/startup-ss_hot_bcs |
+| bias and core | startup | ss_hot_bcs | cm_startup | at most 25 mV | 1.733 | ss_hot_bcs | met on the schematic | build/crossings/startup-ss_hot_bcs |
+| bias and core | startup | ff_cold_wcs | startup | at most 10 us | 5.665 | ff_cold_wcs | met on the schematic | build/crossings/startup-ff_cold_wcs |
+| bias and core | startup | ff_cold_wcs | cm_startup | at most 25 mV | 2.754 | ff_cold_wcs | met on the schematic | build/crossings/startup-ff_cold_wcs |
+| trim | dacsteps | ss_cold_lowcm | dac_dnl | at most 0.25 LSB | 0.08421 | ss_cold_lowcm sample 3 | met on the schematic | build/crossings/dacsteps-ss_cold_lowcm |
+| trim | dacsteps | ss_cold_lowcm | dac_half | at most 0.15 LSB | 0.006062 | ss_cold_lowcm sample 6 | met on the schematic | build/crossings/dacsteps-ss_cold_lowcm |
+| trim | dacsteps | ff_hot_low | dac_dnl | at most 0.25 LSB | 0.06863 | ff_hot_low sample 3 | met on the schematic | build/crossings/dacsteps-ff_hot_low |
+| trim | dacsteps | ff_hot_low | dac_half | at most 0.15 LSB | 0.004586 | ff_hot_low sample 9 | met on the schematic | build/crossings/dacsteps-ff_hot_low |
+| trim | dacsteps | ss_hot_bcs | dac_dnl | at most 0.25 LSB | 0.06895 | ss_hot_bcs sample 3 | met on the schematic | build/crossings/dacsteps-ss_hot_bcs |
+| trim | dacsteps | ss_hot_bcs | dac_half | at most 0.15 LSB | 0.006229 | ss_hot_bcs sample 9 | met on the schematic | build/crossings/dacsteps-ss_hot_bcs |
+| trim | dacsteps | ff_cold_wcs | dac_dnl | at most 0.25 LSB | 0.08181 | ff_cold_wcs sample 3 | met on the schematic | build/crossings/dacsteps-ff_cold_wcs |
+| trim | dacsteps | ff_cold_wcs | dac_half | at most 0.15 LSB | 0.008898 | ff_cold_wcs sample 6 | met on the schematic | build/crossings/dacsteps-ff_cold_wcs |
 | comparator | comparator | ss_cold_lowcm | comp_offset | at most 3 mV | 1.409 | ss_cold_lowcm, sigma of 10 samples | met on the schematic | build/crossings/comparator-ss_cold_lowcm |
 | comparator | comparator | ss_cold_lowcm | comp_decision | at most 150 ns | 2.486 | ss_cold_lowcm | met on the schematic | build/crossings/comparator-ss_cold_lowcm |
 | comparator | comparator | ss_cold_lowcm | comp_decision_neg | at most 150 ns | 2.382 | ss_cold_lowcm | met on the schematic | build/crossings/comparator-ss_cold_lowcm |
@@ -78,5 +76,4 @@ fixed-seed samples. Every figure comes from the schematic netlists. This page is
 
 ## Misses
 
-- startup at ss_cold_lowcm: 12.51 us (at most 10, ss_cold_lowcm), missed on the schematic, run build/crossings/startup-ss_cold_lowcm
-- startup at ff_cold_wcs: 13.75 us (at most 10, ff_cold_wcs), missed on the schematic, run build/crossings/startup-ff_cold_wcs
+No row was missed and every run finished.
