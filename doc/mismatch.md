@@ -2,7 +2,7 @@
 
 # Mismatch
 
-The figures below come from fixed-seed mismatch samples (signoff's default seed) of the schematics,
+The figures below come from fixed-seed mismatch samples (signoff's default seed) of the extracted layout of zifamp_core with the other blocks as schematics,
 run by `make mismatch` outside CI. Worst is the value of largest magnitude with its sign, and sigma is the
 sample standard deviation. The calibrate bench prints its offsets and the dacsteps bench its errors as
 magnitudes. For these the mean is not the mean of the signed value, but the rms equals its sigma when
@@ -11,28 +11,28 @@ at the carries 7 to 8, 15 to 16 and -16 to -15.
 
 | figure | quantity | unit | corner | samples | values | mean | sigma | rms | worst |
 |---|---|---|---|---|---|---|---|---|---|
-| calibrate.vos_pre_uv | OTA offset before trim | uV | tt | 30 | 30 | 454.4 | 299.1 | 541.3 | 1035 |
-| calibrate.vos_ota_uv | OTA offset after calibration | uV | tt | 30 | 30 | 112.8 | 69.89 | 132.1 | 251 |
-| calibrate.vos_stage_uv | whole-stage offset, output over 4 | uV | tt | 30 | 30 | 310.6 | 229.2 | 383.7 | 856.1 |
-| calibrate.vos_pre_uv | OTA offset before trim | uV | ss_hot | 30 | 30 | 432.3 | 300.6 | 523.7 | 1055 |
-| calibrate.vos_ota_uv | OTA offset after calibration | uV | ss_hot | 30 | 30 | 154.4 | 80.18 | 173.3 | 300.2 |
-| calibrate.vos_stage_uv | whole-stage offset, output over 4 | uV | ss_hot | 30 | 30 | 321.8 | 228.3 | 392.4 | 832.2 |
+| calibrate.vos_pre_uv | OTA offset before trim | uV | tt | 30 | 30 | 379.7 | 259.2 | 457.3 | 984.1 |
+| calibrate.vos_ota_uv | OTA offset after calibration | uV | tt | 30 | 30 | 100.2 | 77.59 | 125.9 | 252.2 |
+| calibrate.vos_stage_uv | whole-stage offset, output over 4 | uV | tt | 30 | 30 | 412.1 | 331.3 | 525.3 | 1458 |
+| calibrate.vos_pre_uv | OTA offset before trim | uV | ss_hot | 30 | 30 | 363.6 | 251 | 439.4 | 942.5 |
+| calibrate.vos_ota_uv | OTA offset after calibration | uV | ss_hot | 30 | 30 | 123.9 | 95.52 | 155.5 | 298.1 |
+| calibrate.vos_stage_uv | whole-stage offset, output over 4 | uV | ss_hot | 30 | 30 | 368.2 | 253 | 444.3 | 944.2 |
 | comparator.vos_mv | comparator input offset | mV | tt | 100 | 100 | -0.07709 | 1.693 | 1.687 | 5.255 |
-| dacsteps.dnl_lsb | trim DAC step error at the carries | LSB | tt | 100 | 300 | 0.03074 | 0.02238 | 0.03801 | 0.1014 |
-| dacsteps.half_err_lsb | half-LSB cell error | LSB | tt | 100 | 100 | 0.002586 | 0.001858 | 0.003179 | 0.009918 |
-| dacsteps.lsb_uv | trim LSB, input-referred | uV | tt | 100 | 100 | 506.8 | 8.395 | 506.9 | 532 |
+| dacsteps.dnl_lsb | trim DAC step error at the carries | LSB | tt | 100 | 300 | 0.02871 | 0.02124 | 0.03569 | 0.1164 |
+| dacsteps.half_err_lsb | half-LSB cell error | LSB | tt | 100 | 100 | 0.002881 | 0.002077 | 0.003546 | 0.009331 |
+| dacsteps.lsb_uv | trim LSB, input-referred | uV | tt | 100 | 100 | 505.9 | 7.722 | 506 | 525.3 |
 
 ## Runs
 
 | bench | corner | samples | command |
 |---|---|---|---|
-| calibrate | tt | 30 | `signoff sim signoff/zifamp.toml calibrate --corner tt --samples 30 -j 2 --out build/mismatch/calibrate_tt` |
-| calibrate | ss_hot | 30 | `signoff sim signoff/zifamp.toml calibrate --corner ss_hot --samples 30 -j 2 --out build/mismatch/calibrate_ss_hot` |
-| comparator | tt | 100 | `signoff sim signoff/zifamp.toml comparator --corner tt --samples 100 -j 2 --out build/mismatch/comparator_tt` |
-| dacsteps | tt | 100 | `signoff sim signoff/zifamp.toml dacsteps --corner tt --samples 100 -j 2 --out build/mismatch/dacsteps_tt` |
+| calibrate | tt | 30 | `signoff sim signoff/zifamp.toml calibrate --corner tt --samples 30 -j 3 --out build/mismatch/calibrate_tt` |
+| calibrate | ss_hot | 30 | `signoff sim signoff/zifamp.toml calibrate --corner ss_hot --samples 30 -j 3 --out build/mismatch/calibrate_ss_hot` |
+| comparator | tt | 100 | `signoff sim signoff/zifamp.toml comparator --corner tt --samples 100 -j 3 --out build/mismatch/comparator_tt` |
+| dacsteps | tt | 100 | `signoff sim signoff/zifamp.toml dacsteps --corner tt --samples 100 -j 3 --out build/mismatch/dacsteps_tt` |
 
 ## Offset after calibration
 
-The histogram holds |Vos| after calibration from both calibrate runs above, simulated on the schematics.
+The histogram holds |Vos| after calibration from both calibrate runs above, simulated on the extracted layout of zifamp_core with the other blocks as schematics.
 
 ![OTA offset after calibration](mismatch_offset.png)
