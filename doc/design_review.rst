@@ -121,8 +121,10 @@ cases are named as in ``signoff/zifamp.toml``. Results are in ``spec/table.md`` 
      - Start-up took 8.0 of the 10 us at ss_hot, mostly node y of the CMFB slewing on 2 uA into 14 pF. The
        extracted core adds capacitance, and a larger tail had raised the common-mode error under mismatch.
      - medium
-     - Cy is 10 pF and the tail stays 2 uA. Start-up takes 6.1 us at ss_hot on the schematic. The
-       common-mode crossover rises to at most 0.75 MHz, which the phase margin allows.
+     - Cy is 10 pF and the tail stays 2 uA. Start-up takes at most 6.5 us (ss_cold) on the extracted core,
+       and the common-mode error of the trim bench's samples stays within 11.1 mV. The common-mode
+       crossover rises to at most 0.75 MHz. A 1 pF bypass across each of stage 1's sense resistors keeps
+       stage 1's own common-mode loop from ringing (``doc/failures.md``).
      - startup and cm_startup from both rails at codes 0 and +-31; cm_trim over ten mismatch samples;
        pm_cmfb.
    * - 15

@@ -46,61 +46,101 @@ by Ron/2(Rin + 100 ohm) of Ssh, so the mixer must be quiet (LO off) until `done`
 
 ## Results
 
-All figures come from the schematic netlists with estimated wire loads (no layout is extracted yet) and
-none from the model, which is not built yet. The table is signoff's spec/table.md from a run of
-`signoff run signoff/zifamp.toml`, the run that `make test` and CI make. "Where" names the corner,
-the common-mode point or the mismatch sample of the worst value. Rows marked not measured have no bench
-yet and are listed in signoff/pending.
+The table is signoff's spec/table.md from the CI run of commit 77b2c6f on a clean clone, the
+`signoff run signoff/zifamp.toml` that `make test` makes. The OTA and CMFB core is simulated from its
+extracted layout (capacitance only) and every other block from its schematic, which is why signoff's
+status column reads "on the schematic". No figure comes from the model, which is not built yet. "Where"
+names the corner, the common-mode point or the mismatch sample of the worst value. Rows marked not
+measured have no bench yet and are listed in signoff/pending. The calibrate, function and startup benches
+start with en low, where the bias is off and several nodes float, so ngspice finds their operating point
+by its transient fallback, as signoff notes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred differential noise at 1 MHz, gain resistors included (.noise, extracted core) | at most 15 | 12.369 | nV/rtHz | ss_hot | 8.8239 | 12.369 | met on the schematic |
-| OTA input offset after calibration, \|Vos\|, transistors with the logic in d_cosim, fixed-seed mismatch | at most 500 | 167.25 | uV | ss_cold sample 2 | 6.7439 | 167.25 | met on the schematic |
-| Pre-trim OTA offset over the trim reach on the side that opposes it (the trim range covers every sample) | at most 1 | 0.077138 | ratio | ff_cold sample 10 | 0.0051615 | 0.077138 | met on the schematic |
-| Open-loop DC gain, loaded by the feedback network and 1 pF per side, across the input common-mode range | at least 55 | 58.16 | dB | ss_hot vicm=0.2 | 58.16 | 63.89 | met on the schematic |
-| Open-loop unity-gain frequency (extracted core) | at least 30 | 45.275 | MHz | ss_hot | 45.275 | 84.13 | met on the schematic |
-| Phase margin of the differential loop at gain 4 | at least 55 | 69.67 | deg | ff_cold | 69.67 | 75.946 | met on the schematic |
-| Phase margin of the common-mode feedback loop | at least 55 | 76.997 | deg | ff_cold | 76.997 | 81.217 | met on the schematic |
-| From enable to calibration done and both outputs settled within 1% of their final values | at most 50 | 19.652 | us | ss_hot | 19.508 | 19.652 | met on the schematic |
-| Supply current while amplifying, typical | at most 3 | 1.9025 | mA | tt | 1.9025 | 1.9025 | met on the schematic |
+| Input-referred differential noise at 1 MHz, gain resistors included (.noise, extracted core) | at most 15 | 12.375 | nV/rtHz | ss_hot | 8.8265 | 12.375 | met on the schematic |
+| OTA input offset after calibration, \|Vos\|, transistors with the logic in d_cosim, fixed-seed mismatch | at most 500 | 270.73 | uV | ss_hot sample 1 | 5.9999 | 270.73 | met on the schematic |
+| Pre-trim OTA offset over the trim reach on the side that opposes it (the trim range covers every sample) | at most 1 | 0.071166 | ratio | ff_cold sample 10 | 0.00111 | 0.071166 | met on the schematic |
+| Open-loop DC gain, loaded by the feedback network and 1 pF per side, across the input common-mode range | at least 55 | 58.184 | dB | ss_hot vicm=0.2 | 58.184 | 63.862 | met on the schematic |
+| Open-loop unity-gain frequency (extracted core) | at least 30 | 43.108 | MHz | ss_hot | 43.108 | 79.582 | met on the schematic |
+| Phase margin of the differential loop at gain 4 | at least 55 | 68.774 | deg | ff_cold | 68.774 | 74.925 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 55 | 62.359 | deg | ff_cold | 62.359 | 66.188 | met on the schematic |
+| From enable to calibration done and both outputs settled within 1% of their final values | at most 50 | 19.704 | us | ss_hot | 19.494 | 19.704 | met on the schematic |
+| Supply current while amplifying, typical | at most 3 | 1.9074 | mA | tt | 1.9074 | 1.9074 | met on the schematic |
 | Whole circuit with its logic: powers up, calibrates, then amplifies a 1 MHz tone by 4 (+-3%) | at least 3.88, at most 4.12 | 3.9736 | V/V | tt | 3.9736 | 3.9736 | met on the schematic |
-| The same whole-circuit run at every corner | at least 3.88, at most 4.12 | 3.9638 | V/V | ss_hot | 3.9638 | 3.9794 | met on the schematic |
-| From enable, with both outputs first at ground and then at the supply, until the output common mode stays within 6 mV (1 %) of its final value | at most 10 | 8.0007 | us | ss_hot | 4.0863 | 8.0007 | met on the schematic |
+| The same whole-circuit run at every corner | at least 3.88, at most 4.12 | 3.964 | V/V | ss_hot | 3.964 | 3.9796 | met on the schematic |
+| From enable, with both outputs first at ground and then at the supply, until the output common mode stays within 6 mV (1 %) of its final value | at most 10 | 6.4539 | us | ss_cold | 4.2435 | 6.4539 | met on the schematic |
 | Verilog-A model's unity-gain frequency against the transistors' at the same corner, \|error\| | at most 10 |  | % |  |  |  | not measured |
 | Largest \|Vos\| after calibration over a large population on the model, at each corner | at most 500 |  | uV |  |  |  | not measured |
 | Self-checking bench of the calibration logic around the model: failed checks | at most 0 |  | count |  |  |  | not measured |
 | Reset test in Icarus: outputs that are unknown after reset | at most 0 |  | count |  |  |  | not measured |
 | Worst setup and hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and antenna violations left in the routed logic | at most 0 |  | count |  |  |  | not measured |
-| HD3 at 1 Vpp differential output, 1 MHz | at most -60 | -73.565 | dBc | tt | -73.565 | -73.565 | met on the schematic (stretch) |
-| Input-referred differential noise at 100 kHz | at most 40 | 16.23 | nV/rtHz | ss_hot | 12.102 | 16.23 | met on the schematic (stretch) |
-| Settled output common mode against vcmref after start-up from either rail, at codes 0 and +-31 | at most 25 | 5.2278 | mV | ss_cold | 0.093942 | 5.2278 | met on the schematic |
-| Settled output common mode against vcmref after calibration | at most 25 | 1.1341 | mV | tt sample 2 | 0.7481 | 1.1341 | met on the schematic |
-| Output common mode against vcmref while amplifying | at most 25 | 3.6307 | mV | ss_cold | 0.09 | 3.6307 | met on the schematic |
-| Output common mode against vcmref at codes 0 and +-31, mismatch samples | at most 25 | 13.424 | mV | tt sample 5 | 0.32499 | 13.424 | met on the schematic |
+| HD3 at 1 Vpp differential output, 1 MHz | at most -60 | -71.905 | dBc | tt | -71.905 | -71.905 | met on the schematic (stretch) |
+| Input-referred differential noise at 100 kHz | at most 40 | 16.233 | nV/rtHz | ss_hot | 12.105 | 16.233 | met on the schematic (stretch) |
+| Open-loop DC gain at ff, 85 C and 1.08 V, across the input common-mode range | at least 55 | 55.993 | dB | ff_cold temp=85 vdd=1.08 vicm=0.2 | 55.993 | 57.856 | met on the schematic |
+| Settled output common mode against vcmref after start-up from either rail, at codes 0 and +-31 | at most 25 | 4.5182 | mV | ss_cold | 0.020343 | 4.5182 | met on the schematic |
+| Settled output common mode against vcmref after calibration | at most 25 | 4.9715 | mV | tt sample 1 | 0.048 | 4.9715 | met on the schematic |
+| Output common mode against vcmref while amplifying | at most 25 | 3.0124 | mV | ss_cold | 0.0219 | 3.0124 | met on the schematic |
+| Output common mode against vcmref at codes 0 and +-31, mismatch samples | at most 25 | 11.098 | mV | tt sample 4 | 0.025013 | 11.098 | met on the schematic |
 | Comparator input offset, sigma over mismatch samples | at most 3 | 1.6321 | mV | tt, sigma of 10 samples | 1.6321 | 1.6321 | met on the schematic |
 | Comparator decision time for +1 mV at 0.6 V common mode | at most 150 | 2.879 | ns | ss_hot | 1.397 | 2.879 | met on the schematic |
 | Comparator decision time for -1 mV at 0.6 V common mode | at most 150 | 2.779 | ns | ss_hot | 1.36 | 2.779 | met on the schematic |
 | Comparator decides +-1 mV correctly | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| Trim DAC step error at the carries 7 to 8 and 15 to 16 of either sign, mismatch samples | at most 0.25 | 0.097041 | LSB | tt sample 4 | 0.0025623 | 0.097041 | met on the schematic |
-| Half-LSB cell against half the average LSB, mismatch samples | at most 0.15 | 0.0058749 | LSB | tt sample 3 | 0.00061267 | 0.0058749 | met on the schematic |
+| Trim DAC step error at the carries 7 to 8 and 15 to 16 of either sign, mismatch samples | at most 0.25 | 0.074338 | LSB | tt sample 3 | 0.00041632 | 0.074338 | met on the schematic |
+| Half-LSB cell against half the average LSB, mismatch samples | at most 0.15 | 0.0055462 | LSB | tt sample 6 | 0.00057312 | 0.0055462 | met on the schematic |
+
+## Layout
+
+The OTA and the CMFB are drawn together as one cell, zifamp_core, by layout/zifamp_core.py from the kit's
+device cells (nmos, pmos, rppd, cmim, ptap1, ntap1 and via_stack), with the wiring at explicit coordinates.
+The script reads every size from spice/zifamp_ota.spice and spice/zifamp_cmfb.spice. The core measures
+233.3 x 174.6 um (40,738 um2).
+
+![zifamp_core](doc/zifamp_core.png)
+
+| part | placement |
+|---|---|
+| input pair | two rows of 15 + 15 fingers in ABBA order, the second row starting with the other device, dummies at both ends, in a well tied to the tail |
+| stage-1 loads, cascodes, stage 2 | NMOS rows interdigitated in pairs (cascodes mirrored about the row's centre), each in a substrate ring tied to vss |
+| stage-2 PMOS loads, bias | PMOS rows interdigitated in pairs, in n-well rings tied to vdd |
+| Cc, Rz, sense bypass | mirrored about the core's vertical axis |
+| Cy | two halves in parallel (a MIM device may be at most 5625 um2) |
+| rppd bank | the CMFB's sense, reference and degeneration units and stage 1's sense resistors side by side, bent with both ends at the foot |
+
+signoff/zifamp_core.toml holds the drawn core to the kit's DRC deck, LVS against the three netlists, and the
+unity-gain frequency on its extraction (capacitance only). signoff/zifamp.toml gives the core its layout, so
+every bench of the whole circuit simulates the extracted core with the other blocks as schematics. The
+project's own check of LU.b and the wide-metal spacing rules, layout/rules.py, runs on the core in
+`make test`. In the CI run above, `signoff run signoff/zifamp_core.toml` ended SIGNOFF PASS: zero DRC
+errors, an LVS match, the unity-gain frequency met on the extraction at the four corners, and the planted
+layout fault (NMOS rows without their substrate rings) caught by layout/rules.py.
 
 ## Use
 
-`make` builds the logic for d_cosim and the sizing tables. `make demo` runs the whole circuit at tt
-(power-up, calibration, then a 1 MHz tone) and writes doc/function_tt.png. `make test` runs the unit tests,
-prints signoff/pending and then runs `signoff run` on each configuration in signoff/. `make review-cases`
-runs the design review's planted-offset, comparator and headroom cases and writes doc/review_cases.md.
+`make` builds the logic for d_cosim, the sizing tables and the core's GDS (build/gds/zifamp_core.gds).
+`make demo` runs the whole circuit at tt (power-up, calibration, then a 1 MHz tone) and writes
+doc/function_tt.png. `make test` runs the unit tests and the own rule check on the core, prints
+signoff/pending and then runs `signoff run` on each configuration in signoff/. Longer runs outside CI write
+their records into doc/:
+
+| target | runs | writes |
+|---|---|---|
+| `make review-cases` | the design review's planted-offset, comparator and headroom cases | doc/review_cases.md |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | doc/crossings.md |
+| `make mismatch` | calibrate with 30 samples at tt and ss_hot, comparator and dacsteps with 100 at tt | doc/mismatch.md, doc/mismatch_offset.png |
+| `make picture` | the layout's picture | doc/zifamp_core.png |
+
 Each target sets up its own Python environment in .venv from requirements.txt.
 
 The project needs the sign-off command `signoff`, ngspice with OSDI and XSPICE (d_cosim with Icarus),
-Icarus Verilog and the IHP SG13G2 kit in `$PDK_ROOT`. `signoff run` ends with one verdict line, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
-which holds the rows not met yet and the parts not built yet (model, logic bench, flow, layout, planted
-faults).
+Icarus Verilog, the IHP SG13G2 kit in `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE`
+(default /opt/eda/bin/python3) for the kit's device cells. `signoff run` ends with one verdict line, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which holds the rows not met yet and the parts not built yet (model, logic bench, flow,
+two planted faults and the datasheet).
 
-`.ci/run` on a fresh clone with an empty HOME took 3 min 21 s of wall time on 8 cores, of which
-about 3 min is `signoff run` and the rest is setting up the Python environment.
+`.ci/run` on a fresh clone of commit 77b2c6f with an empty HOME took 5 min 53 s of wall time on 8 cores,
+most of it `signoff run` on signoff/zifamp.toml (the spec check took 283 s).
 
 ## Files
 
@@ -111,5 +151,8 @@ about 3 min is `signoff run` and the rest is setting up the Python environment.
 | benches/ | ngspice decks, one a bench, and their includes |
 | sizing/ | extraction of n, K_n and lambda from the kit's unit devices, and the sizes derived from them |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest, with cases/ for inputs written here |
+| layout/ | the core's layout script, its picture and the own rule check |
+| crossings/ | the crossing corners and the script that writes doc/crossings.md |
+| mismatch/ | the script that runs the mismatch samples and writes doc/mismatch.md |
+| tests/ | pytest, with cases/ for inputs written here and faults/ for the planted faults |
 | doc/ | design review table, review cases, design failure notes and plots |
