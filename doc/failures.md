@@ -150,3 +150,17 @@ its pole at cm1. A 1 pF MIM capacitor across each sense resistor settles the kic
 four corners (schematic), costs 2 MHz of unity-gain frequency at ss_hot, and keeps the differential margin
 within 0.6 degrees. The loop measurement now takes the least margin over every unity-gain crossing, and the
 stability bench sweeps at 50 points a decade.
+
+## Compact floorplan
+
+The first drawn core was one tall stack of rows with a routing channel beside it, 172.7 x 428.6 um. Moving
+the capacitors and the CMFB rows beside the centre column brought it to 233.3 x 174.6 um, and four faults
+were met on the way. Metal5 lines from the right-hand rows crossed Cy's Metal5 bottom plate, which LVS
+reported as vdd shorted to vss, so the core is crossed on Metal4 and lines change to Metal5 only in the
+channel. The two stacked Cy halves left 0.27 um between their Metal5 plates against 0.6 um (M5.f), so one
+Metal5 plate spans the join. Cy's side vias reached past a channel edge that had been taken from the parts'
+boxes only, which shorted y to ib_ota, so the edge is taken from the top cell's full box. The first compact
+cut lost 0.2 MHz of unity-gain frequency at tt, because Cc2's x2 and z2 lines ran 250 um side by side. Rz
+now sits beside its Cc, and x1 and x2 run on short straps beside the centre column (59.16 MHz at tt on the
+extraction, against 59.10 MHz before). The sense bypass capacitors were added later over the resistor bank,
+and the first cut of the script placed the left one off the core because an offset took the wrong sign.
