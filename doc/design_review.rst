@@ -57,7 +57,8 @@ cases are named as in ``signoff/zifamp.toml``. Results are in ``spec/table.md`` 
      - Stage 1's output at the Vgs of stage 2 (0.57 to 0.69 V) left a long pair 0 to 0.05 V from source to
        drain at ff_cold with vicm 0.20 V.
      - high
-     - Longer NMOS loads and stage 2 (1 um) put stage 1's output common mode near 0.39 V.
+     - Longer NMOS loads and stage 2 (2 um) put stage 1's output common mode near 0.42 V at tt and 0.39 V at
+       ff_cold.
      - dc_gain at vicm 0.20, 0.25 and 0.30 V at every corner; the openloop bench prints vsd_pair_min_v and
        vsd_tail_v with each.
    * - 7

@@ -23,7 +23,7 @@ XMP1 y sense s1 s1 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMP2 dm ref s2 s2 sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN1 dm dm vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 16 um2, so its mismatch refers to the input at about 1 mV
 XMN2 y dm vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCY y vss cap_cmim w=82u l=82u $ 10 pF: crossover 0.39 to 0.75 MHz with 70 degrees or more, and y slews 40 % faster at start-up than with 14 pF
+XCY y vss cap_cmim w=82u l=82u $ 10 pF: crossover 0.39 to 0.75 MHz, 62 degrees or more on the extracted core, and y slews 40 % faster at start-up than with 14 pF
 
 * transconductor into the cmfb diode, degenerated to hold down the loop gain
 XMNS cmfb y sd0 vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 20 uA at its balance point; with 2.5 kohm below it y sits near the mirror diode, which keeps the systematic offset small
