@@ -17,8 +17,13 @@ def inline(text):
 
 def run_case(path, folder):
     """Run one case deck with its measure snippets inlined and return its printed figures and log."""
-    deck = folder / path.name
-    deck.write_text(inline(path.read_text()))
+    return run_text(path.read_text(), path.name, folder)
+
+
+def run_text(text, name, folder):
+    """Run a deck given as text, written to folder as name, the same way as run_case."""
+    deck = folder / name
+    deck.write_text(inline(text))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run([NGSPICE, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
     figures = {}

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measures_common import BENCHES, INCLUDE, run_case  # noqa: E402
+from measures_common import BENCHES, INCLUDE, run_case, run_text  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "measures"
 
@@ -24,10 +24,7 @@ def run_hd3(folder, amp, drop=()):
     text = (CASES / "hd3_gate.sp").read_text().replace(HD3_MARK, analysis).replace(".param amp = 1", f".param amp = {amp}")
     for line in drop:
         text = text.replace(line, "")
-    source = folder / "case"
-    source.mkdir()
-    (source / "hd3_gate.sp").write_text(text)
-    return run_case(source / "hd3_gate.sp", folder)
+    return run_text(text, "hd3_gate.sp", folder)
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measures_common import BENCHES, INCLUDE, run_case  # noqa: E402
+from measures_common import BENCHES, INCLUDE, run_case, run_text  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "measures_loop"
 
@@ -56,19 +56,13 @@ def run_headroom(folder, params=HEADROOM_PARAMS, drop=None):
     text = (CASES / "headroom.sp").read_text().replace(HEADROOM_MARK, lines).replace(HEADROOM_PARAMS, params)
     if drop:
         text = text.replace(drop, "")
-    source = folder / "case"
-    source.mkdir()
-    (source / "headroom.sp").write_text(text)
-    return run_case(source / "headroom.sp", folder)
+    return run_text(text, "headroom.sp", folder)
 
 
 def run_pair(folder):
     control = STABILITY_CONTROL.search((BENCHES / "stability.sp").read_text()).group(0)
     text = (CASES / "loop_pair.sp").read_text().replace(STABILITY_MARK, control)
-    source = folder / "case"
-    source.mkdir()
-    (source / "loop_pair.sp").write_text(text)
-    return run_case(source / "loop_pair.sp", folder)
+    return run_text(text, "loop_pair.sp", folder)
 
 
 @pytest.fixture(scope="module")
