@@ -15,7 +15,6 @@ sizing: venv
 include rtl/Makefile.inc
 include sizing/Makefile.inc
 include layout/Makefile.inc
-include layout/rules.mk
 include crossings/Makefile.inc
 include mismatch/Makefile.inc
 

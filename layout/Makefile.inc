@@ -2,12 +2,15 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 LAYOUT_GDS := build/gds/zifamp_core.gds
 
-.PHONY: layout
+.PHONY: layout rules
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): layout/zifamp_core.py layout/Makefile.inc spice/zifamp_ota.spice spice/zifamp_cmfb.spice
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/zifamp_core.py $@
+
+rules: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/rules.py $(LAYOUT_GDS) --top zifamp_core
 
 # the layout's picture in the documentation, redrawn by hand after a layout change
 .PHONY: picture
