@@ -46,7 +46,7 @@ by Ron/2(Rin + 100 ohm) of Ssh, so the mixer must be quiet (LO off) until `done`
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run of commit 77b2c6f on a clean clone, the
+The table is signoff's spec/table.md from the CI run of commit 289602c on a clean clone, the
 `signoff run signoff/zifamp.toml` that `make test` makes. The OTA and CMFB core is simulated from its
 extracted layout (capacitance only) and every other block from its schematic, which is why signoff's
 status column reads "on the schematic". No figure comes from the model, which is not built yet. "Where"
@@ -139,8 +139,8 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 signoff/pending, which holds the rows not met yet and the parts not built yet (model, logic bench, flow,
 two planted faults and the datasheet).
 
-`.ci/run` on a fresh clone of commit 77b2c6f with an empty HOME took 5 min 53 s of wall time on 8 cores,
-most of it `signoff run` on signoff/zifamp.toml (the spec check took 283 s).
+`.ci/run` on a fresh clone of commit 289602c with an empty HOME took 5 min 18 s of wall time on 8 cores,
+most of it `signoff run` on signoff/zifamp.toml (the spec check took 252 s).
 
 ## Files
 
