@@ -8,11 +8,12 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 .PHONY: all venv demo test review-cases clean
 
-all: venv rtl sizing layout
+all: venv rtl model sizing layout
 
 sizing: venv
 
 include rtl/Makefile.inc
+include model/Makefile.inc
 include sizing/Makefile.inc
 include layout/Makefile.inc
 include crossings/Makefile.inc
@@ -30,7 +31,7 @@ demo: venv rtl layout
 	$(SIGNOFF) sim signoff/zifamp.toml function --corner tt --samples 2
 	$(PYTHON) doc/plot_function.py build/signoff/zifamp.sim.function/spec/function/tt_sample_1/function_tt.dat doc/function_tt.png
 
-test: venv rtl layout rules
+test: venv rtl model layout rules
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending

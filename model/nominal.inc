@@ -1,0 +1,26 @@
+* model figures at tt, 27 C, 1.2 V from the transistor benches (sizing comments of spice/zifamp_ota.spice)
+.param zm_gm1 = 1.66m
+.param zm_r1 = 1.5meg
+.param zm_c1 = 0.3p
+.param zm_gx = 0.1m
+.param zm_vx = 0.42
+.param zm_cc = 4.06p
+.param zm_rz = 300
+.param zm_gm2 = 6.3m
+.param zm_r2 = 20k
+.param zm_cout = 0.5p
+.param zm_fcm = 0.3meg
+.param zm_vos = 0
+.param zm_vn = 6n
+.param zm_fcorner = 100k
+.param zm_lsb = 0.5m
+.param zm_step0 = 1
+.param zm_step1 = 2
+.param zm_step2 = 4
+.param zm_step3 = 8
+.param zm_step4 = 16
+.param zm_stephalf = 0.5
+.param zm_rin = 1k
+.param zm_rf = 4k
+.param zm_ron = 45
+.param zm_comp_vos = 0

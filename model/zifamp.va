@@ -1,0 +1,131 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+// code inputs pass through a smooth step, since OpenVAF has no events
+`define LEVEL(v, th, w) (0.5 * (1 + tanh(((v) - (th)) / (w))))
+
+module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2, t1, t0);
+    inout vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2, t1, t0;
+    electrical vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2, t1, t0;
+    electrical x1, x2, z1, z2, cm;
+
+    // stage 1
+    parameter real gm1 = 1.66e-3 from (0:inf);
+    parameter real r1 = 1.5e6 from (0:inf);
+    parameter real c1 = 0.3e-12 from [0:inf);
+    parameter real gx = 0.1e-3 from (0:inf);
+    parameter real vx = 0.42;
+
+    // miller compensation
+    parameter real cc = 4.06e-12 from (0:inf);
+    parameter real rz = 300 from (0:inf);
+
+    // stage 2
+    parameter real gm2 = 6.3e-3 from (0:inf);
+    parameter real r2 = 20e3 from (0:inf);
+    parameter real cout = 0.5e-12 from [0:inf);
+
+    // output common-mode loop
+    parameter real fcm = 0.3e6 from (0:inf);
+
+    // input offset and noise
+    parameter real vos = 0;
+    parameter real vn = 6e-9 from [0:inf);
+    parameter real fcorner = 100e3 from [0:inf);
+
+    // trim, each step in lsb
+    parameter real lsb = 0.5e-3 from (0:inf);
+    parameter real step0 = 1;
+    parameter real step1 = 2;
+    parameter real step2 = 4;
+    parameter real step3 = 8;
+    parameter real step4 = 16;
+    parameter real stephalf = 0.5;
+    parameter real vsmooth = 0.02 from (0:inf);
+
+    real vth, sign, magnitude, vtrim, vin, vxcm, vocm;
+
+    analog begin
+        vth = V(vdd, vss) / 2;
+
+        // trim code
+        sign = 2 * `LEVEL(V(t5, vss), vth, vsmooth) - 1;
+        magnitude = step4 * `LEVEL(V(t4, vss), vth, vsmooth)
+                  + step3 * `LEVEL(V(t3, vss), vth, vsmooth)
+                  + step2 * `LEVEL(V(t2, vss), vth, vsmooth)
+                  + step1 * `LEVEL(V(t1, vss), vth, vsmooth)
+                  + step0 * `LEVEL(V(t0, vss), vth, vsmooth)
+                  - stephalf * `LEVEL(V(half, vss), vth, vsmooth);
+        vtrim = sign * lsb * magnitude;
+
+        // stage 1: the pair, its load resistance, and the load's diode holding the common mode
+        vin = V(gp, gn) + vos + vtrim;
+        vxcm = (V(x1, vss) + V(x2, vss)) / 2;
+        I(x1, x2) <+ gm1 / 2 * vin;
+        I(x1, vss) <+ (V(x1, vss) - vx) / r1 + gx * (vxcm - vx) + ddt(c1 * V(x1, vss));
+        I(x2, vss) <+ (V(x2, vss) - vx) / r1 + gx * (vxcm - vx) + ddt(c1 * V(x2, vss));
+
+        // input noise, referred to stage 1's output current
+        I(x1, x2) <+ white_noise(gm1 * gm1 / 4 * vn * vn, "white");
+        I(x1, x2) <+ flicker_noise(gm1 * gm1 / 4 * vn * vn * fcorner, 1, "flicker");
+
+        // miller capacitors with their zero resistors
+        I(x1, z1) <+ ddt(cc * V(x1, z1));
+        I(z1, outn) <+ V(z1, outn) / rz;
+        I(x2, z2) <+ ddt(cc * V(x2, z2));
+        I(z2, outp) <+ V(z2, outp) / rz;
+
+        // stage 2, each side driven by the opposite stage-1 output
+        I(outn, vss) <+ gm2 * (V(x1, vss) - vx) + (V(outn, vss) - V(cm, vss)) / r2 + ddt(cout * V(outn, vss));
+        I(outp, vss) <+ gm2 * (V(x2, vss) - vx) + (V(outp, vss) - V(cm, vss)) / r2 + ddt(cout * V(outp, vss));
+
+        // common-mode loop, an integrator with unity gain at fcm
+        vocm = (V(outp, vss) + V(outn, vss)) / 2;
+        I(cm, vss) <+ 1e-6 * (ddt(V(cm, vss)) / (2 * `M_PI * fcm) - V(vcmref, vss) + vocm);
+    end
+endmodule
+
+module zifamp_fbnet_va(vdd, vss, inp, inn, gp, gn, outp, outn, sh);
+    inout vdd, vss, inp, inn, gp, gn, outp, outn, sh;
+    electrical vdd, vss, inp, inn, gp, gn, outp, outn, sh;
+
+    parameter real rin = 1e3 from (0:inf);
+    parameter real rf = 4e3 from (0:inf);
+    parameter real ron = 45 from (0:inf);
+    parameter real roff = 1e12 from (0:inf);
+    parameter real vsmooth = 0.02 from (0:inf);
+
+    real gsh;
+
+    analog begin
+        I(inp, gp) <+ V(inp, gp) / rin + white_noise(4 * `P_K * $temperature / rin, "rin");
+        I(inn, gn) <+ V(inn, gn) / rin + white_noise(4 * `P_K * $temperature / rin, "rin");
+        I(gp, outp) <+ V(gp, outp) / rf + white_noise(4 * `P_K * $temperature / rf, "rf");
+        I(gn, outn) <+ V(gn, outn) / rf + white_noise(4 * `P_K * $temperature / rf, "rf");
+
+        // input short for detection
+        gsh = `LEVEL(V(sh, vss), V(vdd, vss) / 2, vsmooth) / ron + 1 / roff;
+        I(gp, gn) <+ gsh * V(gp, gn);
+    end
+endmodule
+
+module zifamp_comp_va(vdd, vss, clk, inp, inn, q);
+    inout vdd, vss, clk, inp, inn, q;
+    electrical vdd, vss, clk, inp, inn, q;
+    electrical state;
+
+    parameter real vos = 0;
+    parameter real tau = 1e-9 from (0:inf);
+    parameter real vres = 10e-6 from (0:inf);
+    parameter real vsmooth = 0.02 from (0:inf);
+
+    real decision, on;
+
+    // q follows the decision while clk is high and holds it while clk is low, as the latch does
+    analog begin
+        decision = V(vdd, vss) * `LEVEL(V(inp, inn), vos, vres);
+        on = `LEVEL(V(clk, vss), V(vdd, vss) / 2, vsmooth);
+        I(state, vss) <+ 1e-6 * (tau * ddt(V(state, vss)) - (on + 1e-9) * (decision - V(state, vss)));
+        V(q, vss) <+ V(state, vss);
+    end
+endmodule

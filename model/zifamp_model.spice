@@ -1,0 +1,16 @@
+* zifamp behavioural model on the same pins as zifamp, for the verilog-a modules in model/zifamp.va
+* every figure comes from .param zm_* lines that the deck supplies (model/nominal.inc holds tt values)
+* en and ibias are not modelled: the model is always biased
+.subckt zifamp_model vdd vss en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q
+Nota vdd vss gp gn outp outn vcmref half t5 t4 t3 t2 t1 t0 zifamp_ota_m
+Nfb vdd vss inp inn gp gn outp outn sh zifamp_fbnet_m
+Ncomp vdd vss cclk outp outn q zifamp_comp_m
+.ends zifamp_model
+
+.model zifamp_ota_m zifamp_ota_va gm1={zm_gm1} r1={zm_r1} c1={zm_c1} gx={zm_gx} vx={zm_vx}
++ cc={zm_cc} rz={zm_rz} gm2={zm_gm2} r2={zm_r2} cout={zm_cout} fcm={zm_fcm}
++ vos={zm_vos} vn={zm_vn} fcorner={zm_fcorner}
++ lsb={zm_lsb} step0={zm_step0} step1={zm_step1} step2={zm_step2} step3={zm_step3} step4={zm_step4}
++ stephalf={zm_stephalf}
+.model zifamp_fbnet_m zifamp_fbnet_va rin={zm_rin} rf={zm_rf} ron={zm_ron}
+.model zifamp_comp_m zifamp_comp_va vos={zm_comp_vos}
