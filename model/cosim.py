@@ -1,0 +1,108 @@
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build/model/zifamp.osdi"
+LOGIC = ROOT / "build/rtl/zifamp_cal_cosim.vvp"
+NGSPICE = "ngspice"
+
+# the model with the calibration logic in Icarus. Each case is a process of its own: d_cosim's Icarus
+# runs once per process, and cases run one after another behind `reset` with Verilator gave codes that
+# changed with the rest of the deck. en follows the pwl of .param en_* so a case can drop it
+CIRCUIT = """\
+.include {model}
+.param vdd = {vdd}
+.param vicm = {vicm}
+.param en_rise = 1u
+.param en_drop = {en_drop}
+.param en_again = {en_again}
+.temp {temp}
+
+Vdd vdd 0 {{vdd}}
+Vcm vcmref 0 0.6
+Vip mixp 0 {{vicm}}
+Vin mixn 0 {{vicm}}
+Rsp mixp inp 100
+Rsn mixn inn 100
+Vclk clk 0 pulse(0 {{vdd}} 250n 1n 1n 249n 500n)
+Ven en 0 pwl(0 0 {{en_rise}} 0 {{en_rise + 1n}} {{vdd}} {{en_drop}} {{vdd}} {{en_drop + 1n}} 0 {{en_again}} 0 {{en_again + 1n}} {{vdd}})
+Xdut vdd 0 en 0 vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q zifamp_model
+CLp outp 0 1p
+CLn outn 0 1p
+
+Ain [clk en q] [dclk den dq] adc_in
+.model adc_in adc_bridge in_low={{vdd / 2}} in_high={{vdd / 2}} rise_delay=100p fall_delay=100p
+Acal [dclk den dq] [dsh dcclk dhalf ddone dt5 dt4 dt3 dt2 dt1 dt0] cal_rtl
+.model cal_rtl d_cosim simulation="ivlng" sim_args=["{logic}"]
+Aout [dsh dcclk dhalf ddone dt5 dt4 dt3 dt2 dt1 dt0] [sh cclk half done t5 t4 t3 t2 t1 t0] dac_out
+.model dac_out dac_bridge out_low=0 out_high={{vdd}} t_rise=1n t_fall=1n
+
+.save v(vdd) v(xdut.gp) v(xdut.gn) v(outp) v(outn) v(en) v(q) v(sh) v(cclk) v(half) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+"""
+
+# signed code from the bits at the last time point, positive when t5 is low
+CODE = """\
+let last = length(time) - 1
+let level = v(vdd)[last] / 2
+let magnitude = 16 * (v(t4)[last] gt level) + 8 * (v(t3)[last] gt level) + 4 * (v(t2)[last] gt level)
+let magnitude = magnitude + 2 * (v(t1)[last] gt level) + (v(t0)[last] gt level)
+let code = (1 - 2 * (v(t5)[last] gt level)) * magnitude
+"""
+
+
+def circuit(params, vdd, vicm=0.25, temp=27, en_drop=1, en_again=2):
+    """The circuit around the model, with .param lines for every zm_* figure (a dict of name to value)."""
+    lines = [f".param {name} = {value}" for name, value in params.items()]
+    return CIRCUIT.format(model=ROOT / "model/zifamp_model.spice", vdd=vdd, vicm=vicm, temp=temp, logic=LOGIC,
+                          en_drop=en_drop, en_again=en_again) \
+        + "\n".join(lines) + "\n"
+
+
+def read_params(path):
+    """The .param zm_* lines of a model parameter file, as a dict of name to text."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) == 4 and words[0] == ".param" and words[2] == "=" and words[1].startswith("zm_"):
+            values[words[1]] = words[3]
+    if not values:
+        raise ValueError(f"{path} has no .param zm_* lines")
+    return values
+
+
+def prepare(folder):
+    """A run folder whose .spiceinit loads the model; write it before runs share the folder."""
+    for needed in (OSDI, LOGIC):
+        if not needed.is_file():
+            raise FileNotFoundError(f"{needed} is missing, run make model rtl")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    return folder
+
+
+def run(deck, folder, timeout, name="run"):
+    """Run a deck in a prepared folder and return its output; a failed run raises."""
+    folder = Path(folder)
+    if not (folder / ".spiceinit").is_file():
+        raise FileNotFoundError(f"{folder} is not prepared")
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run([NGSPICE, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=timeout)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice stopped with {result.returncode} in {folder / name}.sp")
+    return result.stdout
+
+
+def records(text, tag, fields):
+    """Lines 'tag index name value ...' as dicts in index order; any garbled line raises."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != 2 + 2 * len(fields) or words[2::2] != list(fields):
+            raise ValueError(f"garbled record: {line!r}")
+        found[int(words[1])] = {name: float(value) for name, value in zip(words[2::2], words[3::2])}
+    return [found[index] for index in sorted(found)]
