@@ -164,3 +164,14 @@ cut lost 0.2 MHz of unity-gain frequency at tt, because Cc2's x2 and z2 lines ra
 now sits beside its Cc, and x1 and x2 run on short straps beside the centre column (59.16 MHz at tt on the
 extraction, against 59.10 MHz before). The sense bypass capacitors were added later over the resistor bank,
 and the first cut of the script placed the left one off the core because an offset took the wrong sign.
+
+## Model draws behind one Verilator instance
+
+The model's population first ran every draw in one ngspice process, with the calibration logic built by
+Verilator (`ngspice vlnggen`) and `alterparam` and `reset` between draws. The codes then depended on the
+rest of the deck: a draw at 4.94 LSB ended on code 3 (946 uV left) in a deck of 50 draws, on code 5 when the
+same draw ran alone or behind one other draw, and a draw at 5.72 LSB ended on 6 or 5 with the deck's length.
+The same draw repeated twelve times in one process gave the same code each time, so the state that leaks
+lies in the instance's set-up, not in the model. The cause was not found. Every draw is now a process of its
+own with the logic in Icarus (`simulation="ivlng"`), as in the transistor benches, which costs about 0.17 s
+a draw, and the logic bench runs its cases the same way.
