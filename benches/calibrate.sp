@@ -59,5 +59,26 @@ if settle_time gt t_done
 end
 let t_ready_us = (t_ready - t_en) * 1e6
 print vos_pre_uv vos_ota_uv vos_stage_uv trim_code t_ready_us vcm_err_mv
+
+* waveforms for the datasheet on a 25 ns grid, to keep the file small
+set run_plot = $curplot
+setplot new
+let time = vector(1041) * 25n
+settype time time
+setscale time
+let vdd = interpolate({$run_plot}.v(vdd))
+let outp = interpolate({$run_plot}.v(outp))
+let outn = interpolate({$run_plot}.v(outn))
+let done = interpolate({$run_plot}.v(done))
+let t5 = interpolate({$run_plot}.v(t5))
+let t4 = interpolate({$run_plot}.v(t4))
+let t3 = interpolate({$run_plot}.v(t3))
+let t2 = interpolate({$run_plot}.v(t2))
+let t1 = interpolate({$run_plot}.v(t1))
+let t0 = interpolate({$run_plot}.v(t0))
+set wr_singlescale
+set wr_vecnames
+wrdata calibrate_tran.dat vdd outp outn done t5 t4 t3 t2 t1 t0
+setplot $run_plot
 .endc
 .end

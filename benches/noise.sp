@@ -48,6 +48,11 @@ let f_1mhz = spot_frequency
 let vn_1mhz_nv = spot_value * 1e9
 print f_100khz f_1mhz vn_1mhz_nv vn_100khz_nv
 
+* input-referred spectrum for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata noise_input.dat inoise_spectrum
+
 noise v(chk) ichk lin 3 0.9meg 1.1meg
 setplot noise3
 let spot_spectrum = onoise_spectrum

@@ -39,5 +39,11 @@ meas ac a0_db find adb at=1
 meas ac ugf_hz when adb=0 fall=1
 let ugf_mhz = ugf_hz / 1e6
 print ugf_mhz
+
+* curves for the datasheet
+let phase_deg = 180 / pi * cph(v(outn) - v(outp))
+set wr_singlescale
+set wr_vecnames
+wrdata openloop_ac.dat adb phase_deg
 .endc
 .end
