@@ -1,0 +1,660 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "zifamp.toml"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+POPULATION_HEADER = ["vos_pre_uv", "vos_cal_uv", "code"]
+MIN_DRAWS = 1000
+NOT_IN_RUN = "not in this run"
+
+CORE = "extracted core"
+SCHEMATIC = "schematic"
+MODEL = "model"
+RTL = "RTL"
+ROUTED = "routed logic"
+
+# where each row's figure comes from; the OTA and CMFB core is simulated from its extraction wherever a bench holds it
+SOURCES = {
+    "noise_1mhz": CORE,
+    "noise_100khz": CORE,
+    "offset_cal": CORE,
+    "trim_cover": CORE,
+    "dc_gain": CORE,
+    "dc_gain_ff_hot": CORE,
+    "ugf": CORE,
+    "pm_diff": CORE,
+    "pm_cmfb": CORE,
+    "cal_time": CORE,
+    "supply_current": CORE,
+    "function_tt": CORE,
+    "function": CORE,
+    "startup": CORE,
+    "hd3": CORE,
+    "cm_startup": CORE,
+    "cm_calibrate": CORE,
+    "cm_function": CORE,
+    "cm_trim": CORE,
+    "comp_offset": SCHEMATIC,
+    "comp_decision": SCHEMATIC,
+    "comp_decision_neg": SCHEMATIC,
+    "comp_correct": SCHEMATIC,
+    "dac_dnl": SCHEMATIC,
+    "dac_half": SCHEMATIC,
+    "model_ugf": MODEL,
+    "model_offset": MODEL,
+    "logic_bench": RTL,
+    "logic_reset": RTL,
+    "flow_slack": ROUTED,
+    "flow_violations": ROUTED,
+}
+
+SOURCE_WORDS = {
+    CORE: "the extracted core (capacitance only) with the other blocks as schematics",
+    SCHEMATIC: "the schematics",
+    MODEL: "the Verilog-A model",
+}
+
+
+class DataError(Exception):
+    pass
+
+
+@dataclass
+class Spec:
+    name: str
+    figure: str
+    about: str
+    unit: str
+    low: float | None
+    high: float | None
+    stretch: bool
+
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+    netlist: str
+
+
+@dataclass
+class Summary:
+    least: float
+    greatest: float
+    typical: float | None
+    typical_where: str
+    worst: float
+    worst_where: str
+
+
+@dataclass
+class Source:
+    spec_dir: Path
+    label: str
+
+
+@dataclass
+class Curve:
+    path: Path
+    label: str
+    table: dict = field(default_factory=dict)
+
+
+def read_specs(config=CONFIG):
+    specs = []
+    seen = set()
+
+    def load(path):
+        if path in seen:
+            return
+        seen.add(path)
+        data = tomllib.loads(path.read_text())
+        if "include" in data:
+            load(ROOT / data["include"])
+        for entry in data.get("spec", []):
+            specs.append(Spec(entry["name"], entry["figure"], entry.get("about", entry["name"]),
+                              entry.get("unit", ""), entry.get("min"), entry.get("max"),
+                              bool(entry.get("stretch", False))))
+
+    load(Path(config))
+    for spec in specs:
+        if spec.name not in SOURCES:
+            raise DataError(f"row {spec.name} has no source in the datasheet's table")
+    return specs
+
+
+def source_of(spec):
+    return SOURCES[spec.name]
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: missing")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DataError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    values = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if not fields:
+            continue
+        if len(fields) != len(VALUES_HEADER) or not all(fields[i].strip() for i in (0, 1, 3, 4)):
+            raise DataError(f"{path}:{number}: expected {len(VALUES_HEADER)} fields, got {fields}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise DataError(f"{path}:{number}: value {fields[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DataError(f"{path}:{number}: value {fields[2]} is not finite")
+        values.append(Value(fields[0], fields[1], value, fields[3], fields[4]))
+    if not values:
+        raise DataError(f"{path}: no values")
+    return values
+
+
+def corner_of(where):
+    return where.replace(",", " ").split()[0]
+
+
+def margin(spec, value):
+    margins = []
+    if spec.low is not None:
+        margins.append(value - spec.low)
+    if spec.high is not None:
+        margins.append(spec.high - value)
+    return min(margins) if margins else 0.0
+
+
+def pick_worst(spec, values):
+    return min(values, key=lambda item: margin(spec, item.value))
+
+
+def summarize(spec, values):
+    if not values:
+        return None
+    for item in values:
+        if item.unit != spec.unit:
+            raise DataError(f"row {spec.name}: unit {item.unit} where the row states {spec.unit}")
+        if corner_of(item.where) not in CORNERS:
+            raise DataError(f"row {spec.name}: {item.where!r} names no known corner")
+    worst = pick_worst(spec, values)
+    nominal = [item for item in values if item.where == "tt"]
+    at_tt = nominal or [item for item in values if corner_of(item.where) == "tt"]
+    typical = pick_worst(spec, at_tt) if at_tt else None
+    return Summary(
+        least=min(item.value for item in values),
+        greatest=max(item.value for item in values),
+        typical=typical.value if typical else None,
+        typical_where=typical.where if typical else "",
+        worst=worst.value,
+        worst_where=worst.where,
+    )
+
+
+def summaries(specs, values):
+    known = {spec.name for spec in specs}
+    for item in values:
+        if item.row not in known:
+            raise DataError(f"values.csv holds row {item.row}, which the configuration does not state")
+    return {spec.name: summarize(spec, [item for item in values if item.row == spec.name]) for spec in specs}
+
+
+def read_columns(path, names, min_rows=2):
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != names:
+        raise DataError(f"{path}: header is not {' '.join(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise DataError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(row) != len(names) or not all(math.isfinite(x) for x in row):
+            raise DataError(f"{path}:{number}: expected {len(names)} finite numbers")
+        rows.append(row)
+    if len(rows) < min_rows:
+        raise DataError(f"{path}: {len(rows)} rows, at least {min_rows} expected")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise DataError(f"{path}: {names[0]} does not rise")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def find_curve(sources, bench, folder, name, columns, min_rows=2):
+    """Every folder that matches, from the first source that has any."""
+    for source in sources:
+        paths = sorted((source.spec_dir / bench).glob(f"{folder}/{name}"))
+        if paths:
+            return [Curve(path, source.label, read_columns(path, columns, min_rows)) for path in paths]
+    searched = ", ".join(str(source.spec_dir / bench / folder / name) for source in sources)
+    raise DataError(f"curve {name} of {bench} at {folder} missing (looked for {searched})")
+
+
+def read_population(path, min_draws=MIN_DRAWS):
+    path = Path(path)
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != POPULATION_HEADER:
+        raise DataError(f"{path}: header is not {','.join(POPULATION_HEADER)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if not fields:
+            continue
+        try:
+            row = [float(text) for text in fields]
+        except ValueError:
+            raise DataError(f"{path}:{number}: not a number in {fields}") from None
+        if len(row) != 3 or not all(math.isfinite(x) for x in row):
+            raise DataError(f"{path}:{number}: expected three finite numbers")
+        if row[2] != round(row[2]) or abs(row[2]) > 31:
+            raise DataError(f"{path}:{number}: code {fields[2]} is not a 6-bit sign-magnitude code")
+        rows.append(row)
+    if len(rows) < min_draws:
+        raise DataError(f"{path}: {len(rows)} draws, at least {min_draws} expected")
+    table = np.array(rows)
+    return {name: table[:, index] for index, name in enumerate(POPULATION_HEADER)}
+
+
+def find_population(spec_dir, min_draws=MIN_DRAWS):
+    found, missing = {}, []
+    for corner in CORNERS:
+        path = spec_dir / "model" / corner / "population.csv"
+        if path.is_file():
+            found[corner] = read_population(path, min_draws)
+        else:
+            missing.append(corner)
+    return found, missing
+
+
+def trim_code(table):
+    high = np.column_stack([table[f"t{bit}"] for bit in range(5, -1, -1)]) > 0.5 * table["vdd"][:, None]
+    magnitude = high[:, 1:] @ np.array([16, 8, 4, 2, 1])
+    return np.where(high[:, 0], -magnitude, magnitude)
+
+
+def figure_axes(rows=1):
+    figure, axes = plt.subplots(rows, 1, sharex=True, figsize=(6, 3.5), dpi=100)
+    for axis in np.atleast_1d(axes):
+        axis.grid(alpha=0.3, which="both")
+    return figure, axes
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    if path.stat().st_size > 100_000:
+        raise DataError(f"{path}: {path.stat().st_size} bytes, larger than 100 kB")
+
+
+def plot_openloop(curves, path):
+    figure, (gain, phase) = figure_axes(2)
+    for corner, curve in curves.items():
+        gain.semilogx(curve.table["frequency"], curve.table["adb"], lw=1, label=corner)
+        phase.semilogx(curve.table["frequency"], curve.table["phase_deg"], lw=1)
+    gain.set_ylabel("gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.legend(fontsize=7, ncol=4)
+    save(figure, path)
+
+
+def plot_noise(curves, path):
+    figure, axis = figure_axes()
+    for corner, curve in curves.items():
+        axis.loglog(curve.table["frequency"], curve.table["inoise_spectrum"] * 1e9, lw=1, label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.legend(fontsize=7, ncol=4)
+    save(figure, path)
+
+
+def plot_calibration(curve, path):
+    table = curve.table
+    time_us = table["time"] * 1e6
+    figure, (outputs, code, done) = plt.subplots(3, 1, sharex=True, figsize=(6, 3.5), dpi=100,
+                                                 gridspec_kw={"height_ratios": [2, 1.2, 0.8]})
+    outputs.plot(time_us, table["outp"], lw=0.8, label="outp")
+    outputs.plot(time_us, table["outn"], lw=0.8, label="outn")
+    outputs.set_ylabel("V")
+    outputs.legend(fontsize=7, loc="lower right")
+    code.step(time_us, trim_code(table), where="post", lw=0.8)
+    code.set_ylabel("code")
+    done.plot(time_us, table["done"], lw=0.8)
+    done.set_ylabel("done (V)")
+    done.set_xlabel("time (us)")
+    for axis in (outputs, code, done):
+        axis.grid(alpha=0.3)
+    save(figure, path)
+
+
+def plot_population(population, path):
+    figure, axis = figure_axes()
+    top = max(np.max(np.abs(table["vos_cal_uv"])) for table in population.values())
+    bins = np.linspace(-1.05 * top, 1.05 * top, 41)
+    for corner, table in population.items():
+        axis.hist(table["vos_cal_uv"], bins=bins, histtype="step", label=f"{corner}, {len(table['code'])} draws")
+    axis.set_xlabel("Vos after calibration (uV)")
+    axis.set_ylabel("draws")
+    axis.legend(fontsize=7)
+    save(figure, path)
+
+
+def plot_hd3(curve, path, limit):
+    figure, axis = figure_axes()
+    axis.plot(curve.table["vout_pp"], curve.table["hd3_dbc"], marker="o", ms=3, lw=1)
+    if limit is not None:
+        axis.plot([1.0], [limit], marker="x", color="black", ls="none", label=f"stretch limit {limit:g} dBc at 1 Vpp")
+        axis.legend(fontsize=7)
+    axis.set_xlabel("differential output (Vpp)")
+    axis.set_ylabel("HD3 (dBc)")
+    save(figure, path)
+
+
+def plot_rejection(curves, path):
+    figure, axis = figure_axes()
+    for index, curve in enumerate(curves):
+        first = index == 0
+        axis.semilogx(curve.table["frequency"], curve.table["cmrr_db"], color="C0", lw=0.7,
+                      label="CMRR" if first else None)
+        axis.semilogx(curve.table["frequency"], curve.table["psrr_db"], color="C1", lw=0.7,
+                      label="PSRR from vdd" if first else None)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rejection (dB)")
+    axis.legend(fontsize=7)
+    save(figure, path)
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def limit_text(spec):
+    if spec.low is not None and spec.high is not None:
+        text = f"{spec.low:g} to {spec.high:g}"
+    elif spec.low is not None:
+        text = f"at least {spec.low:g}"
+    elif spec.high is not None:
+        text = f"at most {spec.high:g}"
+    else:
+        text = ""
+    return f"{text} (stretch)" if spec.stretch else text
+
+
+def characteristics_table(specs, results):
+    lines = [
+        "| Parameter | Limit | Min | Typ (tt) | Max | Unit | Worst at | Source |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for spec in specs:
+        about = spec.about.replace("|", "\\|")
+        summary = results[spec.name]
+        if summary is None:
+            cells = [NOT_IN_RUN, NOT_IN_RUN, NOT_IN_RUN, spec.unit, ""]
+        else:
+            typical = number(summary.typical) if summary.typical is not None else "no tt run"
+            if summary.typical is not None and summary.typical_where != "tt":
+                typical += f" ({summary.typical_where})"
+            cells = [number(summary.least), typical, number(summary.greatest), spec.unit, summary.worst_where]
+        lines.append(f"| {about} | {limit_text(spec)} | " + " | ".join(cells) + f" | {source_of(spec)} |")
+    return lines
+
+
+DIAGRAM = """\
+mixer, 100 ohm a side                 Rf 4 kohm
+inp -- Rin 1 kohm --+-------------------------------+
+                    gp --+   Ssh shorts gp and gn    |                 zifamp_fbnet
+inn -- Rin 1 kohm --+ gn +   while sh is high        |
+                         |  +------ zifamp_core -----+-----------+
+                         +--+ OTA  PMOS pair, cascoded NMOS loads +-- outp --+-- 1 pF, comparator
+                            |      Miller Cc + Rz, NMOS stage 2   +-- outn --+
+                            | CMFB rppd sense, error amplifier    +-- vcmref 0.6 V
+     trimp, trimn --------->+-------------------------------------+
+zifamp_bias   ibias (10 uA) -> ib_ota (20 uA), ib_cmfb (10 uA), ib_trim (10 uA), off while en is low
+zifamp_trim   t5 (sign), t4..t0 (magnitude), half -> current into trimp or trimn
+zifamp_comp   StrongARM, reads outp and outn on cclk, q high when outp > outn
+zifamp_cal    2 MHz clk, en, q -> sh, cclk, half, done, t5..t0 (rtl/zifamp_cal.sv)"""
+
+
+def caption(text, labels, source=CORE):
+    return f"{text} Simulated on {SOURCE_WORDS[source]}, {' and '.join(sorted(set(labels)))}."
+
+
+def write_doc(path, label, sims_label, specs, results, figures, population_note):
+    generated = f"This file is generated by doc/datasheet.py from the {label}"
+    if sims_label:
+        generated += f", with the curves that run does not record taken from the {sims_label}"
+    lines = [
+        "# libzifamp datasheet",
+        "",
+        generated + ". Edit the script, not this file.",
+        "",
+        "libzifamp is a fully differential baseband gain stage with an inverting gain of 4 for the zero-IF receiver",
+        "of a 2.4 GHz radio on IHP SG13G2. It uses sg13_lv devices only. A two-stage Miller OTA with a PMOS input",
+        "pair is closed around rppd resistors of 1 kohm and 4 kohm, and a continuous-time CMFB holds the output",
+        "common mode at the vcmref input. At power-up the calibration logic (zifamp_cal) trims the OTA offset by a",
+        "successive-approximation search through a 6-bit sign-magnitude current DAC in the first-stage load, with a",
+        "half-LSB cell that makes the search round to the nearest code.",
+        "",
+        "## Block diagram",
+        "",
+        "```",
+        DIAGRAM,
+        "```",
+        "",
+        "## Pins",
+        "",
+        "The analog macro (zifamp) and the calibration logic (zifamp_cal) are connected as in the block diagram.",
+        "",
+        "| zifamp pin | Direction | Function |",
+        "|---|---|---|",
+        "| vdd, vss | supply | analog supply |",
+        "| en | input | enables the bias. Low turns every block off |",
+        "| ibias | input | bias current into the bias network |",
+        "| vcmref | input | output common-mode reference |",
+        "| inp, inn | input | from the mixer |",
+        "| outp, outn | output | inverting gain of 4 |",
+        "| sh | input | shorts the OTA inputs for a decision |",
+        "| cclk | input | comparator clock |",
+        "| half | input | half-LSB cell on, opposite the sign |",
+        "| t5 | input | trim sign, high sends the magnitude to trimn |",
+        "| t4..t0 | input | trim magnitude |",
+        "| q | output | comparator decision, high when outp > outn |",
+        "",
+        "| zifamp_cal pin | Direction | Function |",
+        "|---|---|---|",
+        "| clk | input | calibration clock |",
+        "| en | input | starts calibration on its rising edge. Low resets the logic and clears every output |",
+        "| q | input | comparator decision |",
+        "| sh, cclk, half, t[5:0] | output | to the pins of the same names on zifamp |",
+        "| done | output | high once calibration has finished, until en falls |",
+        "",
+        "## Operating conditions",
+        "",
+        "| Parameter | Min | Typ | Max | Unit |",
+        "|---|---|---|---|---|",
+        "| Supply voltage vdd | 1.08 | 1.2 | 1.32 | V |",
+        "| Temperature | -40 | 27 | 85 | C |",
+        "| Input common mode at the mixer | 0.20 | 0.25 | 0.30 | V |",
+        "| Source impedance, each side | | 100 | | ohm |",
+        "| Load, each side, besides the internal comparator | | 1 | | pF |",
+        "| Bias current into ibias | | 10 | | uA |",
+        "| vcmref (driven through 500 ohm in the testbenches) | | 0.6 | | V |",
+        "| Calibration clock clk | | 2 | | MHz |",
+        "",
+        "The corners used for the characteristics are tt (1.2 V, 27 C, 0.25 V input common mode), ss_cold",
+        "(1.08 V, -40 C, 0.30 V), ss_hot (1.08 V, 85 C, 0.30 V) and ff_cold (1.32 V, -40 C, 0.20 V). The slow",
+        "corners use the kit's worst-case passives and ff_cold its best-case passives.",
+        "",
+        "## Calibration",
+        "",
+        "Calibration runs once after en rises and needs no action from the host besides a running clock and a quiet",
+        "mixer. The sequence is set by the clock (500 ns a cycle at 2 MHz):",
+        "",
+        "| Phase | Cycles | Time | Action |",
+        "|---|---|---|---|",
+        "| wait | 20 | 10 us | bias and CMFB start in closed loop at code 0 |",
+        "| sign decision | 3 | 1.5 us | code 0, half low |",
+        "| five magnitude decisions | 15 | 7.5 us | MSB (t4) to LSB (t0), half high |",
+        "| end | | | sh and half fall, done rises and the code is held until en falls |",
+        "",
+        "Each decision takes 3 cycles. In the first the trial code is applied with sh low, so the loop is closed and",
+        "the output settles to the residual of the trial. Then sh is high for 1.5 cycles, which shorts the OTA",
+        "inputs and opens the differential loop, cclk rises at the falling clock edge of the third cycle and q is",
+        "sampled at the next rising edge. done rises about 19.3 us after en. The time from en until done and both",
+        "outputs settled within 1 % is the row of the electrical characteristics below.",
+        "",
+        "The mixer must be quiet (LO off) until done is high. During a decision the input short (Ssh) rejects a",
+        "differential input at the mixer port only by Ron/2(Rin + 100 ohm), which is 0.023 with Ron of 50 ohm.",
+        "A signal at the port is therefore taken for offset and sets a wrong code.",
+        "",
+        "## Electrical characteristics",
+        "",
+        f"The figures are those of the {label}, over the four corners. Typ is the value at tt, or where tt has",
+        "several values (input common-mode points, start-up cases or mismatch samples) the worst of them, which is",
+        "named beside it. Worst at names the corner, case or sample of the value nearest its limit. The source",
+        "column says what was simulated. Extracted core means the OTA and CMFB core from its extracted layout",
+        "(capacitance only) with the other blocks as schematics, which signoff reports as schematic. Schematic",
+        "means a bench that holds no core. Rows marked not in this run had no bench in that run.",
+        "",
+    ]
+    lines += characteristics_table(specs, results)
+    lines += ["", "## Typical performance curves", ""]
+    for index, (name, title, text) in enumerate(figures, start=1):
+        lines += [f"![{title}](datasheet/{name})", "", f"*Figure {index}. {text}*", ""]
+    if population_note:
+        lines += [population_note, ""]
+    lines += [
+        "## Layout",
+        "",
+        "The OTA and the CMFB are drawn as one cell, zifamp_core, of 233.3 x 174.6 um from the kit's device cells,",
+        "with a common-centroid input pair and guard rings. The other blocks are not drawn yet and are simulated",
+        "from their schematics with estimated wire loads.",
+        "",
+        "![zifamp_core layout](zifamp_core.png)",
+        "",
+    ]
+    Path(path).write_text("\n".join(lines))
+
+
+def build(args):
+    spec_dir = Path(args.build) / "signoff" / "zifamp" / "spec"
+    sources = [Source(spec_dir, args.label)]
+    for folder in args.sims:
+        for run in sorted(Path(folder).glob("*/spec")):
+            sources.append(Source(run, args.sims_label))
+    specs = read_specs(args.config)
+    results = summaries(specs, read_values(spec_dir / "values.csv"))
+
+    openloop = {corner: find_curve(sources, "openloop", corner, "openloop_ac.dat",
+                                   ["frequency", "adb", "phase_deg"], 20)[0] for corner in CORNERS}
+    noise = {corner: find_curve(sources, "noise", corner, "noise_input.dat",
+                                ["frequency", "inoise_spectrum"], 20)[0] for corner in CORNERS}
+    calibration = find_curve(sources, "calibrate", "tt_sample_1", "calibrate_tran.dat",
+                             ["time", "vdd", "outp", "outn", "done", "t5", "t4", "t3", "t2", "t1", "t0"], 100)[0]
+    hd3 = find_curve(sources, "hd3sweep", "tt", "hd3_sweep.dat", ["vout_pp", "hd3_dbc"], 3)[0]
+    rejection = find_curve(sources, "rejection", "tt_sample_*", "rejection_ac.dat",
+                           ["frequency", "cmrr_db", "psrr_db"], 20)
+    population, missing = find_population(spec_dir, args.min_draws)
+
+    plots = Path(args.plots)
+    plots.mkdir(parents=True, exist_ok=True)
+    figures = []
+    plot_openloop(openloop, plots / "openloop.png")
+    figures.append(("openloop.png", "open-loop gain and phase", caption(
+        "Open-loop gain and phase at the four corners, loaded by the feedback network and 1 pF a side "
+        "(openloop testbench).", [curve.label for curve in openloop.values()])))
+    plot_noise(noise, plots / "noise.png")
+    figures.append(("noise.png", "input-referred noise", caption(
+        "Input-referred differential noise in closed loop at code 0, gain resistors included, referred to "
+        "the mixer's EMF with its 100 ohm noiseless (noise testbench).", [curve.label for curve in noise.values()])))
+    plot_calibration(calibration, plots / "calibration.png")
+    figures.append(("calibration.png", "calibration transient", caption(
+        "Power-up calibration at tt on fixed-seed mismatch sample 1, with en rising at 1 us and a quiet "
+        "mixer: outputs, trim code (negative when t5 sends the magnitude to trimn) and done (calibrate "
+        "testbench, logic in d_cosim).", [calibration.label])))
+    hd3_limit = next((spec.high for spec in specs if spec.name == "hd3"), None)
+    plot_hd3(hd3, plots / "hd3.png", hd3_limit)
+    figures.append(("hd3.png", "HD3 against output amplitude", caption(
+        "Third harmonic of a 1 MHz tone against the differential output amplitude at tt (hd3sweep "
+        "testbench).", [hd3.label])))
+    plot_rejection(rejection, plots / "rejection.png")
+    figures.append(("rejection.png", "PSRR and CMRR", caption(
+        f"CMRR and PSRR from vdd at tt, closed loop at gain 4, on {len(rejection)} fixed-seed mismatch "
+        "samples, one line each. Both are the differential gain over the gain from the mixer's common mode or "
+        "from vdd to the differential output, as in the Universal OTA testbench (ASIM workshop 2014), section "
+        "4.3. A symmetric nominal circuit converts neither into a differential output, so only mismatch "
+        "samples give a figure (rejection testbench).", [curve.label for curve in rejection])))
+
+    population_plot = plots / "population.png"
+    note = ""
+    if population:
+        plot_population(population, population_plot)
+        figures.append(("population.png", "offset after calibration, model population", caption(
+            "Offset after calibration over the model's population at each corner (model testbench).",
+            [args.label], MODEL)))
+    elif population_plot.exists():
+        population_plot.unlink()
+    if missing:
+        note = (f"The model's population is missing at {', '.join(missing)} in the {args.label}, so the histogram "
+                "of the offset after calibration over the population is "
+                + ("drawn for the other corners only." if population else "not drawn."))
+
+    curves = [*openloop.values(), *noise.values(), calibration, hd3, *rejection]
+    sims_label = args.sims_label if any(curve.label != args.label for curve in curves) else ""
+    write_doc(args.out, args.label, sims_label, specs, results, figures, note)
+    return missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the datasheet from a signoff run")
+    parser.add_argument("build", help="build folder of the signoff run, which holds signoff/zifamp/spec")
+    parser.add_argument("--label", required=True, help='the run, as the datasheet names it: "CI run of commit abc1234"')
+    parser.add_argument("--sims", action="append", default=[],
+                        help="folder of signoff sim runs, one a subfolder, searched for curves after the run")
+    parser.add_argument("--sims-label", default="signoff sim runs of make datasheet")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    parser.add_argument("--plots", default=str(ROOT / "doc" / "datasheet"))
+    parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--min-draws", type=int, default=MIN_DRAWS)
+    parser.add_argument("--allow-missing", action="store_true",
+                        help="write the datasheet without the model population and exit 0")
+    args = parser.parse_args(argv)
+
+    try:
+        missing = build(args)
+    except DataError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {args.out} and the plots in {args.plots}")
+    if missing and not args.allow_missing:
+        print(f"error: model population missing at {', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
