@@ -17,6 +17,7 @@ include sizing/Makefile.inc
 include layout/Makefile.inc
 include crossings/Makefile.inc
 include mismatch/Makefile.inc
+include doc/Makefile.inc
 
 venv: $(VENV)/.installed
 
