@@ -325,7 +325,8 @@ def plot_openloop(curves, path):
 def plot_noise(curves, path):
     figure, axis = figure_axes()
     for corner, curve in curves.items():
-        axis.loglog(curve.table["frequency"], curve.table["inoise_spectrum"] * 1e9, lw=1, label=corner)
+        axis.semilogx(curve.table["frequency"], curve.table["inoise_spectrum"] * 1e9, lw=1, label=corner)
+    axis.set_ylim(bottom=0)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
     axis.legend(fontsize=7, ncol=4)
@@ -533,9 +534,10 @@ def write_doc(path, label, sims_label, specs, results, figures, population_note)
         "",
         "## Electrical characteristics",
         "",
-        f"The figures are those of the {label}, over the four corners. Typ is the value at tt, or where tt has",
-        "several values (input common-mode points, start-up cases or mismatch samples) the worst of them, which is",
-        "named beside it. Worst at names the corner, case or sample of the value nearest its limit. The source",
+        f"The figures are those of the {label}, over the four corners. Typ is the value at tt. Where tt has",
+        "several values (input common-mode points, start-up cases or mismatch samples), it is the worst of them,",
+        "with its point or sample beside it. Worst at names the corner, point or sample of the value nearest its",
+        "limit. The source",
         "column says what was simulated. Extracted core means the OTA and CMFB core from its extracted layout",
         "(capacitance only) with the other blocks as schematics, which signoff reports as schematic. Schematic",
         "means a bench that holds no core. Rows marked not in this run had no bench in that run.",
@@ -618,10 +620,12 @@ def build(args):
             [args.label], MODEL)))
     elif population_plot.exists():
         population_plot.unlink()
-    if missing:
+    if missing and population:
         note = (f"The model's population is missing at {', '.join(missing)} in the {args.label}, so the histogram "
-                "of the offset after calibration over the population is "
-                + ("drawn for the other corners only." if population else "not drawn."))
+                "of the offset after calibration shows the other corners only.")
+    elif missing:
+        note = (f"The model's population is not in the {args.label}, so the histogram of the offset after "
+                "calibration over the population is not drawn.")
 
     curves = [*openloop.values(), *noise.values(), calibration, hd3, *rejection]
     sims_label = args.sims_label if any(curve.label != args.label for curve in curves) else ""
