@@ -1,6 +1,6 @@
 zifamp supply and common-mode rejection in closed loop, code 0
-* a symmetric nominal circuit turns no common mode or supply ripple into a differential output, so this bench is
-* meant for mismatch samples; the nominal run prints no figures
+* the nominal circuit turns common mode and supply ripple into a differential output only through the small
+* asymmetry of the extracted core, so the bench is run on mismatch samples
 
 .include ../spice/zifamp.spice
 .include bench_code.inc
@@ -60,7 +60,7 @@ if vecmin(gain_cm) gt 0 and vecmin(gain_dd) gt 0
   set wr_vecnames
   wrdata rejection_ac.dat cmrr_db psrr_db
 else
-  echo no conversion to a differential output: a symmetric circuit has none, run mismatch samples
+  echo no figures because nothing reaches the differential output, so run mismatch samples
 end
 .endc
 .end

@@ -608,8 +608,9 @@ def build(args):
         f"CMRR and PSRR from vdd at tt, closed loop at gain 4, on {len(rejection)} fixed-seed mismatch "
         "samples, one line each. Both are the differential gain over the gain from the mixer's common mode or "
         "from vdd to the differential output, as in the Universal OTA testbench (ASIM workshop 2014), section "
-        "4.3. A symmetric nominal circuit converts neither into a differential output, so only mismatch "
-        "samples give a figure (rejection testbench).", [curve.label for curve in rejection])))
+        "4.3. The nominal circuit converts either into a differential output only through the small asymmetry "
+        "of the extracted core, so the curves are taken on mismatch samples (rejection testbench).",
+        [curve.label for curve in rejection])))
 
     population_plot = plots / "population.png"
     note = ""

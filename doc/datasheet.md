@@ -157,7 +157,7 @@ means a bench that holds no core. Rows marked not in this run had no bench in th
 
 ![PSRR and CMRR](datasheet/rejection.png)
 
-*Figure 5. CMRR and PSRR from vdd at tt, closed loop at gain 4, on 10 fixed-seed mismatch samples, one line each. Both are the differential gain over the gain from the mixer's common mode or from vdd to the differential output, as in the Universal OTA testbench (ASIM workshop 2014), section 4.3. A symmetric nominal circuit converts neither into a differential output, so only mismatch samples give a figure (rejection testbench). Simulated on the extracted core (capacitance only) with the other blocks as schematics, signoff sim runs of commit 87573b1 (circuit unchanged since 289602c).*
+*Figure 5. CMRR and PSRR from vdd at tt, closed loop at gain 4, on 10 fixed-seed mismatch samples, one line each. Both are the differential gain over the gain from the mixer's common mode or from vdd to the differential output, as in the Universal OTA testbench (ASIM workshop 2014), section 4.3. The nominal circuit converts either into a differential output only through the small asymmetry of the extracted core, so the curves are taken on mismatch samples (rejection testbench). Simulated on the extracted core (capacitance only) with the other blocks as schematics, signoff sim runs of commit 87573b1 (circuit unchanged since 289602c).*
 
 The model's population is not in the CI run of commit 289602c, so the histogram of the offset after calibration over the population is not drawn.
 
