@@ -352,9 +352,13 @@ def plot_calibration(curve, path):
     save(figure, path)
 
 
-def plot_population(population, path):
+def plot_population(population, path, limit):
     figure, axis = figure_axes()
     top = max(np.max(np.abs(table["vos_cal_uv"])) for table in population.values())
+    if limit is not None:
+        top = max(top, limit)
+        for edge in (-limit, limit):
+            axis.axvline(edge, color="black", ls="--", lw=0.8, label="limit" if edge > 0 else None)
     bins = np.linspace(-1.05 * top, 1.05 * top, 41)
     for corner, table in population.items():
         axis.hist(table["vos_cal_uv"], bins=bins, histtype="step", label=f"{corner}, {len(table['code'])} draws")
@@ -615,7 +619,8 @@ def build(args):
     population_plot = plots / "population.png"
     note = ""
     if population:
-        plot_population(population, population_plot)
+        offset_limit = next((spec.high for spec in specs if spec.name == "model_offset"), None)
+        plot_population(population, population_plot, offset_limit)
         figures.append(("population.png", "offset after calibration, model population", caption(
             "Offset after calibration over the model's population at each corner (model testbench).",
             [args.label], MODEL)))
