@@ -19,6 +19,7 @@ include layout/Makefile.inc
 include crossings/Makefile.inc
 include mismatch/Makefile.inc
 include flow/Makefile.inc
+include doc/Makefile.inc
 
 venv: $(VENV)/.installed
 
