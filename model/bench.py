@@ -1,0 +1,77 @@
+import importlib.util
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import blocks
+import spreads
+import ugf
+from measure import MeasureError
+
+SAMPLES = 12
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    corner = blocks.Corner()
+    header_text = corner.header.read_text()
+
+    # nominal trim, strobe and comparator figures
+    nominal = spreads.run_sample(corner, header_text, "nominal")
+
+    # block parameters
+    params, extra = blocks.extract(corner, nominal)
+    params_path = corner.dir / "model_params.inc"
+    blocks.write_params(params_path, params, corner.name)
+    figure("gm1_ms", params["gm1"] * 1e3)
+    figure("gm2_ms", params["gm2"] * 1e3)
+    figure("cc_pf", extra["cc_mim"] * 1e12)
+    figure("cc_total_pf", params["cc"] * 1e12)
+    figure("c1_pf", params["c1"] * 1e12)
+    figure("cout_pf", params["cout"] * 1e12)
+    figure("r1_kohm", params["r1"] / 1e3)
+    figure("r2_kohm", params["r2"] / 1e3)
+    figure("a0_db", extra["a0_db"])
+    figure("fcm_mhz", params["fcm"] / 1e6)
+    figure("vn_nv", params["vn"] * 1e9)
+    figure("fcorner_khz", params["fcorner"] / 1e3)
+    figure("lsb_uv", params["lsb"] * 1e6)
+    figure("ron_ohm", params["ron"])
+
+    # mismatch samples with fixed seeds
+    samples = [spreads.run_sample(corner, spreads.mismatch_header(header_text, seed), f"sample_{seed}")
+               for seed in range(1, SAMPLES + 1)]
+    values = spreads.spreads(samples)
+    spreads.write_spreads(corner.dir / "spreads.json", values)
+    figure("vos_pre_sigma_uv", values["vos_pre_sigma_v"] * 1e6)
+    figure("comp_vos_sigma_mv", values["comp_vos_sigma_v"] * 1e3)
+    figure("strobe_gain", values["strobe_gain"])
+
+    # unity-gain frequency, model against transistors
+    f_model, f_transistors, error = ugf.compare(corner, params_path)
+    figure("ugf_model_mhz", f_model / 1e6)
+    figure("ugf_transistors_mhz", f_transistors / 1e6)
+    figure("ugf_err_pct", error)
+
+    population = Path(__file__).resolve().parent / "population.py"
+    if population.is_file():
+        spec = importlib.util.spec_from_file_location("population", population)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        module.main(str(corner.dir))
+    times = os.times()
+    print(f"cpu time {times.user + times.system + times.children_user + times.children_system:.0f} s",
+          file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

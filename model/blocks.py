@@ -1,0 +1,317 @@
+import math
+import os
+from pathlib import Path
+
+import core_netlist
+from measure import MeasureError, noise_fit, one, parallel, run_deck, stage1_resistance
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+MOS_VALUES = ("gm", "gds", "cgg", "cgs", "cgb", "cgd", "cgsol", "cgdol", "cjs", "cjd")
+
+
+class Corner:
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.vicm = float(environ["SIGNOFF_VICM"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.dir = Path(environ["SIGNOFF_DIR"])
+        except KeyError as error:
+            raise MeasureError(f"{error.args[0]} is not set") from error
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasureError(f"missing {path}")
+        self.cells = self.netlist.read_text()
+
+
+def write_deck(directory, name, title, body, control):
+    path = Path(directory) / name
+    path.write_text(f"{title}\n{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    return path
+
+
+def open_loop_circuit(corner):
+    """the transistors with the loop broken at the ota inputs, as in benches/openloop.sp"""
+    return f"""
+.include {corner.header}
+.include {corner.netlist}
+.include {BENCHES / 'bench_supplies.inc'}
+
+* ota inputs broken from the network
+Lbp gpn gpo 1e9
+Lbn gnn gno 1e9
+Cbp gpo acp 1
+Cbn gno acn 1
+Eacp acp 0 vd 0 0.5
+Eacn acn 0 vd 0 -0.5
+Vd vd 0 dc 0 ac 1
+
+Xcore vdd 0 gpo gno outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn zifamp_core
+Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
+Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
+Xfb 0 inp inn gpn gnn outp outn 0 zifamp_fbnet
+Xcompload vdd 0 0 outp outn qx zifamp_comp
+CLp outp 0 1p
+CLn outn 0 1p
+"""
+
+
+def comparator_inputs(cells):
+    flat = core_netlist.flatten(cells, "zifamp_comp", ports=None)
+    gates = [d for d in flat.devices if d.model in core_netlist.MOS_MODELS and d.gate in ("inp", "inn")]
+    if {d.gate for d in gates} != {"inp", "inn"}:
+        raise MeasureError("no comparator input devices on inp and inn")
+    return gates
+
+
+def operating_point(corner, topology, comparator):
+    """device values at the open-loop operating point, the dc gain, and the input noise"""
+    devices = {}
+    for group in (topology.x_devices, topology.out_devices, topology.common_mode):
+        for side in group.values():
+            for device in side:
+                devices[device.spice_name("xcore")] = device
+    for device in comparator:
+        devices[device.spice_name("xcompload")] = device
+    prints = "\n".join(f"print @{name}[{value}]" for name in devices for value in MOS_VALUES)
+    control = f"""op
+let vx_p = v(xcore.{topology.x['p']})
+let vx_n = v(xcore.{topology.x['n']})
+print vx_p vx_n
+{prints}
+ac lin 1 1 1
+let a0 = mag(v(outn) - v(outp))
+print a0
+noise v(outn,outp) vd dec 1 10k 1meg
+setplot noise1
+let density = inoise_spectrum
+let noise_10k = density[0]
+let noise_1meg = density[2]
+print noise_10k noise_1meg
+"""
+    deck = write_deck(corner.dir, "blocks_op.sp", "model blocks: open-loop operating point and noise",
+                      open_loop_circuit(corner) + ".options klu=0\n", control)
+    figures = run_deck(deck)
+    device_values = {name: {what: one(figures, f"@{name}[{what}]") for what in MOS_VALUES} for name in devices}
+    return figures, device_values
+
+
+def passives(corner, resistors, capacitors):
+    """each distinct kit resistor and capacitor of the core, alone at the corner"""
+    lines, prints = [], []
+    for index, device in enumerate(resistors):
+        params = " ".join(f"{k}={v}" for k, v in device.params.items())
+        lines.append(f"Ir{index} 0 r{index} 1u\nXr{index} r{index} 0 0 rppd {params}")
+        prints.append(f"let res_{index} = v(r{index}) / 1u\nprint res_{index}")
+    for index, device in enumerate(capacitors):
+        params = " ".join(f"{k}={v}" for k, v in device.params.items())
+        lines.append(f"Vc{index} c{index} 0 dc 0 ac 1\nXc{index} c{index} 0 cap_cmim {params}")
+        prints.append(f"let cap_{index} = abs(imag(i(vc{index}))) / (2 * pi * 1meg)\nprint cap_{index}")
+    body = f".include {corner.header}\n" + "\n".join(lines)
+    control = "op\n" + "\n".join(p for p in prints if "res_" in p) + "\nac lin 1 1meg 1meg\n" + \
+        "\n".join(p for p in prints if "cap_" in p)
+    deck = write_deck(corner.dir, "blocks_passives.sp", "model blocks: kit resistors and capacitors", body, control)
+    figures = run_deck(deck)
+    return ([one(figures, f"res_{i}") for i in range(len(resistors))],
+            [one(figures, f"cap_{i}") for i in range(len(capacitors))])
+
+
+def sense_chain(flat, start):
+    """rppd units in series from a cmfb sense pin up to the first net where more than two things meet"""
+    resistors = [d for d in flat.devices if d.model == "rppd"]
+    chain, net, seen = [], start, set()
+    while True:
+        attached = [r for r in resistors if net in r.nets[:2] and id(r) not in seen]
+        if len(attached) != 1:
+            break
+        resistor = attached[0]
+        seen.add(id(resistor))
+        chain.append(resistor)
+        net = resistor.nets[1] if resistor.nets[0] == net else resistor.nets[0]
+        others = [d for d in flat.devices if net in d.nets and id(d) not in seen]
+        if len(others) != 1 or others[0].model != "rppd" or net.split(".")[-1] in core_netlist.CORE_PORTS:
+            break
+    if not chain:
+        raise MeasureError(f"no resistor string from {start}")
+    return chain
+
+
+def common_mode_loop(corner):
+    """output common-mode loop crossover by two injections at the core's outputs, as benches/stability.sp"""
+    body = f"""
+.include {corner.header}
+.include {corner.netlist}
+.include {BENCHES / 'bench_supplies.inc'}
+Xcore vdd 0 gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb outpl outnl zifamp_core
+Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
+Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
+Xfb 0 inp inn gp gn outpl outnl 0 zifamp_fbnet
+Xcompload vdd 0 0 outpl outnl qx zifamp_comp
+CLp outpl 0 1p
+CLn outnl 0 1p
+Vdp outpl outp dc 0 ac 0.5
+Vdn outnl outn dc 0 ac 0.5
+Idp 0 outpl dc 0 ac 0
+Idn 0 outnl dc 0 ac 0
+"""
+    control = f"""op
+ac dec 20 1 1g
+alter @vdp[acmag] = 0
+alter @vdn[acmag] = 0
+alter @idp[acmag] = 0.5
+alter @idn[acmag] = 0.5
+ac dec 20 1 1g
+let loop_vdrive = ac1.v(outp) + ac1.v(outn)
+let loop_vload = ac1.v(outpl) + ac1.v(outnl)
+let loop_idrive = ac2.i(vdp) + ac2.i(vdn)
+let loop_iload = 1 - loop_idrive
+.include {BENCHES / 'measure_loop.inc'}
+let fcm_hz = loop_f0_hz
+print fcm_hz
+"""
+    deck = write_deck(corner.dir, "blocks_cmloop.sp", "model blocks: output common-mode loop", body, control)
+    return one(run_deck(deck), "fcm_hz")
+
+
+def feedback_network(corner):
+    """input and feedback resistors and the input short, each from port currents of the network alone"""
+    vg = (4 * corner.vicm + 0.6) / 5
+    body = f"""
+.include {corner.header}
+.include {corner.netlist}
+Vinp inp 0 {corner.vicm}
+Vinn inn 0 {corner.vicm}
+Voutp outp 0 0.6
+Voutn outn 0 0.6
+Vgp gp 0 {vg + 0.5e-3}
+Vgn gn 0 {vg - 0.5e-3}
+Vsh sh 0 0
+Xfb 0 inp inn gp gn outp outn sh zifamp_fbnet
+"""
+    control = f"""op
+let fb_in = i(vinp)
+let fb_out = i(voutp)
+let fb_open = i(vgn) - i(vgp)
+print fb_in fb_out fb_open
+alter vsh dc = {corner.vdd}
+op
+let fb_short = i(vgn) - i(vgp)
+print fb_short
+"""
+    deck = write_deck(corner.dir, "blocks_fbnet.sp", "model blocks: gain network and input short", body, control)
+    figures = run_deck(deck)
+    rin = abs(corner.vicm - (vg + 0.5e-3)) / abs(one(figures, "fb_in"))
+    rf = abs(vg + 0.5e-3 - 0.6) / abs(one(figures, "fb_out"))
+    conductance = (one(figures, "fb_short") - one(figures, "fb_open")) / (2 * 1e-3)
+    if conductance <= 0:
+        raise MeasureError("the input short conducts less when closed")
+    return rin, rf, 1 / conductance
+
+
+def junction(values, device, net):
+    total = 0.0
+    if device.drain == net:
+        total += values["cjd"] + values["cgdol"]
+    if device.source == net:
+        total += values["cjs"] + values["cgsol"]
+    return total
+
+
+def extract(corner, nominal):
+    """model parameters from block simulations at the corner; nominal holds the trim and comparator figures"""
+    flat = core_netlist.flatten(corner.cells)
+    topology = core_netlist.find_topology(flat)
+    comparator = comparator_inputs(corner.cells)
+    figures, values = operating_point(corner, topology, comparator)
+
+    # both sides are drawn alike, so the passives of one stand for both
+    resistors = [topology.zero["p"][0]] + sense_chain(flat, "sensen")
+    capacitors = [topology.miller["p"][0]] + topology.sense["p"][:1]
+    resistances, capacitances = passives(corner, resistors, capacitors)
+    rz, sense_resistance = resistances[0], sum(resistances[1:])
+    cc_mim = capacitances[0]
+    c_sense = capacitances[1] if topology.sense["p"] else 0.0
+
+    def v(device, top="xcore"):
+        return values[device.spice_name(top)]
+
+    per_side = {}
+    for side in ("p", "n"):
+        x, out = topology.x[side], topology.out[side]
+        other_x = topology.x["n" if side == "p" else "p"]
+        other_out = topology.out["n" if side == "p" else "p"]
+        gm1 = sum(v(d)["gm"] for d in topology.pair[side])
+        gm2 = sum(v(d)["gm"] for d in topology.stage2[side])
+        gx = sum(v(d)["gm"] for d in topology.common_mode[side])
+        g_out = sum(v(d)["gds"] for d in topology.out_devices[side])
+        r2 = parallel(1 / g_out, sense_resistance)
+
+        # stage-2 gate-drain charge sits across cc, the rest of its gate on stage 1
+        miller_extra = sum(v(d)["cgd"] + v(d)["cgdol"] for d in topology.stage2[side])
+        miller_extra += core_netlist.coupling_capacitance(flat, x, out)
+        c1 = sum(v(d)["cgs"] + v(d)["cgb"] + v(d)["cgsol"] for d in topology.stage2[side])
+        c1 += sum(junction(v(d), d, x) for d in topology.x_devices[side])
+        c1 += core_netlist.wiring_capacitance(flat, x, exclude=(out,))
+        c1 += core_netlist.coupling_capacitance(flat, x, other_x) + c_sense
+
+        # comparator input gates load both outputs
+        comp_gate = "inp" if out == "outp" else "inn"
+        cout = sum(junction(v(d), d, out) for d in topology.out_devices[side])
+        cout += sum(v(d, "xcompload")["cgg"] + v(d, "xcompload")["cgsol"] + v(d, "xcompload")["cgdol"]
+                    for d in comparator if d.gate == comp_gate)
+        cout += core_netlist.wiring_capacitance(flat, out, exclude=(x,))
+        cout += core_netlist.coupling_capacitance(flat, out, other_out)
+        per_side[side] = dict(gm1=gm1, gm2=gm2, gx=gx, r2=r2, c1=c1, cout=cout, cc=cc_mim + miller_extra)
+
+    def mean(key):
+        return (per_side["p"][key] + per_side["n"][key]) / 2
+
+    rin, rf, ron = feedback_network(corner)
+    a0 = one(figures, "a0")
+    r2 = mean("r2")
+    # the network and the mixer's 100 ohm load each output in the open-loop set-up
+    r1 = stage1_resistance(a0, mean("gm1"), mean("gm2"), parallel(r2, rf + rin + 100))
+    # the load's gm holds stage 1's common mode, and the model already counts 1/r1 there
+    gx = mean("gx") - 1 / r1
+    if gx <= 0:
+        raise MeasureError(f"stage-1 common-mode conductance {mean('gx'):.3e} S is below 1/r1")
+    vn, fcorner = noise_fit(1e4, one(figures, "noise_10k") ** 2, 1e6, one(figures, "noise_1meg") ** 2)
+    vx = (one(figures, "vx_p") + one(figures, "vx_n")) / 2
+
+    params = dict(gm1=mean("gm1"), r1=r1, c1=mean("c1"), gx=gx, vx=vx, cc=mean("cc"), rz=rz,
+                  gm2=mean("gm2"), r2=r2, cout=mean("cout"), fcm=common_mode_loop(corner),
+                  vos=nominal["vos"], vn=vn, fcorner=fcorner, lsb=nominal["lsb"],
+                  step0=nominal["steps"][0], step1=nominal["steps"][1], step2=nominal["steps"][2],
+                  step3=nominal["steps"][3], step4=nominal["steps"][4], stephalf=nominal["stephalf"],
+                  rin=rin, rf=rf, ron=ron, comp_vos=nominal["comp_vos"])
+    extra = dict(a0_db=20 * math.log10(a0), cc_mim=cc_mim)
+    return params, extra
+
+
+MODEL_PARAMS = ("gm1", "r1", "c1", "gx", "vx", "cc", "rz", "gm2", "r2", "cout", "fcm", "vos", "vn", "fcorner",
+                "lsb", "step0", "step1", "step2", "step3", "step4", "stephalf", "rin", "rf", "ron", "comp_vos")
+
+
+def write_params(path, params, corner_name):
+    missing = [name for name in MODEL_PARAMS if name not in params]
+    if missing:
+        raise MeasureError(f"no value for {' '.join(missing)}")
+    lines = [f"* model figures at {corner_name} from the block simulations of model/blocks.py"]
+    lines += [f".param zm_{name} = {params[name]:.6e}" for name in MODEL_PARAMS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def params_from_file(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        tokens = line.replace("=", " = ").split()
+        if len(tokens) == 4 and tokens[0] == ".param" and tokens[2] == "=" and tokens[1].startswith("zm_"):
+            values[tokens[1][3:]] = float(tokens[3])
+    missing = [name for name in MODEL_PARAMS if name not in values]
+    if missing:
+        raise MeasureError(f"{path} has no value for {' '.join(missing)}")
+    return values
