@@ -212,13 +212,10 @@ print fb_short
     return rin, rf, 1 / conductance
 
 
-def junction(values, device, net):
-    total = 0.0
-    if device.drain == net:
-        total += values["cjd"] + values["cgdol"]
-    if device.source == net:
-        total += values["cjs"] + values["cgsol"]
-    return total
+def drain_capacitance(values, device, net):
+    # psp reports its capacitances by the conducting drain and source, whatever the netlist's order, and the
+    # stage-1 and output nets are always on the drain side
+    return values["cjd"] + values["cgdol"] if net in device.channel() else 0.0
 
 
 def extract(corner, nominal):
@@ -254,13 +251,13 @@ def extract(corner, nominal):
         miller_extra = sum(v(d)["cgd"] + v(d)["cgdol"] for d in topology.stage2[side])
         miller_extra += core_netlist.coupling_capacitance(flat, x, out)
         c1 = sum(v(d)["cgs"] + v(d)["cgb"] + v(d)["cgsol"] for d in topology.stage2[side])
-        c1 += sum(junction(v(d), d, x) for d in topology.x_devices[side])
+        c1 += sum(drain_capacitance(v(d), d, x) for d in topology.x_devices[side])
         c1 += core_netlist.wiring_capacitance(flat, x, exclude=(out,))
         c1 += core_netlist.coupling_capacitance(flat, x, other_x) + c_sense
 
         # comparator input gates load both outputs
         comp_gate = "inp" if out == "outp" else "inn"
-        cout = sum(junction(v(d), d, out) for d in topology.out_devices[side])
+        cout = sum(drain_capacitance(v(d), d, out) for d in topology.out_devices[side])
         cout += sum(v(d, "xcompload")["cgg"] + v(d, "xcompload")["cgsol"] + v(d, "xcompload")["cgdol"]
                     for d in comparator if d.gate == comp_gate)
         cout += core_netlist.wiring_capacitance(flat, out, exclude=(x,))

@@ -224,12 +224,12 @@ def test_netlist_faults_fail():
         core_netlist.flatten(text.replace("sensep sensen", "sensep"))
 
 
-def test_junction_by_terminal():
-    device = core_netlist.Device(["x1"], "sg13_lv_pmos", ["tail", "gp", "x1", "tail"])
+def test_drain_capacitance_either_order():
     values = {"cjd": 1.0, "cgdol": 0.1, "cjs": 2.0, "cgsol": 0.2}
-    assert blocks.junction(values, device, "x1") == pytest.approx(2.2)
-    assert blocks.junction(values, device, "tail") == pytest.approx(1.1)
-    assert blocks.junction(values, device, "gp") == 0
+    for nets in (["tail", "gp", "x1", "tail"], ["x1", "gp", "tail", "tail"]):
+        device = core_netlist.Device(["x1"], "sg13_lv_pmos", nets)
+        assert blocks.drain_capacitance(values, device, "x1") == pytest.approx(1.1)
+        assert blocks.drain_capacitance(values, device, "gp") == 0
 
 
 # parameter file
