@@ -55,7 +55,8 @@ def run_deck(path, timeout=600):
     return parse_figures(text)
 
 
-# chi-square bound on sigma
+# a dozen samples leave the sample sigma itself uncertain, so every sigma is taken at its one-sided 95 %
+# upper confidence bound from the chi-square distribution
 def sigma_upper(values, confidence=0.95):
     values = [float(v) for v in values]
     n = len(values)
