@@ -30,6 +30,8 @@ def main():
     blocks.write_params(params_path, params, corner.name)
     figure("gm1_ms", params["gm1"] * 1e3)
     figure("gm2_ms", params["gm2"] * 1e3)
+    figure("cdg1_pf", params["cdg1"] * 1e12)
+    figure("cdg2_pf", params["cdg2"] * 1e12)
     figure("cc_pf", extra["cc_mim"] * 1e12)
     figure("cc_total_pf", params["cc"] * 1e12)
     figure("c1_pf", params["c1"] * 1e12)

@@ -7,7 +7,7 @@ from measure import MeasureError, noise_fit, one, parallel, run_deck, stage1_res
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-MOS_VALUES = ("gm", "gds", "cgg", "cgs", "cgb", "cgd", "cgsol", "cgdol", "cjs", "cjd")
+MOS_VALUES = ("gm", "gds", "cdg", "cgg", "cgs", "cgb", "cgd", "cgsol", "cgdol", "cjs", "cjd")
 
 
 class Corner:
@@ -243,6 +243,8 @@ def extract(corner, nominal):
         other_out = topology.out["n" if side == "p" else "p"]
         gm1 = sum(v(d)["gm"] for d in topology.pair[side])
         gm2 = sum(v(d)["gm"] for d in topology.stage2[side])
+        cdg1 = sum(v(d)["cdg"] for d in topology.pair[side])
+        cdg2 = sum(v(d)["cdg"] for d in topology.stage2[side])
         gx = sum(v(d)["gm"] for d in topology.common_mode[side])
         g_out = sum(v(d)["gds"] for d in topology.out_devices[side])
         r2 = parallel(1 / g_out, sense_resistance)
@@ -262,7 +264,8 @@ def extract(corner, nominal):
                     for d in comparator if d.gate == comp_gate)
         cout += core_netlist.wiring_capacitance(flat, out, exclude=(x,))
         cout += core_netlist.coupling_capacitance(flat, out, other_out)
-        per_side[side] = dict(gm1=gm1, gm2=gm2, gx=gx, r2=r2, c1=c1, cout=cout, cc=cc_mim + miller_extra)
+        per_side[side] = dict(gm1=gm1, gm2=gm2, cdg1=cdg1, cdg2=cdg2, gx=gx, r2=r2, c1=c1, cout=cout,
+                              cc=cc_mim + miller_extra)
 
     def mean(key):
         return (per_side["p"][key] + per_side["n"][key]) / 2
@@ -279,8 +282,8 @@ def extract(corner, nominal):
     vn, fcorner = noise_fit(1e4, one(figures, "noise_10k") ** 2, 1e6, one(figures, "noise_1meg") ** 2)
     vx = (one(figures, "vx_p") + one(figures, "vx_n")) / 2
 
-    params = dict(gm1=mean("gm1"), r1=r1, c1=mean("c1"), gx=gx, vx=vx, cc=mean("cc"), rz=rz,
-                  gm2=mean("gm2"), r2=r2, cout=mean("cout"), fcm=common_mode_loop(corner),
+    params = dict(gm1=mean("gm1"), cdg1=mean("cdg1"), cdg2=mean("cdg2"), r1=r1, c1=mean("c1"), gx=gx, vx=vx,
+                  cc=mean("cc"), rz=rz, gm2=mean("gm2"), r2=r2, cout=mean("cout"), fcm=common_mode_loop(corner),
                   vos=nominal["vos"], vn=vn, fcorner=fcorner, lsb=nominal["lsb"],
                   step0=nominal["steps"][0], step1=nominal["steps"][1], step2=nominal["steps"][2],
                   step3=nominal["steps"][3], step4=nominal["steps"][4], stephalf=nominal["stephalf"],
@@ -289,8 +292,9 @@ def extract(corner, nominal):
     return params, extra
 
 
-MODEL_PARAMS = ("gm1", "r1", "c1", "gx", "vx", "cc", "rz", "gm2", "r2", "cout", "fcm", "vos", "vn", "fcorner",
-                "lsb", "step0", "step1", "step2", "step3", "step4", "stephalf", "rin", "rf", "ron", "comp_vos")
+MODEL_PARAMS = ("gm1", "cdg1", "r1", "c1", "gx", "vx", "cc", "rz", "gm2", "cdg2", "r2", "cout", "fcm", "vos", "vn",
+                "fcorner", "lsb", "step0", "step1", "step2", "step3", "step4", "stephalf", "rin", "rf", "ron",
+                "comp_vos")
 
 
 def write_params(path, params, corner_name):

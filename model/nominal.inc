@@ -1,5 +1,6 @@
 * model figures at tt, 27 C, 1.2 V from the transistor benches (sizing comments of spice/zifamp_ota.spice)
 .param zm_gm1 = 1.66m
+.param zm_cdg1 = 0.99p
 .param zm_r1 = 1.5meg
 .param zm_c1 = 0.3p
 .param zm_gx = 0.1m
@@ -7,6 +8,7 @@
 .param zm_cc = 4.06p
 .param zm_rz = 300
 .param zm_gm2 = 6.3m
+.param zm_cdg2 = 0.82p
 .param zm_r2 = 20k
 .param zm_cout = 0.5p
 .param zm_fcm = 0.3meg

@@ -11,6 +11,7 @@ module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2,
 
     // stage 1
     parameter real gm1 = 1.66e-3 from (0:inf);
+    parameter real cdg1 = 0.99e-12 from [0:inf);
     parameter real r1 = 1.5e6 from (0:inf);
     parameter real c1 = 0.3e-12 from [0:inf);
     parameter real gx = 0.1e-3 from (0:inf);
@@ -22,6 +23,7 @@ module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2,
 
     // stage 2
     parameter real gm2 = 6.3e-3 from (0:inf);
+    parameter real cdg2 = 0.82e-12 from [0:inf);
     parameter real r2 = 20e3 from (0:inf);
     parameter real cout = 0.5e-12 from [0:inf);
 
@@ -61,7 +63,9 @@ module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2,
         // stage 1: the pair, its load resistance, and the load's diode holding the common mode
         vin = V(gp, gn) + vos + vtrim;
         vxcm = (V(x1, vss) + V(x2, vss)) / 2;
-        I(x1, x2) <+ gm1 / 2 * vin;
+        // cdg1 and cdg2 are the devices' drain transcapacitances. They delay each stage's current by cdg/gm,
+        // 0.6 ns for the pair at tt, which adds gain and phase lag near the unity-gain frequency.
+        I(x1, x2) <+ gm1 / 2 * vin - ddt(cdg1 / 2 * vin);
         I(x1, vss) <+ (V(x1, vss) - vx) / r1 + gx * (vxcm - vx) + ddt(c1 * V(x1, vss));
         I(x2, vss) <+ (V(x2, vss) - vx) / r1 + gx * (vxcm - vx) + ddt(c1 * V(x2, vss));
 
@@ -76,8 +80,10 @@ module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2,
         I(z2, outp) <+ V(z2, outp) / rz;
 
         // stage 2, each side driven by the opposite stage-1 output
-        I(outn, vss) <+ gm2 * (V(x1, vss) - vx) + (V(outn, vss) - V(cm, vss)) / r2 + ddt(cout * V(outn, vss));
-        I(outp, vss) <+ gm2 * (V(x2, vss) - vx) + (V(outp, vss) - V(cm, vss)) / r2 + ddt(cout * V(outp, vss));
+        I(outn, vss) <+ gm2 * (V(x1, vss) - vx) - ddt(cdg2 * V(x1, vss))
+                      + (V(outn, vss) - V(cm, vss)) / r2 + ddt(cout * V(outn, vss));
+        I(outp, vss) <+ gm2 * (V(x2, vss) - vx) - ddt(cdg2 * V(x2, vss))
+                      + (V(outp, vss) - V(cm, vss)) / r2 + ddt(cout * V(outp, vss));
 
         // common-mode loop, an integrator with unity gain at fcm
         vocm = (V(outp, vss) + V(outn, vss)) / 2;
