@@ -294,3 +294,9 @@ def test_model_ugf_known_answer(tmp_path, monkeypatch):
     blocks.write_params(path, params, "tt")
     f_model = ugf.model(corner(tmp_path, "fbnet_ideal.spice"), path)
     assert f_model == pytest.approx(1e-3 / (2 * math.pi * 4e-12), rel=0.01)
+
+    # the pair's transcapacitance adds j w cdg1 to gm1, so unity gain moves to gm1 / sqrt(cc^2 - cdg1^2)
+    params["cdg1"] = 2e-12
+    blocks.write_params(path, params, "tt")
+    f_model = ugf.model(corner(tmp_path, "fbnet_ideal.spice"), path)
+    assert f_model == pytest.approx(1e-3 / (2 * math.pi * math.sqrt(4e-12 ** 2 - 2e-12 ** 2)), rel=0.01)
