@@ -16,7 +16,7 @@ STEPS = ("step0", "step1", "step2", "step3", "step4")
 RECORD = ("vos_pre", "vos_cal", "code", "t_done")
 
 # strobe gain of the model against the input short's resistance, from which each draw takes its ron
-GAIN_RONS = (10, 20, 40, 80, 160, 320, 640)
+GAIN_RONS = (2, 5, 10, 20, 40, 80, 160, 320, 640)
 GAIN_PLANT = 1e-3
 
 # the search, from en at 1 us: done near 20.3 us, then the loop closes

@@ -175,3 +175,13 @@ The same draw repeated twelve times in one process gave the same code each time,
 lies in the instance's set-up, not in the model. The cause was not found. Every draw is now a process of its
 own with the logic in Icarus (`simulation="ivlng"`), as in the transistor benches, which costs about 0.17 s
 a draw, and the logic bench runs its cases the same way.
+
+## The model's unity-gain frequency read low
+
+The first model read the unity-gain frequency 4 to 7 % below the transistors' at every corner (5.0 % at
+tt, 6.9 % at ff_cold), although its gain matched within 0.01 dB up to 10 MHz. Above 30 MHz the transistors
+had more gain and more phase lag, as from a 0.56 ns delay. The equations had no drain transcapacitance: the
+pair's own cdg/gm is 0.60 ns at tt. The model now takes cdg1 and cdg2 from each device's cdg at the
+operating point, and the error is 0.15 to 0.48 % at the four corners. Note that PSP reports cjd, cjs, cgs
+and cgd by the conducting drain and source, whatever the terminal order in the netlist, and the extraction
+swaps source and drain on about half the fingers, so the bench sums them by the conducting side.
