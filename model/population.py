@@ -149,7 +149,8 @@ def main(folder, draws_count=DRAWS):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     vicm = float(os.environ.get("SIGNOFF_VICM", "0.25"))
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    # a nominal run has an empty seed; every corner then takes the same fixed draws
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
     work = cosim.prepare(folder / "strobe_gain")
     curve = [one(gain_deck(params, ron, vdd, vicm, temp), work, f"ron_{ron}", "gain", ("ron", "gain"))
