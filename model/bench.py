@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import blocks
+import population
 import spreads
 import ugf
 from measure import MeasureError
@@ -60,12 +60,8 @@ def main():
     figure("ugf_transistors_mhz", f_transistors / 1e6)
     figure("ugf_err_pct", error)
 
-    population = Path(__file__).resolve().parent / "population.py"
-    if population.is_file():
-        spec = importlib.util.spec_from_file_location("population", population)
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-        module.main(str(corner.dir))
+    # post-calibration offset over the model population, with the logic in d_cosim
+    population.main(corner.dir)
     times = os.times()
     print(f"cpu time {times.user + times.system + times.children_user + times.children_system:.0f} s",
           file=sys.stderr)

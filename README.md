@@ -115,9 +115,48 @@ project's own check of LU.b and the wide-metal spacing rules, layout/rules.py, r
 errors, an LVS match, the unity-gain frequency met on the extraction at the four corners, and the planted
 layout fault (NMOS rows without their substrate rings) caught by layout/rules.py.
 
+## Model
+
+model/zifamp.va holds three Verilog-A modules that OpenVAF compiles into build/model/zifamp.osdi:
+zifamp_ota_va (the two-stage OTA with finite gain, the Miller capacitor and its zero resistor, stage 2's
+pole, the devices' drain transcapacitances, input offset, white and flicker input noise, an output
+common-mode loop of its own and the trim as analog inputs), zifamp_fbnet_va (Rin, Rf and the input short as
+resistances) and zifamp_comp_va (a comparator with an offset that holds its decision while its clock is
+low). The code pins t5 to t0 and half pass through smooth steps of their voltages, because OpenVAF has no
+events. model/zifamp_model.spice wires them on the pins of zifamp.
+
+The command bench `model` takes every parameter from block simulations at the corner, through the same
+netlists as the other benches (extracted core): the pair's and stage 2's gm and cdg at the operating point,
+Cc and Rz from the kit's devices, the stage-1 and output resistances and capacitances, the noise from
+`.noise`, the LSB and each bit's step from DC runs, Ron and the common-mode loop. Twelve fixed-seed mismatch
+samples at the same corner give the spreads of the pre-trim offset, the comparator offset, the bit steps,
+the half-LSB cell and the detection gain at the strobe, each taken at its one-sided 95 % upper confidence
+bound. The bench then compares the model's open-loop unity-gain frequency with the transistors' (row
+model_ugf) and runs 1,000 draws of the model with rtl/zifamp_cal.sv in d_cosim (row model_offset). Each draw
+is an ngspice process of its own with the logic in Icarus, and takes about 0.17 s.
+
+## Calibration logic
+
+benches/logic.py runs zifamp_cal around the model with nominal figures (LSB 0.5 mV): offsets of both signs
+across the range, at zero, 0.1 LSB either side of each of the 31 rounding boundaries and at both ends, plus
+two cases in which en drops in the fourth decision and rises again. The expected code is
+sign(Vos) min(31, round(|Vos|/LSB)), computed without the RTL, and each case also checks the time of done
+(19.0 to 19.6 us after en), a single rising edge of done, and sh and half low at the end. Every check is
+printed and the failures are counted (row logic_bench). The same bench runs benches/zifamp_cal_reset_tb.sv
+in Icarus, which samples all ten output bits at power-up with en low, through the search and after en drops
+again, with q unknown until en rises, and counts every x or z bit (row logic_reset).
+
+flow/run_flow.py takes rtl/zifamp_cal.sv through the kit's OpenROAD flow ($FLOW_HOME, platform
+ihp-sg13g2) at the 2 MHz clock, repaired at the slow and fast corners, and then reports each corner with
+only its own Liberty loaded and a 5 % derate on cells and nets. flow/zifamp_cal.sdc gives the reasons for
+its port delays. The flow takes about a minute.
+
+FLOW_TABLE
+
 ## Use
 
-`make` builds the logic for d_cosim, the sizing tables and the core's GDS (build/gds/zifamp_core.gds).
+`make` builds the logic for d_cosim, the model (build/model/zifamp.osdi), the sizing tables and the core's
+GDS (build/gds/zifamp_core.gds).
 `make demo` runs the whole circuit at tt (power-up, calibration, then a 1 MHz tone) and writes
 doc/function_tt.png. `make test` runs the unit tests and the own rule check on the core, prints
 signoff/pending and then runs `signoff run` on each configuration in signoff/. Longer runs outside CI write
@@ -129,15 +168,17 @@ their records into doc/:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | doc/crossings.md |
 | `make mismatch` | calibrate with 30 samples at tt and ss_hot, comparator and dacsteps with 100 at tt | doc/mismatch.md, doc/mismatch_offset.png |
 | `make picture` | the layout's picture | doc/zifamp_core.png |
+| `make flow` | the calibration logic through the OpenROAD flow, as the flow bench does | build/flow |
+| `make datasheet DATASHEET_RUN="..."` | the rejection and HD3-sweep benches at tt, then doc/datasheet.py on the last `signoff run` | doc/datasheet.md, doc/datasheet/ |
 
 Each target sets up its own Python environment in .venv from requirements.txt.
 
 The project needs the sign-off command `signoff`, ngspice with OSDI and XSPICE (d_cosim with Icarus),
-Icarus Verilog, the IHP SG13G2 kit in `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE`
+Icarus Verilog, OpenVAF, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default
+/opt/orfs/flow), the IHP SG13G2 kit in `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE`
 (default /opt/eda/bin/python3) for the kit's device cells. `signoff run` ends with one verdict line, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, which holds the rows not met yet and the parts not built yet (model, logic bench, flow,
-two planted faults and the datasheet).
+signoff/pending.
 
 `.ci/run` on a fresh clone of commit 289602c with an empty HOME took 5 min 18 s of wall time on 8 cores,
 most of it `signoff run` on signoff/zifamp.toml (the spec check took 252 s).
@@ -148,11 +189,13 @@ most of it `signoff run` on signoff/zifamp.toml (the spec check took 252 s).
 |---|---|
 | spice/ | the blocks, one subcircuit a file, and the top level zifamp.spice |
 | rtl/ | calibration logic and its d_cosim wrapper |
-| benches/ | ngspice decks, one a bench, and their includes |
+| model/ | the Verilog-A model, its netlist wrapper and the model bench with its block simulations and population |
+| flow/ | the OpenROAD flow script for the calibration logic, its configuration and SDC |
+| benches/ | ngspice decks, one a bench, their includes, and the logic bench with its reset test |
 | sizing/ | extraction of n, K_n and lambda from the kit's unit devices, and the sizes derived from them |
 | signoff/ | the configuration, the locked limits and the pending list |
 | layout/ | the core's layout script, its picture and the own rule check |
 | crossings/ | the crossing corners and the script that writes doc/crossings.md |
 | mismatch/ | the script that runs the mismatch samples and writes doc/mismatch.md |
 | tests/ | pytest, with cases/ for inputs written here and faults/ for the planted faults |
-| doc/ | design review table, review cases, design failure notes and plots |
+| doc/ | datasheet and its generator, design review table, review cases, design failure notes and plots |
