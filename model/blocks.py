@@ -34,6 +34,17 @@ def write_deck(directory, name, title, body, control):
     return path
 
 
+# ota inputs broken from the network: a large inductor closes the loop at dc, a large capacitor drives them at ac
+LOOP_BREAK = """Lbp gpn gpo 1e9
+Lbn gnn gno 1e9
+Cbp gpo acp 1
+Cbn gno acn 1
+Eacp acp 0 vd 0 0.5
+Eacn acn 0 vd 0 -0.5
+Vd vd 0 dc 0 ac 1
+"""
+
+
 def open_loop_circuit(corner):
     """the transistors with the loop broken at the ota inputs, as in benches/openloop.sp"""
     return f"""
@@ -41,15 +52,7 @@ def open_loop_circuit(corner):
 .include {corner.netlist}
 .include {BENCHES / 'bench_supplies.inc'}
 
-* ota inputs broken from the network
-Lbp gpn gpo 1e9
-Lbn gnn gno 1e9
-Cbp gpo acp 1
-Cbn gno acn 1
-Eacp acp 0 vd 0 0.5
-Eacn acn 0 vd 0 -0.5
-Vd vd 0 dc 0 ac 1
-
+{LOOP_BREAK}
 Xcore vdd 0 gpo gno outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn zifamp_core
 Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
