@@ -46,14 +46,18 @@ by Ron/2(Rin + 100 ohm) of Ssh, so the mixer must be quiet (LO off) until `done`
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run of commit 289602c on a clean clone, the
-`signoff run signoff/zifamp.toml` that `make test` makes. The OTA and CMFB core is simulated from its
-extracted layout (capacitance only) and every other block from its schematic, which is why signoff's
-status column reads "on the schematic". No figure comes from the model, which is not built yet. "Where"
-names the corner, the common-mode point or the mismatch sample of the worst value. Rows marked not
-measured have no bench yet and are listed in signoff/pending. The calibrate, function and startup benches
-start with en low, where the bias is off and several nodes float, so ngspice finds their operating point
-by its transient fallback, as signoff notes.
+The table is signoff's spec/table.md from the CI run of commit 6b91c61 on a clean clone, the
+`signoff run signoff/zifamp.toml` that `make test` makes. It ended SIGNOFF PASS, with every row met and the
+three planted faults of that configuration caught. The OTA and CMFB core is simulated from its extracted
+layout (capacitance only) and every other block from its schematic, which is why signoff's status column
+reads "on the schematic". The two model rows are figures of the Verilog-A model, whose parameters come
+from block simulations of that same netlist at each corner: model_ugf compares the model's unity-gain
+frequency with the transistors', and model_offset is the largest |Vos| after calibration over 1,000 draws
+of the model. The logic rows come from the RTL in Icarus (around the model) and the flow rows from the
+routed logic. "Where" names the corner, the common-mode point or the mismatch sample of the worst value.
+The calibrate, function and startup benches start with en low, where the bias is off and several nodes
+float, so ngspice finds their operating point by its transient fallback, as signoff notes. The datasheet
+(doc/datasheet.md) gives min, typical and max of the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,12 +73,12 @@ by its transient fallback, as signoff notes.
 | Whole circuit with its logic: powers up, calibrates, then amplifies a 1 MHz tone by 4 (+-3%) | at least 3.88, at most 4.12 | 3.9736 | V/V | tt | 3.9736 | 3.9736 | met on the schematic |
 | The same whole-circuit run at every corner | at least 3.88, at most 4.12 | 3.964 | V/V | ss_hot | 3.964 | 3.9796 | met on the schematic |
 | From enable, with both outputs first at ground and then at the supply, until the output common mode stays within 6 mV (1 %) of its final value | at most 10 | 6.4539 | us | ss_cold | 4.2435 | 6.4539 | met on the schematic |
-| Verilog-A model's unity-gain frequency against the transistors' at the same corner, \|error\| | at most 10 |  | % |  |  |  | not measured |
-| Largest \|Vos\| after calibration over a large population on the model, at each corner | at most 500 |  | uV |  |  |  | not measured |
-| Self-checking bench of the calibration logic around the model: failed checks | at most 0 |  | count |  |  |  | not measured |
-| Reset test in Icarus: outputs that are unknown after reset | at most 0 |  | count |  |  |  | not measured |
-| Worst setup and hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and antenna violations left in the routed logic | at most 0 |  | count |  |  |  | not measured |
+| Verilog-A model's unity-gain frequency against the transistors' at the same corner, \|error\| | at most 10 | 0.4834 | % | ff_cold | 0.15012 | 0.4834 | met on the schematic |
+| Largest \|Vos\| after calibration over a large population on the model, at each corner | at most 500 | 308.8 | uV | ss_hot | 234.7 | 308.8 | met on the schematic |
+| Self-checking bench of the calibration logic around the model: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs that are unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Worst setup and hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1338 | ns | tt | 0.1338 | 0.1338 | met |
+| Routing and antenna violations left in the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
 | HD3 at 1 Vpp differential output, 1 MHz | at most -60 | -71.905 | dBc | tt | -71.905 | -71.905 | met on the schematic (stretch) |
 | Input-referred differential noise at 100 kHz | at most 40 | 16.233 | nV/rtHz | ss_hot | 12.105 | 16.233 | met on the schematic (stretch) |
 | Open-loop DC gain at ff, 85 C and 1.08 V, across the input common-mode range | at least 55 | 55.993 | dB | ff_cold temp=85 vdd=1.08 vicm=0.2 | 55.993 | 57.856 | met on the schematic |
@@ -133,7 +137,11 @@ samples at the same corner give the spreads of the pre-trim offset, the comparat
 the half-LSB cell and the detection gain at the strobe, each taken at its one-sided 95 % upper confidence
 bound. The bench then compares the model's open-loop unity-gain frequency with the transistors' (row
 model_ugf) and runs 1,000 draws of the model with rtl/zifamp_cal.sv in d_cosim (row model_offset). Each draw
-is an ngspice process of its own with the logic in Icarus, and takes about 0.17 s.
+is an ngspice process of its own with the logic in Icarus, and takes about 0.17 s. In the CI run above the
+largest |Vos| after calibration was 234.7 uV (ff_cold) to 308.8 uV (ss_hot), and the unity-gain frequency
+of the model lay within 0.15 to 0.48 % of the transistors'. The planted fault trim_diode_half (the trim
+DAC's bias diode with half its fingers, which doubles the LSB) raises the largest |Vos| to 601.7 uV at ss_hot
+(`signoff sim` of the model bench on a patched copy, before the CI run).
 
 ## Calibration logic
 
@@ -142,7 +150,9 @@ across the range, at zero, 0.1 LSB either side of each of the 31 rounding bounda
 two cases in which en drops in the fourth decision and rises again. The expected code is
 sign(Vos) min(31, round(|Vos|/LSB)), computed without the RTL, and each case also checks the time of done
 (19.0 to 19.6 us after en), a single rising edge of done, and sh and half low at the end. Every check is
-printed and the failures are counted (row logic_bench). The same bench runs benches/zifamp_cal_reset_tb.sv
+printed and the failures are counted (row logic_bench): 598 checks and no failure in the CI run above.
+The planted fault t4_never_cleared, in which the search never clears t4 after a flip, fails 74 of them. The
+same bench runs benches/zifamp_cal_reset_tb.sv
 in Icarus, which samples all ten output bits at power-up with en low, through the search and after en drops
 again, with q unknown until en rises, and counts every x or z bit (row logic_reset).
 
@@ -151,7 +161,15 @@ ihp-sg13g2) at the 2 MHz clock, repaired at the slow and fast corners, and then 
 only its own Liberty loaded and a 5 % derate on cells and nets. flow/zifamp_cal.sdc gives the reasons for
 its port delays. The flow takes about a minute.
 
-FLOW_TABLE
+In the CI run above the flow gave:
+
+| figure | value |
+|---|---|
+| die | 100 x 100 um, standard cells inside a 65 x 65 um core |
+| standard cells | 130, fill cells not counted |
+| slow corner (1.08 V, 125 C) | setup slack 24.009 ns, hold slack 0.387 ns |
+| fast corner (1.32 V, -40 C) | setup slack 24.476 ns, hold slack 0.134 ns |
+| routing and antenna violations | 0 and 0 |
 
 ## Use
 
@@ -180,8 +198,10 @@ Icarus Verilog, OpenVAF, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
-`.ci/run` on a fresh clone of commit 289602c with an empty HOME took 5 min 18 s of wall time on 8 cores,
-most of it `signoff run` on signoff/zifamp.toml (the spec check took 252 s).
+`.ci/run` on a fresh clone of commit 6b91c61 with an empty HOME took 23 min 45 s of wall time on 8
+cores, most of it `signoff run` on signoff/zifamp.toml: the spec check took 597 s, of which the model bench
+is about 7 minutes a corner (block simulations, twelve mismatch samples and 1,000 draws), and the faults
+check 781 s, of which the planted trim fault reruns the model bench at the four corners.
 
 ## Files
 
