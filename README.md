@@ -151,7 +151,8 @@ two cases in which en drops in the fourth decision and rises again. The expected
 sign(Vos) min(31, round(|Vos|/LSB)), computed without the RTL, and each case also checks the time of done
 (19.0 to 19.6 us after en), a single rising edge of done, and sh and half low at the end. Every check is
 printed and the failures are counted (row logic_bench): 598 checks and no failure in the CI run above.
-The planted fault t4_never_cleared, in which the search never clears t4 after a flip, fails 74 of them. The
+The planted fault t4_never_cleared, in which the search never clears t4 after a flip, failed 74 of them in a
+run of the bench on a patched copy before the CI run, and the CI run's faults check caught it again. The
 same bench runs benches/zifamp_cal_reset_tb.sv
 in Icarus, which samples all ten output bits at power-up with en low, through the search and after en drops
 again, with q unknown until en rises, and counts every x or z bit (row logic_reset).
