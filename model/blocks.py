@@ -3,6 +3,7 @@ import os
 from pathlib import Path
 
 import core_netlist
+import cosim
 from measure import MeasureError, noise_fit, one, parallel, run_deck, stage1_resistance
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,6 +46,17 @@ Vd vd 0 dc 0 ac 1
 """
 
 
+def around_core(gp, gn, outp, outn, sh="0"):
+    """the other blocks as in zifamp, with the network's side of the inputs and the loaded outputs named"""
+    return f"""Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
+Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
+Xfb 0 inp inn {gp} {gn} {outp} {outn} {sh} zifamp_fbnet
+Xcompload vdd 0 0 {outp} {outn} qx zifamp_comp
+CLp {outp} 0 1p
+CLn {outn} 0 1p
+"""
+
+
 def open_loop_circuit(corner):
     """the transistors with the loop broken at the ota inputs, as in benches/openloop.sp"""
     return f"""
@@ -54,13 +66,7 @@ def open_loop_circuit(corner):
 
 {LOOP_BREAK}
 Xcore vdd 0 gpo gno outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn zifamp_core
-Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
-Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
-Xfb 0 inp inn gpn gnn outp outn 0 zifamp_fbnet
-Xcompload vdd 0 0 outp outn qx zifamp_comp
-CLp outp 0 1p
-CLn outn 0 1p
-"""
+{around_core("gpn", "gnn", "outp", "outn")}"""
 
 
 def comparator_inputs(cells):
@@ -150,13 +156,7 @@ def common_mode_loop(corner):
 .include {corner.netlist}
 .include {BENCHES / 'bench_supplies.inc'}
 Xcore vdd 0 gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb outpl outnl zifamp_core
-Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
-Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
-Xfb 0 inp inn gp gn outpl outnl 0 zifamp_fbnet
-Xcompload vdd 0 0 outpl outnl qx zifamp_comp
-CLp outpl 0 1p
-CLn outnl 0 1p
-Vdp outpl outp dc 0 ac 0.5
+{around_core("gp", "gn", "outpl", "outnl")}Vdp outpl outp dc 0 ac 0.5
 Vdn outnl outn dc 0 ac 0.5
 Idp 0 outpl dc 0 ac 0
 Idn 0 outnl dc 0 ac 0
@@ -310,11 +310,10 @@ def write_params(path, params, corner_name):
 
 
 def params_from_file(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        tokens = line.replace("=", " = ").split()
-        if len(tokens) == 4 and tokens[0] == ".param" and tokens[2] == "=" and tokens[1].startswith("zm_"):
-            values[tokens[1][3:]] = float(tokens[3])
+    try:
+        values = {name[3:]: float(text) for name, text in cosim.read_params(path).items()}
+    except ValueError as error:
+        raise MeasureError(str(error)) from error
     missing = [name for name in MODEL_PARAMS if name not in values]
     if missing:
         raise MeasureError(f"{path} has no value for {' '.join(missing)}")

@@ -2,7 +2,7 @@ import json
 import re
 from pathlib import Path
 
-from blocks import BENCHES, ROOT, write_deck
+from blocks import BENCHES, ROOT, around_core, write_deck
 from measure import MeasureError, one, run_deck, sigma_upper, strobe_gain, trim_steps
 
 TRIM_CASES = ((0, 0), (1, 0), (2, 0), (4, 0), (8, 0), (16, 0), (31, 0), (-31, 0), (0, 1))
@@ -71,13 +71,7 @@ def strobe_deck(corner, header, directory):
 Vsh shs 0 pwl(0 0 {SH_RISE} 0 {SH_RISE + 1e-9} {corner.vdd})
 Rsh shs sh 50
 Xcore vdd 0 gpo gn outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn zifamp_core
-Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
-Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
-Xcomp vdd 0 0 outp outn q zifamp_comp
-Xfb 0 inp inn gp gn outp outn sh zifamp_fbnet
-Vplant gpo gp {VPLANT}
-CLp outp 0 1p
-CLn outn 0 1p
+{around_core("gp", "gn", "outp", "outn", sh="sh")}Vplant gpo gp {VPLANT}
 """
     control = f"""save outp outn
 tran 2n {strobe + 50e-9}
