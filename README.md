@@ -141,7 +141,8 @@ is an ngspice process of its own with the logic in Icarus, and takes about 0.17 
 largest |Vos| after calibration was 234.7 uV (ff_cold) to 308.8 uV (ss_hot), and the unity-gain frequency
 of the model lay within 0.15 to 0.48 % of the transistors'. The planted fault trim_diode_half (the trim
 DAC's bias diode with half its fingers, which doubles the LSB) raises the largest |Vos| to 601.7 uV at ss_hot
-(`signoff sim` of the model bench on a patched copy, before the CI run).
+(`signoff sim` of the model bench at ss_hot on a patched copy of commit c2c1815, extracted core; the CI
+run's faults check caught it again).
 
 ## Calibration logic
 
@@ -152,7 +153,8 @@ sign(Vos) min(31, round(|Vos|/LSB)), computed without the RTL, and each case als
 (19.0 to 19.6 us after en), a single rising edge of done, and sh and half low at the end. Every check is
 printed and the failures are counted (row logic_bench): 598 checks and no failure in the CI run above.
 The planted fault t4_never_cleared, in which the search never clears t4 after a flip, failed 74 of them in a
-run of the bench on a patched copy before the CI run, and the CI run's faults check caught it again. The
+run of the bench on a patched copy of the tree of commit d78f96e, and the CI run's faults check caught it
+again. The
 same bench runs benches/zifamp_cal_reset_tb.sv
 in Icarus, which samples all ten output bits at power-up with en low, through the search and after en drops
 again, with q unknown until en rises, and counts every x or z bit (row logic_reset).
