@@ -204,7 +204,9 @@ signoff/pending.
 `.ci/run` on a fresh clone of commit 6b91c61 with an empty HOME took 23 min 45 s of wall time on 8
 cores, most of it `signoff run` on signoff/zifamp.toml: the spec check took 597 s, of which the model bench
 is about 7 minutes a corner (block simulations, twelve mismatch samples and 1,000 draws), and the faults
-check 781 s, of which the planted trim fault reruns the model bench at the four corners.
+check 781 s, of which the planted trim fault reruns the model bench at the four corners. A second run, on a
+fresh clone of commit c989075 (after a refactor of the model bench's deck writing), gave the same table and
+took 27 min 50 s (spec 674 s, faults 936 s), which is close to the 30 minutes that CI aims at.
 
 ## Files
 
