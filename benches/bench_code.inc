@@ -8,3 +8,4 @@ Vt3 t3 0 0
 Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
+Vg16 g16 0 0

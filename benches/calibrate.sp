@@ -10,8 +10,9 @@ Vin mixn 0 {vicm}
 Rsp mixp inp 100
 Rsn mixn inn 100
 
-Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q zifamp
-Xlogic vddl 0 clk en q sh cclk half done t5 t4 t3 t2 t1 t0 zifamp_cal_logic
+Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 zifamp
+Vhighgain highgain 0 0
+Xlogic vddl 0 clk en q highgain sh cclk half done g16 t5 t4 t3 t2 t1 t0 zifamp_cal_logic
 
 .tran 10n 26u
 .save v(vdd) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(en) v(vcmref) v(sh) v(cclk) v(q)

@@ -13,7 +13,7 @@ import cosim  # noqa: E402
 VDD = 1.2
 LSB = 0.5e-3
 WORKERS = 2
-OUTPUTS = ("sh", "cclk", "half", "done", "t5", "t4", "t3", "t2", "t1", "t0")
+OUTPUTS = ("sh", "cclk", "half", "done", "g16", "t5", "t4", "t3", "t2", "t1", "t0")
 RECORD = ("code", "t_done", "dones", "half_end", "sh_end", "low_max")
 RESET_SOURCES = ("benches/zifamp_cal_reset_tb.sv", "rtl/zifamp_cal.sv")
 RESET_SAMPLES = 39

@@ -17,10 +17,10 @@ Eacp acp 0 vd 0 0.5
 Eacn acn 0 vd 0 -0.5
 Vd vd 0 dc 0 ac 1
 
-Xcore vdd 0 gpo gno outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn zifamp_core
+Xcore vdd 0 gpo gno outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn 0 zifamp_core
 Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
-Xfb 0 inp inn gpn gnn outp outn 0 zifamp_fbnet
+Xfb vdd 0 inp inn gpn gnn outp outn 0 0 zifamp_fbnet
 Xcompload vdd 0 0 outp outn qx zifamp_comp
 CLp outp 0 1p
 CLn outn 0 1p

@@ -9,10 +9,10 @@ zifamp loop stability by tian's two-injection method
 .include ../spice/zifamp_comp.spice
 .include bench_supplies.inc
 
-Xcore vdd 0 gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb outpl outnl zifamp_core
+Xcore vdd 0 gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb outpl outnl 0 zifamp_core
 Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
-Xfb 0 inp inn gp gn outpl outnl 0 zifamp_fbnet
+Xfb vdd 0 inp inn gp gn outpl outnl 0 0 zifamp_fbnet
 Xcompload vdd 0 0 outpl outnl qx zifamp_comp
 CLp outpl 0 1p
 CLn outnl 0 1p

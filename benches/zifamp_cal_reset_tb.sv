@@ -5,24 +5,25 @@ module zifamp_cal_reset_tb;
     logic       clk = 1'b0;
     logic       en = 1'b0;
     logic       q = 1'bx;
-    logic       sh, cclk, half, done;
+    logic       highgain = 1'b0;
+    logic       sh, cclk, half, done, g16;
     logic [5:0] t;
     integer     unknown = 0;
     integer     samples = 0;
 
-    zifamp_cal dut (.clk, .en, .q, .sh, .cclk, .half, .done, .t);
+    zifamp_cal dut (.clk, .en, .q, .highgain, .sh, .cclk, .half, .done, .g16, .t);
 
     always #250 clk = ~clk;
 
     // every output bit, sampled; x or z counts once per bit and sample
     task automatic sample(input string phase);
-        logic [9:0] bits;
-        bits = {sh, cclk, half, done, t};
+        logic [10:0] bits;
+        bits = {sh, cclk, half, done, g16, t};
         samples = samples + 1;
-        for (int i = 0; i < 10; i++) begin
+        for (int i = 0; i < 11; i++) begin
             if (bits[i] === 1'bx || bits[i] === 1'bz) begin
                 unknown = unknown + 1;
-                $display("unknown bit %0d of {sh cclk half done t} at %0t ns, %s", i, $time, phase);
+                $display("unknown bit %0d of {sh cclk half done g16 t} at %0t ns, %s", i, $time, phase);
             end
         end
     endtask

@@ -53,6 +53,7 @@ def sizes(block):
 MOS, RES, CAP = ({**ota, **cmfb} for ota, cmfb in zip(sizes("ota"), sizes("cmfb")))
 
 PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "trimp", "trimn", "vcmref", "ib_ota", "ib_cmfb", "sensep", "sensen"]
+STUB_PORTS = ["g16"]  # ports with no device in the core yet, a labelled pad each
 POWER = {"vdd": 2.0, "vss": 2.0}
 RES_SPACE = 0.18
 
@@ -609,6 +610,11 @@ def main(path):
                 via(tx, y, "Metal4", "Metal5", columns, 2)
         if net in PORTS:
             top.shapes(LAYER["Metal4.label"]).insert(db.DText(net, db.DTrans(db.DVector(tx, max(ys)))))
+    core = top.dbbox()
+    for index, net in enumerate(STUB_PORTS):
+        x = core.left + 2.0 * index
+        rect("Metal4", x, core.top + 1.0, x + 1.0, core.top + 2.0)
+        top.shapes(LAYER["Metal4.label"]).insert(db.DText(net, db.DTrans(db.DVector(x + 0.5, core.top + 1.5))))
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
     box = top.dbbox()

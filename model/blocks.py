@@ -50,7 +50,7 @@ def around_core(gp, gn, outp, outn, sh="0"):
     """the other blocks as in zifamp, with the network's side of the inputs and the loaded outputs named"""
     return f"""Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
-Xfb 0 inp inn {gp} {gn} {outp} {outn} {sh} zifamp_fbnet
+Xfb vdd 0 inp inn {gp} {gn} {outp} {outn} {sh} 0 zifamp_fbnet
 Xcompload vdd 0 0 {outp} {outn} qx zifamp_comp
 CLp {outp} 0 1p
 CLn {outn} 0 1p
@@ -65,7 +65,7 @@ def open_loop_circuit(corner):
 .include {BENCHES / 'bench_supplies.inc'}
 
 {LOOP_BREAK}
-Xcore vdd 0 gpo gno outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn zifamp_core
+Xcore vdd 0 gpo gno outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn 0 zifamp_core
 {around_core("gpn", "gnn", "outp", "outn")}"""
 
 
@@ -155,7 +155,7 @@ def common_mode_loop(corner):
 .include {corner.header}
 .include {corner.netlist}
 .include {BENCHES / 'bench_supplies.inc'}
-Xcore vdd 0 gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb outpl outnl zifamp_core
+Xcore vdd 0 gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb outpl outnl 0 zifamp_core
 {around_core("gp", "gn", "outpl", "outnl")}Vdp outpl outp dc 0 ac 0.5
 Vdn outnl outn dc 0 ac 0.5
 Idp 0 outpl dc 0 ac 0
@@ -193,7 +193,7 @@ Voutn outn 0 0.6
 Vgp gp 0 {vg + 0.5e-3}
 Vgn gn 0 {vg - 0.5e-3}
 Vsh sh 0 0
-Xfb 0 inp inn gp gn outp outn sh zifamp_fbnet
+Xfb vdd 0 inp inn gp gn outp outn sh 0 zifamp_fbnet
 """
     control = f"""op
 let fb_in = i(vinp)

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KIT_MODELS = MOS_MODELS + ("cap_cmim", "rppd")
 CORE_PORTS = ("vdd", "vss", "gp", "gn", "outp", "outn", "trimp", "trimn", "vcmref", "ib_ota", "ib_cmfb",
-              "sensep", "sensen")
+              "sensep", "sensen", "g16")
 
 
 class NetlistError(Exception):

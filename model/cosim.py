@@ -26,15 +26,16 @@ Rsp mixp inp 100
 Rsn mixn inn 100
 Vclk clk 0 pulse(0 {{vdd}} 250n 1n 1n 249n 500n)
 Ven en 0 pwl(0 0 {{en_rise}} 0 {{en_rise + 1n}} {{vdd}} {{en_drop}} {{vdd}} {{en_drop + 1n}} 0 {{en_again}} 0 {{en_again + 1n}} {{vdd}})
-Xdut vdd 0 en 0 vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q zifamp_model
+Vhighgain highgain 0 0
+Xdut vdd 0 en 0 vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 zifamp_model
 CLp outp 0 1p
 CLn outn 0 1p
 
-Ain [clk en q] [dclk den dq] adc_in
+Ain [clk en q highgain] [dclk den dq dhighgain] adc_in
 .model adc_in adc_bridge in_low={{vdd / 2}} in_high={{vdd / 2}} rise_delay=100p fall_delay=100p
-Acal [dclk den dq] [dsh dcclk dhalf ddone dt5 dt4 dt3 dt2 dt1 dt0] cal_rtl
+Acal [dclk den dq dhighgain] [dsh dcclk dhalf ddone dg16 dt5 dt4 dt3 dt2 dt1 dt0] cal_rtl
 .model cal_rtl d_cosim simulation="ivlng" sim_args=["{logic}"]
-Aout [dsh dcclk dhalf ddone dt5 dt4 dt3 dt2 dt1 dt0] [sh cclk half done t5 t4 t3 t2 t1 t0] dac_out
+Aout [dsh dcclk dhalf ddone dg16 dt5 dt4 dt3 dt2 dt1 dt0] [sh cclk half done g16 t5 t4 t3 t2 t1 t0] dac_out
 .model dac_out dac_bridge out_low=0 out_high={{vdd}} t_rise=1n t_fall=1n
 
 .save v(vdd) v(xdut.gp) v(xdut.gn) v(outp) v(outn) v(en) v(q) v(sh) v(cclk) v(half) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)

@@ -39,7 +39,7 @@ def trim_deck(corner, header, directory):
 .include {ROOT / 'spice' / 'zifamp.spice'}
 .include {BENCHES / 'bench_supplies.inc'}
 .include {BENCHES / 'bench_code.inc'}
-Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q zifamp
+Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 zifamp
 CLp outp 0 1p
 CLn outn 0 1p
 """
@@ -70,7 +70,7 @@ def strobe_deck(corner, header, directory):
 .include {BENCHES / 'bench_supplies.inc'}
 Vsh shs 0 pwl(0 0 {SH_RISE} 0 {SH_RISE + 1e-9} {corner.vdd})
 Rsh shs sh 50
-Xcore vdd 0 gpo gn outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn zifamp_core
+Xcore vdd 0 gpo gn outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn 0 zifamp_core
 {around_core("gp", "gn", "outp", "outn", sh="sh")}Vplant gpo gp {VPLANT}
 """
     control = f"""save outp outn

@@ -1,7 +1,7 @@
 * zifamp behavioural model on the same pins as zifamp, for the verilog-a modules in model/zifamp.va
 * every figure comes from .param zm_* lines that the deck supplies (model/nominal.inc holds tt values)
 * en and ibias are not modelled: the model is always biased
-.subckt zifamp_model vdd vss en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q
+.subckt zifamp_model vdd vss en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16
 Nota vdd vss gp gn outp outn vcmref half t5 t4 t3 t2 t1 t0 zifamp_ota_m
 Nfb vdd vss inp inn gp gn outp outn sh zifamp_fbnet_m
 Ncomp vdd vss cclk outp outn q zifamp_comp_m

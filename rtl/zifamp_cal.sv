@@ -4,10 +4,12 @@ module zifamp_cal (
     input  logic       clk,
     input  logic       en,
     input  logic       q,
+    input  logic       highgain,
     output logic       sh,
     output logic       cclk,
     output logic       half,
     output logic       done,
+    output logic       g16,
     output logic [5:0] t
 );
 
@@ -22,6 +24,7 @@ module zifamp_cal (
     logic       half_reg;
     logic       done_reg;
     logic       cclk_arm;
+    logic       g16_reg;
     logic [5:0] code_kept;
     logic [5:0] code_next;
 
@@ -66,6 +69,15 @@ module zifamp_cal (
         end
     end
 
+    // gain 16 only after the search, so calibration always runs at gain 4; highgain is taken on a
+    // clock edge because the host drives it without regard to the clock
+    always_ff @(posedge clk or negedge en) begin
+        if (!en)
+            g16_reg <= 1'b0;
+        else
+            g16_reg <= done_reg & highgain;
+    end
+
     // comparator clock, raised mid-cycle
     always_ff @(negedge clk or negedge en) begin
         if (!en)
@@ -80,6 +92,7 @@ module zifamp_cal (
     assign cclk = en & cclk_arm & step[2];
     assign half = en & half_reg;
     assign done = en & done_reg;
+    assign g16  = en & g16_reg;
     assign t    = {6{en}} & code;
 
 endmodule

@@ -1,5 +1,5 @@
 * gain network and calibration short
-.subckt zifamp_fbnet vss inp inn gp gn outp outn sh
+.subckt zifamp_fbnet vdd vss inp inn gp gn outp outn sh g16
 
 * inputs, one 1 kohm unit
 XRIP inp gp vss rppd w=2u l=7.47u $ 1 kohm unit, 2 um wide so contact and width errors stay small

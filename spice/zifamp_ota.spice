@@ -1,6 +1,6 @@
 * two-stage miller ota, pmos input pair, cascoded nmos loads
 * device numbers in the comments are from sizing/devices.csv (tt, 27 C)
-.subckt zifamp_ota vdd vss gp gn outp outn trimp trimn cmfb ib
+.subckt zifamp_ota vdd vss gp gn outp outn trimp trimn cmfb ib g16
 
 * bias diode, 20 uA from zifamp_bias
 XMPB ib ib vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 1 uA/um at l=0.5u (IC 3 from n 1.25, K_n 80 uA/V2), vsd,sat 0.15 V simulated at tt

@@ -1,5 +1,5 @@
 * flat core in the form of a layout extraction: fingers, swapped source and drain, wiring capacitors
-.subckt zifamp_core vdd vss gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb sensep sensen
+.subckt zifamp_core vdd vss gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb sensep sensen g16
 X0 xota_x1 gp xota_tail xota_tail sg13_lv_pmos w=10u l=1.5u
 X1 xota_tail gp xota_x1 xota_tail sg13_lv_pmos w=10u l=1.5u
 X2 xota_x2 gn xota_tail xota_tail sg13_lv_pmos w=10u l=1.5u

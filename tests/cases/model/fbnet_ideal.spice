@@ -1,5 +1,5 @@
 * gain network of known resistors with a 20 ohm input short
-.subckt zifamp_fbnet vss inp inn gp gn outp outn sh
+.subckt zifamp_fbnet vdd vss inp inn gp gn outp outn sh g16
 R1 inp gp 1k
 R2 inn gn 1k
 R3 gp outp 4k
