@@ -25,7 +25,8 @@ At3 [dt3] [at3] dac_out
 At2 [dt2] [at2] dac_out
 At1 [dt1] [at1] dac_out
 At0 [dt0] [at0] dac_out
-.model dac_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+* an unknown bit leaves the bridge at vdd/2, which no check takes for a level
+.model dac_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 Xbdone done adone vdd vss sg13g2_buf_2
 Xbg16 g16 ag16 vdd vss sg13g2_buf_2

@@ -10,6 +10,8 @@ module zifamp_cal_reset_tb;
     logic [5:0] t;
     integer     unknown = 0;
     integer     samples = 0;
+    integer     decisions = 0;
+    integer     done_rises = 0;
 
     zifamp_cal dut (.clk, .en, .q, .highgain, .sh, .cclk, .half, .done, .g16, .t);
 
@@ -28,21 +30,55 @@ module zifamp_cal_reset_tb;
         end
     endtask
 
-    initial begin
-        // power-up with en low, before and after the first clock edges; q is unknown, as the latch has no reset
-        #1 sample("power-up, en low");
-        repeat (4) @(negedge clk) sample("en low");
+    // after both clock edges, once the flops have settled
+    task automatic cycles(input int count, input string phase);
+        repeat (count) begin
+            @(posedge clk) #10 sample(phase);
+            @(negedge clk) #10 sample(phase);
+        end
+    endtask
 
-        // enabled, waiting and then searching with a known comparator
+    // the comparator answers each strobe with the other level, so every decision both keeps and clears
+    always @(negedge cclk) begin
+        if (en) begin
+            q = decisions[0];
+            decisions = decisions + 1;
+        end
+    end
+
+    always @(posedge done) done_rises = done_rises + 1;
+
+    initial begin
+        // power-up with en low; q is unknown, as the latch has no reset
+        #1 sample("power-up, en low");
+        cycles(2, "en low");
+
+        // the wait and the whole search with a changing comparator, then done
         q = 1'b0;
         en = 1'b1;
-        repeat (30) @(negedge clk) sample("enabled");
+        #1 sample("en raised");
+        cycles(42, "enabled");
 
-        // en dropped mid-search: reset again
+        // gain select after done, both ways
+        highgain = 1'b1;
+        cycles(2, "highgain high");
+        highgain = 1'b0;
+        cycles(2, "highgain low");
+
+        // highgain held through a restart, dropped mid-search
+        highgain = 1'b1;
         en = 1'b0;
         #1 sample("en dropped");
-        repeat (3) @(negedge clk) sample("en low again");
+        cycles(1, "en low again");
+        en = 1'b1;
+        #1 sample("en raised again");
+        cycles(30, "restarted with highgain high");
+        en = 1'b0;
+        #1 sample("en dropped mid-search");
+        cycles(2, "en low at the end");
 
+        $display("decisions = %0d", decisions);
+        $display("done_rises = %0d", done_rises);
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", unknown);
         $finish;

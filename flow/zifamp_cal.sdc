@@ -24,9 +24,12 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -clock_fall -max 150.0 [get_ports q]
 set_input_delay {*}$outside -clock_fall -min 0.0 [get_ports q]
 
-# en is asynchronous to clk. A release that lands on either side of an edge
-# only stretches the 20-cycle wait by one cycle, because no register leaves
-# its reset value before the wait ends, so paths from en are false.
+# en is asynchronous to clk. At the first edge after its release only
+# wait_count[0] can leave its reset value (0 to 1). Every other flop loads its
+# reset value again, since wait_count[4:1] stay 0, search and done are low, and
+# cclk_arm and g16_reg load step[2] and done & highgain, both low. A release
+# close to that edge either counts it or not, which only stretches the 20-cycle
+# wait by one cycle, so paths from en are false.
 set_false_path -from [get_ports en]
 
 # Every output must settle within 25 ns of the edge that launches it, which
