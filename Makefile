@@ -28,8 +28,9 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# whole circuit at tt, then the plot of its first fixed-seed mismatch sample, which has an offset to trim
-demo: venv rtl layout
+# whole circuit at tt, then the plot of its first fixed-seed mismatch sample, which has an offset to trim.
+# signoff/zifamp.toml loads the model's osdi in every run, so the demo builds it too
+demo: venv rtl model layout
 	$(SIGNOFF) sim signoff/zifamp.toml function --corner tt --samples 2
 	$(PYTHON) doc/plot_function.py build/signoff/zifamp.sim.function/spec/function/tt_sample_1/function_tt.dat doc/function_tt.png
 

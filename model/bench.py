@@ -17,12 +17,12 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def main():
+def main(ugf_only=False):
     corner = blocks.Corner()
     header_text = corner.header.read_text()
 
     # nominal trim, strobe and comparator figures
-    nominal = spreads.run_sample(corner, header_text, "nominal")
+    nominal = blocks.AC_NOMINAL if ugf_only else spreads.run_sample(corner, header_text, "nominal")
 
     # block parameters
     params, extra = blocks.extract(corner, nominal)
@@ -42,23 +42,25 @@ def main():
     figure("fcm_mhz", params["fcm"] / 1e6)
     figure("vn_nv", params["vn"] * 1e9)
     figure("fcorner_khz", params["fcorner"] / 1e3)
-    figure("lsb_uv", params["lsb"] * 1e6)
     figure("ron_ohm", params["ron"])
+    if ugf_only:
+        compare_ugf(corner, params_path)
+        return
+    figure("lsb_uv", params["lsb"] * 1e6)
 
     # mismatch samples with fixed seeds
     samples = [spreads.run_sample(corner, spreads.mismatch_header(header_text, seed), f"sample_{seed}")
                for seed in range(1, SAMPLES + 1)]
     values = spreads.spreads(samples)
+    values["comp_noise_v"] = blocks.comparator_noise(corner)
     spreads.write_spreads(corner.dir / "spreads.json", values)
     figure("vos_pre_sigma_uv", values["vos_pre_sigma_v"] * 1e6)
+    figure("lsb_sigma_uv", values["lsb_sigma_v"] * 1e6)
     figure("comp_vos_sigma_mv", values["comp_vos_sigma_v"] * 1e3)
+    figure("comp_noise_uv", values["comp_noise_v"] * 1e6)
     figure("strobe_gain", values["strobe_gain"])
 
-    # unity-gain frequency, model against transistors
-    f_model, f_transistors, error = ugf.compare(corner, params_path)
-    figure("ugf_model_mhz", f_model / 1e6)
-    figure("ugf_transistors_mhz", f_transistors / 1e6)
-    figure("ugf_err_pct", error)
+    compare_ugf(corner, params_path)
 
     # post-calibration offset over the model population, with the logic in d_cosim
     population.main(corner.dir)
@@ -67,9 +69,16 @@ def main():
           file=sys.stderr)
 
 
+def compare_ugf(corner, params_path):
+    f_model, f_transistors, error = ugf.compare(corner, params_path)
+    figure("ugf_model_mhz", f_model / 1e6)
+    figure("ugf_transistors_mhz", f_transistors / 1e6)
+    figure("ugf_err_pct", error)
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main(ugf_only="--ugf" in sys.argv[1:])
     except MeasureError as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

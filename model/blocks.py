@@ -215,13 +215,54 @@ print fb_short
     return rin, rf, 1 / conductance
 
 
+# The StrongARM is clocked and ngspice's devices are silent in transient, so its input noise is an estimate
+# from .noise: clk high with the pair's drains held 0.3 V below vdd, as early in the integration, and the
+# input-referred density integrated from 50 kHz (slower noise stays within a calibration and acts as offset)
+# up to 1/(2 x 1 ns), the integration time of a decision
+COMP_NOISE_BAND = (50e3, 500e6)
+
+
+def comparator_noise(corner):
+    """rms input noise of the comparator for one decision, an estimate from .noise"""
+    drains = corner.vdd - 0.3
+    body = f"""
+.include {corner.header}
+.include {corner.netlist}
+Vdd vdd 0 {corner.vdd}
+Vclk clk 0 {corner.vdd}
+Vcm cm 0 0.6
+Vd vd 0 dc 0 ac 1
+Ep inp cm vd 0 0.5
+En inn cm vd 0 -0.5
+Xcomp vdd 0 clk inp inn q zifamp_comp
+Vda xcomp.da 0 {drains}
+Vdb xcomp.db 0 {drains}
+Hda sa 0 vda 1k
+Hdb sb 0 vdb 1k
+.options klu=0
+"""
+    control = f"""op
+noise v(sa, sb) vd dec 20 {COMP_NOISE_BAND[0]:g} {COMP_NOISE_BAND[1]:g}
+setplot noise2
+let comp_noise = inoise_total
+print comp_noise
+"""
+    deck = write_deck(corner.dir, "blocks_comp_noise.sp", "model blocks: comparator input noise, .noise estimate",
+                      body, control)
+    return one(run_deck(deck), "comp_noise")
+
+
 def drain_capacitance(values, device, net):
     # psp reports its capacitances by the conducting drain and source, whatever the netlist's order, and the
     # stage-1 and output nets are always on the drain side
     return values["cjd"] + values["cgdol"] if net in device.channel() else 0.0
 
 
-def extract(corner, nominal):
+# the unity-gain deck runs at code 0 without an offset, where the trim and comparator figures do not enter
+AC_NOMINAL = dict(vos=0.0, lsb=0.5e-3, steps=[1, 2, 4, 8, 16], stephalf=0.5, comp_vos=0.0)
+
+
+def extract(corner, nominal=AC_NOMINAL):
     """model parameters from block simulations at the corner; nominal holds the trim and comparator figures"""
     flat = core_netlist.flatten(corner.cells)
     topology = core_netlist.find_topology(flat)
@@ -262,7 +303,10 @@ def extract(corner, nominal):
 
         # comparator input gates load both outputs
         comp_gate = "inp" if out == "outp" else "inn"
-        cout = sum(drain_capacitance(v(d), d, out) for d in topology.out_devices[side])
+        # stage 2's gate-drain overlap is already in cc
+        stage2 = {id(d) for d in topology.stage2[side]}
+        cout = sum(drain_capacitance(v(d), d, out) - (v(d)["cgdol"] if id(d) in stage2 else 0.0)
+                   for d in topology.out_devices[side])
         cout += sum(v(d, "xcompload")["cgg"] + v(d, "xcompload")["cgsol"] + v(d, "xcompload")["cgdol"]
                     for d in comparator if d.gate == comp_gate)
         cout += core_netlist.wiring_capacitance(flat, out, exclude=(x,))

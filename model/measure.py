@@ -10,6 +10,10 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    r"could not find|is not available|unknown (subckt|model|parameter)", re.IGNORECASE)
 
 
+# offset planted at the ota input for the strobe gain, the same in the transistor and model decks
+STROBE_PLANT = 0.5e-3
+
+
 class MeasureError(Exception):
     pass
 

@@ -1,4 +1,6 @@
-* model figures at tt, 27 C, 1.2 V from the transistor benches (sizing comments of spice/zifamp_ota.spice)
+* round figures for the logic bench, near the sizing estimates in spice/zifamp_ota.spice. They are no
+* corner of the transistors: the model bench writes each corner's figures from block simulations, and
+* r1, c1 and ron differ most
 .param zm_gm1 = 1.66m
 .param zm_cdg1 = 0.99p
 .param zm_r1 = 1.5meg

@@ -3,10 +3,9 @@ import re
 from pathlib import Path
 
 from blocks import BENCHES, ROOT, around_core, write_deck
-from measure import MeasureError, one, run_deck, sigma_upper, strobe_gain, trim_steps
+from measure import STROBE_PLANT, MeasureError, one, run_deck, sigma_upper, strobe_gain, trim_steps
 
 TRIM_CASES = ((0, 0), (1, 0), (2, 0), (4, 0), (8, 0), (16, 0), (31, 0), (-31, 0), (0, 1))
-VPLANT = 0.5e-3
 SH_RISE = 200e-9
 STROBE_DELAY = 750e-9
 RAMP_END = 7.5e-3
@@ -71,13 +70,13 @@ def strobe_deck(corner, header, directory):
 Vsh shs 0 pwl(0 0 {SH_RISE} 0 {SH_RISE + 1e-9} {corner.vdd})
 Rsh shs sh 50
 Xcore vdd 0 gpo gn outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn 0 zifamp_core
-{around_core("gp", "gn", "outp", "outn", sh="sh")}Vplant gpo gp {VPLANT}
+{around_core("gp", "gn", "outp", "outn", sh="sh")}Vplant gpo gp {STROBE_PLANT}
 """
     control = f"""save outp outn
 tran 2n {strobe + 50e-9}
 let vdiff = v(outn) - v(outp)
 meas tran strobe_plus find vdiff at={strobe}
-alter vplant dc = {-VPLANT}
+alter vplant dc = {-STROBE_PLANT}
 tran 2n {strobe + 50e-9}
 let vdiff = v(outn) - v(outp)
 meas tran strobe_minus find vdiff at={strobe}
@@ -135,7 +134,7 @@ def run_sample(corner, header_text, name):
     header.write_text(header_text)
     result = trim_figures(run_deck(trim_deck(corner, header, directory)))
     figures = run_deck(strobe_deck(corner, header, directory))
-    result["strobe_gain"] = strobe_gain(one(figures, "strobe_plus"), one(figures, "strobe_minus"), VPLANT)
+    result["strobe_gain"] = strobe_gain(one(figures, "strobe_plus"), one(figures, "strobe_minus"), STROBE_PLANT)
     comp_vos = one(run_deck(comparator_deck(corner, header, directory)), "comp_vos")
     if abs(comp_vos) > RAMP_END * 0.9:
         raise MeasureError(f"{name}: comparator offset {comp_vos:.2e} V is at the end of the ramp")
@@ -150,6 +149,7 @@ def spreads(samples):
     return {
         "vos_pre_sigma_v": sigma_upper([s["vos"] for s in samples]),
         "comp_vos_sigma_v": sigma_upper([s["comp_vos"] for s in samples]),
+        "lsb_sigma_v": sigma_upper([s["lsb"] for s in samples]),
         "step_sigma_lsb": [sigma_upper([s["steps"][bit] for s in samples]) for bit in range(5)],
         "stephalf_sigma_lsb": sigma_upper([s["stephalf"] for s in samples]),
         "strobe_gain": sum(s["strobe_gain"] for s in samples) / len(samples),

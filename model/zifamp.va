@@ -118,7 +118,7 @@ endmodule
 module zifamp_comp_va(vdd, vss, clk, inp, inn, q);
     inout vdd, vss, clk, inp, inn, q;
     electrical vdd, vss, clk, inp, inn, q;
-    electrical state;
+    electrical held, state;
 
     parameter real vos = 0;
     parameter real tau = 1e-9 from (0:inf);
@@ -127,10 +127,13 @@ module zifamp_comp_va(vdd, vss, clk, inp, inn, q);
 
     real decision, on;
 
-    // q follows the decision while clk is high and holds it while clk is low, as the latch does
+    // The input is held from the rising clock edge, where the StrongARM latches, and q takes the decision on
+    // the held input while clk is high and keeps it while clk is low. Without the hold q would follow the
+    // input for the whole high phase.
     analog begin
-        decision = V(vdd, vss) * `LEVEL(V(inp, inn), vos, vres);
         on = `LEVEL(V(clk, vss), V(vdd, vss) / 2, vsmooth);
+        I(held, vss) <+ 1e-6 * (tau * ddt(V(held, vss)) - (1 - on + 1e-9) * (V(inp, inn) - V(held, vss)));
+        decision = V(vdd, vss) * `LEVEL(V(held, vss), vos, vres);
         I(state, vss) <+ 1e-6 * (tau * ddt(V(state, vss)) - (on + 1e-9) * (decision - V(state, vss)));
         V(q, vss) <+ V(state, vss);
     end

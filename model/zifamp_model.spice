@@ -1,10 +1,20 @@
 * zifamp behavioural model on the same pins as zifamp, for the verilog-a modules in model/zifamp.va
-* every figure comes from .param zm_* lines that the deck supplies (model/nominal.inc holds tt values)
+* every figure comes from .param zm_* lines that the deck supplies: the model bench writes them from block
+* simulations at each corner, and model/nominal.inc holds round values for the logic bench
 * en and ibias are not modelled: the model is always biased
+
+* input noise of the ota and of the comparator, as voltages that a deck may drive (seeded pwl in the
+* population); left undriven they read 0 V
+.global zm_ota_noise zm_comp_noise
+
 .subckt zifamp_model vdd vss en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16
-Nota vdd vss gp gn outp outn vcmref half t5 t4 t3 t2 t1 t0 zifamp_ota_m
+Eota_noise gpa gp zm_ota_noise 0 1
+Nota vdd vss gpa gn outp outn vcmref half t5 t4 t3 t2 t1 t0 zifamp_ota_m
 Nfb vdd vss inp inn gp gn outp outn sh zifamp_fbnet_m
-Ncomp vdd vss cclk outp outn q zifamp_comp_m
+Ecomp_noise outpc outp zm_comp_noise 0 1
+Ncomp vdd vss cclk outpc outn q zifamp_comp_m
+Rota_noise zm_ota_noise 0 1g noisy=0
+Rcomp_noise zm_comp_noise 0 1g noisy=0
 .ends zifamp_model
 
 .model zifamp_ota_m zifamp_ota_va gm1={zm_gm1} cdg1={zm_cdg1} r1={zm_r1} c1={zm_c1} gx={zm_gx} vx={zm_vx}

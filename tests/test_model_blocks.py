@@ -134,13 +134,14 @@ def test_stage1_resistance():
 
 
 def test_spreads_json_keys():
-    samples = [dict(vos=v * 1e-4, comp_vos=v * 1e-3, steps=[1 + v / 100] * 5, stephalf=0.5 + v / 100,
-                    strobe_gain=180 + v) for v in (-1.0, 1.0) * 6]
+    samples = [dict(vos=v * 1e-4, comp_vos=v * 1e-3, lsb=0.45e-3 + v * 1e-5, steps=[1 + v / 100] * 5,
+                    stephalf=0.5 + v / 100, strobe_gain=180 + v) for v in (-1.0, 1.0) * 6]
     values = spreads.spreads(samples)
     bound = math.sqrt(12 / 11) * math.sqrt(11 / CHI2_11)
     assert values["samples"] == 12
     assert values["vos_pre_sigma_v"] == pytest.approx(1e-4 * bound, rel=1e-3)
     assert values["comp_vos_sigma_v"] == pytest.approx(1e-3 * bound, rel=1e-3)
+    assert values["lsb_sigma_v"] == pytest.approx(1e-5 * bound, rel=1e-3)
     assert values["step_sigma_lsb"] == pytest.approx([0.01 * bound] * 5, rel=1e-3)
     assert values["strobe_gain"] == pytest.approx(180)
     assert values["strobe_gain_sigma"] == pytest.approx(bound, rel=1e-3)

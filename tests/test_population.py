@@ -89,3 +89,57 @@ def test_model_parameters_need_zm_lines(tmp_path):
     with pytest.raises(ValueError):
         cosim.read_params(empty)
     assert cosim.read_params(ROOT / "model/nominal.inc")["zm_cc"] == "4.06p"
+
+
+def test_ota_noise_has_the_density_of_its_fit():
+    import numpy as np
+    rng = np.random.default_rng(7)
+    step, vn = 50e-9, 6e-9
+    # white part alone, a long record: straight lines between samples of vn / sqrt(2 step)
+    times, values = population.ota_noise(rng, vn, 0, step=step, start=step * 2, end=step * 200000)
+    inside = values[2:-1]
+    assert inside.std() == pytest.approx(vn / np.sqrt(2 * step), rel=0.02)
+    assert values[0] == values[-1] == 0
+    assert np.all(np.diff(times) > 0)
+
+
+def test_ota_noise_flicker_raises_the_slow_part_and_the_seed_fixes_it():
+    import numpy as np
+    quiet = population.ota_noise(np.random.default_rng(3), 6e-9, 0)[1]
+    flicker = population.ota_noise(np.random.default_rng(3), 6e-9, 1e6)[1]
+    again = population.ota_noise(np.random.default_rng(3), 6e-9, 1e6)[1]
+    assert (flicker == again).all()
+    assert abs(flicker.mean()) > abs(quiet.mean())
+    assert flicker.std() > 1.2 * quiet.std()
+    with pytest.raises(ValueError):
+        population.ota_noise(np.random.default_rng(3), -1e-9, 0)
+
+
+def test_decision_noise_changes_at_each_rising_edge_of_the_search():
+    import numpy as np
+    times, values = population.decision_noise(np.random.default_rng(5), 100e-6)
+    held = values[(times > population.NOISE_START) & (times < population.NOISE_END)]
+    assert len(set(np.round(held, 12))) >= 18
+    assert values[(times < population.NOISE_START)].max() == 0
+    assert values[-1] == 0
+    with pytest.raises(ValueError):
+        population.decision_noise(np.random.default_rng(5), -1)
+
+
+def test_draws_take_the_lsb_from_its_spread():
+    spreads = population.read_spreads(CASES / "spreads.json")
+    params = cosim.read_params(ROOT / "model/nominal.inc")
+    draws = population.draw(spreads, params, 4000, [2026, 2])
+    assert draws["lsb"].mean() == pytest.approx(0.5e-3, rel=0.002)
+    assert draws["lsb"].std() == pytest.approx(10e-6, rel=0.05)
+
+
+def test_spreads_without_comparator_noise_fail():
+    with pytest.raises(ValueError):
+        population.read_spreads(CASES / "spreads_no_noise.json")
+
+
+def test_pwl_lines_hold_every_point():
+    text = population.pwl("Vx", "nx", [0, 1e-6, 2e-6], [0, 1e-5, 0])
+    assert text.startswith("Vx nx 0 pwl(")
+    assert "1e-06 1e-05" in text and text.endswith("+ )")
