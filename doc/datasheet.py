@@ -54,6 +54,13 @@ SOURCES = {
     "comp_correct": SCHEMATIC,
     "dac_dnl": SCHEMATIC,
     "dac_half": SCHEMATIC,
+    "function_g16": CORE,
+    "pm_diff_g16": CORE,
+    "pm_cmfb_g16": CORE,
+    "noise_1mhz_g16": CORE,
+    "offset_stage": CORE,
+    "gain_step": CORE,
+    "hd3_g16": CORE,
     "model_ugf": MODEL,
     "model_ugf_alone": MODEL,
     "model_offset": MODEL,
@@ -62,6 +69,17 @@ SOURCES = {
     "logic_reset": RTL,
     "flow_slack": ROUTED,
     "flow_violations": ROUTED,
+}
+
+# gain-16 rows, beside the gain-4 row of the same figure where there is one
+GAIN16_TWINS = {
+    "function_g16": "function",
+    "pm_diff_g16": "pm_diff",
+    "pm_cmfb_g16": "pm_cmfb",
+    "noise_1mhz_g16": "noise_1mhz",
+    "hd3_g16": "hd3",
+    "offset_stage": None,
+    "gain_step": None,
 }
 
 SOURCE_WORDS = {
@@ -255,6 +273,19 @@ def find_curve(sources, bench, folder, name, columns, min_rows=2):
     raise DataError(f"curve {name} of {bench} at {folder} missing (looked for {searched})")
 
 
+def find_optional_curves(sources, bench, name, columns, min_rows=2):
+    """the curve at each corner where a source has it, and the corners where none has"""
+    found, missing = {}, []
+    for corner in CORNERS:
+        try:
+            found[corner] = find_curve(sources, bench, corner, name, columns, min_rows)[0]
+        except DataError as error:
+            if "missing" not in str(error):
+                raise
+            missing.append(corner)
+    return found, missing
+
+
 def read_population(path, min_draws=MIN_DRAWS):
     path = Path(path)
     with path.open(newline="") as handle:
@@ -289,6 +320,74 @@ def find_population(spec_dir, min_draws=MIN_DRAWS):
         else:
             missing.append(corner)
     return found, missing
+
+
+@dataclass
+class Facts:
+    done_us: float
+    ron_ohm: float
+    rin_ohm: float
+    core_um: tuple
+    flow_where: str
+
+
+def done_time(spec_dir):
+    """time of done after en in the logic bench's zero-offset case"""
+    for path in sorted((spec_dir / "logic").glob("**/command.log")):
+        for line in path.read_text().splitlines():
+            if line.startswith("check zero done time: pass (done "):
+                return float(line.split()[6])
+    raise DataError(f"no passing done time of the logic bench's zero case under {spec_dir / 'logic'}")
+
+
+def model_param(spec_dir, name):
+    path = spec_dir / "model" / "tt" / "model_params.inc"
+    if not path.is_file():
+        raise DataError(f"{path}: missing")
+    for line in path.read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 3 and words[0] == ".param" and words[1] == f"zm_{name}":
+            try:
+                return float(words[2])
+            except ValueError:
+                raise DataError(f"{path}: zm_{name} {words[2]!r} is not a number") from None
+    raise DataError(f"{path}: no zm_{name}")
+
+
+def core_size(gds):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise DataError(f"{gds}: missing")
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
+
+
+def flow_corner(spec_dir):
+    """the kit corner and check of the routed logic's worst slack, from the flow's summary"""
+    paths = sorted((spec_dir / "flow").glob("**/summary.txt"))
+    if not paths:
+        raise DataError(f"no flow summary under {spec_dir / 'flow'}")
+    slacks = {}
+    for line in paths[0].read_text().splitlines():
+        words = line.replace(",", "").split()
+        if len(words) == 10 and words[1] == "corner:" and words[2:4] == ["setup", "slack"]:
+            try:
+                slacks[f"{words[0]} corner, setup"] = float(words[4])
+                slacks[f"{words[0]} corner, hold"] = float(words[8])
+            except ValueError:
+                raise DataError(f"{paths[0]}: garbled line {line!r}") from None
+    if len(slacks) != 4:
+        raise DataError(f"{paths[0]}: expected the slow and fast corners' setup and hold slack")
+    return min(slacks, key=slacks.get)
+
+
+def run_facts(spec_dir, gds):
+    return Facts(done_time(spec_dir), model_param(spec_dir, "ron"), model_param(spec_dir, "rin"), core_size(gds),
+                 flow_corner(spec_dir))
 
 
 def trim_code(table):
@@ -411,22 +510,51 @@ def limit_text(spec):
     return f"{text} (stretch)" if spec.stretch else text
 
 
-def characteristics_table(specs, results):
+def row_cells(spec, summary, flow_where=""):
+    if summary is None:
+        return [NOT_IN_RUN, NOT_IN_RUN, NOT_IN_RUN, spec.unit, ""]
+    # the flow times the logic at the kit's own corners, so tt names no corner of it
+    if source_of(spec) == ROUTED:
+        where = flow_where if spec.name == "flow_slack" else ""
+        return [number(summary.least), "", number(summary.greatest), spec.unit, where]
+    typical = number(summary.typical) if summary.typical is not None else "no tt run"
+    if summary.typical is not None and summary.typical_where != "tt":
+        typical += f" ({summary.typical_where})"
+    return [number(summary.least), typical, number(summary.greatest), spec.unit, summary.worst_where]
+
+
+def characteristics_table(specs, results, flow_where=""):
     lines = [
         "| Parameter | Limit | Min | Typ (tt) | Max | Unit | Worst at | Source |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for spec in specs:
+        if spec.name in GAIN16_TWINS:
+            continue
         about = spec.about.replace("|", "\\|")
-        summary = results[spec.name]
-        if summary is None:
-            cells = [NOT_IN_RUN, NOT_IN_RUN, NOT_IN_RUN, spec.unit, ""]
-        else:
-            typical = number(summary.typical) if summary.typical is not None else "no tt run"
-            if summary.typical is not None and summary.typical_where != "tt":
-                typical += f" ({summary.typical_where})"
-            cells = [number(summary.least), typical, number(summary.greatest), spec.unit, summary.worst_where]
+        cells = row_cells(spec, results[spec.name], flow_where)
         lines.append(f"| {about} | {limit_text(spec)} | " + " | ".join(cells) + f" | {source_of(spec)} |")
+    return lines
+
+
+def gain16_table(specs, results):
+    """rows at gain 16 beside the typical value of the same figure at gain 4; empty when the run has none"""
+    by_name = {spec.name: spec for spec in specs}
+    rows = [spec for spec in specs if spec.name in GAIN16_TWINS and results.get(spec.name) is not None]
+    if not rows:
+        return []
+    lines = [
+        "| Parameter | Limit | Typ (tt) at gain 4 | Min | Typ (tt) | Max | Unit | Worst at | Source |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for spec in rows:
+        twin = GAIN16_TWINS[spec.name]
+        gain4 = ""
+        if twin in by_name and results.get(twin) is not None and results[twin].typical is not None:
+            gain4 = number(results[twin].typical)
+        about = spec.about.replace("|", "\\|")
+        cells = row_cells(spec, results[spec.name])
+        lines.append(f"| {about} | {limit_text(spec)} | {gain4} | " + " | ".join(cells) + f" | {source_of(spec)} |")
     return lines
 
 
@@ -450,7 +578,7 @@ def caption(text, labels, source=CORE):
     return f"{text} Simulated on {SOURCE_WORDS[source]}, {' and '.join(sorted(set(labels)))}."
 
 
-def write_doc(path, label, sims_label, specs, results, figures, population_note):
+def write_doc(path, label, sims_label, specs, results, figures, notes, facts):
     generated = f"This file is generated by doc/datasheet.py from the {label}"
     if sims_label:
         generated += f", with the curves that run does not record taken from the {sims_label}"
@@ -490,14 +618,17 @@ def write_doc(path, label, sims_label, specs, results, figures, population_note)
         "| t5 | input | trim sign, high sends the magnitude to trimn |",
         "| t4..t0 | input | trim magnitude |",
         "| q | output | comparator decision, high when outp > outn |",
+        "| g16 | input | gain 16 while high, gain 4 while low |",
         "",
         "| zifamp_cal pin | Direction | Function |",
         "|---|---|---|",
         "| clk | input | calibration clock |",
         "| en | input | starts calibration on its rising edge. Low resets the logic and clears every output |",
         "| q | input | comparator decision |",
+        "| highgain | input | selects gain 16 once calibration is done |",
         "| sh, cclk, half, t[5:0] | output | to the pins of the same names on zifamp |",
         "| done | output | high once calibration has finished, until en falls |",
+        "| g16 | output | to g16 on zifamp. Loaded with done and highgain at each rising clk edge, low while en is low |",
         "",
         "## Operating conditions",
         "",
@@ -531,12 +662,19 @@ def write_doc(path, label, sims_label, specs, results, figures, population_note)
         "Each decision takes 3 cycles. In the first the trial code is applied with sh low, so the loop is closed and",
         "the output settles to the residual of the trial. Then sh is high for 1.5 cycles, which shorts the OTA",
         "inputs and opens the differential loop, cclk rises at the falling clock edge of the third cycle and q is",
-        "sampled at the next rising edge. done rises about 19.3 us after en. The time from en until done and both",
-        "outputs settled within 1 % is the row of the electrical characteristics below.",
+        f"sampled at the next rising edge. done rises {facts.done_us:.2f} us after en (logic bench). The time from en",
+        "until done and both outputs settled within 1 % is the row of the electrical characteristics below.",
         "",
         "The mixer must be quiet (LO off) until done is high. During a decision the input short (Ssh) rejects a",
-        "differential input at the mixer port only by Ron/2(Rin + 100 ohm), which is 0.023 with Ron of 50 ohm.",
-        "A signal at the port is therefore taken for offset and sets a wrong code.",
+        "differential input at the mixer port only by Ron/2(Rin + 100 ohm), which is "
+        f"{facts.ron_ohm / (2 * (facts.rin_ohm + 100)):.4f} with Ron of {facts.ron_ohm:.1f} ohm",
+        "and Rin of {:.0f} ohm at tt (model bench). A signal at the port is therefore taken for offset and sets a".format(
+            facts.rin_ohm),
+        "wrong code.",
+        "",
+        "Calibration always runs at gain 4. The logic passes highgain on to g16 only while done is high, so g16",
+        "follows highgain within one clock cycle after done and falls with en. The code holds when the gain",
+        "changes.",
         "",
         "## Electrical characteristics",
         "",
@@ -546,19 +684,29 @@ def write_doc(path, label, sims_label, specs, results, figures, population_note)
         "limit. The source",
         "column says what was simulated. Extracted core means the OTA and CMFB core from its extracted layout",
         "(capacitance only) with the other blocks as schematics, which signoff reports as schematic. Schematic",
-        "means a bench that holds no core. Rows marked not in this run had no bench in that run.",
+        "means a bench that holds no core. Rows marked not in this run had no bench in that run. The routed",
+        "logic is timed at the kit's own slow and fast corners, not at tt, so its Typ is left empty and Worst at",
+        "names the corner and check of the least slack.",
         "",
     ]
-    lines += characteristics_table(specs, results)
+    lines += characteristics_table(specs, results, facts.flow_where)
+    lines += ["", "### Gain 16", ""]
+    gain16 = gain16_table(specs, results)
+    if gain16:
+        lines += ["The rows below are taken with g16 high, beside the typical value of the same figure at gain 4.", ""]
+        lines += gain16
+    else:
+        lines += [f"The {label} has no gain-16 rows, so the gain-16 column is not given."]
     lines += ["", "## Typical performance curves", ""]
     for index, (name, title, text) in enumerate(figures, start=1):
         lines += [f"![{title}](datasheet/{name})", "", f"*Figure {index}. {text}*", ""]
-    if population_note:
-        lines += [population_note, ""]
+    for note in notes:
+        lines += [note, ""]
     lines += [
         "## Layout",
         "",
-        "The OTA and the CMFB are drawn as one cell, zifamp_core, of 233.3 x 174.6 um from the kit's device cells,",
+        f"The OTA and the CMFB are drawn as one cell, zifamp_core, of {facts.core_um[0]:.1f} x {facts.core_um[1]:.1f} um "
+        "from the kit's device cells,",
         "with a common-centroid input pair and guard rings. The other blocks are not drawn yet and are simulated",
         "from their schematics with estimated wire loads.",
         "",
@@ -587,6 +735,11 @@ def build(args):
     rejection = find_curve(sources, "rejection", "tt_sample_*", "rejection_ac.dat",
                            ["frequency", "cmrr_db", "psrr_db"], 20)
     population, missing = find_population(spec_dir, args.min_draws)
+    openloop16, openloop16_missing = find_optional_curves(sources, "openloop", "openloop_ac_g16.dat",
+                                                          ["frequency", "adb", "phase_deg"], 20)
+    noise16, noise16_missing = find_optional_curves(sources, "noise", "noise_input_g16.dat",
+                                                    ["frequency", "inoise_spectrum"], 20)
+    facts = run_facts(spec_dir, Path(args.build) / "gds" / "zifamp_core.gds")
 
     plots = Path(args.plots)
     plots.mkdir(parents=True, exist_ok=True)
@@ -599,6 +752,24 @@ def build(args):
     figures.append(("noise.png", "input-referred noise", caption(
         "Input-referred differential noise in closed loop at code 0, gain resistors included, referred to "
         "the mixer's EMF with its 100 ohm noiseless (noise testbench).", [curve.label for curve in noise.values()])))
+    notes = []
+    for curves, missing16, name, title, text in (
+            (openloop16, openloop16_missing, "openloop_g16.png", "open-loop gain and phase at gain 16",
+             "Open-loop gain and phase with g16 high, loaded by the gain-16 network and 1 pF a side (openloop "
+             "testbench)."),
+            (noise16, noise16_missing, "noise_g16.png", "input-referred noise at gain 16",
+             "Input-referred differential noise in closed loop at gain 16 and code 0, gain resistors included "
+             "(noise testbench).")):
+        path = plots / name
+        if curves:
+            (plot_openloop if "openloop" in name else plot_noise)(curves, path)
+            figures.append((name, title, caption(text, [curve.label for curve in curves.values()])))
+        elif path.exists():
+            path.unlink()
+        if missing16:
+            notes.append(f"The {args.label} has no {title} at {', '.join(missing16)}"
+                         + (", so that figure shows the other corners only." if curves else
+                            ", so that figure is not drawn."))
     plot_calibration(calibration, plots / "calibration.png")
     figures.append(("calibration.png", "calibration transient", caption(
         "Power-up calibration at tt on fixed-seed mismatch sample 1, with en rising at 1 us and a quiet "
@@ -619,7 +790,6 @@ def build(args):
         [curve.label for curve in rejection])))
 
     population_plot = plots / "population.png"
-    note = ""
     if population:
         offset_limit = next((spec.high for spec in specs if spec.name == "model_offset"), None)
         plot_population(population, population_plot, offset_limit)
@@ -629,15 +799,16 @@ def build(args):
     elif population_plot.exists():
         population_plot.unlink()
     if missing and population:
-        note = (f"The model's population is missing at {', '.join(missing)} in the {args.label}, so the histogram "
-                "of the offset after calibration shows the other corners only.")
+        notes.append(f"The model's population is missing at {', '.join(missing)} in the {args.label}, so the "
+                     "histogram of the offset after calibration shows the other corners only.")
     elif missing:
-        note = (f"The model's population is not in the {args.label}, so the histogram of the offset after "
-                "calibration over the population is not drawn.")
+        notes.append(f"The model's population is not in the {args.label}, so the histogram of the offset after "
+                     "calibration over the population is not drawn.")
 
-    curves = [*openloop.values(), *noise.values(), calibration, hd3, *rejection]
+    curves = [*openloop.values(), *noise.values(), *openloop16.values(), *noise16.values(), calibration, hd3,
+              *rejection]
     sims_label = args.sims_label if any(curve.label != args.label for curve in curves) else ""
-    write_doc(args.out, args.label, sims_label, specs, results, figures, note)
+    write_doc(args.out, args.label, sims_label, specs, results, figures, notes, facts)
     return missing
 
 

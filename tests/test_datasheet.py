@@ -157,19 +157,42 @@ def test_garbled_curve_fails(tmp_path):
                              ["frequency", "inoise_spectrum"])
 
 
-def make_build(root, population=True):
+def write_gds(path, width_um, height_um):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("zifamp_core")
+    cell.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, width_um, height_um))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
+def make_build(root, population=True, gain16=()):
     spec_dir = root / "signoff" / "zifamp" / "spec"
     spec_dir.mkdir(parents=True)
     shutil.copy(CASES / "values.csv", spec_dir / "values.csv")
+    for source, target in (("logic_command.log", "logic/tt/command.log"),
+                           ("model_params.inc", "model/tt/model_params.inc"),
+                           ("flow_summary.txt", "flow/tt/flow/summary.txt")):
+        (spec_dir / target).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / source, spec_dir / target)
+    write_gds(root / "gds" / "zifamp_core.gds", 233.31, 176.61)
+    for corner in gain16:
+        for bench, name in (("openloop", "openloop_ac"), ("noise", "noise_input")):
+            target = spec_dir / bench / corner / f"{name}_g16.dat"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(CASES / f"{name}.dat", target)
     for bench, folder, name in CURVES:
         for corner in datasheet.CORNERS:
             target = spec_dir / bench / folder.format(corner=corner) / name
             target.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy(CASES / name, target)
+            if not target.exists():
+                shutil.copy(CASES / name, target)
     if population:
         for corner in datasheet.CORNERS:
             target = spec_dir / "model" / corner / "population.csv"
-            target.parent.mkdir(parents=True)
+            target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(CASES / "population.csv", target)
     return spec_dir
 
@@ -227,3 +250,105 @@ def test_missing_population_fails_unless_allowed(tmp_path):
     text = out.read_text()
     assert "not drawn" in text
     assert "population.png" not in text
+
+
+def test_whole_datasheet_takes_its_facts_from_the_run(tmp_path):
+    make_build(tmp_path / "build")
+    status, out = run_main(tmp_path / "build", tmp_path)
+    assert status == 0
+    text = out.read_text()
+    assert "done rises 19.25 us after en" in text
+    assert "which is 0.0062 with Ron of 13.8 ohm" in text
+    assert "zifamp_core, of 233.3 x 176.6 um" in text
+    assert "19.3 us" not in text and "50 ohm" not in text
+    assert "| highgain | input |" in text and "| g16 | input |" in text and "| g16 | output |" in text
+
+
+def test_whole_datasheet_says_plainly_that_gain16_is_missing(tmp_path):
+    make_build(tmp_path / "build")
+    status, out = run_main(tmp_path / "build", tmp_path)
+    text = out.read_text()
+    assert status == 0
+    assert "has no gain-16 rows, so the gain-16 column is not given" in text
+    assert "has no open-loop gain and phase at gain 16 at tt, ss_cold, ss_hot, ff_cold, so that figure is not drawn" in text
+    assert "has no input-referred noise at gain 16 at tt, ss_cold, ss_hot, ff_cold" in text
+    assert "noise_g16.png" not in text
+
+
+def test_whole_datasheet_draws_the_gain16_curves(tmp_path):
+    make_build(tmp_path / "build", gain16=datasheet.CORNERS)
+    status, out = run_main(tmp_path / "build", tmp_path)
+    text = out.read_text()
+    assert status == 0
+    assert "(datasheet/noise_g16.png)" in text and "(datasheet/openloop_g16.png)" in text
+    assert "at gain 16 at" not in text
+
+
+def test_whole_datasheet_names_gain16_corners_missing(tmp_path):
+    make_build(tmp_path / "build", gain16=("tt", "ss_hot"))
+    status, out = run_main(tmp_path / "build", tmp_path)
+    text = out.read_text()
+    assert status == 0
+    assert "has no input-referred noise at gain 16 at ss_cold, ff_cold, so that figure shows the other corners" in text
+
+
+def test_whole_datasheet_without_run_facts_fails(tmp_path):
+    for missing in ("logic/tt/command.log", "model/tt/model_params.inc", "flow/tt/flow/summary.txt"):
+        root = tmp_path / missing.split("/")[0]
+        spec_dir = make_build(root / "build")
+        (spec_dir / missing).unlink()
+        status, _ = run_main(root / "build", root)
+        assert status == 1
+    root = tmp_path / "gds"
+    make_build(root / "build")
+    (root / "build" / "gds" / "zifamp_core.gds").unlink()
+    assert run_main(root / "build", root)[0] == 1
+
+
+def test_flow_corner_names_the_least_slack_either_way(tmp_path):
+    for name, expected in (("flow_summary.txt", "fast corner, hold"), ("flow_summary_slow.txt", "slow corner, setup")):
+        target = tmp_path / name / "flow" / "tt" / "summary.txt"
+        target.parent.mkdir(parents=True)
+        shutil.copy(CASES / name, target)
+        assert datasheet.flow_corner(tmp_path / name) == expected
+    garbled = tmp_path / "garbled" / "flow" / "tt" / "summary.txt"
+    garbled.parent.mkdir(parents=True)
+    shutil.copy(CASES / "flow_summary_garbled.txt", garbled)
+    with pytest.raises(datasheet.DataError):
+        datasheet.flow_corner(tmp_path / "garbled")
+
+
+def test_done_time_known_answer_and_missing(tmp_path):
+    target = tmp_path / "logic" / "tt" / "command.log"
+    target.parent.mkdir(parents=True)
+    shutil.copy(CASES / "logic_command.log", target)
+    assert datasheet.done_time(tmp_path) == pytest.approx(19.252)
+    target.write_text("check zero done time: FAIL (done 22.000 us after en, expected 19.0 to 19.6)\n")
+    with pytest.raises(datasheet.DataError):
+        datasheet.done_time(tmp_path)
+
+
+def test_routed_logic_has_no_typical_and_names_its_corner(specs):
+    results = results_for(specs, [datasheet.Value("flow_slack", "tt", 0.134, "ns", "schematic")])
+    lines = datasheet.characteristics_table(specs, results, "fast corner, hold")
+    slack = next(line for line in lines if line.startswith("| Worst setup and hold slack"))
+    assert "| 0.134 |  | 0.134 | ns | fast corner, hold | routed logic |" in slack
+
+
+def test_gain16_table_beside_gain4():
+    specs = [
+        datasheet.Spec("function", "function.gain_vv", "Gain at every corner", "V/V", 3.88, 4.12, False),
+        datasheet.Spec("function_g16", "highgain.gain_vv", "Gain 16 at every corner", "V/V", 15.52, 16.48, False),
+        datasheet.Spec("offset_stage", "calibrate.vos_stage_uv", "Whole-stage offset", "uV", None, 1000, False),
+        datasheet.Spec("pm_diff_g16", "stability.pm_dm_deg", "Phase margin at gain 16", "deg", 55, None, False),
+    ]
+    results = datasheet.summaries(specs, datasheet.read_values(CASES / "values_g16.csv")[:5])
+    lines = datasheet.gain16_table(specs, results)
+    gain = next(line for line in lines if line.startswith("| Gain 16 at every corner"))
+    assert "| 15.52 to 16.48 | 3.97 | 15.6 | 15.8 | 15.8 | V/V | ss_hot |" in gain
+    offset = next(line for line in lines if line.startswith("| Whole-stage offset"))
+    assert "| at most 1000 |  | 310 | 310 (tt sample 1) | 310 |" in offset
+    assert not any(line.startswith("| Phase margin at gain 16") for line in lines)
+    main = datasheet.characteristics_table(specs, results)
+    assert not any("Gain 16" in line for line in main)
+    assert datasheet.gain16_table(specs, datasheet.summaries(specs, [])) == []
