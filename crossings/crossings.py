@@ -8,6 +8,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+from provenance import DirtyTree, clean_commit  # noqa: E402
 CONFIG = "crossings/zifamp_crossings.toml"
 CORNER_NAMES = ("ss_cold_lowcm", "ff_hot_low", "ss_hot_bcs", "ff_cold_wcs")
 BENCHES = (("core", "openloop"), ("core", "stability"), ("bias and core", "startup"),
@@ -76,6 +78,11 @@ def main():
     parser.add_argument("--out", required=True)
     parser.add_argument("-j", "--jobs", type=int, default=2)
     arguments = parser.parse_args()
+    try:
+        commit = clean_commit(ROOT)
+    except DirtyTree as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
 
     names, pinned = row_names(["signoff/zifamp.limits.toml", "signoff/zifamp.toml"])
     corner_table, result_table, misses = [], [], []
@@ -106,6 +113,7 @@ def main():
         "The sign-off corners pair slow transistors with a low supply and worst-case passives, and fast",
         "transistors with a high supply and best-case passives. The crossings below are other combinations that",
         "the specification's ranges allow. Each block's shortest bench runs once at each of them, outside CI.",
+        f"The runs below were made on commit {commit}.",
         "",
         "The corners are defined in crossings/zifamp_crossings.toml, which includes signoff/zifamp.toml and adds",
         "corners only, so every row and limit is the one that CI holds the design to (the specification's limits",

@@ -8,6 +8,8 @@ from pathlib import Path
 
 CONFIG = "signoff/zifamp.toml"
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+from provenance import DirtyTree, clean_commit  # noqa: E402
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PLANTED = [
     ("tt", 7.98), ("ss_cold", 7.98), ("tt", 8.02), ("ss_cold", 8.02),
@@ -98,6 +100,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", required=True)
     out = Path(parser.parse_args().out)
+    try:
+        commit = clean_commit(ROOT)
+    except DirtyTree as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
 
     rows, failures, trims = [], 0, {}
     for corner, target in PLANTED:
@@ -132,8 +139,8 @@ def main():
     out.write_text("\n".join([
         "# Design review cases",
         "",
-        "Written by `make review-cases` (tests/review_cases.py) from runs with no mismatch, with the core from its",
-        "extracted layout (capacitance only) and the other blocks as schematics.",
+        f"Written by `make review-cases` (tests/review_cases.py) from runs on commit {commit} with no mismatch, with",
+        "the core from its extracted layout (capacitance only) and the other blocks as schematics.",
         "",
         "## Planted offset",
         "",
