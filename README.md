@@ -39,9 +39,11 @@ zifamp_cal    2 MHz clk, en, q -> sh, cclk, half, done, t5..t0 (rtl/zifamp_cal.s
 | t5 | input | sign: high sends the magnitude to trimn |
 | t4..t0 | input | trim magnitude |
 | q | output | comparator decision |
+| g16 | input | gain 16 while high, from the g16 output of zifamp_cal |
 
 The calibration logic (`zifamp_cal`) drives sh, cclk, half and t5..t0 from a 2 MHz clock, and raises
-`done` about 19.3 us after `en`. A differential input at the mixer port is rejected during calibration only
+`done` 19.25 us after `en` (logic bench). Its input `highgain` reaches `g16` only while `done` is high, so
+calibration always runs at gain 4. A differential input at the mixer port is rejected during calibration only
 by Ron/2(Rin + 100 ohm) of Ssh, so the mixer must be quiet (LO off) until `done`.
 
 ## Results
@@ -54,7 +56,10 @@ reads "on the schematic". The two model rows are figures of the Verilog-A model,
 from block simulations of that same netlist at each corner: model_ugf compares the model's unity-gain
 frequency with the transistors', and model_offset is the largest |Vos| after calibration over 1,000 draws
 of the model. The logic rows come from the RTL in Icarus (around the model) and the flow rows from the
-routed logic. "Where" names the corner, the common-mode point or the mismatch sample of the worst value.
+routed logic. "Where" names the corner, the common-mode point or the mismatch sample of the worst value,
+except for the logic and flow rows, which run once and are filed under tt. The flow's 0.1338 ns is the hold
+slack at the kit's fast corner (1.32 V, -40 C), the least of the four slacks in the flow's own table below.
+The rows trim_lsb and model_ugf_alone were added after that run and are not in the table.
 The calibrate, function and startup benches start with en low, where the bias is off and several nodes
 float, so ngspice finds their operating point by its transient fallback, as signoff notes. The datasheet
 (doc/datasheet.md) gives min, typical and max of the same run.
@@ -125,39 +130,79 @@ model/zifamp.va holds three Verilog-A modules that OpenVAF compiles into build/m
 zifamp_ota_va (the two-stage OTA with finite gain, the Miller capacitor and its zero resistor, stage 2's
 pole, the devices' drain transcapacitances, input offset, white and flicker input noise, an output
 common-mode loop of its own and the trim as analog inputs), zifamp_fbnet_va (Rin, Rf and the input short as
-resistances) and zifamp_comp_va (a comparator with an offset that holds its decision while its clock is
-low). The code pins t5 to t0 and half pass through smooth steps of their voltages, because OpenVAF has no
-events. model/zifamp_model.spice wires them on the pins of zifamp.
+resistances) and zifamp_comp_va (a comparator with an offset that holds its input from the rising clock
+edge, where the StrongARM latches, and holds its decision while its clock is low). The code pins t5 to t0
+and half pass through smooth steps of their voltages, because OpenVAF has no events, and the comparator's
+hold is a tracking node that the clock level freezes for the same reason. model/zifamp_model.spice wires
+the modules on the pins of zifamp. It also carries two nodes, zm_ota_noise and zm_comp_noise, through
+which a deck can add a noise voltage in series with the OTA's and the comparator's inputs. The model does
+not use g16 yet and always runs at gain 4. model/nominal.inc holds round figures for the logic bench, not a
+corner of the transistors.
 
 The command bench `model` takes every parameter from block simulations at the corner, through the same
 netlists as the other benches (extracted core): the pair's and stage 2's gm and cdg at the operating point,
-Cc and Rz from the kit's devices, the stage-1 and output resistances and capacitances, the noise from
-`.noise`, the LSB and each bit's step from DC runs, Ron and the common-mode loop. Twelve fixed-seed mismatch
-samples at the same corner give the spreads of the pre-trim offset, the comparator offset, the bit steps,
-the half-LSB cell and the detection gain at the strobe, each taken at its one-sided 95 % upper confidence
-bound. The bench then compares the model's open-loop unity-gain frequency with the transistors' (row
-model_ugf) and runs 1,000 draws of the model with rtl/zifamp_cal.sv in d_cosim (row model_offset). Each draw
-is an ngspice process of its own with the logic in Icarus, and takes about 0.17 s. In the CI run above the
-largest |Vos| after calibration was 234.7 uV (ff_cold) to 308.8 uV (ss_hot), and the unity-gain frequency
-of the model lay within 0.15 to 0.48 % of the transistors'. The planted fault trim_diode_half (the trim
-DAC's bias diode with half its fingers, which doubles the LSB) raises the largest |Vos| to 601.7 uV at ss_hot
-(`signoff sim` of the model bench at ss_hot on a patched copy of commit c2c1815, extracted core; the CI
-run's faults check caught it again).
+Cc and Rz from the kit's devices, the stage-1 and output resistances and capacitances (stage 2's
+gate-drain overlap counted once, in Cc), the noise from `.noise`, the LSB and each bit's step from DC runs,
+Ron and the common-mode loop. Twelve fixed-seed mismatch samples at the same corner give the spreads of
+the pre-trim offset, the LSB, the comparator offset, the bit steps, the half-LSB cell and the detection
+gain at the strobe, each taken at its one-sided 95 % upper confidence bound. The detection gain is the
+difference of the outputs for +0.5 mV and -0.5 mV planted at the OTA input, 750 ns after sh rises, over
+1 mV, in the transistor decks and in the model alike. The bench then compares the model's open-loop
+unity-gain frequency with the transistors' (row model_ugf) and runs 1,000 draws of the model with
+rtl/zifamp_cal.sv in d_cosim (row model_offset). Each draw takes its own pre-trim offset, LSB, bit steps,
+half-LSB cell, comparator offset and Ron (set for the drawn detection gain), and two seeded noise sources
+through the search: the OTA's input noise as a piecewise-linear voltage in steps of 50 ns with the white
+level and flicker corner of the `.noise` fit, and the comparator's input noise as a new value at each
+clock cycle. ngspice's devices are silent in transient and the StrongARM is clocked, so the comparator's
+figure is an estimate from `.noise`: clk high, the pair's drains held 0.3 V below vdd, and the
+input-referred density integrated from 50 kHz to 500 MHz (109 uV at tt, 147 uV at ss_hot). Each draw is an
+ngspice process of its own with the logic in Icarus.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| largest \|Vos\| after calibration, 1,000 draws (model_offset) | 270.2 uV | 314.8 uV | FFCOLD_VOS |
+| sigma of Vos after calibration | 143.2 uV | 167 uV | FFCOLD_SIGMA |
+| unity-gain frequency, model against transistors (model_ugf) | 0.172 % | 0.057 % | FFCOLD_UGF |
+| LSB, nominal and its sigma over 12 samples | 504.9, 10.9 uV | 583.8, 10.3 uV | FFCOLD_LSB |
+| Ron of the input short | 13.8 ohm | 33.6 ohm | FFCOLD_RON |
+| detection gain at the strobe | 186.8 | 127.7 | FFCOLD_GAIN |
+| CPU time of the bench, user and system | 469 s | 467 s | FFCOLD_CPU |
+
+These are `signoff sim` runs of the model bench on commit a046cb5 (extracted core, model parameters from
+its block simulations). ss_cold was not run by hand. The bench `model_ugf` repeats the parameter
+extraction and the unity-gain comparison without the samples and the population, in about 15 s a corner,
+and prints the same ugf_err_pct under its own row model_ugf_alone (0.172 % at tt on commit a046cb5). The
+planted fault model_ugf_slip adds 5 pF kickback capacitors on the comparator inputs where 50 fF was meant.
+The model counts only the comparator's gate capacitance on the outputs, so it does not follow, and
+model_ugf_alone rose to 15.2 % at tt and 14.8 % at ss_hot (`signoff sim` of model_ugf on a patched copy of
+commit a046cb5). The planted fault trim_diode_half (the trim DAC's bias diode with half its fingers, which
+doubles the LSB) is now caught by the row trim_lsb, which holds the trim bench's LSB to 350 to 650 uV at
+every corner: 504.9 (tt), 452.8 (ss_cold), 583.8 (ss_hot) and 423.3 uV (ff_cold) on commit a046cb5, and
+845.7 uV at ff_cold and 1163.2 uV at ss_hot on a patched copy.
 
 ## Calibration logic
 
 benches/logic.py runs zifamp_cal around the model with nominal figures (LSB 0.5 mV): offsets of both signs
-across the range, at zero, 0.1 LSB either side of each of the 31 rounding boundaries and at both ends, plus
-two cases in which en drops in the fourth decision and rises again. The expected code is
-sign(Vos) min(31, round(|Vos|/LSB)), computed without the RTL, and each case also checks the time of done
-(19.0 to 19.6 us after en), a single rising edge of done, and sh and half low at the end. Every check is
-printed and the failures are counted (row logic_bench): 598 checks and no failure in the CI run above.
-The planted fault t4_never_cleared, in which the search never clears t4 after a flip, failed 74 of them in a
-run of the bench on a patched copy of the tree of commit d78f96e, and the CI run's faults check caught it
-again. The
-same bench runs benches/zifamp_cal_reset_tb.sv
-in Icarus, which samples all ten output bits at power-up with en low, through the search and after en drops
-again, with q unknown until en rises, and counts every x or z bit (row logic_reset).
+across the range, at zero, 0.1 LSB either side of each of the 31 rounding boundaries and at both ends. The
+expected code is sign(Vos) min(31, round(|Vos|/LSB)), computed without the RTL. Every case also checks the
+time of done (19.0 to 19.6 us after en), a single rising edge of done, sh and half low at the end, every
+output at a rail at the end, the code held after done, and g16 low until done. The output bridges put an
+unknown bit at vdd/2, which no check reads as a level. Further cases drop en and raise it again, twice in
+the third decision while sh is high and before its strobe, and twice in the fourth while cclk is high. They
+check that done rises once, only after the restart, and that the restarted search ends on the expected
+code. Four cases hold highgain high through calibration: the code must equal the code at highgain low and
+g16 must stay low until done and rise within one clock cycle after it. Two raise highgain after done and
+drop it again: g16 must follow both edges within one cycle while the code holds. Every check is printed
+and the failures are counted (row logic_bench). On commit 67d154c the bench made 1,258 checks in 168 cases
+without a failure. The planted fault t4_never_cleared, in which the search never clears t4 after a flip,
+failed 74 of 598 checks in a run of the earlier bench on a patched copy of the tree of commit d78f96e, and
+the CI run's faults check caught it again.
+
+The same bench runs benches/zifamp_cal_reset_tb.sv in Icarus (row logic_reset). It samples all eleven
+output bits at power-up with en low and q unknown, then after both clock edges through the wait, the whole
+search (q changes at each decision) and done, with highgain raised and dropped after done, through a
+restart with highgain high that en ends mid-search, and with en low again. It counts every x or z bit. The
+bench fails unless the test took all 167 samples, saw nine decisions and one rising edge of done.
 
 flow/run_flow.py takes rtl/zifamp_cal.sv through the kit's OpenROAD flow ($FLOW_HOME, platform
 ihp-sg13g2) at the 2 MHz clock, repaired at the slow and fast corners, and then reports each corner with
@@ -178,7 +223,8 @@ In the CI run above the flow gave:
 
 `make` builds the logic for d_cosim, the model (build/model/zifamp.osdi), the sizing tables and the core's
 GDS (build/gds/zifamp_core.gds).
-`make demo` runs the whole circuit at tt (power-up, calibration, then a 1 MHz tone) and writes
+`make demo` builds what it needs (the logic, the model, which signoff/zifamp.toml loads in every run, and
+the core's GDS), runs the whole circuit at tt (power-up, calibration, then a 1 MHz tone) and writes
 doc/function_tt.png. `make test` runs the unit tests and the own rule check on the core, prints
 signoff/pending and then runs `signoff run` on each configuration in signoff/. Longer runs outside CI write
 their records into doc/:
@@ -201,12 +247,21 @@ Icarus Verilog, OpenVAF, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
-`.ci/run` on a fresh clone of commit 6b91c61 with an empty HOME took 23 min 45 s of wall time on 8
-cores, most of it `signoff run` on signoff/zifamp.toml: the spec check took 597 s, of which the model bench
-is about 7 minutes a corner (block simulations, twelve mismatch samples and 1,000 draws), and the faults
-check 781 s, of which the planted trim fault reruns the model bench at the four corners. A second run, on a
-fresh clone of commit c989075 (after a refactor of the model bench's deck writing), gave the same table and
-took 27 min 50 s (spec 674 s, faults 936 s), which is close to the 30 minutes that CI aims at.
+Each of these records names the commit that it ran on, and its script refuses a tree with uncommitted
+changes.
+
+`.ci/run` runs `make demo` and then `make test`, and prints its CPU time (user and system, its children
+included) at the end, also after a failure. On a fresh clone of commit 6b91c61 with an empty HOME it took
+23 min 45 s of wall time on 8 cores, and a second run on commit c989075 took 27 min 50 s (spec check 674 s,
+faults check 936 s). Most of it was the model bench, which costs about 385 s of CPU a corner, and the planted
+fault trim_diode_half, which reran it at every corner: 52 of the run's 86 CPU minutes. That fault now aims
+at the trim bench's row trim_lsb (four DC runs), and the fault model_ugf_slip at the 15 s bench model_ugf,
+so the faults check no longer reruns the model bench. The model bench itself grew with the noise sources,
+the comparator's noise deck and the strobe gain's second polarity, to 466 to 469 s of CPU and about 400 s
+of wall time a corner (tt and ss_hot above). Counted from these runs, the model's share of CI falls from
+about 51 to about 34 CPU minutes (the model bench 31, model_ugf 1, the two faults 2), and the faults check
+loses its longest runs, which took most of its 936 s. CI has not been run on these commits, so its wall
+time on 8 and on 2 cores, with the gain-16 rows, is not measured yet.
 
 ## Files
 

@@ -185,3 +185,20 @@ pair's own cdg/gm is 0.60 ns at tt. The model now takes cdg1 and cdg2 from each 
 operating point, and the error is 0.15 to 0.48 % at the four corners. Note that PSP reports cjd, cjs, cgs
 and cgd by the conducting drain and source, whatever the terminal order in the netlist, and the extraction
 swaps source and drain on about half the fingers, so the bench sums them by the conducting side.
+
+## The model's comparator decided late
+
+zifamp_comp_va followed its input for the whole time cclk was high and so settled on the input of about
+1.0 us after sh rose, while the StrongARM latches at the rising edge of cclk, 0.75 us after sh. The model's
+output grows through the detection, and at tt (Ron 13.8 ohm) its gain was 187.8 at 0.75 us and 225.9 at
+1.0 us, 20 % more than the transistors' comparator sees. The transistor decks also took the strobe gain
+from two planted polarities while the model's deck took one against the output before sh. The comparator
+model now holds its input on a node that the clock level freezes from the rising edge (OpenVAF has no
+events), and both decks take (out(+0.5 mV) - out(-0.5 mV)) / 1 mV at 0.75 us after sh.
+
+## The model bench stopped after the g16 pin was added
+
+When g16 was added to zifamp and to zifamp_model, the population's strobe-gain deck kept its old instance
+line, so the model bench stopped at every corner with "Too few parameters for subcircuit type
+zifamp_model" after its block simulations and samples (254 s of CPU at tt). The deck now passes g16, tied
+low like the code pins.
