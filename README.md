@@ -155,18 +155,18 @@ through the search: the OTA's input noise as a piecewise-linear voltage in steps
 level and flicker corner of the `.noise` fit, and the comparator's input noise as a new value at each
 clock cycle. ngspice's devices are silent in transient and the StrongARM is clocked, so the comparator's
 figure is an estimate from `.noise`: clk high, the pair's drains held 0.3 V below vdd, and the
-input-referred density integrated from 50 kHz to 500 MHz (109 uV at tt, 147 uV at ss_hot). Each draw is an
+input-referred density integrated from 50 kHz to 500 MHz (109 uV at tt, 147 uV at ss_hot, 78 uV at ff_cold). Each draw is an
 ngspice process of its own with the logic in Icarus.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| largest \|Vos\| after calibration, 1,000 draws (model_offset) | 270.2 uV | 314.8 uV | FFCOLD_VOS |
-| sigma of Vos after calibration | 143.2 uV | 167 uV | FFCOLD_SIGMA |
-| unity-gain frequency, model against transistors (model_ugf) | 0.172 % | 0.057 % | FFCOLD_UGF |
-| LSB, nominal and its sigma over 12 samples | 504.9, 10.9 uV | 583.8, 10.3 uV | FFCOLD_LSB |
-| Ron of the input short | 13.8 ohm | 33.6 ohm | FFCOLD_RON |
-| detection gain at the strobe | 186.8 | 127.7 | FFCOLD_GAIN |
-| CPU time of the bench, user and system | 469 s | 467 s | FFCOLD_CPU |
+| largest \|Vos\| after calibration, 1,000 draws (model_offset) | 270.2 uV | 314.8 uV | 232.9 uV |
+| sigma of Vos after calibration | 143.2 uV | 167 uV | 124.7 uV |
+| unity-gain frequency, model against transistors (model_ugf) | 0.172 % | 0.057 % | 0.365 % |
+| LSB, nominal and its sigma over 12 samples | 504.9, 10.9 uV | 583.8, 10.3 uV | 423.3, 11.7 uV |
+| Ron of the input short | 13.8 ohm | 33.6 ohm | 8.2 ohm |
+| detection gain at the strobe | 186.8 | 127.7 | 250.3 |
+| CPU time of the bench, user and system | 469 s | 467 s | 480 s |
 
 These are `signoff sim` runs of the model bench on commit a046cb5 (extracted core, model parameters from
 its block simulations). ss_cold was not run by hand. The bench `model_ugf` repeats the parameter
@@ -257,8 +257,8 @@ faults check 936 s). Most of it was the model bench, which costs about 385 s of 
 fault trim_diode_half, which reran it at every corner: 52 of the run's 86 CPU minutes. That fault now aims
 at the trim bench's row trim_lsb (four DC runs), and the fault model_ugf_slip at the 15 s bench model_ugf,
 so the faults check no longer reruns the model bench. The model bench itself grew with the noise sources,
-the comparator's noise deck and the strobe gain's second polarity, to 466 to 469 s of CPU and about 400 s
-of wall time a corner (tt and ss_hot above). Counted from these runs, the model's share of CI falls from
+the comparator's noise deck and the strobe gain's second polarity, to 466 to 480 s of CPU and about 400 s
+of wall time a corner (the three corners above). Counted from these runs, the model's share of CI falls from
 about 51 to about 34 CPU minutes (the model bench 31, model_ugf 1, the two faults 2), and the faults check
 loses its longest runs, which took most of its 936 s. CI has not been run on these commits, so its wall
 time on 8 and on 2 cores, with the gain-16 rows, is not measured yet.
