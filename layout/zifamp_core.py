@@ -52,8 +52,8 @@ def sizes(block):
 
 MOS, RES, CAP = ({**ota, **cmfb} for ota, cmfb in zip(sizes("ota"), sizes("cmfb")))
 
-PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "trimp", "trimn", "vcmref", "ib_ota", "ib_cmfb", "sensep", "sensen"]
-STUB_PORTS = ["g16"]  # ports with no device in the core yet, a labelled pad each
+PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "trimp", "trimn", "vcmref", "ib_ota", "ib_cmfb", "sensep", "sensen",
+         "g16"]
 POWER = {"vdd": 2.0, "vss": 2.0}
 RES_SPACE = 0.18
 
@@ -288,6 +288,22 @@ class CapRow:
                 rect("Metal5", x0 - 0.6, seam - CAP_JOIN, x0 + side + 0.6, seam)
 
 
+class MillerRow:
+    """The switched part on top and the fixed part below it, both against the column's side, bottom plates joined."""
+
+    def __init__(self, switched, fixed, sign):
+        self.switched, self.fixed, self.sign = switched, fixed, sign
+        self.side = switched
+        self.height = switched + CAP_JOIN + fixed
+
+    def draw(self, x0, y0):
+        inner = x0 + self.side if self.sign < 0 else x0
+        fixed_x = inner - self.fixed if self.sign < 0 else inner
+        place(pcell("cmim", w=um(self.fixed), l=um(self.fixed)), fixed_x, y0)
+        place(pcell("cmim", w=um(self.switched), l=um(self.switched)), x0, y0 + self.fixed + CAP_JOIN)
+        rect("Metal5", fixed_x - 0.6, y0 + self.fixed, fixed_x + self.fixed + 0.6, y0 + self.fixed + CAP_JOIN)
+
+
 def finger_pattern(a, b, source, fingers_each, drain_ends):
     """Columns and finger owners of two devices interdigitated on one diffusion.
 
@@ -338,7 +354,16 @@ row_bias = MosRow("pmos", [
 row_cbias = MosRow("pmos", [
     alone("cmfb.XMPB", "ib_cmfb", "ib_cmfb", "vdd"),
     alone("cmfb.XMPT", "ctail", "ib_cmfb", "vdd"),
-], "ib_cmfb", None, up=["ib_cmfb", "ctail"], down=["vdd"], ring="vdd")
+    alone("ota.XMI1", "g4", "g16", "vdd"),
+], "ib_cmfb", "g16", up=["ib_cmfb", "ctail", "g4"], down=["vdd"], ring="vdd")
+
+# miller split switches, mirrored, with the inverter's nmos between them
+assert MOS["ota.XMW1"] == MOS["ota.XMW2"]
+row_split = MosRow("nmos", [
+    alone("ota.XMW1", "x1s", "g4", "x1"),
+    alone("ota.XMI2", "g4", "g16", "vss"),
+    alone("ota.XMW2", "x2s", "g4", "x2"),
+], "g4", "g16", up=["x1s", "x2s"], down=["x1", "x2", "g4", "vss"], ring="vss")
 
 # input pair in two rows, ABBA between dummy fingers on diffusions of their own, so that neither drain carries a
 # dummy; the lower row starts with the other device, which makes the centroids common in both directions
@@ -415,9 +440,9 @@ def cap_side(name):
     return snap(side / 2 ** 0.5) if side > MIM_MAX_SIDE else side
 
 
-assert CAP["ota.XCC1"] == CAP["ota.XCC2"] <= MIM_MAX_SIDE < CAP["cmfb.XCY"]
-cap_cc1 = CapRow(CAP["ota.XCC1"])
-cap_cc2 = CapRow(CAP["ota.XCC2"])
+assert CAP["ota.XCC1"] == CAP["ota.XCC2"] <= CAP["ota.XCW1"] == CAP["ota.XCW2"] <= MIM_MAX_SIDE < CAP["cmfb.XCY"]
+cap_cc1 = MillerRow(CAP["ota.XCW1"], CAP["ota.XCC1"], -1)
+cap_cc2 = MillerRow(CAP["ota.XCW2"], CAP["ota.XCC2"], 1)
 cap_cy = CapRow(cap_side("cmfb.XCY"), halves=2)
 assert CAP["ota.XCS1"] == CAP["ota.XCS2"] <= MIM_MAX_SIDE
 cap_cs1 = CapRow(CAP["ota.XCS1"])
@@ -425,18 +450,19 @@ cap_cs2 = CapRow(CAP["ota.XCS2"])
 assert RES["ota.XRZ1"] == RES["ota.XRZ2"] and RES["ota.XRZ1"][2] == 0
 
 # differential path down the axis, the cmfb and bias rows on its right below cc2, cy on its left below cc1
-CENTRE = [row_loads, row_pair_upper, row_pair_lower, row_cascodes, row_loads1, row_stage2, row_res]
+CENTRE = [row_split, row_loads, row_pair_upper, row_pair_lower, row_cascodes, row_loads1, row_stage2, row_res]
 RIGHT = [row_bias, row_cbias, row_cpair1, row_cpair2, row_cmfb_nmos]
 GAP = 1.0
 
 # channel trunks on Metal4, in this order from the outside in; the inputs and the outputs are each kept apart by a
 # bias or supply trunk
-TRUNKS = ["sensep", "vcmref", "sensen", "ib_cmfb", "ctail", "s1", "s2", "sense", "ref", "dm", "y", "sd0", "cmfb",
+TRUNKS = ["g16", "g4", "sensep", "vcmref", "sensen", "ib_cmfb", "ctail", "s1", "s2", "sense", "ref", "dm", "y", "sd0", "cmfb",
           "gp", "vdd", "gn", "vrep", "outn", "tail", "outp", "trimp", "trimn",
           "vcasc", "vss", "cm1", "ib_ota"]
 assert sorted(TRUNKS) == sorted(set(TRUNKS)) and set(PORTS) <= set(TRUNKS)
 TRUNK_SPACE = 0.5
 STRAPS = {"x1": -1, "x2": 1}  # the stage-1 outputs stay beside the column, on the side of their own cap
+SPLIT = {"x1s": -1, "x2s": 1}  # the switched parts' top plates, reached on TopMetal1 from the column
 
 
 parts = []
@@ -478,25 +504,40 @@ def main(path):
     centre_bottom = placed[-1].bottom
     half = max(-min(box.left for box in placed), max(box.right for box in placed)) + GAP + 1.6
 
-    # miller caps level with the top of the column, mirrored about the axis
-    cc_top = placed[0].top - 0.6
-    placed.append(put(draw(cap_cc1), -half - cap_cc1.side, cc_top - cap_cc1.side))
-    placed.append(put(draw(cap_cc2), half, cc_top - cap_cc2.side))
+    # miller caps level with the top of the column, mirrored about the axis, and high enough for the split tracks
+    split_ys = [y for name, y, _, _, _ in connections if name in SPLIT]
+    cc_top = snap(max(placed[0].top - 0.6, max(split_ys) + 2.0))
+    cc_bottom = cc_top - cap_cc1.height
+    placed.append(put(draw(cap_cc1), -half - cap_cc1.side, cc_bottom))
+    placed.append(put(draw(cap_cc2), half, cc_bottom))
+    fixed_top = cc_bottom + cap_cc1.fixed
 
-    # stage-1 outputs on Metal5 straps beside the column, x1 on the left and x2 on the right; each miller cap's
-    # top plate joins its strap level with the upper pair row's drain track
+    # stage-1 outputs on Metal5 straps beside the column, x1 on the left and x2 on the right; each fixed part's
+    # top plate joins its strap at the strap's via nearest the plate's middle
     pads = []
     for net, sign in STRAPS.items():
         x = sign * (half - 2.6)
         ys = [y for name, y, _, _, _ in connections if name == net]
+        plate_y = min(ys, key=lambda y: abs(y - (cc_bottom + fixed_top) / 2))
+        assert cc_bottom + 1.0 < plate_y < fixed_top - 1.0, "no strap via level with the fixed miller cap"
         for name, y, start, line, _ in connections:
             if name == net:
                 rect("Metal3", x - sign * 0.35, y - line / 2, start, y + line / 2)
-                via(x, y, "Metal3", "TopMetal1" if y == pair_tracks[net] else "Metal5", 2, 2)
+                via(x, y, "Metal3", "TopMetal1" if y == plate_y else "Metal5", 2, 2)
         rect("Metal5", x - 0.3, min(ys) - 0.35, x + 0.3, max(ys) + 0.35)
-        y = pair_tracks[net]
-        rect("TopMetal1", x, y - 1, sign * (half + 2), y + 1)
+        rect("TopMetal1", x, plate_y - 1, sign * (half + 2), plate_y + 1)
         pads += ys
+
+    # the switched parts' top plates straight out from the split row's drain tracks, above the straps' ends
+    for net, sign in SPLIT.items():
+        x = sign * (half - 2.6)
+        for name, y, start, line, _ in connections:
+            if name == net:
+                assert fixed_top + CAP_JOIN + 1.0 < y < cc_top - 1.0, "the split track misses its miller cap"
+                rect("Metal3", x - sign * 0.35, y - line / 2, start, y + line / 2)
+                via(x, y, "Metal3", "TopMetal1", 2, 2)
+                rect("TopMetal1", x, y - 1, sign * (half + 2), y + 1)
+                pads.append(y)
 
     # sense caps over the resistor bank, mirrored, each just inside its own strap; M5.f keeps the bottom plate
     # 0.6 um off the strap and its vias
@@ -523,7 +564,7 @@ def main(path):
 
     # cmfb and bias rows stacked on the right, clear of the cap's plate; a row moves down until none of its lines,
     # which cross the core on Metal4, meets a strap's via
-    cursor = cc_top - cap_cc2.side - 0.6 - GAP
+    cursor = cc_bottom - 0.6 - GAP
     for row in RIGHT:
         part = draw(row)
         lines = [(y, line) for _, y, _, line, _ in connections[part[2]:part[3]]]
@@ -533,22 +574,21 @@ def main(path):
         placed.append(put(part, half - part[1].left, dy, far=True))
         cursor = placed[-1].bottom - GAP
 
-    # cy below cc1, level with the bottom of the column
-    cy_bottom = centre_bottom + 0.6
-    assert cy_bottom + cap_cy.height + 0.6 + GAP < cc_top - cap_cc1.side - 0.6, "cy reaches cc1"
+    # cy below cc1, level with the bottom of the column unless the miller caps push it lower
+    cy_bottom = min(centre_bottom + 0.6, snap(cc_bottom - 0.6 - GAP - 0.6 - cap_cy.height - 0.05))
     placed.append(put(draw(cap_cy), -half - cap_cy.side, cy_bottom))
 
     # the caps are wired from their outer sides, on levels that no line towards the channel takes: Metal3 lines
     # of the column, Metal4 lines of the right-hand parts and the straps' vias
     taken = [(y, line / 2) for _, y, _, line, _ in connections] + [(y, 0.35) for y in pads]
 
-    def level(top_y, bottom_y, away=None):
+    def level(top_y, bottom_y, away=None, width=0.7):
         y = snap(top_y)
-        while any(abs(y - other) < half_width + 0.35 + 0.3 for other, half_width in taken) or \
+        while any(abs(y - other) < half_width + width / 2 + 0.3 for other, half_width in taken) or \
                 (away is not None and abs(y - away) < 4.0):
             y = snap(y - 0.05)
             assert y > bottom_y, "no free level beside a cap"
-        taken.append((y, 0.35))
+        taken.append((y, width / 2))
         return y
 
     # zero resistors outside the miller caps; outp crosses the core on Metal4 like the right-hand parts
@@ -574,7 +614,7 @@ def main(path):
     # cy's plates from its left side
     x = -half - cap_cy.side - 0.6 - 2.2
     for net, layer, strip in (("y", "TopMetal1", 2.0), ("vss", "Metal5", 1.0)):
-        y = level(cy_bottom + cap_cy.height - 1.0, cy_bottom + 1.0)
+        y = level(cy_bottom + cap_cy.height - 1.0, cy_bottom + 1.0, width=max(strip, 0.7))
         via(x, y, "Metal3", layer, 2, 2)
         rect(layer, x, y - strip / 2, x + 2.2 + 0.6 + 2, y + strip / 2)
         connections.append((net, y, x, 0.6, None))
@@ -588,7 +628,7 @@ def main(path):
         trunk_x[net] = x
         x -= trunk_width(net) / 2
     seen = {net for net, _, _, _, _ in connections}
-    assert seen <= set(TRUNKS) | set(STRAPS) | {"sa", "sb"}, seen - set(TRUNKS)
+    assert seen <= set(TRUNKS) | set(STRAPS) | set(SPLIT) | {"sa", "sb"}, seen - set(TRUNKS)
     for net in TRUNKS:
         ys = [y for name, y, _, _, _ in connections if name == net]
         assert ys, net
@@ -610,11 +650,6 @@ def main(path):
                 via(tx, y, "Metal4", "Metal5", columns, 2)
         if net in PORTS:
             top.shapes(LAYER["Metal4.label"]).insert(db.DText(net, db.DTrans(db.DVector(tx, max(ys)))))
-    core = top.dbbox()
-    for index, net in enumerate(STUB_PORTS):
-        x = core.left + 2.0 * index
-        rect("Metal4", x, core.top + 1.0, x + 1.0, core.top + 2.0)
-        top.shapes(LAYER["Metal4.label"]).insert(db.DText(net, db.DTrans(db.DVector(x + 0.5, core.top + 1.5))))
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
     box = top.dbbox()

@@ -64,6 +64,14 @@ CMFB_DIODE_A = 20e-6  # transconductor current at its balance point
 CMFB_DIODE_DENSITY = 2e-6  # at l=0.5u, so 23 steered fingers carry 460 uA
 STEERED_RATIO = 23  # fixed and steered loads together carry about stage 2's current
 CC_F = 4.05e-12  # ugf near 85 MHz at ff_cold for the phase margin, above 40 MHz at ss_hot
+CC_FIXED_F = 1.18e-12  # the part left at gain 16: beta 0.064 times gm1 / (2 pi Cc) near 10 MHz, as beta 0.216 gives at gain 4
+CC_SWITCHED_F = CC_F - CC_FIXED_F
+SPLIT_SWITCH_W_UM = 100.0  # 80 ohm simulated at ss_cold and 20 ohm at tt, where the gain-4 margins moved by under 1 degree
+SPLIT_SWITCH_L_UM = 0.13
+SPLIT_SWITCH_GATE_V = 1.08  # g4 at vdd, ss_cold
+SPLIT_SWITCH_CHANNEL_V = 0.45  # stage 1's output common mode at ss_cold
+SPLIT_SWITCH_SIMULATED_OHM = 80.0
+INVERTER_W_UM = (2.0, 1.0)  # pmos, nmos: the switches' 0.4 pF of gate in a few ns
 RZ_OHM = 300.0  # above 1/gm2, so the zero sits in the left half plane
 WIDE_RPPD_UM = 2.0  # contact and width errors stay small on the resistors that set a ratio or a zero
 NETWORK_OHM = 5.1e3  # Rf plus Rin plus the 100 ohm source, loading each output
@@ -290,17 +298,35 @@ def ota(table):
     sense = resistor(cell, ["XRS1", "XRS2"], SENSE_OHM, NARROW_RPPD_UM, role="stage 1 common-mode sense")
     shift = resistor(cell, ["XRC"], CASCODE_SHIFT_OHM, NARROW_RPPD_UM, role="cascode gate shift")
     bypass = capacitor(cell, ["XCS1", "XCS2"], SENSE_BYPASS_F, role="common-mode sense bypass")
-    cc = capacitor(cell, ["XCC1", "XCC2"], CC_F, role="Miller capacitor")
+    cc = capacitor(cell, ["XCC1", "XCC2"], CC_FIXED_F, role="Miller capacitor, fixed part")
+    cc_switched = capacitor(cell, ["XCW1", "XCW2"], CC_SWITCHED_F, role="Miller capacitor, switched part")
+    split = Device(cell, ("XMW1", "XMW2"), NMOS, SPLIT_SWITCH_W_UM, SPLIT_SWITCH_L_UM,
+                   math.ceil(SPLIT_SWITCH_W_UM / FINGER_UM - 1e-9), role="Miller split switch")
+    inverter = [Device(cell, (name,), kind, width, SPLIT_SWITCH_L_UM, 1, role="g16 inverter")
+                for name, kind, width in (("XMI1", PMOS, INVERTER_W_UM[0]), ("XMI2", NMOS, INVERTER_W_UM[1]))]
+    cc_total = cc.capacitance + cc_switched.capacitance
     rz = resistor(cell, ["XRZ1", "XRZ2"], RZ_OHM, WIDE_RPPD_UM, role="zero resistor")
 
     pmos_ro = 1.0 / (lookup(table, PMOS, OTA_PMOS_LENGTH_UM)["lambda"] * (FIXED_LOAD_A + steered_current))
     output_ohm = 1.0 / (1.0 / stage2.ro + 1.0 / pmos_ro + 1.0 / NETWORK_OHM)
     notes = {"load_drain": load_drain, "cascode_gate": cascode_gate, "mirror_gain": mirror_gain,
-             "ugf": pair.gm / (2 * math.pi * cc.capacitance), "pmos_ro": pmos_ro,
+             "ugf": pair.gm / (2 * math.pi * cc_total), "ugf_g16": pair.gm / (2 * math.pi * cc.capacitance),
+             "cc_total": cc_total, "pmos_ro": pmos_ro,
+             "split_ohm": switch_ohm(table, SPLIT_SWITCH_W_UM, SPLIT_SWITCH_L_UM, SPLIT_SWITCH_GATE_V,
+                                     SPLIT_SWITCH_CHANNEL_V),
              "stage2_gain": stage2.gm * output_ohm, "sense_over_ro": SENSE_OHM / pair.ro,
              "rz_gm2": RZ_OHM * stage2.gm}
     return Block([diode, tail, pair, cascode, load, gate_source, replica, stage2, fixed, steered,
-                  sense, bypass, shift, cc, rz], notes)
+                  sense, bypass, shift, cc, cc_switched, split] + inverter + [rz], notes)
+
+
+def switch_ohm(table, width, length, gate_v, channel_v):
+    """On resistance at zero drain voltage, g = (I_spec / UT) softplus(x) sigmoid(x), with tt numbers."""
+    device = lookup(table, NMOS, length)
+    argument = ((gate_v - device["vth"]) / device["n"] - channel_v) / (2.0 * UT)
+    conductance = (specific_current(device, width / length) / UT * math.log1p(math.exp(argument))
+                   / (1.0 + math.exp(-argument)))
+    return 1.0 / conductance
 
 
 def cmfb(table):
@@ -614,6 +640,14 @@ def render(result, netlist):
         f"{TAIL_A / OTA_DIODE_A:g} times the diode and each ratio is a finger count. "
         f"gm1 is {pair.gm * 1e3:.3g} mS against the {GM1_MIN_S * 1e3:g} mS that keeps it above 1 mS at "
         f"ss_hot, and gm1 / (2 pi Cc) is {ota_notes['ugf'] / 1e6:.0f} MHz.",
+        "",
+        f"Cc is split. At gain 4 both parts act, {ota_notes['cc_total'] * 1e12:.2f} pF a side. While g16 is "
+        f"high the inverter pulls g4 low, the switches open and only the fixed part is left, so gm1 / (2 pi Cc) "
+        f"rises to {ota_notes['ugf_g16'] / 1e6:.0f} MHz and the loop at beta 0.064 crosses over near "
+        f"{0.064 * ota_notes['ugf_g16'] / 1e6:.0f} MHz. The switches sit on the stage-1 side, where the swing is "
+        f"small. Their Ron estimate from the tt numbers at a {SPLIT_SWITCH_GATE_V:g} V gate and a {SPLIT_SWITCH_CHANNEL_V:g} V channel "
+        f"is {ota_notes['split_ohm']:.0f} ohm, against {SPLIT_SWITCH_SIMULATED_OHM:g} ohm simulated at ss_cold, "
+        f"in series with the switched part beside Rz of {RZ_OHM:g} ohm.",
         "",
         f"The loads' Vgs of {load.vgs:.3f} V sets stage 1's output common mode. The cascode gate sits at "
         f"the replica's {replica.vgs:.3f} V plus {CASCODE_GATE_A * CASCODE_SHIFT_OHM:.2f} V, "

@@ -35,9 +35,20 @@ XMP11 outp ib vdd vdd sg13_lv_pmos w=150u l=0.5u ng=15 as=30p ad=30p ps=166u pd=
 XMP12 outn cmfb vdd vdd sg13_lv_pmos w=230u l=0.5u ng=23 as=45.2p ad=45.2p ps=249u pd=249u $ steered 460 uA, 23x the cmfb diode
 XMP13 outp cmfb vdd vdd sg13_lv_pmos w=230u l=0.5u ng=23 as=45.2p ad=45.2p ps=249u pd=249u
 
-* miller compensation
-XCC1 x1 z1 cap_cmim w=52u l=52u $ 4.06 pF at 1.5 fF/um2; gm1/(2 pi cc) 61 MHz estimated, ugf 60 MHz simulated at tt and 46 MHz at ss_hot
+* miller compensation, split: the part on x1s and x2s leaves while g16 is high
+* an open switch leaves x1s and x2s floating on its leakage at 0.16 to 0.58 V (ff_cold to ss_cold), and they follow
+* the outputs' swing, so at ff_cold more than 0.16 V peak a side takes them below vss toward the substrate junction.
+* closing the switches dumps their offset from x1 and x2 into stage 1: 81 mV of output common mode at tt, gone in 2 us
+XCC1 x1 z1 cap_cmim w=28u l=28u $ 1.18 pF, all of Cc at gain 16: loop crossover 8.4 to 14 MHz at beta 0.064 simulated
+XCW1 x1s z1 cap_cmim w=44u l=44u $ 2.91 pF, with XCC1 the gain-4 Cc of 4.09 pF: gm1/(2 pi cc) 60 MHz estimated
+XMW1 x1 g4 x1s vss sg13_lv_nmos w=100u l=0.13u ng=10 as=19p ad=22p ps=103.8u pd=124.4u $ Ron 80 ohm at ss_cold and 20 ohm at tt beside Rz of 300 ohm; the floating plate x1s takes the inner diffusions
 XRZ1 z1 outn vss rppd w=2u l=2.05u $ 300 ohm, above 1/gm2 so the zero sits in the left half plane
-XCC2 x2 z2 cap_cmim w=52u l=52u
+XCC2 x2 z2 cap_cmim w=28u l=28u
+XCW2 x2s z2 cap_cmim w=44u l=44u
+XMW2 x2 g4 x2s vss sg13_lv_nmos w=100u l=0.13u ng=10 as=19p ad=22p ps=103.8u pd=124.4u
 XRZ2 z2 outp vss rppd w=2u l=2.05u
+
+* g4, the switches' gate, high at gain 4
+XMI1 g4 g16 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ charges both switch gates, 0.4 pF, in a few ns
+XMI2 g4 g16 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends zifamp_ota

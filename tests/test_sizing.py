@@ -265,10 +265,19 @@ def test_sizes_known_answers():
     assert abs(ota["XMN3"].vgs - 0.4444) < 1e-3
     assert within(ota["XMN8"].current, 600e-6 * math.exp(0.27 * (0.6 - ota.notes["load_drain"])), 1e-9)
     assert within(ota["XMN8"].current, 664.6e-6, 0.005)
-    assert within(ota.notes["ugf"], 1.547e-3 / (2 * math.pi * 4.0643e-12), 0.005)
+    assert within(ota.notes["ugf"], 1.547e-3 / (2 * math.pi * 4.0915e-12), 0.005)
+
+    # split cc: 28 um and 44 um plates, 1.1805 pF and 2.9110 pF; gain 16 keeps the first alone
+    assert within(ota.notes["cc_total"], 4.0915e-12, 1e-4)
+    assert within(ota.notes["ugf_g16"], 1.547e-3 / (2 * math.pi * 1.1805e-12), 0.005)
     assert within(result["zifamp_trim"].notes["lsb"], 0.531e-3, 0.01)
     assert within(result["zifamp_comp"].notes["area"], 2 * (3.9 / 1.13) ** 2, 1e-9)
     assert within(result["zifamp_fbnet"].notes["short_ohm"], 51.9, 0.02)
+
+    # the split switch's estimate is the short's formula: 90/0.13 at 1.08 V and 0.365 V gives the short's 51.9 ohm
+    table = devices.read_table(CASES / "devices.csv")
+    assert within(sizes.switch_ohm(table, 90.0, 0.13, 1.08, 0.365), 51.9, 0.02)
+    assert within(sizes.switch_ohm(table, 45.0, 0.13, 1.08, 0.365), 2 * 51.9, 0.02)
 
 
 def test_sizes_follow_the_rules():
@@ -278,7 +287,9 @@ def test_sizes_follow_the_rules():
     assert (ota["XMP1"].w, ota["XMP1"].l, ota["XMP1"].ng) == (300.0, 1.5, 30)
     assert ota["XMN8"].w == 5 * ota["XMN3"].w
     assert ota["XMP12"].w == 23 * cmfb["XMPD"].w
-    assert (ota["XCC1"].w, ota["XCC1"].l) == (52.0, 52.0)
+    assert (ota["XCC1"].w, ota["XCC1"].l) == (28.0, 28.0)
+    assert (ota["XCW1"].w, ota["XCW1"].l) == (44.0, 44.0)
+    assert (ota["XMW1"].w, ota["XMW1"].l, ota["XMW1"].ng) == (100.0, 0.13, 10)
     assert (result["zifamp_trim"]["XMPB"].w, result["zifamp_trim"]["XMPB"].ng) == (24.0, 12)
     assert (result["zifamp_comp"]["XM1"].w, result["zifamp_comp"]["XM1"].ng) == (24.0, 6)
     assert result["zifamp_fbnet"]["XMSH"].ng == 18

@@ -22,8 +22,13 @@ An rppd is R = 260 ohm/sq x L / (W + 0.012 um) + 2 x 35 ohm um / W at tt. The ki
 | XMN8, XMN9 | stage 2 | nmos | 160 | 2 | 16 | 666 | 11.69 | 8.0 | 5333 | 0.440 | 0.256 | 5.60 |
 | XMP10, XMP11 | stage 2 fixed load | pmos | 150 | 0.5 | 15 | 150 | 2.98 | 13.4 | 2012 | 0.445 | 0.171 | 58.0 |
 | XMP12, XMP13 | stage 2 steered load | pmos | 230 | 0.5 | 23 | 460 | 5.96 | 10.3 | 4738 | 0.498 | 0.207 | 18.9 |
+| XMW1, XMW2 | Miller split switch | nmos | 100 | 0.13 | 10 |  |  |  |  |  |  |  |
+| XMI1 | g16 inverter | pmos | 2 | 0.13 | 1 |  |  |  |  |  |  |  |
+| XMI2 | g16 inverter | nmos | 1 | 0.13 | 1 |  |  |  |  |  |  |  |
 
-Every PMOS on the ib net runs at 1 uA/um at l=0.5 um, so the tail is 12 times the diode and each ratio is a finger count. gm1 is 1.55 mS against the 1.25 mS that keeps it above 1 mS at ss_hot, and gm1 / (2 pi Cc) is 61 MHz.
+Every PMOS on the ib net runs at 1 uA/um at l=0.5 um, so the tail is 12 times the diode and each ratio is a finger count. gm1 is 1.55 mS against the 1.25 mS that keeps it above 1 mS at ss_hot, and gm1 / (2 pi Cc) is 60 MHz.
+
+Cc is split. At gain 4 both parts act, 4.09 pF a side. While g16 is high the inverter pulls g4 low, the switches open and only the fixed part is left, so gm1 / (2 pi Cc) rises to 209 MHz and the loop at beta 0.064 crosses over near 13 MHz. The switches sit on the stage-1 side, where the swing is small. Their Ron estimate from the tt numbers at a 1.08 V gate and a 0.45 V channel is 196 ohm, against 80 ohm simulated at ss_cold, in series with the switched part beside Rz of 300 ohm.
 
 The loads' Vgs of 0.440 V sets stage 1's output common mode. The cascode gate sits at the replica's 0.420 V plus 0.13 V, 0.550 V, which leaves 0.212 V on the loads with the cascodes' body effect through n. This is below the loads' saturation voltage of 0.256 V, so the estimate puts them at the edge of saturation, and the openloop bench's gain is the check.
 
@@ -94,7 +99,8 @@ The drawn columns are read from spice/.
 | XRS1, XRS2 | stage 1 common-mode sense | 300 kOhm | 0.5 | 590.49 | 590.49 | 300 kOhm |
 | XCS1, XCS2 | common-mode sense bypass | 1.02 pF | 26 | 26 | 26 | 1.02 pF |
 | XRC | cascode gate shift | 13 kOhm | 0.5 | 25.32 | 25.32 | 13 kOhm |
-| XCC1, XCC2 | Miller capacitor | 4.06 pF | 52 | 52 | 52 | 4.06 pF |
+| XCC1, XCC2 | Miller capacitor, fixed part | 1.18 pF | 28 | 28 | 28 | 1.18 pF |
+| XCW1, XCW2 | Miller capacitor, switched part | 2.91 pF | 44 | 44 | 44 | 2.91 pF |
 | XRZ1, XRZ2 | zero resistor | 0.3 kOhm | 2 | 2.05 | 2.05 | 0.2999 kOhm |
 | XRD1, XRD2 | pair degeneration | 100 kOhm | 0.5 | 196.65 | 196.65 | 100 kOhm |
 | XRA1, XRA2, XRA3, XRA4, XRB1 | sense divider | 100 kOhm | 0.5 | 196.65 | 196.65 | 100 kOhm |
