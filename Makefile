@@ -33,7 +33,7 @@ demo: venv rtl layout
 	$(SIGNOFF) sim signoff/zifamp.toml function --corner tt --samples 2
 	$(PYTHON) doc/plot_function.py build/signoff/zifamp.sim.function/spec/function/tt_sample_1/function_tt.dat doc/function_tt.png
 
-test: venv rtl model layout rules
+test: venv rtl model layout rules pairs
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
