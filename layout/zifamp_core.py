@@ -56,6 +56,7 @@ PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "trimp", "trimn", "vcmref", "
          "g16"]
 POWER = {"vdd": 2.0, "vss": 2.0}
 RES_SPACE = 0.18
+RING_CORNER = 0.3
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -63,7 +64,7 @@ top = layout.create_cell("zifamp_core")
 target = [top]
 LAYER = {name: layout.layer(*spec) for name, spec in {
     "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "NWell": (31, 0), "Metal4.label": (50, 25),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0), "Metal4.label": (50, 25),
 }.items()}
 pcells = {}
 
@@ -217,8 +218,10 @@ class MosRow:
         long_side = right - left + 2
         place(pcell(tap, w=um(long_side), l="1u"), left - 1, top_edge)
         place(pcell(tap, w=um(long_side), l="1u"), left - 1, bottom - 1)
-        place(pcell(tap, w="1u", l=um(top_edge - bottom)), left - 1, bottom)
-        place(pcell(tap, w="1u", l=um(top_edge - bottom)), right, bottom)
+        # the sides stop short of the corners, whose contact rows would otherwise fall out of step (Cnt.b)
+        side = um(top_edge - bottom - 2 * RING_CORNER)
+        place(pcell(tap, w="1u", l=side), left - 1, bottom + RING_CORNER)
+        place(pcell(tap, w="1u", l=side), right, bottom + RING_CORNER)
         outer = (left - 1, bottom - 1, right + 1, top_edge + 1)
         # the tap cells leave their metal short of their ends, so the corners get metal of their own
         for x1, y1, x2, y2 in ((outer[0], top_edge, outer[2], outer[3]), (outer[0], outer[1], outer[2], bottom),
@@ -226,6 +229,10 @@ class MosRow:
             rect("Metal1", x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08)
         if tap == "ntap1":
             rect("NWell", outer[0] - 0.24, outer[1] - 0.24, outer[2] + 0.24, outer[3] + 0.24)
+        else:
+            for x1, y1, x2, y2 in ((outer[0], top_edge, outer[2], outer[3]), (outer[0], outer[1], outer[2], bottom),
+                                   (outer[0], outer[1], left, outer[3]), (right, outer[1], outer[2], outer[3])):
+                rect("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
         y = (bottom + top_edge) / 2
         via(left - 0.5, y, "Metal1", "Metal3", 2, 2)
         connections.append((self.ring, y, left - 0.5, 0.6, None))
@@ -325,6 +332,13 @@ def gates_for(owners, table):
     return [table[owner] for owner in owners]
 
 
+def ended(segment):
+    """A dummy finger at each end of the diffusion, gate and both sides on the end column's net, so that no
+    member of a pair holds a diffusion end."""
+    l, finger, columns, gates = segment
+    return l, finger, [columns[0]] + columns + [columns[-1]], [columns[0]] + gates + [columns[-1]]
+
+
 for left, right in (("XMP10", "XMP11"), ("XMP12", "XMP13"), ("XMP1", "XMP2"), ("XMN3", "XMN4"), ("XMN8", "XMN9")):
     assert MOS[f"ota.{left}"] == MOS[f"ota.{right}"], f"{left} and {right} share a diffusion, so they must match"
 
@@ -332,9 +346,9 @@ for left, right in (("XMP10", "XMP11"), ("XMP12", "XMP13"), ("XMP1", "XMP2"), ("
 cols_fixed, own_fixed = finger_pattern("outn", "outp", "vdd", MOS["ota.XMP10"][2], True)
 cols_steer, own_steer = finger_pattern("outn", "outp", "vdd", MOS["ota.XMP12"][2], True)
 row_loads = MosRow("pmos", [
-    (MOS["ota.XMP10"][0], MOS["ota.XMP10"][1], cols_fixed, ["ib_ota"] * len(own_fixed)),
-    (MOS["ota.XMP12"][0], MOS["ota.XMP12"][1], cols_steer, ["cmfb"] * len(own_steer)),
-], "ib_ota", "cmfb", up=["outn", "outp"], down=["vdd"], ring="vdd")
+    ended((MOS["ota.XMP10"][0], MOS["ota.XMP10"][1], cols_fixed, ["ib_ota"] * len(own_fixed))),
+    ended((MOS["ota.XMP12"][0], MOS["ota.XMP12"][1], cols_steer, ["cmfb"] * len(own_steer))),
+], "ib_ota", "cmfb", up=["outn", "outp"], down=["vdd"], ring="vdd", dummy_ties=True)
 
 
 def alone(name, drain, gate, source):
@@ -360,10 +374,10 @@ row_cbias = MosRow("pmos", [
 # miller split switches, mirrored, with the inverter's nmos between them
 assert MOS["ota.XMW1"] == MOS["ota.XMW2"]
 row_split = MosRow("nmos", [
-    alone("ota.XMW1", "x1s", "g4", "x1"),
+    ended(alone("ota.XMW1", "x1s", "g4", "x1")),
     alone("ota.XMI2", "g4", "g16", "vss"),
-    alone("ota.XMW2", "x2s", "g4", "x2"),
-], "g4", "g16", up=["x1s", "x2s"], down=["x1", "x2", "g4", "vss"], ring="vss")
+    ended(alone("ota.XMW2", "x2s", "g4", "x2")),
+], "g4", "g16", up=["x1s", "x2s"], down=["x1", "x2", "g4", "vss"], ring="vss", dummy_ties=True)
 
 # input pair in two rows, ABBA between dummy fingers on diffusions of their own, so that neither drain carries a
 # dummy; the lower row starts with the other device, which makes the centroids common in both directions
@@ -392,28 +406,29 @@ row_cpair2 = MosRow("pmos", [alone("cmfb.XMP2", "dm", "ref", "s2")],
 # cascodes, mirrored about the row's centre
 left_cascode = alone("ota.XMN5", "x1", "vcasc", "trimp")
 right_cascode = alone("ota.XMN6", "x2", "vcasc", "trimn")
-row_cascodes = MosRow("nmos", [left_cascode, right_cascode[:2] + (right_cascode[2][::-1], right_cascode[3])],
-                      "vcasc", None, up=["x1", "x2"], down=["trimp", "trimn"], ring="vss")
+row_cascodes = MosRow("nmos", [ended(left_cascode),
+                               ended(right_cascode[:2] + (right_cascode[2][::-1], right_cascode[3]))],
+                      "vcasc", None, up=["x1", "x2"], down=["trimp", "trimn"], ring="vss", dummy_ties=True)
 
 # stage-1 loads interdigitated, with the cascode-gate replica beside them
 cols_load, own_load = finger_pattern("trimp", "trimn", "vss", MOS["ota.XMN3"][2], False)
 row_loads1 = MosRow("nmos", [
-    (MOS["ota.XMN3"][0], MOS["ota.XMN3"][1], cols_load, ["cm1"] * len(own_load)),
+    ended((MOS["ota.XMN3"][0], MOS["ota.XMN3"][1], cols_load, ["cm1"] * len(own_load))),
     alone("ota.XMN7", "vrep", "vrep", "vss"),
-], "cm1", "vrep", up=["trimp", "trimn", "vrep"], down=["vss"], ring="vss")
+], "cm1", "vrep", up=["trimp", "trimn", "vrep"], down=["vss"], ring="vss", dummy_ties=True)
 
 # stage 2 interdigitated
 cols_two, own_two = finger_pattern("outn", "outp", "vss", MOS["ota.XMN8"][2], False)
-row_stage2 = MosRow("nmos", [(MOS["ota.XMN8"][0], MOS["ota.XMN8"][1], cols_two,
-                              gates_for(own_two, {"outn": "x1", "outp": "x2"}))],
-                    "x1", "x2", up=["outn", "outp"], down=["vss"], ring="vss")
+row_stage2 = MosRow("nmos", [ended((MOS["ota.XMN8"][0], MOS["ota.XMN8"][1], cols_two,
+                                    gates_for(own_two, {"outn": "x1", "outp": "x2"})))],
+                    "x1", "x2", up=["outn", "outp"], down=["vss"], ring="vss", dummy_ties=True)
 
 # cmfb nmos mirror and transconductor in one ring
 assert MOS["cmfb.XMN1"] == MOS["cmfb.XMN2"] and MOS["cmfb.XMN1"][2] == 1
 row_cmfb_nmos = MosRow("nmos", [
-    (MOS["cmfb.XMN1"][0], MOS["cmfb.XMN1"][1], ["dm", "vss", "y"], ["dm", "dm"]),
+    ended((MOS["cmfb.XMN1"][0], MOS["cmfb.XMN1"][1], ["dm", "vss", "y"], ["dm", "dm"])),
     alone("cmfb.XMNS", "cmfb", "y", "sd0"),
-], "dm", "y", up=["dm", "y", "cmfb"], down=["vss", "sd0"], ring="vss")
+], "dm", "y", up=["dm", "y", "cmfb"], down=["vss", "sd0"], ring="vss", dummy_ties=True)
 
 # resistor bank, symmetric about the axis
 row_res = ResRow([
