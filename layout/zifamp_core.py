@@ -54,7 +54,9 @@ MOS, RES, CAP = ({**ota, **cmfb} for ota, cmfb in zip(sizes("ota"), sizes("cmfb"
 
 PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "trimp", "trimn", "vcmref", "ib_ota", "ib_cmfb", "sensep", "sensen",
          "g16"]
-POWER = {"vdd": 2.0, "vss": 2.0}
+# wires with DC current, at most 1 mA/um (half the kit's average density on Metal2 to Metal5) and 0.2 mA a cut:
+# width in um and via cuts (columns, rows); the supplies carry up to 1.7 mA, each output 0.65 mA
+DC_WIRES = {"vdd": (2.0, (2, 4)), "vss": (2.0, (2, 4)), "outp": (1.0, (2, 2)), "outn": (1.0, (2, 2))}
 RES_SPACE = 0.18
 RING_CORNER = 0.3
 
@@ -104,12 +106,16 @@ def um(value):
 
 
 def width_of(net):
-    return POWER.get(net, 0.6)
+    return DC_WIRES[net][0] if net in DC_WIRES else 0.6
 
 
 def trunk_width(net):
     """Signal trunks stay under 0.39 um, so that M4 keeps its plain spacing, with one via column."""
-    return POWER.get(net, 0.38)
+    return DC_WIRES[net][0] if net in DC_WIRES else 0.38
+
+
+def cuts(net):
+    return DC_WIRES[net][1] if net in DC_WIRES else (1, 2)
 
 
 connections = []  # (net, y, x where the part's Metal3 ends, line width, x where it turns to Metal4)
@@ -647,7 +653,7 @@ def main(path):
     for net in TRUNKS:
         ys = [y for name, y, _, _, _ in connections if name == net]
         assert ys, net
-        half_width, columns = trunk_width(net) / 2, 2 if net in POWER else 1
+        half_width, (columns, rows) = trunk_width(net) / 2, cuts(net)
         tx = trunk_x[net]
         rect("Metal4", tx - half_width, min(ys) - 0.6, tx + half_width, max(ys) + 0.6)
         for name, y, start, line, switch in connections:
@@ -655,14 +661,14 @@ def main(path):
                 continue
             if switch is None:
                 rect("Metal3", tx - 0.4, y - line / 2, start, y + line / 2)
-                via(tx, y, "Metal3", "Metal4", columns, 2)
+                via(tx, y, "Metal3", "Metal4", columns, rows)
             else:
                 rect("Metal3", switch - 0.35, y - line / 2, start, y + line / 2)
                 via(switch, y, "Metal3", "Metal4", 2, 2)
                 rect("Metal4", crossing - 0.35, y - line / 2, switch + 0.35, y + line / 2)
                 via(crossing, y, "Metal4", "Metal5", 2, 2)
                 rect("Metal5", tx - 0.4, y - line / 2, crossing + 0.35, y + line / 2)
-                via(tx, y, "Metal4", "Metal5", columns, 2)
+                via(tx, y, "Metal4", "Metal5", columns, rows)
         if net in PORTS:
             top.shapes(LAYER["Metal4.label"]).insert(db.DText(net, db.DTrans(db.DVector(tx, max(ys)))))
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
