@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -59,6 +60,8 @@ PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "trimp", "trimn", "vcmref", "
 DC_WIRES = {"vdd": (2.0, (2, 4)), "vss": (2.0, (2, 4)), "outp": (1.0, (2, 2)), "outn": (1.0, (2, 2))}
 RES_SPACE = 0.18
 RING_CORNER = 0.3
+SHIELD_STRIPE = 9.5  # Metal4 stays below 10 um (M4.f) and far below 30 um (slits)
+SHIELD_GAP = 0.6
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -121,12 +124,26 @@ def cuts(net):
 connections = []  # (net, y, x where the part's Metal3 ends, line width, x where it turns to Metal4)
 
 
-def tracks(points, direction, start, order, x_left):
-    """Metal2 from each terminal to its net's Metal3 track, tracks stacked away from the block."""
-    level, track_y = start, {}
+RIGHT_BOUND = {"x2", "x2s"}  # joined to their straps right of the column
+PAIRS_OF_NETS = [("x1", "x2"), ("x1s", "x2s"), ("outn", "outp"), ("sensep", "sensen"), ("trimp", "trimn"),
+                 ("s1", "s2"), ("sa", "sb"), ("gp", "gn")]
+PARTNER = {**dict(PAIRS_OF_NETS), **{second: first for first, second in PAIRS_OF_NETS}}
+
+
+def tracks(points, direction, start, order, x_left, x_right):
+    """Metal2 from each terminal to its net's Metal3 track, tracks stacked away from the block.
+
+    A net joined on the right shares its partner's level when their terminals lie on opposite halves; the two
+    halves of a pair that both leave on the left run equally far."""
     assert {net for _, _, net in points} <= set(order), points
-    order = [net for net in order if any(name == net for _, _, name in points)]
+    xs_of = {net: [x for x, _, name in points if name == net] for net in order}
+    order = [net for net in order if xs_of[net]]
+    level, track_y = start, {}
     for net in order:
+        mate = PARTNER.get(net)
+        if net in RIGHT_BOUND and mate in track_y and max(xs_of[mate]) + 1.5 < min(xs_of[net]):
+            track_y[net] = track_y[mate]
+            continue
         half = width_of(net) / 2
         level += direction * half
         track_y[net] = level
@@ -135,10 +152,15 @@ def tracks(points, direction, start, order, x_left):
         rect("Metal2", x - 0.15, y, x + 0.15, track_y[net] + direction * 0.3)
         via(x, track_y[net], "Metal2", "Metal3")
     for net in order:
-        xs = [x for x, _, name in points if name == net]
-        half = width_of(net) / 2
-        rect("Metal3", x_left, track_y[net] - half, max(xs) + 0.3, track_y[net] + half)
-        connections.append((net, track_y[net], x_left, width_of(net), None))
+        xs, half = xs_of[net], width_of(net) / 2
+        if net in RIGHT_BOUND:
+            left, right, start_x = min(xs) - 0.3, x_right, x_right
+        else:
+            mate = PARTNER.get(net)
+            reach = xs + (xs_of[mate] if mate in xs_of and mate not in RIGHT_BOUND else [])
+            left, right, start_x = x_left, max(reach) + 0.3, x_left
+        rect("Metal3", left, track_y[net] - half, right, track_y[net] + half)
+        connections.append((net, track_y[net], start_x, width_of(net), None))
     return track_y, level
 
 
@@ -215,8 +237,8 @@ class MosRow:
         inner_bottom = dummy_y[-1] - 0.5 if -1 in dummy_sides else bottom_y - 0.6
         inner = (x0 - 1.8, inner_bottom, x0 + self.length + 1.8, inner_top)
         outer = self.draw_ring(inner)
-        tracks(points_up, 1, outer[3] + 0.6, self.up, x0 - 3.0)
-        tracks(points_down, -1, outer[1] - 0.6, self.down, x0 - 3.0)
+        tracks(points_up, 1, outer[3] + 0.6, self.up, x0 - 3.0, x0 + self.length + 3.0)
+        tracks(points_down, -1, outer[1] - 0.6, self.down, x0 - 3.0, x0 + self.length + 3.0)
 
     def draw_ring(self, inner):
         left, bottom, right, top_edge = inner
@@ -256,7 +278,7 @@ def stripe_length(w, l, bends):
 class ResRow:
     """rppd units side by side, each bent an odd number of times so that both its ends are at its foot."""
 
-    def __init__(self, units, down, gap=1.2):
+    def __init__(self, units, down, axis, gap=1.2):
         self.down = down
         self.cells, x = [], 0
         for name, nets in units:
@@ -264,6 +286,8 @@ class ResRow:
             assert bends % 2, f"{name}: an even bend count puts one end at the top"
             cell = pcell("rppd", w=um(w), l=um(stripe_length(w, l, bends)), b=bends, ps=um(RES_SPACE))
             self.cells.append((cell, x, nets))
+            if name == axis:
+                self.axis = x + cell.dbbox().width() / 2
             x += cell.dbbox().width() + gap
         self.length = x - gap
         self.height = max(cell.dbbox().top for cell, _, _ in self.cells)
@@ -280,7 +304,7 @@ class ResRow:
                 x, y = x0 + dx - box.left + pad.center().x, y0 + pad.center().y
                 via(x, y, "Metal1", "Metal2")
                 points.append((x, y, net))
-        tracks(points, -1, y0 - 1.0, self.down, x0 - 1.0)
+        tracks(points, -1, y0 - 1.0, self.down, x0 - 1.0, x0 + self.length + 1.0)
 
 
 class CapRow:
@@ -421,7 +445,7 @@ cols_load, own_load = finger_pattern("trimp", "trimn", "vss", MOS["ota.XMN3"][2]
 row_loads1 = MosRow("nmos", [
     ended((MOS["ota.XMN3"][0], MOS["ota.XMN3"][1], cols_load, ["cm1"] * len(own_load))),
     alone("ota.XMN7", "vrep", "vrep", "vss"),
-], "cm1", "vrep", up=["trimp", "trimn", "vrep"], down=["vss"], ring="vss", dummy_ties=True)
+], "cm1", "vrep", up=["trimp", "trimn"], down=["vss", "vrep"], ring="vss", dummy_ties=True)
 
 # stage 2 interdigitated
 cols_two, own_two = finger_pattern("outn", "outp", "vss", MOS["ota.XMN8"][2], False)
@@ -442,17 +466,17 @@ row_res = ResRow([
     ("ota.XRS1", ("x1", "cm1")),
     ("cmfb.XRD1", ("ctail", "s1")),
     ("cmfb.XRA1", ("sensep", "sa")),
-    ("cmfb.XRA3", ("sensen", "sb")),
+    ("cmfb.XRA2", ("sa", "sense")),
     ("cmfb.XRR1", ("vcmref", "ref")),
     ("cmfb.XRB1", ("sense", "vss")),
     ("cmfb.XRR2", ("ref", "vss")),
-    ("cmfb.XRA4", ("sb", "sense")),
-    ("cmfb.XRA2", ("sa", "sense")),
-    ("cmfb.XRD2", ("ctail", "s2")),
-    ("ota.XRS2", ("x2", "cm1")),
+    ("cmfb.XRA4", ("sense", "sb")),
+    ("cmfb.XRA3", ("sb", "sensen")),
+    ("cmfb.XRD2", ("s2", "ctail")),
+    ("ota.XRS2", ("cm1", "x2")),
     ("cmfb.XRSD", ("sd0", "vss")),
-], down=["x1", "sa", "sb", "sense", "x2", "ref", "cm1", "ctail", "s1", "s2", "sensep", "vcmref", "sensen", "vcasc",
-         "vrep", "sd0", "vss"])
+], down=["x1", "x2", "sa", "sb", "sense", "ref", "cm1", "ctail", "s1", "s2", "vcasc", "sensep", "vcmref", "sensen",
+         "vrep", "sd0", "vss"], axis="cmfb.XRB1")
 
 
 def cap_side(name):
@@ -477,9 +501,8 @@ GAP = 1.0
 
 # channel trunks on Metal4, in this order from the outside in; the inputs and the outputs are each kept apart by a
 # bias or supply trunk
-TRUNKS = ["g16", "g4", "sensep", "vcmref", "sensen", "ib_cmfb", "ctail", "s1", "s2", "sense", "ref", "dm", "y", "sd0", "cmfb",
-          "gp", "vdd", "gn", "vrep", "outn", "tail", "outp", "trimp", "trimn",
-          "vcasc", "vss", "cm1", "ib_ota"]
+TRUNKS = ["g16", "ib_cmfb", "sensep", "vcmref", "sensen", "g4", "ctail", "s1", "sd0", "s2", "sense", "ref", "dm", "y",
+          "cmfb", "vcasc", "gp", "vdd", "gn", "vrep", "tail", "trimp", "cm1", "trimn", "ib_ota", "outn", "vss", "outp"]
 assert sorted(TRUNKS) == sorted(set(TRUNKS)) and set(PORTS) <= set(TRUNKS)
 TRUNK_SPACE = 0.5
 STRAPS = {"x1": -1, "x2": 1}  # the stage-1 outputs stay beside the column, on the side of their own cap
@@ -515,11 +538,15 @@ def main(path):
     # centre column, top down
     placed, cursor = [], 0.0
     for row in CENTRE:
-        part = draw(row, snap(-row.length / 2))
+        part = draw(row, snap(-getattr(row, "axis", row.length / 2)))
         placed.append(put(part, 0, cursor - part[1].top))
         cursor = placed[-1].bottom - GAP
-        if row is row_pair_upper:
-            pair_tracks = {net: y for net, y, _, _, _ in connections[part[2]:part[3]] if net in STRAPS}
+        if row is row_split:
+            middle = (placed[-1].top + placed[-1].bottom) / 2
+            shield_y = min((y for net, y, _, _, _ in connections[part[2]:part[3]] if net == "vss"),
+                           key=lambda y: abs(y - middle))
+        if row is row_loads:
+            output_y = {net: y for net, y, _, _, _ in connections[part[2]:part[3]] if net in ("outn", "outp")}
         if row is row_res:
             cm1_track = next(y for net, y, _, _, _ in connections[part[2]:part[3]] if net == "cm1")
     centre_bottom = placed[-1].bottom
@@ -581,6 +608,7 @@ def main(path):
         # bottom plate down to the cm1 track on a Metal5 tab at the cap's centre line
         x = snap(x0 + cap.side / 2)
         via(x, cm1_track, "Metal3", "Metal5", 2, 2)
+        rect("Metal3", min(x, 0), cm1_track - 0.3, max(x, 0), cm1_track + 0.3)
         rect("Metal5", x - 0.5, cm1_track - 0.35, x + 0.5, y0)
 
     # cmfb and bias rows stacked on the right, clear of the cap's plate; a row moves down until none of its lines,
@@ -612,15 +640,18 @@ def main(path):
         taken.append((y, width / 2))
         return y
 
-    # zero resistors outside the miller caps; outp crosses the core on Metal4 like the right-hand parts
-    out_y = level(cc_top - 1.0, cc_top - cap_cc1.side + 1.0)
-    z_y = level(out_y - 4.0, cc_top - cap_cc1.side + 1.0, away=out_y)
+    # zero resistors outside the miller caps, each on its own output's track from the stage-2 loads; both tracks
+    # run the whole width, so that the outputs see mirror images
+    z_y = level(min(output_y.values()) - 4.0, cc_bottom + 1.0)
     w, l, _ = RES["ota.XRZ1"]
     resistor = pcell("rppd", w=um(w), l=um(l), b=0)
     ends = sorted(shapes_of(resistor, 8, 2), key=lambda pad: pad.center().y)
     middle = (ends[0].center().y + ends[-1].center().y) / 2
+    reach = half + cap_cc1.side + 0.6 + 2.2 + 0.8
+    for net, y in output_y.items():
+        rect("Metal3", -reach, y - width_of(net) / 2, reach, y + width_of(net) / 2)
     for sign, out, plate_edge in ((-1, "outn", -half - cap_cc1.side - 0.6), (1, "outp", half + cap_cc2.side + 0.6)):
-        x = plate_edge + sign * 2.2
+        x, out_y = plate_edge + sign * 2.2, output_y[out]
         origin = db.DVector(x - resistor.dbbox().center().x, (out_y + z_y) / 2 - middle)
         place(resistor, origin.x, origin.y)
         for pad, y in zip(ends, sorted((z_y, out_y))):
@@ -630,7 +661,17 @@ def main(path):
         via(x, z_y, "Metal2", "Metal5", 2, 2)
         rect("Metal5", x, z_y - 0.5, plate_edge - sign * 0.6, z_y + 0.5)
         via(x, out_y, "Metal2", "Metal3", 2, 2)
-        connections.append((out, out_y, x, 0.6, x if sign > 0 else None))
+
+    # a vss shield on Metal4 under each miller stack, in stripes below the width that needs slits and the one that
+    # needs wide spacing, each tied to a Metal3 line from the split row's ring
+    rect("Metal3", -half - cap_cc1.side, shield_y - 0.3, half + cap_cc2.side, shield_y + 0.3)
+    stripes = math.ceil((cap_cc1.side + SHIELD_GAP) / (SHIELD_STRIPE + SHIELD_GAP))
+    stripe = snap((cap_cc1.side - (stripes - 1) * SHIELD_GAP) / stripes)
+    for sign in (-1, 1):
+        for index in range(stripes):
+            inner = sign * (half + index * (stripe + SHIELD_GAP))
+            rect("Metal4", inner, cc_bottom, inner + sign * stripe, cc_top)
+            via(inner + sign * stripe / 2, shield_y, "Metal3", "Metal4", 2, 2)
 
     # cy's plates from its left side
     x = -half - cap_cy.side - 0.6 - 2.2
