@@ -445,7 +445,7 @@ cols_load, own_load = finger_pattern("trimp", "trimn", "vss", MOS["ota.XMN3"][2]
 row_loads1 = MosRow("nmos", [
     ended((MOS["ota.XMN3"][0], MOS["ota.XMN3"][1], cols_load, ["cm1"] * len(own_load))),
     alone("ota.XMN7", "vrep", "vrep", "vss"),
-], "cm1", "vrep", up=["trimp", "trimn"], down=["vss", "vrep"], ring="vss", dummy_ties=True)
+], "cm1", "vrep", up=["trimp", "trimn"], down=["vrep", "vss"], ring="vss", dummy_ties=True)
 
 # stage 2 interdigitated
 cols_two, own_two = finger_pattern("outn", "outp", "vss", MOS["ota.XMN8"][2], False)
@@ -465,13 +465,13 @@ row_res = ResRow([
     ("ota.XRC", ("vcasc", "vrep")),
     ("ota.XRS1", ("x1", "cm1")),
     ("cmfb.XRD1", ("ctail", "s1")),
+    ("cmfb.XRR1", ("vcmref", "ref")),
     ("cmfb.XRA1", ("sensep", "sa")),
     ("cmfb.XRA2", ("sa", "sense")),
-    ("cmfb.XRR1", ("vcmref", "ref")),
     ("cmfb.XRB1", ("sense", "vss")),
-    ("cmfb.XRR2", ("ref", "vss")),
     ("cmfb.XRA4", ("sense", "sb")),
     ("cmfb.XRA3", ("sb", "sensen")),
+    ("cmfb.XRR2", ("ref", "vss")),
     ("cmfb.XRD2", ("s2", "ctail")),
     ("ota.XRS2", ("cm1", "x2")),
     ("cmfb.XRSD", ("sd0", "vss")),
@@ -501,8 +501,8 @@ GAP = 1.0
 
 # channel trunks on Metal4, in this order from the outside in; the inputs and the outputs are each kept apart by a
 # bias or supply trunk
-TRUNKS = ["g16", "ib_cmfb", "sensep", "vcmref", "sensen", "g4", "ctail", "s1", "sd0", "s2", "sense", "ref", "dm", "y",
-          "cmfb", "vcasc", "gp", "vdd", "gn", "vrep", "tail", "trimp", "cm1", "trimn", "ib_ota", "outn", "vss", "outp"]
+TRUNKS = ["g16", "sensep", "vcmref", "sensen", "g4", "ctail", "s1", "sd0", "s2", "sense", "ref", "dm", "y", "cmfb",
+          "vcasc", "gp", "vdd", "gn", "vrep", "tail", "trimp", "cm1", "trimn", "ib_ota", "outn", "vss", "outp", "ib_cmfb"]
 assert sorted(TRUNKS) == sorted(set(TRUNKS)) and set(PORTS) <= set(TRUNKS)
 TRUNK_SPACE = 0.5
 STRAPS = {"x1": -1, "x2": 1}  # the stage-1 outputs stay beside the column, on the side of their own cap
