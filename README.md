@@ -98,26 +98,81 @@ float, so ngspice finds their operating point by its transient fallback, as sign
 The OTA and the CMFB are drawn together as one cell, zifamp_core, by layout/zifamp_core.py from the kit's
 device cells (nmos, pmos, rppd, cmim, ptap1, ntap1 and via_stack), with the wiring at explicit coordinates.
 The script reads every size from spice/zifamp_ota.spice and spice/zifamp_cmfb.spice. The core measures
-233.3 x 174.6 um (40,738 um2).
+232.4 x 200.1 um (46,484 um2).
 
 ![zifamp_core](doc/zifamp_core.png)
 
 | part | placement |
 |---|---|
+| Miller split switches, g16 inverter | one NMOS row at the top of the centre column, the two switches mirrored with the inverter's NMOS between them; the inverter's PMOS in the CMFB bias row |
+| stage-2 PMOS loads | fixed and steered loads interdigitated in pairs, in an n-well ring tied to vdd |
 | input pair | two rows of 15 + 15 fingers in ABBA order, the second row starting with the other device, dummies at both ends, in a well tied to the tail |
-| stage-1 loads, cascodes, stage 2 | NMOS rows interdigitated in pairs (cascodes mirrored about the row's centre), each in a substrate ring tied to vss |
-| stage-2 PMOS loads, bias | PMOS rows interdigitated in pairs, in n-well rings tied to vdd |
-| Cc, Rz, sense bypass | mirrored about the core's vertical axis |
-| Cy | two halves in parallel (a MIM device may be at most 5625 um2) |
-| rppd bank | the CMFB's sense, reference and degeneration units and stage 1's sense resistors side by side, bent with both ends at the foot |
+| cascodes, stage-1 loads, stage 2 | NMOS rows, the cascodes mirrored about the row's centre and the loads and stage 2 interdigitated, each in a substrate ring tied to vss |
+| Cc, Rz | on each side the switched part (44 um) above the fixed part (28 um), against the column, over a vss shield; Rz outside, on its own output's track |
+| rppd bank | stage 1's sense resistors and the CMFB's units, mirrored about XRB1 and bent with both ends at the foot |
+| sense bypass | mirrored over the bank, covering XRS1, XRD1 and part of XRR1 on the left and their mirror images on the right |
+| Cy, CMFB and bias rows | Cy in two halves in parallel (a MIM device may be at most 5625 um2) on the left, the CMFB and bias rows on the right |
+
+Each half of a differential path is the mirror image of the other. Every interdigitated or mirrored
+diffusion ends in a dummy finger at each end whose gate and both sides sit on the end column's net, so no
+member of a pair holds a diffusion end. The nets leave on Metal3 to Metal4 trunks in a channel on the left,
+except x2 and x2s, which join their straps on the right at the levels of x1 and x1s. The lines under the
+left Miller stack pass below a Metal4 shield on vss, in stripes under 10 um, and the right stack has the
+same shield. The outputs' tracks from the stage-2 loads run across the whole width, so each output meets
+the same wiring, and each trunk of a pair has quiet neighbours (vss between outn and outp, vdd between gp and
+gn, vcmref between sensep and sensen).
+
+layout/pairs.py sums the extracted capacitance on each net of a pair (`make pairs`, part of `make test`) and
+fails beyond 5 % or on a missing net. On the extraction of commit 15a5aa3 it gave:
+
+| pair | first (fF) | second (fF) | difference |
+|---|---|---|---|
+| gp, gn | 130.41 | 126.98 | 2.71 % |
+| outp, outn | 164.75 | 163.68 | 0.66 % |
+| x1, x2 | 207.52 | 207.11 | 0.19 % |
+| z1, z2 | 212.62 | 210.35 | 1.08 % |
+| x1s, x2s | 36.62 | 36.28 | 0.95 % |
+| sensep, sensen | 22.10 | 21.69 | 1.89 % |
+
+The shields add 140 to 170 fF of Metal5-to-Metal4 capacitance to each Miller node, which the output sees
+through Rz.
+
+Wires that carry DC current are held to 1 mA/um on Metal2 to Metal5 and 0.5 mA/um on Metal1, half the
+average density in the kit's standard-cell technology LEF, and a via cut to 0.2 mA, half of the 0.4 given
+there for Via1 to Via4 read per cut. Currents are those of the sizing at tt.
+
+| wire | current | width | cuts |
+|---|---|---|---|
+| outp, outn: Metal3 tracks and lines, Metal4 trunks | 0.65 mA | 1.0 um | 2 x 2 at each trunk joint |
+| vss, vdd: Metal4 trunks | 1.7 mA, the core's whole supply | 2.0 um | 2 x 4 at each trunk joint |
+| vss, vdd: Metal3 tracks of a row | 1.33 mA (stage 2), 1.22 mA (stage-2 loads) | 2.0 um | 2 x 4 at each trunk joint |
+| tail: Metal3 lines, Metal4 trunk | 0.24 mA | 0.6 um, 0.38 um | 2 or more a joint |
+| x1, x2: Metal3 tracks, Metal5 straps | 0.12 mA | 0.6 um | 2 x 2 at each strap joint |
+| trimp, trimn: Metal3 tracks, Metal4 trunks | 0.12 mA | 0.6 um, 0.38 um | 2 a joint |
+| source and drain columns: Metal1 strips, Metal2 to their tracks | at most 83 uA (a stage-2 column of two fingers) | 0.3 um of Metal2 | one Via2 to the track, up to 10 Via1 |
+
+Read per um2 of cut instead, as LEF usually means a cut layer, the same figure gives about 14 uA to a Via1
+cut, and the 2 x 2 joints of the outputs would be far over it.
+
+The extraction (capacitance only) leaves out two things that are known to be there:
+
+| left out | estimate | where it acts |
+|---|---|---|
+| the input pair's n-well junction to the substrate | 2,101 um2 and 335 um of edge: 0.31 pF at zero bias and about 0.22 pF at the tail's 0.8 V, from the area and sidewall capacitance of the kit's ddnwpsub diode (70 aF/um2, 0.47 fF/um) | on the tail, a common-mode node, equal for both halves |
+| the rppd bodies' capacitance | about 14 fF to vss on each 100 kohm unit, 40 fF on each 300 kohm sense resistor, under 3 fF on Rz, XRC and XRSD (about 210 fF in all), which the extraction puts on a floating net of each body | in reality spread along the body, so about half at each end: some 20 fF more on x1 and x2, 7 fF more on sensep and sensen, equal on both halves |
 
 signoff/zifamp_core.toml holds the drawn core to the kit's DRC deck, LVS against the three netlists, and the
 unity-gain frequency on its extraction (capacitance only). signoff/zifamp.toml gives the core its layout, so
 every bench of the whole circuit simulates the extracted core with the other blocks as schematics. The
 project's own check of LU.b and the wide-metal spacing rules, layout/rules.py, runs on the core in
-`make test`. In the CI run above, `signoff run signoff/zifamp_core.toml` ended SIGNOFF PASS: zero DRC
-errors, an LVS match, the unity-gain frequency met on the extraction at the four corners, and the planted
-layout fault (NMOS rows without their substrate rings) caught by layout/rules.py.
+`make test`. On commit 15a5aa3, `signoff run signoff/zifamp_core.toml` ended SIGNOFF PASS: zero DRC errors,
+an LVS match, the unity-gain frequency on the extraction from 42.55 MHz (ss_hot) to 78.28 MHz (ff_cold), and
+the planted layout fault (NMOS rows without their substrate rings) caught by layout/rules.py. On the same
+extraction, one corner at a time with `signoff sim`, the gain-4 rows that the layout moves most gave
+pm_diff 68.71 and pm_cmfb 62.20 deg (stability, ff_cold), pm_diff 75.06 and pm_cmfb 66.03 deg (stability,
+ss_hot), dc_gain 58.18 dB and ugf 42.55 MHz (openloop, ss_hot), dc_gain_ff_hot 55.99 dB (openloop,
+ff_cold) and noise_1mhz 12.38 nV/rtHz (noise, ss_hot), on commit fd9ace8, whose layout differs from
+15a5aa3's only in the bank order and three trunk positions.
 
 ## Model
 

@@ -185,3 +185,28 @@ pair's own cdg/gm is 0.60 ns at tt. The model now takes cdg1 and cdg2 from each 
 operating point, and the error is 0.15 to 0.48 % at the four corners. Note that PSP reports cjd, cjs, cgs
 and cgd by the conducting drain and source, whatever the terminal order in the netlist, and the extraction
 swaps source and drain on about half the fingers, so the bench sums them by the conducting side.
+
+## Miller split and the core's layout repairs
+
+The split Miller capacitors made the column taller, and the first drawing failed M5.b on the left: Cy's vss
+strip (Metal5, 1 um) and the via stack of its y plate were placed 1.0 um apart, because the search for free
+levels beside a capacitor reserved 0.35 um a side for every level whatever the strip's width. The search now
+takes each strip's width.
+
+End dummies lengthened the rows, and the contact rows of a ring's side taps then fell 0.155 um from the top
+tap's (Cnt.b, 28 places). The sides now stop 0.3 um short of the corners. That opened a 0.24 um notch in
+pSD (pSD.b), so pSD is drawn across each substrate ring's corners.
+
+Mirroring the rppd bank moved the end of the cm1 track, and the right sense capacitor's bottom-plate tab
+landed beside it: LVS found cm1 split in two. A Metal3 piece now runs from each tab to the axis along the
+cm1 track.
+
+The vss shields under the Miller stacks were first drawn as one Metal4 plate each, 44 um wide, which the
+kit's deck refuses without slits (Slt.c.M4, above 30 um). They are stripes of 8.3 um with 0.6 um gaps, each
+tied to the vss line below. The shields put 140 to 170 fF on each Miller node, and the gain-4 margins on the
+extraction moved by under 0.2 deg (pm_diff 68.71 against 68.89 deg at ff_cold).
+
+With the switches open, the switched plates x1s and x2s float on leakage. An operating point puts them at
+0.16 V (ff_cold) to 0.58 V (ss_cold), away from x1's 0.39 to 0.46 V, so closing the switches dumps the
+difference into stage 1. A scratch transient at tt with g16 falling at 2 us kicked the output common mode by
+81 mV, and 2 us later it was 0.13 mV from its earlier value. The kick is common mode while the halves match.
