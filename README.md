@@ -167,12 +167,17 @@ every bench of the whole circuit simulates the extracted core with the other blo
 project's own check of LU.b and the wide-metal spacing rules, layout/rules.py, runs on the core in
 `make test`. On commit 15a5aa3, `signoff run signoff/zifamp_core.toml` ended SIGNOFF PASS: zero DRC errors,
 an LVS match, the unity-gain frequency on the extraction from 42.55 MHz (ss_hot) to 78.28 MHz (ff_cold), and
-the planted layout fault (NMOS rows without their substrate rings) caught by layout/rules.py. On the same
-extraction, one corner at a time with `signoff sim`, the gain-4 rows that the layout moves most gave
-pm_diff 68.71 and pm_cmfb 62.20 deg (stability, ff_cold), pm_diff 75.06 and pm_cmfb 66.03 deg (stability,
-ss_hot), dc_gain 58.18 dB and ugf 42.55 MHz (openloop, ss_hot), dc_gain_ff_hot 55.99 dB (openloop,
-ff_cold) and noise_1mhz 12.38 nV/rtHz (noise, ss_hot), on commit fd9ace8, whose layout differs from
-15a5aa3's only in the bank order and three trunk positions.
+the planted layout fault (NMOS rows without their substrate rings) caught by layout/rules.py. On commit
+662eaba, which draws the same layout, the gain-4 rows that the layout moves most were run on the extracted
+core one corner at a time with `signoff sim`:
+
+| bench, corner | figures |
+|---|---|
+| stability, ff_cold | pm_diff 68.71 deg, pm_cmfb 62.21 deg |
+| stability, ss_hot | pm_diff 75.06 deg, pm_cmfb 66.02 deg |
+| openloop, ss_hot | dc_gain 58.18 dB (vicm 0.2 V), ugf 42.55 MHz |
+| openloop, ff_cold | dc_gain 62.07 dB, ugf 78.28 MHz, dc_gain_ff_hot 55.99 dB |
+| noise, ss_hot | noise_1mhz 12.38 nV/rtHz, noise_100khz 16.23 nV/rtHz |
 
 ## Model
 
