@@ -178,6 +178,8 @@ core one corner at a time with `signoff sim`:
 | openloop, ss_hot | dc_gain 58.18 dB (vicm 0.2 V), ugf 42.55 MHz |
 | openloop, ff_cold | dc_gain 62.07 dB, ugf 78.28 MHz, dc_gain_ff_hot 55.99 dB |
 | noise, ss_hot | noise_1mhz 12.38 nV/rtHz, noise_100khz 16.23 nV/rtHz |
+| startup, ss_cold | startup 6.46 us, cm_startup 4.52 mV |
+| calibrate, ss_hot, two samples | offset_cal 255.3 uV (sample 2), cal_time 19.71 us, cm_calibrate 5.81 mV |
 
 ## Model
 
