@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -52,10 +53,15 @@ def sizes(block):
 
 MOS, RES, CAP = ({**ota, **cmfb} for ota, cmfb in zip(sizes("ota"), sizes("cmfb")))
 
-PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "trimp", "trimn", "vcmref", "ib_ota", "ib_cmfb", "sensep", "sensen"]
-STUB_PORTS = ["g16"]  # ports with no device in the core yet, a labelled pad each
-POWER = {"vdd": 2.0, "vss": 2.0}
+PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "trimp", "trimn", "vcmref", "ib_ota", "ib_cmfb", "sensep", "sensen",
+         "g16"]
+# wires with DC current, at most 1 mA/um (half the kit's average density on Metal2 to Metal5) and 0.2 mA a cut:
+# width in um and via cuts (columns, rows); the supplies carry up to 1.7 mA, each output 0.65 mA
+DC_WIRES = {"vdd": (2.0, (2, 4)), "vss": (2.0, (2, 4)), "outp": (1.0, (2, 2)), "outn": (1.0, (2, 2))}
 RES_SPACE = 0.18
+RING_CORNER = 0.3
+SHIELD_STRIPE = 9.5  # Metal4 stays below 10 um (M4.f) and far below 30 um (slits)
+SHIELD_GAP = 0.6
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -63,7 +69,7 @@ top = layout.create_cell("zifamp_core")
 target = [top]
 LAYER = {name: layout.layer(*spec) for name, spec in {
     "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "NWell": (31, 0), "Metal4.label": (50, 25),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0), "Metal4.label": (50, 25),
 }.items()}
 pcells = {}
 
@@ -103,23 +109,41 @@ def um(value):
 
 
 def width_of(net):
-    return POWER.get(net, 0.6)
+    return DC_WIRES[net][0] if net in DC_WIRES else 0.6
 
 
 def trunk_width(net):
     """Signal trunks stay under 0.39 um, so that M4 keeps its plain spacing, with one via column."""
-    return POWER.get(net, 0.38)
+    return DC_WIRES[net][0] if net in DC_WIRES else 0.38
+
+
+def cuts(net):
+    return DC_WIRES[net][1] if net in DC_WIRES else (1, 2)
 
 
 connections = []  # (net, y, x where the part's Metal3 ends, line width, x where it turns to Metal4)
 
 
-def tracks(points, direction, start, order, x_left):
-    """Metal2 from each terminal to its net's Metal3 track, tracks stacked away from the block."""
-    level, track_y = start, {}
+RIGHT_BOUND = {"x2", "x2s"}  # joined to their straps right of the column
+PAIRS_OF_NETS = [("x1", "x2"), ("x1s", "x2s"), ("outn", "outp"), ("sensep", "sensen"), ("trimp", "trimn"),
+                 ("s1", "s2"), ("sa", "sb"), ("gp", "gn")]
+PARTNER = {**dict(PAIRS_OF_NETS), **{second: first for first, second in PAIRS_OF_NETS}}
+
+
+def tracks(points, direction, start, order, x_left, x_right):
+    """Metal2 from each terminal to its net's Metal3 track, tracks stacked away from the block.
+
+    A net joined on the right shares its partner's level when their terminals lie on opposite halves; the two
+    halves of a pair that both leave on the left run equally far."""
     assert {net for _, _, net in points} <= set(order), points
-    order = [net for net in order if any(name == net for _, _, name in points)]
+    xs_of = {net: [x for x, _, name in points if name == net] for net in order}
+    order = [net for net in order if xs_of[net]]
+    level, track_y = start, {}
     for net in order:
+        mate = PARTNER.get(net)
+        if net in RIGHT_BOUND and mate in track_y and max(xs_of[mate]) + 1.5 < min(xs_of[net]):
+            track_y[net] = track_y[mate]
+            continue
         half = width_of(net) / 2
         level += direction * half
         track_y[net] = level
@@ -128,10 +152,15 @@ def tracks(points, direction, start, order, x_left):
         rect("Metal2", x - 0.15, y, x + 0.15, track_y[net] + direction * 0.3)
         via(x, track_y[net], "Metal2", "Metal3")
     for net in order:
-        xs = [x for x, _, name in points if name == net]
-        half = width_of(net) / 2
-        rect("Metal3", x_left, track_y[net] - half, max(xs) + 0.3, track_y[net] + half)
-        connections.append((net, track_y[net], x_left, width_of(net), None))
+        xs, half = xs_of[net], width_of(net) / 2
+        if net in RIGHT_BOUND:
+            left, right, start_x = min(xs) - 0.3, x_right, x_right
+        else:
+            mate = PARTNER.get(net)
+            reach = xs + (xs_of[mate] if mate in xs_of and mate not in RIGHT_BOUND else [])
+            left, right, start_x = x_left, max(reach) + 0.3, x_left
+        rect("Metal3", left, track_y[net] - half, right, track_y[net] + half)
+        connections.append((net, track_y[net], start_x, width_of(net), None))
     return track_y, level
 
 
@@ -208,8 +237,8 @@ class MosRow:
         inner_bottom = dummy_y[-1] - 0.5 if -1 in dummy_sides else bottom_y - 0.6
         inner = (x0 - 1.8, inner_bottom, x0 + self.length + 1.8, inner_top)
         outer = self.draw_ring(inner)
-        tracks(points_up, 1, outer[3] + 0.6, self.up, x0 - 3.0)
-        tracks(points_down, -1, outer[1] - 0.6, self.down, x0 - 3.0)
+        tracks(points_up, 1, outer[3] + 0.6, self.up, x0 - 3.0, x0 + self.length + 3.0)
+        tracks(points_down, -1, outer[1] - 0.6, self.down, x0 - 3.0, x0 + self.length + 3.0)
 
     def draw_ring(self, inner):
         left, bottom, right, top_edge = inner
@@ -217,8 +246,10 @@ class MosRow:
         long_side = right - left + 2
         place(pcell(tap, w=um(long_side), l="1u"), left - 1, top_edge)
         place(pcell(tap, w=um(long_side), l="1u"), left - 1, bottom - 1)
-        place(pcell(tap, w="1u", l=um(top_edge - bottom)), left - 1, bottom)
-        place(pcell(tap, w="1u", l=um(top_edge - bottom)), right, bottom)
+        # the sides stop short of the corners, whose contact rows would otherwise fall out of step (Cnt.b)
+        side = um(top_edge - bottom - 2 * RING_CORNER)
+        place(pcell(tap, w="1u", l=side), left - 1, bottom + RING_CORNER)
+        place(pcell(tap, w="1u", l=side), right, bottom + RING_CORNER)
         outer = (left - 1, bottom - 1, right + 1, top_edge + 1)
         # the tap cells leave their metal short of their ends, so the corners get metal of their own
         for x1, y1, x2, y2 in ((outer[0], top_edge, outer[2], outer[3]), (outer[0], outer[1], outer[2], bottom),
@@ -226,6 +257,10 @@ class MosRow:
             rect("Metal1", x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08)
         if tap == "ntap1":
             rect("NWell", outer[0] - 0.24, outer[1] - 0.24, outer[2] + 0.24, outer[3] + 0.24)
+        else:
+            for x1, y1, x2, y2 in ((outer[0], top_edge, outer[2], outer[3]), (outer[0], outer[1], outer[2], bottom),
+                                   (outer[0], outer[1], left, outer[3]), (right, outer[1], outer[2], outer[3])):
+                rect("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
         y = (bottom + top_edge) / 2
         via(left - 0.5, y, "Metal1", "Metal3", 2, 2)
         connections.append((self.ring, y, left - 0.5, 0.6, None))
@@ -243,7 +278,7 @@ def stripe_length(w, l, bends):
 class ResRow:
     """rppd units side by side, each bent an odd number of times so that both its ends are at its foot."""
 
-    def __init__(self, units, down, gap=1.2):
+    def __init__(self, units, down, axis, gap=1.2):
         self.down = down
         self.cells, x = [], 0
         for name, nets in units:
@@ -251,6 +286,8 @@ class ResRow:
             assert bends % 2, f"{name}: an even bend count puts one end at the top"
             cell = pcell("rppd", w=um(w), l=um(stripe_length(w, l, bends)), b=bends, ps=um(RES_SPACE))
             self.cells.append((cell, x, nets))
+            if name == axis:
+                self.axis = x + cell.dbbox().width() / 2
             x += cell.dbbox().width() + gap
         self.length = x - gap
         self.height = max(cell.dbbox().top for cell, _, _ in self.cells)
@@ -267,7 +304,7 @@ class ResRow:
                 x, y = x0 + dx - box.left + pad.center().x, y0 + pad.center().y
                 via(x, y, "Metal1", "Metal2")
                 points.append((x, y, net))
-        tracks(points, -1, y0 - 1.0, self.down, x0 - 1.0)
+        tracks(points, -1, y0 - 1.0, self.down, x0 - 1.0, x0 + self.length + 1.0)
 
 
 class CapRow:
@@ -286,6 +323,22 @@ class CapRow:
                 seam = y0 + k * (side + CAP_JOIN)
                 rect("TopMetal1", middle - 1, seam - CAP_JOIN - 1, middle + 1, seam + 1)
                 rect("Metal5", x0 - 0.6, seam - CAP_JOIN, x0 + side + 0.6, seam)
+
+
+class MillerRow:
+    """The switched part on top and the fixed part below it, both against the column's side, bottom plates joined."""
+
+    def __init__(self, switched, fixed, sign):
+        self.switched, self.fixed, self.sign = switched, fixed, sign
+        self.side = switched
+        self.height = switched + CAP_JOIN + fixed
+
+    def draw(self, x0, y0):
+        inner = x0 + self.side if self.sign < 0 else x0
+        fixed_x = inner - self.fixed if self.sign < 0 else inner
+        place(pcell("cmim", w=um(self.fixed), l=um(self.fixed)), fixed_x, y0)
+        place(pcell("cmim", w=um(self.switched), l=um(self.switched)), x0, y0 + self.fixed + CAP_JOIN)
+        rect("Metal5", fixed_x - 0.6, y0 + self.fixed, fixed_x + self.fixed + 0.6, y0 + self.fixed + CAP_JOIN)
 
 
 def finger_pattern(a, b, source, fingers_each, drain_ends):
@@ -309,6 +362,13 @@ def gates_for(owners, table):
     return [table[owner] for owner in owners]
 
 
+def ended(segment):
+    """A dummy finger at each end of the diffusion, gate and both sides on the end column's net, so that no
+    member of a pair holds a diffusion end."""
+    l, finger, columns, gates = segment
+    return l, finger, [columns[0]] + columns + [columns[-1]], [columns[0]] + gates + [columns[-1]]
+
+
 for left, right in (("XMP10", "XMP11"), ("XMP12", "XMP13"), ("XMP1", "XMP2"), ("XMN3", "XMN4"), ("XMN8", "XMN9")):
     assert MOS[f"ota.{left}"] == MOS[f"ota.{right}"], f"{left} and {right} share a diffusion, so they must match"
 
@@ -316,9 +376,9 @@ for left, right in (("XMP10", "XMP11"), ("XMP12", "XMP13"), ("XMP1", "XMP2"), ("
 cols_fixed, own_fixed = finger_pattern("outn", "outp", "vdd", MOS["ota.XMP10"][2], True)
 cols_steer, own_steer = finger_pattern("outn", "outp", "vdd", MOS["ota.XMP12"][2], True)
 row_loads = MosRow("pmos", [
-    (MOS["ota.XMP10"][0], MOS["ota.XMP10"][1], cols_fixed, ["ib_ota"] * len(own_fixed)),
-    (MOS["ota.XMP12"][0], MOS["ota.XMP12"][1], cols_steer, ["cmfb"] * len(own_steer)),
-], "ib_ota", "cmfb", up=["outn", "outp"], down=["vdd"], ring="vdd")
+    ended((MOS["ota.XMP10"][0], MOS["ota.XMP10"][1], cols_fixed, ["ib_ota"] * len(own_fixed))),
+    ended((MOS["ota.XMP12"][0], MOS["ota.XMP12"][1], cols_steer, ["cmfb"] * len(own_steer))),
+], "ib_ota", "cmfb", up=["outn", "outp"], down=["vdd"], ring="vdd", dummy_ties=True)
 
 
 def alone(name, drain, gate, source):
@@ -338,7 +398,16 @@ row_bias = MosRow("pmos", [
 row_cbias = MosRow("pmos", [
     alone("cmfb.XMPB", "ib_cmfb", "ib_cmfb", "vdd"),
     alone("cmfb.XMPT", "ctail", "ib_cmfb", "vdd"),
-], "ib_cmfb", None, up=["ib_cmfb", "ctail"], down=["vdd"], ring="vdd")
+    alone("ota.XMI1", "g4", "g16", "vdd"),
+], "ib_cmfb", "g16", up=["ib_cmfb", "ctail", "g4"], down=["vdd"], ring="vdd")
+
+# miller split switches, mirrored, with the inverter's nmos between them
+assert MOS["ota.XMW1"] == MOS["ota.XMW2"]
+row_split = MosRow("nmos", [
+    ended(alone("ota.XMW1", "x1s", "g4", "x1")),
+    alone("ota.XMI2", "g4", "g16", "vss"),
+    ended(alone("ota.XMW2", "x2s", "g4", "x2")),
+], "g4", "g16", up=["x1s", "x2s"], down=["x1", "x2", "g4", "vss"], ring="vss", dummy_ties=True)
 
 # input pair in two rows, ABBA between dummy fingers on diffusions of their own, so that neither drain carries a
 # dummy; the lower row starts with the other device, which makes the centroids common in both directions
@@ -367,46 +436,47 @@ row_cpair2 = MosRow("pmos", [alone("cmfb.XMP2", "dm", "ref", "s2")],
 # cascodes, mirrored about the row's centre
 left_cascode = alone("ota.XMN5", "x1", "vcasc", "trimp")
 right_cascode = alone("ota.XMN6", "x2", "vcasc", "trimn")
-row_cascodes = MosRow("nmos", [left_cascode, right_cascode[:2] + (right_cascode[2][::-1], right_cascode[3])],
-                      "vcasc", None, up=["x1", "x2"], down=["trimp", "trimn"], ring="vss")
+row_cascodes = MosRow("nmos", [ended(left_cascode),
+                               ended(right_cascode[:2] + (right_cascode[2][::-1], right_cascode[3]))],
+                      "vcasc", None, up=["x1", "x2"], down=["trimp", "trimn"], ring="vss", dummy_ties=True)
 
 # stage-1 loads interdigitated, with the cascode-gate replica beside them
 cols_load, own_load = finger_pattern("trimp", "trimn", "vss", MOS["ota.XMN3"][2], False)
 row_loads1 = MosRow("nmos", [
-    (MOS["ota.XMN3"][0], MOS["ota.XMN3"][1], cols_load, ["cm1"] * len(own_load)),
+    ended((MOS["ota.XMN3"][0], MOS["ota.XMN3"][1], cols_load, ["cm1"] * len(own_load))),
     alone("ota.XMN7", "vrep", "vrep", "vss"),
-], "cm1", "vrep", up=["trimp", "trimn", "vrep"], down=["vss"], ring="vss")
+], "cm1", "vrep", up=["trimp", "trimn"], down=["vrep", "vss"], ring="vss", dummy_ties=True)
 
 # stage 2 interdigitated
 cols_two, own_two = finger_pattern("outn", "outp", "vss", MOS["ota.XMN8"][2], False)
-row_stage2 = MosRow("nmos", [(MOS["ota.XMN8"][0], MOS["ota.XMN8"][1], cols_two,
-                              gates_for(own_two, {"outn": "x1", "outp": "x2"}))],
-                    "x1", "x2", up=["outn", "outp"], down=["vss"], ring="vss")
+row_stage2 = MosRow("nmos", [ended((MOS["ota.XMN8"][0], MOS["ota.XMN8"][1], cols_two,
+                                    gates_for(own_two, {"outn": "x1", "outp": "x2"})))],
+                    "x1", "x2", up=["outn", "outp"], down=["vss"], ring="vss", dummy_ties=True)
 
 # cmfb nmos mirror and transconductor in one ring
 assert MOS["cmfb.XMN1"] == MOS["cmfb.XMN2"] and MOS["cmfb.XMN1"][2] == 1
 row_cmfb_nmos = MosRow("nmos", [
-    (MOS["cmfb.XMN1"][0], MOS["cmfb.XMN1"][1], ["dm", "vss", "y"], ["dm", "dm"]),
+    ended((MOS["cmfb.XMN1"][0], MOS["cmfb.XMN1"][1], ["dm", "vss", "y"], ["dm", "dm"])),
     alone("cmfb.XMNS", "cmfb", "y", "sd0"),
-], "dm", "y", up=["dm", "y", "cmfb"], down=["vss", "sd0"], ring="vss")
+], "dm", "y", up=["dm", "y", "cmfb"], down=["vss", "sd0"], ring="vss", dummy_ties=True)
 
 # resistor bank, symmetric about the axis
 row_res = ResRow([
     ("ota.XRC", ("vcasc", "vrep")),
     ("ota.XRS1", ("x1", "cm1")),
     ("cmfb.XRD1", ("ctail", "s1")),
-    ("cmfb.XRA1", ("sensep", "sa")),
-    ("cmfb.XRA3", ("sensen", "sb")),
     ("cmfb.XRR1", ("vcmref", "ref")),
-    ("cmfb.XRB1", ("sense", "vss")),
-    ("cmfb.XRR2", ("ref", "vss")),
-    ("cmfb.XRA4", ("sb", "sense")),
+    ("cmfb.XRA1", ("sensep", "sa")),
     ("cmfb.XRA2", ("sa", "sense")),
-    ("cmfb.XRD2", ("ctail", "s2")),
-    ("ota.XRS2", ("x2", "cm1")),
+    ("cmfb.XRB1", ("sense", "vss")),
+    ("cmfb.XRA4", ("sense", "sb")),
+    ("cmfb.XRA3", ("sb", "sensen")),
+    ("cmfb.XRR2", ("ref", "vss")),
+    ("cmfb.XRD2", ("s2", "ctail")),
+    ("ota.XRS2", ("cm1", "x2")),
     ("cmfb.XRSD", ("sd0", "vss")),
-], down=["x1", "sa", "sb", "sense", "x2", "ref", "cm1", "ctail", "s1", "s2", "sensep", "vcmref", "sensen", "vcasc",
-         "vrep", "sd0", "vss"])
+], down=["x1", "x2", "sa", "sb", "sense", "ref", "cm1", "ctail", "s1", "s2", "vcasc", "sensep", "vcmref", "sensen",
+         "vrep", "sd0", "vss"], axis="cmfb.XRB1")
 
 
 def cap_side(name):
@@ -415,9 +485,9 @@ def cap_side(name):
     return snap(side / 2 ** 0.5) if side > MIM_MAX_SIDE else side
 
 
-assert CAP["ota.XCC1"] == CAP["ota.XCC2"] <= MIM_MAX_SIDE < CAP["cmfb.XCY"]
-cap_cc1 = CapRow(CAP["ota.XCC1"])
-cap_cc2 = CapRow(CAP["ota.XCC2"])
+assert CAP["ota.XCC1"] == CAP["ota.XCC2"] <= CAP["ota.XCW1"] == CAP["ota.XCW2"] <= MIM_MAX_SIDE < CAP["cmfb.XCY"]
+cap_cc1 = MillerRow(CAP["ota.XCW1"], CAP["ota.XCC1"], -1)
+cap_cc2 = MillerRow(CAP["ota.XCW2"], CAP["ota.XCC2"], 1)
 cap_cy = CapRow(cap_side("cmfb.XCY"), halves=2)
 assert CAP["ota.XCS1"] == CAP["ota.XCS2"] <= MIM_MAX_SIDE
 cap_cs1 = CapRow(CAP["ota.XCS1"])
@@ -425,18 +495,18 @@ cap_cs2 = CapRow(CAP["ota.XCS2"])
 assert RES["ota.XRZ1"] == RES["ota.XRZ2"] and RES["ota.XRZ1"][2] == 0
 
 # differential path down the axis, the cmfb and bias rows on its right below cc2, cy on its left below cc1
-CENTRE = [row_loads, row_pair_upper, row_pair_lower, row_cascodes, row_loads1, row_stage2, row_res]
+CENTRE = [row_split, row_loads, row_pair_upper, row_pair_lower, row_cascodes, row_loads1, row_stage2, row_res]
 RIGHT = [row_bias, row_cbias, row_cpair1, row_cpair2, row_cmfb_nmos]
 GAP = 1.0
 
 # channel trunks on Metal4, in this order from the outside in; the inputs and the outputs are each kept apart by a
 # bias or supply trunk
-TRUNKS = ["sensep", "vcmref", "sensen", "ib_cmfb", "ctail", "s1", "s2", "sense", "ref", "dm", "y", "sd0", "cmfb",
-          "gp", "vdd", "gn", "vrep", "outn", "tail", "outp", "trimp", "trimn",
-          "vcasc", "vss", "cm1", "ib_ota"]
+TRUNKS = ["g16", "sensep", "vcmref", "sensen", "g4", "ctail", "s1", "sd0", "s2", "sense", "ref", "dm", "y", "cmfb",
+          "vcasc", "gp", "vdd", "gn", "vrep", "tail", "trimp", "cm1", "trimn", "ib_ota", "outn", "vss", "outp", "ib_cmfb"]
 assert sorted(TRUNKS) == sorted(set(TRUNKS)) and set(PORTS) <= set(TRUNKS)
 TRUNK_SPACE = 0.5
 STRAPS = {"x1": -1, "x2": 1}  # the stage-1 outputs stay beside the column, on the side of their own cap
+SPLIT = {"x1s": -1, "x2s": 1}  # the switched parts' top plates, reached on TopMetal1 from the column
 
 
 parts = []
@@ -468,35 +538,54 @@ def main(path):
     # centre column, top down
     placed, cursor = [], 0.0
     for row in CENTRE:
-        part = draw(row, snap(-row.length / 2))
+        part = draw(row, snap(-getattr(row, "axis", row.length / 2)))
         placed.append(put(part, 0, cursor - part[1].top))
         cursor = placed[-1].bottom - GAP
-        if row is row_pair_upper:
-            pair_tracks = {net: y for net, y, _, _, _ in connections[part[2]:part[3]] if net in STRAPS}
+        if row is row_split:
+            middle = (placed[-1].top + placed[-1].bottom) / 2
+            shield_y = min((y for net, y, _, _, _ in connections[part[2]:part[3]] if net == "vss"),
+                           key=lambda y: abs(y - middle))
+        if row is row_loads:
+            output_y = {net: y for net, y, _, _, _ in connections[part[2]:part[3]] if net in ("outn", "outp")}
         if row is row_res:
             cm1_track = next(y for net, y, _, _, _ in connections[part[2]:part[3]] if net == "cm1")
     centre_bottom = placed[-1].bottom
     half = max(-min(box.left for box in placed), max(box.right for box in placed)) + GAP + 1.6
 
-    # miller caps level with the top of the column, mirrored about the axis
-    cc_top = placed[0].top - 0.6
-    placed.append(put(draw(cap_cc1), -half - cap_cc1.side, cc_top - cap_cc1.side))
-    placed.append(put(draw(cap_cc2), half, cc_top - cap_cc2.side))
+    # miller caps level with the top of the column, mirrored about the axis, and high enough for the split tracks
+    split_ys = [y for name, y, _, _, _ in connections if name in SPLIT]
+    cc_top = snap(max(placed[0].top - 0.6, max(split_ys) + 2.0))
+    cc_bottom = cc_top - cap_cc1.height
+    placed.append(put(draw(cap_cc1), -half - cap_cc1.side, cc_bottom))
+    placed.append(put(draw(cap_cc2), half, cc_bottom))
+    fixed_top = cc_bottom + cap_cc1.fixed
 
-    # stage-1 outputs on Metal5 straps beside the column, x1 on the left and x2 on the right; each miller cap's
-    # top plate joins its strap level with the upper pair row's drain track
+    # stage-1 outputs on Metal5 straps beside the column, x1 on the left and x2 on the right; each fixed part's
+    # top plate joins its strap at the strap's via nearest the plate's middle
     pads = []
     for net, sign in STRAPS.items():
         x = sign * (half - 2.6)
         ys = [y for name, y, _, _, _ in connections if name == net]
+        plate_y = min(ys, key=lambda y: abs(y - (cc_bottom + fixed_top) / 2))
+        assert cc_bottom + 1.0 < plate_y < fixed_top - 1.0, "no strap via level with the fixed miller cap"
         for name, y, start, line, _ in connections:
             if name == net:
                 rect("Metal3", x - sign * 0.35, y - line / 2, start, y + line / 2)
-                via(x, y, "Metal3", "TopMetal1" if y == pair_tracks[net] else "Metal5", 2, 2)
+                via(x, y, "Metal3", "TopMetal1" if y == plate_y else "Metal5", 2, 2)
         rect("Metal5", x - 0.3, min(ys) - 0.35, x + 0.3, max(ys) + 0.35)
-        y = pair_tracks[net]
-        rect("TopMetal1", x, y - 1, sign * (half + 2), y + 1)
+        rect("TopMetal1", x, plate_y - 1, sign * (half + 2), plate_y + 1)
         pads += ys
+
+    # the switched parts' top plates straight out from the split row's drain tracks, above the straps' ends
+    for net, sign in SPLIT.items():
+        x = sign * (half - 2.6)
+        for name, y, start, line, _ in connections:
+            if name == net:
+                assert fixed_top + CAP_JOIN + 1.0 < y < cc_top - 1.0, "the split track misses its miller cap"
+                rect("Metal3", x - sign * 0.35, y - line / 2, start, y + line / 2)
+                via(x, y, "Metal3", "TopMetal1", 2, 2)
+                rect("TopMetal1", x, y - 1, sign * (half + 2), y + 1)
+                pads.append(y)
 
     # sense caps over the resistor bank, mirrored, each just inside its own strap; M5.f keeps the bottom plate
     # 0.6 um off the strap and its vias
@@ -519,11 +608,12 @@ def main(path):
         # bottom plate down to the cm1 track on a Metal5 tab at the cap's centre line
         x = snap(x0 + cap.side / 2)
         via(x, cm1_track, "Metal3", "Metal5", 2, 2)
+        rect("Metal3", min(x, 0), cm1_track - 0.3, max(x, 0), cm1_track + 0.3)
         rect("Metal5", x - 0.5, cm1_track - 0.35, x + 0.5, y0)
 
     # cmfb and bias rows stacked on the right, clear of the cap's plate; a row moves down until none of its lines,
     # which cross the core on Metal4, meets a strap's via
-    cursor = cc_top - cap_cc2.side - 0.6 - GAP
+    cursor = cc_bottom - 0.6 - GAP
     for row in RIGHT:
         part = draw(row)
         lines = [(y, line) for _, y, _, line, _ in connections[part[2]:part[3]]]
@@ -533,33 +623,35 @@ def main(path):
         placed.append(put(part, half - part[1].left, dy, far=True))
         cursor = placed[-1].bottom - GAP
 
-    # cy below cc1, level with the bottom of the column
-    cy_bottom = centre_bottom + 0.6
-    assert cy_bottom + cap_cy.height + 0.6 + GAP < cc_top - cap_cc1.side - 0.6, "cy reaches cc1"
+    # cy below cc1, level with the bottom of the column unless the miller caps push it lower
+    cy_bottom = min(centre_bottom + 0.6, snap(cc_bottom - 0.6 - GAP - 0.6 - cap_cy.height - 0.05))
     placed.append(put(draw(cap_cy), -half - cap_cy.side, cy_bottom))
 
     # the caps are wired from their outer sides, on levels that no line towards the channel takes: Metal3 lines
     # of the column, Metal4 lines of the right-hand parts and the straps' vias
     taken = [(y, line / 2) for _, y, _, line, _ in connections] + [(y, 0.35) for y in pads]
 
-    def level(top_y, bottom_y, away=None):
+    def level(top_y, bottom_y, away=None, width=0.7):
         y = snap(top_y)
-        while any(abs(y - other) < half_width + 0.35 + 0.3 for other, half_width in taken) or \
+        while any(abs(y - other) < half_width + width / 2 + 0.3 for other, half_width in taken) or \
                 (away is not None and abs(y - away) < 4.0):
             y = snap(y - 0.05)
             assert y > bottom_y, "no free level beside a cap"
-        taken.append((y, 0.35))
+        taken.append((y, width / 2))
         return y
 
-    # zero resistors outside the miller caps; outp crosses the core on Metal4 like the right-hand parts
-    out_y = level(cc_top - 1.0, cc_top - cap_cc1.side + 1.0)
-    z_y = level(out_y - 4.0, cc_top - cap_cc1.side + 1.0, away=out_y)
+    # zero resistors outside the miller caps, each on its own output's track from the stage-2 loads; both tracks
+    # run the whole width, so that the outputs see mirror images
+    z_y = level(min(output_y.values()) - 4.0, cc_bottom + 1.0)
     w, l, _ = RES["ota.XRZ1"]
     resistor = pcell("rppd", w=um(w), l=um(l), b=0)
     ends = sorted(shapes_of(resistor, 8, 2), key=lambda pad: pad.center().y)
     middle = (ends[0].center().y + ends[-1].center().y) / 2
+    reach = half + cap_cc1.side + 0.6 + 2.2 + 0.8
+    for net, y in output_y.items():
+        rect("Metal3", -reach, y - width_of(net) / 2, reach, y + width_of(net) / 2)
     for sign, out, plate_edge in ((-1, "outn", -half - cap_cc1.side - 0.6), (1, "outp", half + cap_cc2.side + 0.6)):
-        x = plate_edge + sign * 2.2
+        x, out_y = plate_edge + sign * 2.2, output_y[out]
         origin = db.DVector(x - resistor.dbbox().center().x, (out_y + z_y) / 2 - middle)
         place(resistor, origin.x, origin.y)
         for pad, y in zip(ends, sorted((z_y, out_y))):
@@ -569,12 +661,22 @@ def main(path):
         via(x, z_y, "Metal2", "Metal5", 2, 2)
         rect("Metal5", x, z_y - 0.5, plate_edge - sign * 0.6, z_y + 0.5)
         via(x, out_y, "Metal2", "Metal3", 2, 2)
-        connections.append((out, out_y, x, 0.6, x if sign > 0 else None))
+
+    # a vss shield on Metal4 under each miller stack, in stripes below the width that needs slits and the one that
+    # needs wide spacing, each tied to a Metal3 line from the split row's ring
+    rect("Metal3", -half - cap_cc1.side, shield_y - 0.3, half + cap_cc2.side, shield_y + 0.3)
+    stripes = math.ceil((cap_cc1.side + SHIELD_GAP) / (SHIELD_STRIPE + SHIELD_GAP))
+    stripe = snap((cap_cc1.side - (stripes - 1) * SHIELD_GAP) / stripes)
+    for sign in (-1, 1):
+        for index in range(stripes):
+            inner = sign * (half + index * (stripe + SHIELD_GAP))
+            rect("Metal4", inner, cc_bottom, inner + sign * stripe, cc_top)
+            via(inner + sign * stripe / 2, shield_y, "Metal3", "Metal4", 2, 2)
 
     # cy's plates from its left side
     x = -half - cap_cy.side - 0.6 - 2.2
     for net, layer, strip in (("y", "TopMetal1", 2.0), ("vss", "Metal5", 1.0)):
-        y = level(cy_bottom + cap_cy.height - 1.0, cy_bottom + 1.0)
+        y = level(cy_bottom + cap_cy.height - 1.0, cy_bottom + 1.0, width=max(strip, 0.7))
         via(x, y, "Metal3", layer, 2, 2)
         rect(layer, x, y - strip / 2, x + 2.2 + 0.6 + 2, y + strip / 2)
         connections.append((net, y, x, 0.6, None))
@@ -588,11 +690,11 @@ def main(path):
         trunk_x[net] = x
         x -= trunk_width(net) / 2
     seen = {net for net, _, _, _, _ in connections}
-    assert seen <= set(TRUNKS) | set(STRAPS) | {"sa", "sb"}, seen - set(TRUNKS)
+    assert seen <= set(TRUNKS) | set(STRAPS) | set(SPLIT) | {"sa", "sb"}, seen - set(TRUNKS)
     for net in TRUNKS:
         ys = [y for name, y, _, _, _ in connections if name == net]
         assert ys, net
-        half_width, columns = trunk_width(net) / 2, 2 if net in POWER else 1
+        half_width, (columns, rows) = trunk_width(net) / 2, cuts(net)
         tx = trunk_x[net]
         rect("Metal4", tx - half_width, min(ys) - 0.6, tx + half_width, max(ys) + 0.6)
         for name, y, start, line, switch in connections:
@@ -600,21 +702,16 @@ def main(path):
                 continue
             if switch is None:
                 rect("Metal3", tx - 0.4, y - line / 2, start, y + line / 2)
-                via(tx, y, "Metal3", "Metal4", columns, 2)
+                via(tx, y, "Metal3", "Metal4", columns, rows)
             else:
                 rect("Metal3", switch - 0.35, y - line / 2, start, y + line / 2)
                 via(switch, y, "Metal3", "Metal4", 2, 2)
                 rect("Metal4", crossing - 0.35, y - line / 2, switch + 0.35, y + line / 2)
                 via(crossing, y, "Metal4", "Metal5", 2, 2)
                 rect("Metal5", tx - 0.4, y - line / 2, crossing + 0.35, y + line / 2)
-                via(tx, y, "Metal4", "Metal5", columns, 2)
+                via(tx, y, "Metal4", "Metal5", columns, rows)
         if net in PORTS:
             top.shapes(LAYER["Metal4.label"]).insert(db.DText(net, db.DTrans(db.DVector(tx, max(ys)))))
-    core = top.dbbox()
-    for index, net in enumerate(STUB_PORTS):
-        x = core.left + 2.0 * index
-        rect("Metal4", x, core.top + 1.0, x + 1.0, core.top + 2.0)
-        top.shapes(LAYER["Metal4.label"]).insert(db.DText(net, db.DTrans(db.DVector(x + 0.5, core.top + 1.5))))
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
     box = top.dbbox()
