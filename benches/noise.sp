@@ -31,6 +31,8 @@ XRchk chk 0 0 rppd w=2u l=7.42u
 
 .control
 op
+let vdd_level = v(vdd)
+set vdd_value = "$&vdd_level"
 noise v(outp,outn) vd dec 20 10k 10meg
 setplot noise1
 
@@ -61,5 +63,22 @@ let spot_hz = 1meg
 .include measure_spot.inc
 let rppd_1k_nv = spot_value * 1e9
 print rppd_1k_nv
+
+* gain 16
+alter vg16 dc = $vdd_value
+op
+noise v(outp,outn) vd dec 20 10k 10meg
+setplot noise5
+let spot_spectrum = inoise_spectrum
+let spot_index = 40
+let spot_hz = 1meg
+.include measure_spot.inc
+let vn_1mhz_g16_nv = spot_value * 1e9
+let spot_index = 20
+let spot_hz = 100k
+.include measure_spot.inc
+let vn_100khz_g16_nv = spot_value * 1e9
+print vn_1mhz_g16_nv vn_100khz_g16_nv
+wrdata noise_input_g16.dat inoise_spectrum
 .endc
 .end

@@ -7,13 +7,16 @@ zifamp loop stability by tian's two-injection method
 .include ../spice/zifamp_trim.spice
 .include ../spice/zifamp_fbnet.spice
 .include ../spice/zifamp_comp.spice
+.include ../spice/zifamp.spice
 .include bench_supplies.inc
 
-Xcore vdd 0 gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb outpl outnl 0 zifamp_core
+Xcore vdd 0 gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb outpl outnl g16 zifamp_core
 Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
-Xfb vdd 0 inp inn gp gn outpl outnl 0 0 zifamp_fbnet
+Xfb vdd 0 inp inn gp gn outpl outnl 0 g16 zifamp_fbnet
+Vg16 g16 0 0
 Xcompload vdd 0 0 outpl outnl qx zifamp_comp
+Xwires 0 outpl outnl trimp trimn qx zifamp_wires
 CLp outpl 0 1p
 CLn outnl 0 1p
 
@@ -25,52 +28,82 @@ Idn 0 outnl dc 0 ac 0
 
 .control
 op
+let vdd_level = v(vdd)
+set vdd_value = "$&vdd_level"
 
-* differential injection
-alter @vdp[acmag] = 0.5
-alter @vdn[acmag] = 0.5
-alter @vdn[acphase] = 180
-ac dec 50 1k 1g
-alter @vdp[acmag] = 0
-alter @vdn[acmag] = 0
-alter @idp[acmag] = 0.5
-alter @idn[acmag] = 0.5
-alter @idn[acphase] = 180
-ac dec 50 1k 1g
+* gain 4, then gain 16
+foreach gain_pass 0 1
+  if $gain_pass eq 1
+    alter vg16 dc = $vdd_value
+    op
+  end
 
-* differential loop, one unit of differential current
-let loop_vdrive = ac1.v(outp) - ac1.v(outn)
-let loop_vload = ac1.v(outpl) - ac1.v(outnl)
-let loop_idrive = ac2.i(vdp) - ac2.i(vdn)
-let loop_iload = 1 - loop_idrive
-.include measure_loop.inc
-let pm_dm_deg = loop_pm_deg
-let f_dm_mhz = loop_f0_hz / 1e6
-print pm_dm_deg f_dm_mhz
+  * differential injection
+  alter @vdp[acmag] = 0.5
+  alter @vdn[acmag] = 0.5
+  alter @vdn[acphase] = 180
+  ac dec 50 1k 1g
+  set drive_plot = $curplot
+  alter @vdp[acmag] = 0
+  alter @vdn[acmag] = 0
+  alter @idp[acmag] = 0.5
+  alter @idn[acmag] = 0.5
+  alter @idn[acphase] = 180
+  ac dec 50 1k 1g
+  set load_plot = $curplot
 
-* in-phase injection at the same probes
-alter @idp[acmag] = 0
-alter @idn[acmag] = 0
-alter @idn[acphase] = 0
-alter @vdp[acmag] = 0.5
-alter @vdn[acmag] = 0.5
-alter @vdn[acphase] = 0
-ac dec 50 1 1g
-alter @vdp[acmag] = 0
-alter @vdn[acmag] = 0
-alter @idp[acmag] = 0.5
-alter @idn[acmag] = 0.5
-ac dec 50 1 1g
+  * differential loop, one unit of differential current
+  let loop_vdrive = {$drive_plot}.v(outp) - {$drive_plot}.v(outn)
+  let loop_vload = {$drive_plot}.v(outpl) - {$drive_plot}.v(outnl)
+  let loop_idrive = {$load_plot}.i(vdp) - {$load_plot}.i(vdn)
+  let loop_iload = 1 - loop_idrive
+  .include measure_loop.inc
+  if $gain_pass eq 0
+    let pm_dm_deg = loop_pm_deg
+    let f_dm_mhz = loop_f0_hz / 1e6
+    print pm_dm_deg f_dm_mhz
+  else
+    let pm_dm_g16_deg = loop_pm_deg
+    let f_dm_g16_mhz = loop_f0_hz / 1e6
+    print pm_dm_g16_deg f_dm_g16_mhz
+  end
 
-* common-mode loop, half a unit into each side
-let loop_vdrive = ac3.v(outp) + ac3.v(outn)
-let loop_vload = ac3.v(outpl) + ac3.v(outnl)
-let loop_idrive = ac4.i(vdp) + ac4.i(vdn)
-let loop_iload = 1 - loop_idrive
-.include measure_loop.inc
-let pm_cm_deg = loop_pm_deg
-let f_cm_mhz = loop_f0_hz / 1e6
-let t_cm_dc_db = loop_dc_db
-print pm_cm_deg f_cm_mhz t_cm_dc_db
+  * in-phase injection at the same probes
+  alter @idp[acmag] = 0
+  alter @idn[acmag] = 0
+  alter @idn[acphase] = 0
+  alter @vdp[acmag] = 0.5
+  alter @vdn[acmag] = 0.5
+  alter @vdn[acphase] = 0
+  ac dec 50 1 1g
+  set drive_plot = $curplot
+  alter @vdp[acmag] = 0
+  alter @vdn[acmag] = 0
+  alter @idp[acmag] = 0.5
+  alter @idn[acmag] = 0.5
+  ac dec 50 1 1g
+  set load_plot = $curplot
+
+  * common-mode loop, half a unit into each side
+  let loop_vdrive = {$drive_plot}.v(outp) + {$drive_plot}.v(outn)
+  let loop_vload = {$drive_plot}.v(outpl) + {$drive_plot}.v(outnl)
+  let loop_idrive = {$load_plot}.i(vdp) + {$load_plot}.i(vdn)
+  let loop_iload = 1 - loop_idrive
+  .include measure_loop.inc
+  if $gain_pass eq 0
+    let pm_cm_deg = loop_pm_deg
+    let f_cm_mhz = loop_f0_hz / 1e6
+    let t_cm_dc_db = loop_dc_db
+    print pm_cm_deg f_cm_mhz t_cm_dc_db
+  else
+    let pm_cm_g16_deg = loop_pm_deg
+    let f_cm_g16_mhz = loop_f0_hz / 1e6
+    let t_cm_dc_g16_db = loop_dc_db
+    print pm_cm_g16_deg f_cm_g16_mhz t_cm_dc_g16_db
+  end
+
+  alter @idp[acmag] = 0
+  alter @idn[acmag] = 0
+end
 .endc
 .end

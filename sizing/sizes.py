@@ -102,14 +102,25 @@ TRIM_SWITCH_W_UM = 0.5  # the switches only steer the unit current
 TRIM_SWITCH_L_UM = 0.13
 AVT_PMOS_VUM = 2.2e-3  # kit mismatch model
 
-# feedback network and calibration short
-UNIT_OHM = 1e3  # Rin, and a quarter of Rf
+# feedback network, gain switches and calibration short
+UNIT_OHM = 1e3  # Rin, and each unit of the two Rf strings
+STRING_UNITS = 16  # Rf at gain 16
+TAP_UNITS = 4  # Rf at gain 4
 SHORT_W_UM = 90.0  # 43 ohm simulated at ss_cold, where 40 um gave 97 ohm against a 50 ohm budget
 SHORT_L_UM = 0.13  # the shortest device has the most conductance per gate area
 SHORT_FINGER_UM = 5.0  # short fingers keep the gate resistance low
 SHORT_GATE_V = 1.08  # vdd at ss_cold
 SHORT_CHANNEL_V = 0.365  # OTA input common mode at vicm 0.30 V
 SHORT_SIMULATED_OHM = 43.0
+GAIN4_SWITCH_W_UM = 400.0  # 7.0 ohm simulated at ss_cold against a 10 ohm budget, where 300 um gave 9.9 ohm
+GAIN4_CHANNEL_V = 0.365  # OTA input common mode at gain 4 and vicm 0.30 V
+GAIN4_SIMULATED_OHM = 7.0
+GAIN16_SWITCH_W_UM = 160.0  # 15 ohm simulated at ss_cold, 0.1 % of the 16 kohm string; off at gain 4, it loads gp
+GAIN16_CHANNEL_V = 0.32  # OTA input common mode at gain 16 and vicm 0.30 V
+GAIN16_SIMULATED_OHM = 15.3
+INVERTER_NMOS_W_UM = 2.0  # the gain-4 switches' 1.6 pF of gate turns in a few ns
+INVERTER_PMOS_W_UM = 4.0  # twice the nmos for the weaker hole mobility
+GATE_F_PER_UM2 = 15e-15  # thin-oxide gate capacitance, for the inverter's load only
 
 # comparator, sigma of a pair taken as sqrt(2) Avt / sqrt(WL) as in its own comments
 AVT_NMOS_VUM = 3.9e-3  # kit mismatch model
@@ -377,20 +388,36 @@ def trim(table, gm1, cascode_gm, load_gds):
                   "sigma_unit": unit.gm_over_id * sigma_vt})
 
 
+def switch_ohm(device, width, length, gate_v, channel_v):
+    """On resistance at zero drain voltage, g = (I_spec / UT) sqrt(IC) sigmoid, with tt numbers."""
+    argument = ((gate_v - device["vth"]) / device["n"] - channel_v) / (2.0 * UT)
+    softplus = math.log1p(math.exp(argument))
+    conductance = specific_current(device, width / length) / UT * softplus / (1.0 + math.exp(-argument))
+    return 1.0 / conductance
+
+
 def fbnet(table):
     cell = "zifamp_fbnet"
-    units = ["XRIP", "XRIN"] + [f"XRF{side}{index}" for side in "PN" for index in range(1, 5)]
+    units = ["XRIP", "XRIN"] + [f"XRF{side}{index}" for side in "PN" for index in range(1, STRING_UNITS + 1)]
     device = lookup(table, NMOS, SHORT_L_UM)
-    switch = Device(cell, ("XMSH",), NMOS, SHORT_W_UM, SHORT_L_UM,
-                    math.ceil(SHORT_W_UM / SHORT_FINGER_UM - 1e-9), role="calibration short")
 
-    # on resistance at zero drain voltage, g = (I_spec / UT) sqrt(IC) sigmoid, with tt numbers
-    aspect = SHORT_W_UM / SHORT_L_UM
-    argument = ((SHORT_GATE_V - device["vth"]) / device["n"] - SHORT_CHANNEL_V) / (2.0 * UT)
-    softplus = math.log1p(math.exp(argument))
-    conductance = specific_current(device, aspect) / UT * softplus / (1.0 + math.exp(-argument))
-    return Block([resistor(cell, units, UNIT_OHM, WIDE_RPPD_UM, role="network unit"), switch],
-                 {"short_ohm": 1.0 / conductance})
+    def switch(names, width, role):
+        return Device(cell, names, NMOS, width, SHORT_L_UM, math.ceil(width / SHORT_FINGER_UM - 1e-9), role=role)
+
+    short = switch(("XMSH",), SHORT_W_UM, "calibration short")
+    gain4 = switch(("XMG4P", "XMG4N"), GAIN4_SWITCH_W_UM, "gain-4 switch")
+    gain16 = switch(("XMG16P", "XMG16N"), GAIN16_SWITCH_W_UM, "gain-16 switch")
+    inverter = [Device(cell, ("XMIN",), NMOS, INVERTER_NMOS_W_UM, SHORT_L_UM, 1, role="gain-4 gate inverter"),
+                Device(cell, ("XMIP",), PMOS, INVERTER_PMOS_W_UM, SHORT_L_UM, 1, role="gain-4 gate inverter")]
+
+    notes = {"short_ohm": switch_ohm(device, SHORT_W_UM, SHORT_L_UM, SHORT_GATE_V, SHORT_CHANNEL_V),
+             "gain4_ohm": switch_ohm(device, GAIN4_SWITCH_W_UM, SHORT_L_UM, SHORT_GATE_V, GAIN4_CHANNEL_V),
+             "gain16_ohm": switch_ohm(device, GAIN16_SWITCH_W_UM, SHORT_L_UM, SHORT_GATE_V, GAIN16_CHANNEL_V),
+             "gain4_gate_f": 2 * GAIN4_SWITCH_W_UM * SHORT_L_UM * GATE_F_PER_UM2}
+    notes["gain4_error"] = GAIN4_SIMULATED_OHM / (TAP_UNITS * UNIT_OHM)
+    notes["gain16_error"] = GAIN16_SIMULATED_OHM / (STRING_UNITS * UNIT_OHM)
+    return Block([resistor(cell, units, UNIT_OHM, WIDE_RPPD_UM, role="network unit"), short, gain4, gain16]
+                 + inverter, notes)
 
 
 def comparator(table):
@@ -676,13 +703,31 @@ def render(result, netlist):
         "",
         "## Feedback network (zifamp_fbnet)",
         "",
-        f"Rin is one {UNIT_OHM / 1e3:g} kOhm rppd unit and Rf four in series, all {WIDE_RPPD_UM:g} um wide. "
-        f"Ssh is {switch.w:g} um by {switch.l:g} um in {switch.ng} fingers of {SHORT_FINGER_UM:g} um. "
-        f"The netlist records {SHORT_SIMULATED_OHM:g} ohm from simulation at ss_cold. "
-        f"The estimate from devices.csv, with the tt and 27 C numbers at a {SHORT_GATE_V:g} V gate and a "
-        f"{SHORT_CHANNEL_V:g} V channel, is {network.notes['short_ohm']:.0f} ohm. K_n and Vth come from the 0.13 um "
-        "unit device in saturation at 0.6 V, which describes a switch at zero drain voltage poorly, so "
-        "the simulated value is the one that sets the detection gain.",
+        f"Rin is one {UNIT_OHM / 1e3:g} kOhm rppd unit, and Rf a string of {STRING_UNITS} units from each "
+        f"output, all {WIDE_RPPD_UM:g} um wide. An NMOS switch joins the node after unit {TAP_UNITS} to the OTA "
+        "input for gain 4, and another joins the string's end for gain 16. Both sit at the virtual ground, "
+        "so their gates swing the whole supply while their channels stay near the input common mode. "
+        "The gain-16 switch takes `g16`, and a small inverter in the network drives the gain-4 switches "
+        f"with its complement ({network.notes['gain4_gate_f'] * 1e12:.1f} pF of gate at "
+        f"{GATE_F_PER_UM2 * 1e15:g} fF/um2). Every switch is {SHORT_L_UM:g} um long in fingers of "
+        f"{SHORT_FINGER_UM:g} um.",
+        "",
+        "| instances | role | W (um) | ng | channel (V) | estimate (ohm) | simulated at ss_cold (ohm) "
+        "| gain error |",
+        "|---|---|---|---|---|---|---|---|",
+        f"| XMSH | {switch.role} | {switch.w:g} | {switch.ng} | {SHORT_CHANNEL_V:g} "
+        f"| {network.notes['short_ohm']:.0f} | {SHORT_SIMULATED_OHM:g} | |",
+        f"| XMG4P, XMG4N | {network['XMG4P'].role} | {network['XMG4P'].w:g} | {network['XMG4P'].ng} "
+        f"| {GAIN4_CHANNEL_V:g} | {network.notes['gain4_ohm']:.1f} | {GAIN4_SIMULATED_OHM:g} "
+        f"| {network.notes['gain4_error'] * 100:.2f} % |",
+        f"| XMG16P, XMG16N | {network['XMG16P'].role} | {network['XMG16P'].w:g} | {network['XMG16P'].ng} "
+        f"| {GAIN16_CHANNEL_V:g} | {network.notes['gain16_ohm']:.1f} | {GAIN16_SIMULATED_OHM:g} "
+        f"| {network.notes['gain16_error'] * 100:.2f} % |",
+        "",
+        f"The estimates use the tt and 27 C numbers of devices.csv at a {SHORT_GATE_V:g} V gate. K_n and Vth "
+        "come from the 0.13 um unit device in saturation at 0.6 V, which describes a switch at zero drain "
+        "voltage poorly, so the simulated values (the kit's ss models at -40 C) set the widths. The gain "
+        "error is Ron over Rf.",
         "",
         "## Comparator (zifamp_comp)",
         "",

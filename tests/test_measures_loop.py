@@ -87,7 +87,7 @@ def spot(tmp_path_factory):
 
 def test_benches_include_the_snippets():
     assert INCLUDE.findall((BENCHES / "stability.sp").read_text()) == ["measure_loop.inc"] * 2
-    assert INCLUDE.findall((BENCHES / "noise.sp").read_text()) == ["measure_spot.inc"] * 3
+    assert INCLUDE.findall((BENCHES / "noise.sp").read_text()) == ["measure_spot.inc"] * 5
 
 
 def test_loop_differential_known_margin(loop):

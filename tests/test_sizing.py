@@ -363,3 +363,12 @@ def test_comparator_over_budget_raises(monkeypatch):
 def test_bad_device_table_raises(name, error):
     with pytest.raises(error):
         devices.read_table(CASES / name)
+
+
+def test_network_switches():
+    network = synthetic()["zifamp_fbnet"]
+    # same channel as the short, so the estimate scales with width alone
+    assert within(network.notes["gain4_ohm"], network.notes["short_ohm"] * 90 / 400, 1e-9)
+    assert (network["XMG4P"].ng, network["XMG16N"].ng, network["XMSH"].ng) == (80, 32, 18)
+    assert within(network.notes["gain16_error"], 15.3 / 16e3, 1e-9)
+    assert len(network["XRFP16"].names) == 34
