@@ -1,4 +1,5 @@
 zifamp power-up calibration with the logic in d_cosim
+* highgain rises at 26 us, after the gain-4 figures, for the whole-stage offset at gain 16
 
 .include ../spice/zifamp.spice
 .include zifamp_cal_logic.inc
@@ -11,11 +12,11 @@ Rsp mixp inp 100
 Rsn mixn inn 100
 
 Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 zifamp
-Vhighgain highgain 0 0
+Vhighgain highgain 0 pwl(0 0 26u 0 26.001u {vdd})
 Xlogic vddl 0 clk en q highgain sh cclk half done g16 t5 t4 t3 t2 t1 t0 zifamp_cal_logic
 
-.tran 10n 26u
-.save v(vdd) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(en) v(vcmref) v(sh) v(cclk) v(q)
+.tran 10n 30u
+.save v(vdd) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(done) v(g16) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(en) v(vcmref) v(sh) v(cclk) v(q)
 
 .control
 run
@@ -48,18 +49,49 @@ let code_bits[5] = v(t0)[n]
 let code_threshold = v(vdd)[n] / 2
 .include measure_code.inc
 
-* last time either output leaves 1 % of its final value
-let settle_a = v(outp)
-let settle_b = v(outn)
-let settle_band_a = 0.01 * v(outp)[n]
-let settle_band_b = 0.01 * v(outn)[n]
+* whole-stage offset at gain 16, g16 up from the clock edge at 26.25 us
+let g16_level = v(g16) / v(vdd)
+meas tran t_g16 when g16_level=0.5 rise=1
+meas tran vout_g16 avg vout from=29u to=30u
+meas tran vos_ota_g16 avg vin_ota from=29u to=30u
+let vos_stage_g16_uv = abs(vout_g16) / 16 * 1e6
+let vos_ota_g16_uv = abs(vos_ota_g16) * 1e6
+let t_g16_us = t_g16 * 1e6
+let vos_pins_uv = vos_stage_uv
+print vos_pins_uv
+let vos_pins_uv = vos_stage_g16_uv
+print vos_pins_uv
+print vos_stage_g16_uv vos_ota_g16_uv t_g16_us
+
+* last time either output leaves 1 % of its final value at gain 4, up to 26 us
+set run_plot = $curplot
+let gain4_last = sum(time le 26u) - 1
+let gain4_time = time[0,gain4_last]
+let gain4_outp = v(outp)[0,gain4_last]
+let gain4_outn = v(outn)[0,gain4_last]
+setplot new
+let time = {$run_plot}.gain4_time
+settype time time
+setscale time
+let settle_a = {$run_plot}.gain4_outp
+let settle_b = {$run_plot}.gain4_outn
+let settle_last = length(time) - 1
+let settle_band_a = 0.01 * settle_a[settle_last]
+let settle_band_b = 0.01 * settle_b[settle_last]
 .include measure_settle.inc
+let t_done = {$run_plot}.t_done
 let t_ready = t_done
 if settle_time gt t_done
   let t_ready = settle_time
 end
-let t_ready_us = (t_ready - t_en) * 1e6
+let t_ready_us = (t_ready - {$run_plot}.t_en) * 1e6
+let vos_pre_uv = {$run_plot}.vos_pre_uv
+let vos_ota_uv = {$run_plot}.vos_ota_uv
+let vos_stage_uv = {$run_plot}.vos_stage_uv
+let trim_code = {$run_plot}.trim_code
+let vcm_err_mv = {$run_plot}.vcm_err_mv
 print vos_pre_uv vos_ota_uv vos_stage_uv trim_code t_ready_us vcm_err_mv
+setplot $run_plot
 
 * waveforms for the datasheet on a 25 ns grid, to keep the file small
 set run_plot = $curplot

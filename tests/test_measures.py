@@ -47,9 +47,20 @@ def fourier_bad(tmp_path_factory):
     return run_deck("fourier_bad.sp", tmp_path_factory.mktemp("fourier_bad"))
 
 
+@pytest.fixture(scope="module")
+def steady(tmp_path_factory):
+    return run_deck("steady.sp", tmp_path_factory.mktemp("steady"))
+
+
+@pytest.fixture(scope="module")
+def steady_bad(tmp_path_factory):
+    return run_deck("steady_bad.sp", tmp_path_factory.mktemp("steady_bad"))
+
+
 def test_benches_include_the_snippets():
     for bench, snippet in (("calibrate", "measure_settle.inc"), ("startup", "measure_settle.inc"),
-                           ("hd3", "measure_fourier.inc")):
+                           ("hd3", "measure_fourier.inc"), ("hd3_g16", "measure_fourier.inc"),
+                           ("highgain", "measure_steady.inc")):
         assert INCLUDE.findall((BENCHES / f"{bench}.sp").read_text()).count(snippet) == 1
 
 
@@ -125,3 +136,32 @@ def test_hd3_bench_missing_output_fails(tmp_path):
     figures, log = run_hd3(tmp_path, 1.0, drop=("Vn3 outn n1 sin(0 {-amp / 400} 3meg)\n", "Rn outn 0 1k\n"))
     assert "vout_pp" not in figures, log
     assert "hd3_dbc" not in figures, log
+
+
+def test_steady_known_times(steady):
+    figures, log = steady
+    # times from the record's first sample on a 5 ns grid
+    assert figures["early_alone"] == [pytest.approx(1.5e-6, abs=1 * NS)], log
+    assert figures["narrow_band"] == [pytest.approx(2.2e-6, abs=1 * NS)], log
+
+
+def test_steady_later_signal_wins_in_both_orders(steady):
+    figures, log = steady
+    assert figures["late_second"] == [pytest.approx(2.2e-6, abs=1 * NS)], log
+    assert figures["late_first"] == [pytest.approx(2.2e-6, abs=1 * NS)], log
+
+
+def test_steady_band_follows_the_fraction(steady):
+    figures, log = steady
+    # 3 mV stays inside 1 % of a 0.5 to 0.7 V tone, and 9 mV inside 2 %
+    assert figures["never_out"] == [0.0], log
+    assert figures["wide_band"] == [0.0], log
+
+
+def test_steady_missing_garbled_or_unsettled_input_fails(steady_bad):
+    figures, log = steady_bad
+    for case in ("missing_b", "negative_fraction", "broken_period", "short_record", "short_b", "unsettled"):
+        assert case not in figures, log
+    assert log.count("error: measure_steady needs") == 5
+    assert log.count("error: measure_steady found") == 1
+    assert figures["repaired"] == [pytest.approx(1.0e-6, abs=1 * NS)], log

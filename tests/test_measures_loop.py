@@ -132,6 +132,17 @@ def test_stability_bench_reads_both_loops_of_a_known_pair(tmp_path):
     assert figures["t_cm_dc_db"] == [pytest.approx(20 * math.log10(300), abs=0.01)], log
 
 
+def test_stability_bench_reads_the_gain_16_pass(tmp_path):
+    figures, log = run_pair(tmp_path)
+    # g16 triples the differential loop's gain and leaves the common-mode loop alone
+    crossover, margin = two_pole(300, 100e3, 10e6)
+    assert figures["pm_dm_g16_deg"] == [pytest.approx(margin, abs=0.1)], log
+    assert figures["f_dm_g16_mhz"] == [pytest.approx(crossover / 1e6, rel=3e-3)], log
+    crossover, margin = two_pole(300, 10e3, 10e6)
+    assert figures["pm_cm_g16_deg"] == [pytest.approx(margin, abs=0.1)], log
+    assert figures["t_cm_dc_g16_db"] == [pytest.approx(20 * math.log10(300), abs=0.01)], log
+
+
 def test_loop_worst_crossing_last(resonant):
     figures, log = resonant
     found = crossings(resonant_loop)

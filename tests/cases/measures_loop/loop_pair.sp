@@ -1,7 +1,10 @@
 fully differential loop of ideal parts with its own common-mode loop, probed as in the stability bench
 
-* differential path, A0 = 100, poles at 100 kHz (R1 C1) and 10 MHz (CL against Ro || RL = 500 ohm)
-G1 0 n1 outpl outnl 20m
+* differential path, A0 = 100 with g16 low and 300 with g16 at 1.2 V, poles at 100 kHz (R1 C1) and 10 MHz
+* (CL against Ro || RL = 500 ohm)
+Vdd vdd 0 1.2
+Vg16 g16 0 0
+B1 0 n1 i = 20m * v(outpl, outnl) * (1 + 2 * v(g16) / 1.2)
 R1 n1 0 10k
 C1 n1 0 159.15494p
 
