@@ -65,7 +65,7 @@ print vos_stage_g16_uv vos_ota_g16_uv t_g16_us
 
 * last time either output leaves 1 % of its final value at gain 4, up to 26 us
 set run_plot = $curplot
-let gain4_last = sum(time le 26u) - 1
+let gain4_last = floor(mean(time le 26u) * length(time) + 0.5) - 1
 let gain4_time = time[0,gain4_last]
 let gain4_outp = v(outp)[0,gain4_last]
 let gain4_outn = v(outn)[0,gain4_last]
