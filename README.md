@@ -44,6 +44,46 @@ The calibration logic (`zifamp_cal`) drives sh, cclk, half and t5..t0 from a 2 M
 `done` about 19.3 us after `en`. A differential input at the mixer port is rejected during calibration only
 by Ron/2(Rin + 100 ohm) of Ssh, so the mixer must be quiet (LO off) until `done`.
 
+## Gain select
+
+The stage also has a gain of 16. Each Rf is one string of sixteen 1 kohm rppd units from its output, the
+same unit as Rin, so both gains are counts of units. An NMOS switch joins the node after the fourth unit to
+the OTA input for gain 4, and a second switch joins the end of the string for gain 16. Both switches sit at
+the virtual ground, where only the input's error voltage appears across them, so they add Ron/Rf to the gain
+error and no distortion of their own. The network drives the gain-4 switches through an inverter of its own
+from vdd, so `g16` is its only control. Rin stays one unit, and the mixer sees the same load at both gains.
+Ssh is unchanged.
+
+| device | W/L (um) | Ron at ss_cold, gate at 1.08 V | gain error |
+|---|---|---|---|
+| gain-4 switch (XMG4P, XMG4N) | 400/0.13 in 80 fingers | 7.0 ohm with the channel at 0.365 V | 0.18 % |
+| gain-16 switch (XMG16P, XMG16N) | 160/0.13 in 32 fingers | 15.3 ohm with the channel at 0.32 V | 0.10 % |
+| inverter (XMIP, XMIN) | 4/0.13 and 2/0.13 | drives 1.6 pF of gain-4 switch gate | |
+
+The host asks for gain 16 with `highgain`, an input of zifamp_cal. The logic loads `g16` with
+`done & highgain` on each rising clock edge, so calibration always runs at gain 4 and its code serves
+both gains. At gain 16 the OTA's input common mode falls to 0.226 to 0.319 V, and the network loads each
+output with 17.1 kohm instead of 5.1 kohm.
+
+| row | bench figure | limit | corners |
+|---|---|---|---|
+| function_g16 | highgain.gain_vv, whole circuit with its logic, 1 MHz tone after calibration | 15.52 to 16.48 V/V | all |
+| gain_step | highgain.t_step_us, both directions of `highgain` while the tone is amplified | at most 2 us | all |
+| pm_diff_g16, pm_cmfb_g16 | stability.pm_dm_g16_deg and pm_cm_g16_deg | at least 55 deg | all |
+| noise_1mhz_g16 | noise.vn_1mhz_g16_nv, referred to the mixer's EMF as noise_1mhz | at most 12 nV/rtHz | all |
+| offset_stage | calibrate.vos_pins_uv, output offset over the gain at 4 and at 16 after one calibration | at most 500 uV | all, 2 samples |
+| hd3_g16 | hd3_g16.hd3_dbc at 1 Vpp differential output | at most -60 dBc | tt |
+
+The highgain bench runs the whole circuit with `highgain` high, so `g16` rises at the first clock edge
+after `done`. A 1 MHz tone of 12.5 mV peak at the mixer starts at 21 us, `highgain` falls at 26 us and rises
+again at 31 us, and `g16` follows at the next rising clock edge. For each change, benches/measure_steady.inc
+takes each output's steady waveform as its last whole period before the next change, repeated back to the
+change. The settling time runs until the last sample at which either output differs from its steady waveform
+by more than 1 % of that waveform's value, and a record still moving within a period of its end gives no
+figure. The openloop, stability and noise benches repeat their analyses with `g16` high and write
+openloop_ac_g16.dat and noise_input_g16.dat beside the gain-4 curves. The openloop bench also prints the
+pair's and the tail's drain room at gain 16 (vsd_pair_min_g16_v, vsd_tail_g16_v).
+
 ## Results
 
 The table is signoff's spec/table.md from the CI run of commit 6b91c61 on a clean clone, the
