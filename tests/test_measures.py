@@ -13,6 +13,7 @@ NS = 1e-9
 HD3_ANALYSIS = re.compile(r"^\.tran .*?^\.endc\n", re.M | re.S)
 HD3_MARK = "* hd3 bench analysis and control section\n"
 HD3_WITHHELD = "hd3 withheld: vout_pp is not within 5 %"
+HIGHGAIN_MARK = "* highgain bench analysis and control section\n"
 
 
 def run_deck(name, folder):
@@ -25,6 +26,12 @@ def run_hd3(folder, amp, drop=()):
     for line in drop:
         text = text.replace(line, "")
     return run_text(text, "hd3_gate.sp", folder)
+
+
+def run_highgain(folder):
+    analysis = HD3_ANALYSIS.search((BENCHES / "highgain.sp").read_text()).group(0)
+    text = (CASES / "highgain_steps.sp").read_text().replace(HIGHGAIN_MARK, analysis)
+    return run_text(text, "highgain_steps.sp", folder)
 
 
 @pytest.fixture(scope="module")
@@ -165,3 +172,11 @@ def test_steady_missing_garbled_or_unsettled_input_fails(steady_bad):
     assert log.count("error: measure_steady needs") == 5
     assert log.count("error: measure_steady found") == 1
     assert figures["repaired"] == [pytest.approx(1.0e-6, abs=1 * NS)], log
+
+
+def test_highgain_bench_reads_gain_and_both_steps(tmp_path):
+    figures, log = run_highgain(tmp_path)
+    assert figures["gain_vv"] == [pytest.approx(16.0, rel=2e-3)], log
+    assert figures["gain_low_vv"] == [pytest.approx(4.0, rel=2e-3)], log
+    # the fall first, then the rise, each from g16's crossing on a 5 ns grid
+    assert figures["t_step_us"] == [pytest.approx(0.595, abs=6e-3), pytest.approx(1.295, abs=6e-3)], log
