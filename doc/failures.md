@@ -185,3 +185,13 @@ pair's own cdg/gm is 0.60 ns at tt. The model now takes cdg1 and cdg2 from each 
 operating point, and the error is 0.15 to 0.48 % at the four corners. Note that PSP reports cjd, cjs, cgs
 and cgd by the conducting drain and source, whatever the terminal order in the netlist, and the extraction
 swaps source and drain on about half the fingers, so the bench sums them by the conducting side.
+
+## Common-mode margin at gain 16 on the gain-4 Miller capacitor
+
+With the first gain-16 network on the OTA of gain 4 alone, the stability bench gave a common-mode margin at
+gain 16 of 47.0 deg at ff_cold and 51.6 deg at tt (57.0 and 58.6 deg at ss_hot and ss_cold), against 62 to
+66 deg at gain 4 (extracted core, other blocks schematic). At gain 16 the network loads each output with
+17.1 kohm instead of 5.1 kohm. The common-mode loop's DC gain rose by about 3 dB and its output pole fell,
+so the crossover moved from 0.71 to 0.91 MHz at ff_cold. The output common mode sees (1 + I2/I1) Cc, so the
+part of Cc that the OTA switches out at gain 16 raises that pole again. In a scratch copy of the OTA with Cc
+cut to 1.35 pF (schematic core) the margin at gain 16 was 69.4 deg at ff_cold and 71.8 deg at tt.
