@@ -87,7 +87,7 @@ def spot(tmp_path_factory):
 
 def test_benches_include_the_snippets():
     assert INCLUDE.findall((BENCHES / "stability.sp").read_text()) == ["measure_loop.inc"] * 2
-    assert INCLUDE.findall((BENCHES / "noise.sp").read_text()) == ["measure_spot.inc"] * 3
+    assert INCLUDE.findall((BENCHES / "noise.sp").read_text()) == ["measure_spot.inc"] * 5
 
 
 def test_loop_differential_known_margin(loop):
@@ -130,6 +130,17 @@ def test_stability_bench_reads_both_loops_of_a_known_pair(tmp_path):
     assert figures["pm_cm_deg"] == [pytest.approx(margin, abs=0.1)], log
     assert figures["f_cm_mhz"] == [pytest.approx(crossover / 1e6, rel=3e-3)], log
     assert figures["t_cm_dc_db"] == [pytest.approx(20 * math.log10(300), abs=0.01)], log
+
+
+def test_stability_bench_reads_the_gain_16_pass(tmp_path):
+    figures, log = run_pair(tmp_path)
+    # g16 triples the differential loop's gain and leaves the common-mode loop alone
+    crossover, margin = two_pole(300, 100e3, 10e6)
+    assert figures["pm_dm_g16_deg"] == [pytest.approx(margin, abs=0.1)], log
+    assert figures["f_dm_g16_mhz"] == [pytest.approx(crossover / 1e6, rel=3e-3)], log
+    crossover, margin = two_pole(300, 10e3, 10e6)
+    assert figures["pm_cm_g16_deg"] == [pytest.approx(margin, abs=0.1)], log
+    assert figures["t_cm_dc_g16_db"] == [pytest.approx(20 * math.log10(300), abs=0.01)], log
 
 
 def test_loop_worst_crossing_last(resonant):
