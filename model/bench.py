@@ -34,6 +34,8 @@ def main(ugf_only=False):
     figure("cdg2_pf", params["cdg2"] * 1e12)
     figure("cc_pf", extra["cc_mim"] * 1e12)
     figure("cc_total_pf", params["cc"] * 1e12)
+    figure("ccw_pf", params["ccw"] * 1e12)
+    figure("rw_ohm", params["rw"])
     figure("c1_pf", params["c1"] * 1e12)
     figure("cout_pf", params["cout"] * 1e12)
     figure("r1_kohm", params["r1"] / 1e3)
@@ -42,6 +44,8 @@ def main(ugf_only=False):
     figure("fcm_mhz", params["fcm"] / 1e6)
     figure("vn_nv", params["vn"] * 1e9)
     figure("fcorner_khz", params["fcorner"] / 1e3)
+    figure("rf_kohm", params["rf"] / 1e3)
+    figure("rf16_kohm", params["rf16"] / 1e3)
     figure("ron_ohm", params["ron"])
     if ugf_only:
         compare_ugf(corner, params_path)

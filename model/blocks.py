@@ -181,11 +181,15 @@ print fcm_hz
 
 
 def feedback_network(corner):
-    """input and feedback resistors and the input short, each from port currents of the network alone"""
+    """input and feedback resistors at both gains and the input short, each from port currents of the network
+    alone, with the ota inputs at each gain's common mode"""
     vg = (4 * corner.vicm + 0.6) / 5
+    vg16 = (16 * corner.vicm + 0.6) / 17
     body = f"""
 .include {corner.header}
 .include {corner.netlist}
+Vdd vdd 0 {corner.vdd}
+Vg16 g16 0 0
 Vinp inp 0 {corner.vicm}
 Vinn inn 0 {corner.vicm}
 Voutp outp 0 0.6
@@ -193,7 +197,7 @@ Voutn outn 0 0.6
 Vgp gp 0 {vg + 0.5e-3}
 Vgn gn 0 {vg - 0.5e-3}
 Vsh sh 0 0
-Xfb vdd 0 inp inn gp gn outp outn sh 0 zifamp_fbnet
+Xfb vdd 0 inp inn gp gn outp outn sh g16 zifamp_fbnet
 """
     control = f"""op
 let fb_in = i(vinp)
@@ -204,15 +208,25 @@ alter vsh dc = {corner.vdd}
 op
 let fb_short = i(vgn) - i(vgp)
 print fb_short
+alter vsh dc = 0
+alter vg16 dc = {corner.vdd}
+alter vgp dc = {vg16 + 0.5e-3}
+alter vgn dc = {vg16 - 0.5e-3}
+op
+let fb_out16 = i(voutp)
+print fb_out16
 """
     deck = write_deck(corner.dir, "blocks_fbnet.sp", "model blocks: gain network and input short", body, control)
     figures = run_deck(deck)
     rin = abs(corner.vicm - (vg + 0.5e-3)) / abs(one(figures, "fb_in"))
     rf = abs(vg + 0.5e-3 - 0.6) / abs(one(figures, "fb_out"))
+    rf16 = abs(vg16 + 0.5e-3 - 0.6) / abs(one(figures, "fb_out16"))
     conductance = (one(figures, "fb_short") - one(figures, "fb_open")) / (2 * 1e-3)
     if conductance <= 0:
         raise MeasureError("the input short conducts less when closed")
-    return rin, rf, 1 / conductance
+    if not rf < rf16:
+        raise MeasureError(f"the gain-16 string ({rf16:.4g} ohm) is not longer than the gain-4 one ({rf:.4g} ohm)")
+    return rin, rf, rf16, 1 / conductance
 
 
 # The StrongARM is clocked and ngspice's devices are silent in transient, so its input noise is an estimate
@@ -271,11 +285,12 @@ def extract(corner, nominal=AC_NOMINAL):
 
     # both sides are drawn alike, so the passives of one stand for both
     resistors = [topology.zero["p"][0]] + sense_chain(flat, "sensen")
-    capacitors = [topology.miller["p"][0]] + topology.sense["p"][:1]
+    capacitors = [topology.miller["p"][0]] + topology.switched["p"][:1] + topology.sense["p"][:1]
     resistances, capacitances = passives(corner, resistors, capacitors)
     rz, sense_resistance = resistances[0], sum(resistances[1:])
     cc_mim = capacitances[0]
-    c_sense = capacitances[1] if topology.sense["p"] else 0.0
+    ccw = capacitances[1] if topology.switched["p"] else 0.0
+    c_sense = capacitances[-1] if topology.sense["p"] else 0.0
 
     def v(device, top="xcore"):
         return values[device.spice_name(top)]
@@ -311,13 +326,16 @@ def extract(corner, nominal=AC_NOMINAL):
                     for d in comparator if d.gate == comp_gate)
         cout += core_netlist.wiring_capacitance(flat, out, exclude=(x,))
         cout += core_netlist.coupling_capacitance(flat, out, other_out)
+        # the split part's switch, closed at gain 4 with its channel at stage 1's level
+        switch_conductance = sum(v(d)["gds"] for d in topology.switches[side])
+        rw = 1 / switch_conductance if switch_conductance > 0 else 1.0
         per_side[side] = dict(gm1=gm1, gm2=gm2, cdg1=cdg1, cdg2=cdg2, gx=gx, r2=r2, c1=c1, cout=cout,
-                              cc=cc_mim + miller_extra)
+                              cc=cc_mim + miller_extra, rw=rw)
 
     def mean(key):
         return (per_side["p"][key] + per_side["n"][key]) / 2
 
-    rin, rf, ron = feedback_network(corner)
+    rin, rf, rf16, ron = feedback_network(corner)
     a0 = one(figures, "a0")
     r2 = mean("r2")
     # the network and the mixer's 100 ohm load each output in the open-loop set-up
@@ -330,18 +348,18 @@ def extract(corner, nominal=AC_NOMINAL):
     vx = (one(figures, "vx_p") + one(figures, "vx_n")) / 2
 
     params = dict(gm1=mean("gm1"), cdg1=mean("cdg1"), cdg2=mean("cdg2"), r1=r1, c1=mean("c1"), gx=gx, vx=vx,
-                  cc=mean("cc"), rz=rz, gm2=mean("gm2"), r2=r2, cout=mean("cout"), fcm=common_mode_loop(corner),
+                  cc=mean("cc"), ccw=ccw, rw=mean("rw"), rz=rz, gm2=mean("gm2"), r2=r2, cout=mean("cout"), fcm=common_mode_loop(corner),
                   vos=nominal["vos"], vn=vn, fcorner=fcorner, lsb=nominal["lsb"],
                   step0=nominal["steps"][0], step1=nominal["steps"][1], step2=nominal["steps"][2],
                   step3=nominal["steps"][3], step4=nominal["steps"][4], stephalf=nominal["stephalf"],
-                  rin=rin, rf=rf, ron=ron, comp_vos=nominal["comp_vos"])
+                  rin=rin, rf=rf, rf16=rf16, ron=ron, comp_vos=nominal["comp_vos"])
     extra = dict(a0_db=20 * math.log10(a0), cc_mim=cc_mim)
     return params, extra
 
 
-MODEL_PARAMS = ("gm1", "cdg1", "r1", "c1", "gx", "vx", "cc", "rz", "gm2", "cdg2", "r2", "cout", "fcm", "vos", "vn",
-                "fcorner", "lsb", "step0", "step1", "step2", "step3", "step4", "stephalf", "rin", "rf", "ron",
-                "comp_vos")
+MODEL_PARAMS = ("gm1", "cdg1", "r1", "c1", "gx", "vx", "cc", "ccw", "rw", "rz", "gm2", "cdg2", "r2", "cout", "fcm",
+                "vos", "vn", "fcorner", "lsb", "step0", "step1", "step2", "step3", "step4", "stephalf", "rin", "rf",
+                "rf16", "ron", "comp_vos")
 
 
 def write_params(path, params, corner_name):

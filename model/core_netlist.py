@@ -58,6 +58,8 @@ class Topology:
     miller: dict
     zero: dict
     sense: dict
+    switched: dict
+    switches: dict
 
 
 def logical_lines(text):
@@ -196,7 +198,7 @@ def find_topology(flat):
 
     caps = [d for d in flat.devices if d.model == "cap_cmim"]
     resistors = [d for d in flat.devices if d.model == "rppd"]
-    miller, zero, sense = {}, {}, {}
+    miller, zero, sense, switched, switches = {}, {}, {}, {}, {}
     for side in x:
         zero_resistors = [r for r in resistors if out[side] in r.nets[:2]]
         zero_nets = {r.nets[0] if r.nets[1] == out[side] else r.nets[1] for r in zero_resistors}
@@ -206,7 +208,16 @@ def find_topology(flat):
         z = only({c.nets[0] if c.nets[1] == x[side] else c.nets[1] for c in miller[side]}, "miller node")
         zero[side] = [r for r in zero_resistors if z in r.nets[:2]]
         sense[side] = [c for c in caps if set(c.nets) == {x[side], cm1}]
-    return Topology(x, out, tail, cm1, pair, stage2, out_devices, x_devices, common_mode, miller, zero, sense)
+
+        # the split part of cc: from the miller node to a plate that an nmos joins to stage 1's output
+        plates = {net for d in nmos if x[side] in d.channel() for net in d.channel() - {x[side]}}
+        switched[side] = [c for c in caps if z in c.nets and x[side] not in c.nets and set(c.nets) & plates]
+        plate_nets = {net for c in switched[side] for net in c.nets} - {z}
+        switches[side] = [d for d in nmos if x[side] in d.channel() and d.channel() & plate_nets]
+        if switched[side] and not switches[side]:
+            raise NetlistError(f"no switch for the split miller capacitor on {x[side]}")
+    return Topology(x, out, tail, cm1, pair, stage2, out_devices, x_devices, common_mode, miller, zero, sense,
+                    switched, switches)
 
 
 def wiring_capacitance(flat, net, exclude=()):

@@ -7,7 +7,9 @@
 .param zm_c1 = 0.3p
 .param zm_gx = 0.1m
 .param zm_vx = 0.42
-.param zm_cc = 4.06p
+.param zm_cc = 1.18p
+.param zm_ccw = 2.91p
+.param zm_rw = 20
 .param zm_rz = 300
 .param zm_gm2 = 6.3m
 .param zm_cdg2 = 0.82p
@@ -26,5 +28,6 @@
 .param zm_stephalf = 0.5
 .param zm_rin = 1k
 .param zm_rf = 4k
+.param zm_rf16 = 16k
 .param zm_ron = 45
 .param zm_comp_vos = 0

@@ -24,8 +24,8 @@ def model(corner, params_path):
 .include {BENCHES / 'bench_supplies.inc'}
 {LOOP_BREAK}
 Vz z 0 0
-Nota vdd 0 gpo gno outp outn vcmref z z z z z z z zifamp_ota_m
-Nfb vdd 0 inp inn gpn gnn outp outn z zifamp_fbnet_m
+Nota vdd 0 gpo gno outp outn vcmref z z z z z z z z zifamp_ota_m
+Nfb vdd 0 inp inn gpn gnn outp outn z z zifamp_fbnet_m
 CLp outp 0 1p
 CLn outn 0 1p
 """

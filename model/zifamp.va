@@ -4,10 +4,10 @@
 // code inputs pass through a smooth step, since OpenVAF has no events
 `define LEVEL(v, th, w) (0.5 * (1 + tanh(((v) - (th)) / (w))))
 
-module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2, t1, t0);
-    inout vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2, t1, t0;
-    electrical vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2, t1, t0;
-    electrical x1, x2, z1, z2, cm;
+module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2, t1, t0, g16);
+    inout vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2, t1, t0, g16;
+    electrical vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2, t1, t0, g16;
+    electrical x1, x2, z1, z2, s1, s2, cm;
 
     // stage 1
     parameter real gm1 = 1.66e-3 from (0:inf);
@@ -17,8 +17,10 @@ module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2,
     parameter real gx = 0.1e-3 from (0:inf);
     parameter real vx = 0.42;
 
-    // miller compensation
-    parameter real cc = 4.06e-12 from (0:inf);
+    // miller compensation: cc always, ccw through a switch of rw that opens while g16 is high
+    parameter real cc = 1.18e-12 from (0:inf);
+    parameter real ccw = 2.91e-12 from [0:inf);
+    parameter real rw = 20 from (0:inf);
     parameter real rz = 300 from (0:inf);
 
     // stage 2
@@ -45,7 +47,7 @@ module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2,
     parameter real stephalf = 0.5;
     parameter real vsmooth = 0.02 from (0:inf);
 
-    real vth, sign, magnitude, vtrim, vin, vxcm, vocm;
+    real vth, sign, magnitude, vtrim, vin, vxcm, vocm, gw;
 
     analog begin
         vth = V(vdd, vss) / 2;
@@ -73,10 +75,15 @@ module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2,
         I(x1, x2) <+ white_noise(gm1 * gm1 / 4 * vn * vn, "white");
         I(x1, x2) <+ flicker_noise(gm1 * gm1 / 4 * vn * vn * fcorner, 1, "flicker");
 
-        // miller capacitors with their zero resistors
+        // miller capacitors with their zero resistors; an open switch leaves its plate on 1 Gohm
+        gw = (1 - `LEVEL(V(g16, vss), vth, vsmooth)) / rw + 1e-9;
         I(x1, z1) <+ ddt(cc * V(x1, z1));
+        I(s1, z1) <+ ddt(ccw * V(s1, z1));
+        I(x1, s1) <+ gw * V(x1, s1);
         I(z1, outn) <+ V(z1, outn) / rz;
         I(x2, z2) <+ ddt(cc * V(x2, z2));
+        I(s2, z2) <+ ddt(ccw * V(s2, z2));
+        I(x2, s2) <+ gw * V(x2, s2);
         I(z2, outp) <+ V(z2, outp) / rz;
 
         // stage 2, each side driven by the opposite stage-1 output
@@ -91,23 +98,27 @@ module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2,
     end
 endmodule
 
-module zifamp_fbnet_va(vdd, vss, inp, inn, gp, gn, outp, outn, sh);
-    inout vdd, vss, inp, inn, gp, gn, outp, outn, sh;
-    electrical vdd, vss, inp, inn, gp, gn, outp, outn, sh;
+module zifamp_fbnet_va(vdd, vss, inp, inn, gp, gn, outp, outn, sh, g16);
+    inout vdd, vss, inp, inn, gp, gn, outp, outn, sh, g16;
+    electrical vdd, vss, inp, inn, gp, gn, outp, outn, sh, g16;
 
+    // rf and rf16 from each output to the ota input at gain 4 and 16, each with its gain switch
     parameter real rin = 1e3 from (0:inf);
     parameter real rf = 4e3 from (0:inf);
+    parameter real rf16 = 16e3 from (0:inf);
     parameter real ron = 45 from (0:inf);
     parameter real roff = 1e12 from (0:inf);
     parameter real vsmooth = 0.02 from (0:inf);
 
-    real gsh;
+    real gsh, high, gf;
 
     analog begin
+        high = `LEVEL(V(g16, vss), V(vdd, vss) / 2, vsmooth);
+        gf = (1 - high) / rf + high / rf16;
         I(inp, gp) <+ V(inp, gp) / rin + white_noise(4 * `P_K * $temperature / rin, "rin");
         I(inn, gn) <+ V(inn, gn) / rin + white_noise(4 * `P_K * $temperature / rin, "rin");
-        I(gp, outp) <+ V(gp, outp) / rf + white_noise(4 * `P_K * $temperature / rf, "rf");
-        I(gn, outn) <+ V(gn, outn) / rf + white_noise(4 * `P_K * $temperature / rf, "rf");
+        I(gp, outp) <+ V(gp, outp) * gf + white_noise(4 * `P_K * $temperature * gf, "rf");
+        I(gn, outn) <+ V(gn, outn) * gf + white_noise(4 * `P_K * $temperature * gf, "rf");
 
         // input short for detection
         gsh = `LEVEL(V(sh, vss), V(vdd, vss) / 2, vsmooth) / ron + 1 / roff;

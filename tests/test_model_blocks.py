@@ -267,9 +267,10 @@ def test_passives_known_values(tmp_path):
 
 
 def test_feedback_network_known_values(tmp_path):
-    rin, rf, ron = blocks.feedback_network(corner(tmp_path, "fbnet_ideal.spice"))
+    rin, rf, rf16, ron = blocks.feedback_network(corner(tmp_path, "fbnet_ideal.spice"))
     assert rin == pytest.approx(1e3, rel=1e-3)
-    assert rf == pytest.approx(4e3, rel=1e-3)
+    assert rf == pytest.approx(4010, rel=1e-4)
+    assert rf16 == pytest.approx(16010, rel=1e-4)
     assert ron == pytest.approx(20, rel=1e-3)
 
 
@@ -289,15 +290,33 @@ def test_model_ugf_known_answer(tmp_path, monkeypatch):
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     params = {name: 0.0 for name in blocks.MODEL_PARAMS}
-    params.update(gm1=1e-3, r1=1e7, gx=1e-3, vx=0.4, cc=4e-12, rz=1, gm2=1.0, r2=1e5, fcm=1e6, vn=1e-9,
-                  lsb=0.5e-3, rin=1e3, rf=4e3, ron=20, step0=1, step1=2, step2=4, step3=8, step4=16, stephalf=0.5)
+    params.update(gm1=1e-3, r1=1e7, gx=1e-3, vx=0.4, cc=4e-12, rw=20, rz=1, gm2=1.0, r2=1e5, fcm=1e6, vn=1e-9,
+                  lsb=0.5e-3, rin=1e3, rf=4e3, rf16=16e3, ron=20, step0=1, step1=2, step2=4, step3=8, step4=16,
+                  stephalf=0.5)
     path = tmp_path / "model_params.inc"
     blocks.write_params(path, params, "tt")
     f_model = ugf.model(corner(tmp_path, "fbnet_ideal.spice"), path)
     assert f_model == pytest.approx(1e-3 / (2 * math.pi * 4e-12), rel=0.01)
+
+    # the same cc split in two, the switched part closed at gain 4
+    params.update(cc=1e-12, ccw=3e-12)
+    blocks.write_params(path, params, "tt")
+    f_model = ugf.model(corner(tmp_path, "fbnet_ideal.spice"), path)
+    assert f_model == pytest.approx(1e-3 / (2 * math.pi * 4e-12), rel=0.01)
+    params.update(cc=4e-12, ccw=0)
 
     # the pair's transcapacitance adds j w cdg1 to gm1, so unity gain moves to gm1 / sqrt(cc^2 - cdg1^2)
     params["cdg1"] = 2e-12
     blocks.write_params(path, params, "tt")
     f_model = ugf.model(corner(tmp_path, "fbnet_ideal.spice"), path)
     assert f_model == pytest.approx(1e-3 / (2 * math.pi * math.sqrt(4e-12 ** 2 - 2e-12 ** 2)), rel=0.01)
+
+
+def test_split_miller_capacitor_and_its_switch():
+    topology = core_netlist.find_topology(core_netlist.flatten(schematic_core()))
+    for side, x in (("p", "xota.x1"), ("n", "xota.x2")):
+        assert len(topology.miller[side]) == 1 and x in topology.miller[side][0].nets
+        assert len(topology.switched[side]) == 1 and x not in topology.switched[side][0].nets
+        assert [d.path[-1] for d in topology.switches[side]] == ["xmw1" if side == "p" else "xmw2"]
+    unsplit = core_netlist.find_topology(core_netlist.flatten((CASES / "core_extracted.spice").read_text()))
+    assert unsplit.switched == {"p": [], "n": []} and unsplit.switches == {"p": [], "n": []}

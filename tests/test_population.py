@@ -88,7 +88,8 @@ def test_model_parameters_need_zm_lines(tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(ValueError):
         cosim.read_params(empty)
-    assert cosim.read_params(ROOT / "model/nominal.inc")["zm_cc"] == "4.06p"
+    assert cosim.read_params(ROOT / "model/nominal.inc")["zm_cc"] == "1.18p"
+    assert cosim.read_params(ROOT / "model/nominal.inc")["zm_ccw"] == "2.91p"
 
 
 def test_ota_noise_has_the_density_of_its_fit():
