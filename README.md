@@ -42,8 +42,7 @@ zifamp_cal    2 MHz clk, en, q -> sh, cclk, half, done, t5..t0 (rtl/zifamp_cal.s
 | g16 | input | gain 16 while high, from the g16 output of zifamp_cal |
 
 The calibration logic (`zifamp_cal`) drives sh, cclk, half and t5..t0 from a 2 MHz clock, and raises
-`done` 19.25 us after `en` (logic bench). Its input `highgain` reaches `g16` only while `done` is high, so
-calibration always runs at gain 4. A differential input at the mixer port is rejected during calibration only
+`done` 19.25 us after `en` (logic bench). A differential input at the mixer port is rejected during calibration only
 by Ron/2(Rin + 100 ohm) of Ssh, so the mixer must be quiet (LO off) until `done`.
 
 ## Gain select
@@ -229,22 +228,22 @@ core one corner at a time with `signoff sim`:
 ## Model
 
 model/zifamp.va holds three Verilog-A modules that OpenVAF compiles into build/model/zifamp.osdi:
-zifamp_ota_va (the two-stage OTA with finite gain, the Miller capacitor and its zero resistor, stage 2's
-pole, the devices' drain transcapacitances, input offset, white and flicker input noise, an output
-common-mode loop of its own and the trim as analog inputs), zifamp_fbnet_va (Rin, Rf and the input short as
-resistances) and zifamp_comp_va (a comparator with an offset that holds its input from the rising clock
+zifamp_ota_va (the two-stage OTA with finite gain, the Miller capacitor in a fixed part and a part that
+a switch leaves floating while g16 is high, its zero resistor, stage 2's pole, the devices' drain transcapacitances, input offset, white and flicker input noise, an output
+common-mode loop of its own and the trim as analog inputs), zifamp_fbnet_va (Rin, Rf at gain 4 and at gain 16, each with its gain switch, and the
+input short as resistances) and zifamp_comp_va (a comparator with an offset that holds its input from the rising clock
 edge, where the StrongARM latches, and holds its decision while its clock is low). The code pins t5 to t0
 and half pass through smooth steps of their voltages, because OpenVAF has no events, and the comparator's
 hold is a tracking node that the clock level freezes for the same reason. model/zifamp_model.spice wires
 the modules on the pins of zifamp. It also carries two nodes, zm_ota_noise and zm_comp_noise, through
-which a deck can add a noise voltage in series with the OTA's and the comparator's inputs. The model does
-not use g16 yet and always runs at gain 4. model/nominal.inc holds round figures for the logic bench, not a
+which a deck can add a noise voltage in series with the OTA's and the comparator's inputs. model/nominal.inc holds round figures for the logic bench, not a
 corner of the transistors.
 
 The command bench `model` takes every parameter from block simulations at the corner, through the same
 netlists as the other benches (extracted core): the pair's and stage 2's gm and cdg at the operating point,
-Cc and Rz from the kit's devices, the stage-1 and output resistances and capacitances (stage 2's
-gate-drain overlap counted once, in Cc), the noise from `.noise`, the LSB and each bit's step from DC runs,
+Cc (both parts) and Rz from the kit's devices, the Miller switch's resistance at the operating point, the
+stage-1 and output resistances and capacitances (stage 2's gate-drain overlap counted once, in Cc), Rf at
+both gains from the network's port currents, the noise from `.noise`, the LSB and each bit's step from DC runs,
 Ron and the common-mode loop. Twelve fixed-seed mismatch samples at the same corner give the spreads of
 the pre-trim offset, the LSB, the comparator offset, the bit steps, the half-LSB cell and the detection
 gain at the strobe, each taken at its one-sided 95 % upper confidence bound. The detection gain is the
@@ -352,8 +351,8 @@ signoff/pending.
 Each of these records names the commit that it ran on, and its script refuses a tree with uncommitted
 changes.
 
-`.ci/run` runs `make demo` and then `make test`, and prints its CPU time (user and system, its children
-included) at the end, also after a failure. On a fresh clone of commit 6b91c61 with an empty HOME it took
+`.ci/run` builds everything, runs `make demo` beside `make test` (the demo's log goes to build/demo.log),
+and prints its CPU time (user and system, its children included) at the end, also after a failure. On a fresh clone of commit 6b91c61 with an empty HOME it took
 23 min 45 s of wall time on 8 cores, and a second run on commit c989075 took 27 min 50 s (spec check 674 s,
 faults check 936 s). Most of it was the model bench, which costs about 385 s of CPU a corner, and the planted
 fault trim_diode_half, which reran it at every corner: 52 of the run's 86 CPU minutes. That fault now aims
