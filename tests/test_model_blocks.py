@@ -320,3 +320,34 @@ def test_split_miller_capacitor_and_its_switch():
         assert [d.path[-1] for d in topology.switches[side]] == ["xmw1" if side == "p" else "xmw2"]
     unsplit = core_netlist.find_topology(core_netlist.flatten((CASES / "core_extracted.spice").read_text()))
     assert unsplit.switched == {"p": [], "n": []} and unsplit.switches == {"p": [], "n": []}
+
+
+def test_comparator_model_decides_at_the_rising_edge(tmp_path, monkeypatch):
+    # the input changes sign 100 ns after each rising clock edge; q must keep the sign of the edge
+    osdi = ROOT / "build" / "model" / "zifamp.osdi"
+    assert osdi.is_file(), "make model first"
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    deck = tmp_path / "latch.sp"
+    deck.write_text("""comparator model, decision at the rising edge
+Vdd vdd 0 1.2
+Vclk clk 0 pulse(0 1.2 250n 1n 1n 249n 500n)
+Vinp inp 0 pwl(0 0.6 350n 0.6 351n 0.59 500n 0.59 501n 0.6 850n 0.6 851n 0.61)
+Vinn inn 0 pwl(0 0.6 200n 0.6 201n 0.599 700n 0.599 701n 0.601)
+Ncomp vdd 0 clk inp inn q comp
+.model comp zifamp_comp_va vos=0
+.control
+tran 1n 1u
+meas tran first find v(q) at=480n
+meas tran second find v(q) at=980n
+let q_first = first
+let q_second = second
+print q_first q_second
+.endc
+.end
+""")
+    figures = blocks.run_deck(deck)
+    # at 250 ns inp - inn = +1 mV (q high) though it is -9 mV later in that phase
+    assert one(figures, "q_first") > 1.1
+    # at 750 ns it is -1 mV (q low) though +9 mV later in that phase
+    assert one(figures, "q_second") < 0.1
