@@ -351,3 +351,30 @@ print q_first q_second
     assert one(figures, "q_first") > 1.1
     # at 750 ns it is -1 mV (q low) though +9 mV later in that phase
     assert one(figures, "q_second") < 0.1
+
+
+@pytest.mark.parametrize("g16, gain", [(0.0, 4.0), (1.2, 16.0)])
+def test_model_gain_follows_g16(tmp_path, monkeypatch, g16, gain):
+    osdi = ROOT / "build" / "model" / "zifamp.osdi"
+    assert osdi.is_file(), "make model first"
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    deck = tmp_path / "gain.sp"
+    deck.write_text(f"""model closed-loop gain at g16 = {g16}
+.include {ROOT / 'model' / 'nominal.inc'}
+.include {ROOT / 'model' / 'zifamp_model.spice'}
+Vdd vdd 0 1.2
+Vcm vcmref 0 0.6
+Vg16 g16 0 {g16}
+Vip inp 0 0.255
+Vin inn 0 0.245
+Xdut vdd 0 vdd 0 vcmref inp inn outp outn 0 0 0 0 0 0 0 0 0 q g16 zifamp_model
+.control
+op
+let model_gain = (v(outn) - v(outp)) / 10m
+print model_gain
+.endc
+.end
+""")
+    # nominal rin and rf are 1 and 4 or 16 kohm with no source resistance; a0 near 60 dB takes 0.5 to 2 %
+    assert one(blocks.run_deck(deck), "model_gain") == pytest.approx(gain, rel=0.025)

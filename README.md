@@ -261,25 +261,29 @@ ngspice process of its own with the logic in Icarus.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| largest \|Vos\| after calibration, 1,000 draws (model_offset) | 270.2 uV | 314.8 uV | 232.9 uV |
-| sigma of Vos after calibration | 143.2 uV | 167 uV | 124.7 uV |
-| unity-gain frequency, model against transistors (model_ugf) | 0.172 % | 0.057 % | 0.365 % |
-| LSB, nominal and its sigma over 12 samples | 504.9, 10.9 uV | 583.8, 10.3 uV | 423.3, 11.7 uV |
-| Ron of the input short | 13.8 ohm | 33.6 ohm | 8.2 ohm |
-| detection gain at the strobe | 186.8 | 127.7 | 250.3 |
-| CPU time of the bench, user and system | 469 s | 467 s | 480 s |
+| largest \|Vos\| after calibration, 1,000 draws (model_offset) | 275.4 uV | SSHOT_VOS | FFCOLD_VOS |
+| sigma of Vos after calibration | 142.3 uV | SSHOT_SIGMA | FFCOLD_SIGMA |
+| unity-gain frequency, model against transistors (model_ugf) | 1.08 % | SSHOT_UGF | FFCOLD_UGF |
+| LSB, nominal and its sigma over 12 samples | 504.9, 7.9 uV | SSHOT_LSB | FFCOLD_LSB |
+| Cc, fixed and switched parts, and the Miller switch | 1.27, 2.91 pF, 16.8 ohm | SSHOT_CC | FFCOLD_CC |
+| Rf at gain 4 and at gain 16, switches included | 4.004, 16.01 kohm | SSHOT_RF | FFCOLD_RF |
+| Ron of the input short | 13.8 ohm | SSHOT_RON | FFCOLD_RON |
+| detection gain at the strobe | 185.1 | SSHOT_GAIN | FFCOLD_GAIN |
+| CPU time of the bench, user and system | 547 s | SSHOT_CPU | FFCOLD_CPU |
 
-These are `signoff sim` runs of the model bench on commit a046cb5 (extracted core, model parameters from
-its block simulations). ss_cold was not run by hand. The bench `model_ugf` repeats the parameter
-extraction and the unity-gain comparison without the samples and the population, in about 15 s a corner,
-and prints the same ugf_err_pct under its own row model_ugf_alone (0.172 % at tt on commit a046cb5). The
-planted fault model_ugf_slip adds 5 pF kickback capacitors on the comparator inputs where 50 fF was meant.
-The model counts only the comparator's gate capacitance on the outputs, so it does not follow, and
-model_ugf_alone rose to 15.2 % at tt and 14.8 % at ss_hot (`signoff sim` of model_ugf on a patched copy of
-commit a046cb5). The planted fault trim_diode_half (the trim DAC's bias diode with half its fingers, which
-doubles the LSB) is now caught by the row trim_lsb, which holds the trim bench's LSB to 350 to 650 uV at
-every corner: 504.9 (tt), 452.8 (ss_cold), 583.8 (ss_hot) and 423.3 uV (ff_cold) on commit a046cb5, and
-845.7 uV at ff_cold and 1163.2 uV at ss_hot on a patched copy.
+These are `signoff sim` runs of the model bench on commit d1233d1, after the Miller split and the
+gain-16 network were merged (extracted core, model parameters from its block simulations). The fixed Cc
+includes stage 2's gate-drain capacitance and the extracted coupling between each stage-1 output and its
+output. ss_cold was not run by hand with the population. The bench `model_ugf` repeats the parameter extraction and the unity-gain comparison
+without the samples and the population, in about 15 s a corner, and prints the same ugf_err_pct under its
+own row model_ugf_alone: 1.08 % (tt), 0.36 % (ss_cold), 1.13 % (ss_hot) and 0.91 % (ff_cold) on commit
+d1233d1. The planted fault model_ugf_slip adds 5 pF kickback capacitors on the comparator inputs where
+50 fF was meant. The model counts only the comparator's gate capacitance on the outputs, so it does not
+follow, and model_ugf_alone rose to 17.2 % at tt and 18.0 % at ff_cold (`signoff sim` of model_ugf on a
+patched copy of commit d1233d1). The planted fault trim_diode_half (the trim DAC's bias diode with half its
+fingers, which doubles the LSB) is now caught by the row trim_lsb, which holds the trim bench's LSB to 350
+to 650 uV at every corner: 504.9 (tt), 452.8 (ss_cold), 583.8 (ss_hot) and 423.3 uV (ff_cold) on commit
+d1233d1, and 845.7 uV at ff_cold on a patched copy.
 
 ## Calibration logic
 

@@ -237,3 +237,15 @@ gain 16 of 47.0 deg at ff_cold and 51.6 deg at tt (57.0 and 58.6 deg at ss_hot a
 so the crossover moved from 0.71 to 0.91 MHz at ff_cold. The output common mode sees (1 + I2/I1) Cc, so the
 part of Cc that the OTA switches out at gain 16 raises that pole again. In a scratch copy of the OTA with Cc
 cut to 1.35 pF (schematic core) the margin at gain 16 was 69.4 deg at ff_cold and 71.8 deg at tt.
+
+## The model after the Miller split
+
+With the Miller capacitor split, the model bench found only the fixed part (1.18 pF of 4.09 pF at gain 4)
+as the capacitor between a stage-1 output and the zero resistor, and read the unity-gain frequency 155 %
+above the transistors' at tt (142.6 MHz against 55.9 MHz). Its network deck also had no supply, which the
+network now needs for the inverter of its gain-4 switches. The bench now also finds the capacitor from
+the Miller node to a plate that an NMOS joins to the stage-1 output, takes that switch's resistance from
+its gds at the operating point, and powers the network. zifamp_ota_va holds the switched part on a plate
+node of its own behind that resistance, opened by g16. The error is 1.08 % at tt, 1.13 % at ss_hot,
+0.91 % at ff_cold and 0.36 % at ss_cold (bench model_ugf), against 0.06 to 0.37 % before the split. The
+plate's junction and wiring capacitance are not in the model.
