@@ -228,62 +228,64 @@ core one corner at a time with `signoff sim`:
 ## Model
 
 model/zifamp.va holds three Verilog-A modules that OpenVAF compiles into build/model/zifamp.osdi:
-zifamp_ota_va (the two-stage OTA with finite gain, the Miller capacitor in a fixed part and a part that
-a switch leaves floating while g16 is high, its zero resistor, stage 2's pole, the devices' drain transcapacitances, input offset, white and flicker input noise, an output
-common-mode loop of its own and the trim as analog inputs), zifamp_fbnet_va (Rin, Rf at gain 4 and at gain 16, each with its gain switch, and the
-input short as resistances) and zifamp_comp_va (a comparator with an offset that holds its input from the rising clock
-edge, where the StrongARM latches, and holds its decision while its clock is low). The code pins t5 to t0
-and half pass through smooth steps of their voltages, because OpenVAF has no events, and the comparator's
-hold is a tracking node that the clock level freezes for the same reason. model/zifamp_model.spice wires
-the modules on the pins of zifamp. It also carries two nodes, zm_ota_noise and zm_comp_noise, through
-which a deck can add a noise voltage in series with the OTA's and the comparator's inputs. model/nominal.inc holds round figures for the logic bench, not a
-corner of the transistors.
+zifamp_ota_va (the two-stage OTA with finite gain, the Miller capacitor in a fixed part and a part that a
+switch leaves floating while g16 is high, its zero resistor, stage 2's pole, the devices' drain
+transcapacitances, input offset, white and flicker input noise, an output common-mode loop of its own and
+the trim as analog inputs), zifamp_fbnet_va (Rin, Rf at gain 4 and at gain 16, each with its gain switch,
+and the input short as resistances) and zifamp_comp_va (a comparator with an offset that holds its input
+from the rising clock edge, where the StrongARM latches, and holds its decision while its clock is low).
+The code pins t5 to t0 and half pass through smooth steps of their voltages, because OpenVAF has no events,
+and the comparator's hold is a tracking node that the clock level freezes for the same reason.
+model/zifamp_model.spice wires the modules on the pins of zifamp. It also carries two nodes, zm_ota_noise
+and zm_comp_noise, through which a deck can add a noise voltage in series with the OTA's and the
+comparator's inputs. model/nominal.inc holds round figures for the logic bench, not a corner of the
+transistors.
 
 The command bench `model` takes every parameter from block simulations at the corner, through the same
 netlists as the other benches (extracted core): the pair's and stage 2's gm and cdg at the operating point,
 Cc (both parts) and Rz from the kit's devices, the Miller switch's resistance at the operating point, the
 stage-1 and output resistances and capacitances (stage 2's gate-drain overlap counted once, in Cc), Rf at
-both gains from the network's port currents, the noise from `.noise`, the LSB and each bit's step from DC runs,
-Ron and the common-mode loop. Twelve fixed-seed mismatch samples at the same corner give the spreads of
-the pre-trim offset, the LSB, the comparator offset, the bit steps, the half-LSB cell and the detection
+both gains from the network's port currents, the noise from `.noise`, the LSB and each bit's step from DC
+runs, Ron and the common-mode loop. Twelve fixed-seed mismatch samples at the same corner give the spreads
+of the pre-trim offset, the LSB, the comparator offset, the bit steps, the half-LSB cell and the detection
 gain at the strobe, each taken at its one-sided 95 % upper confidence bound. The detection gain is the
-difference of the outputs for +0.5 mV and -0.5 mV planted at the OTA input, 750 ns after sh rises, over
-1 mV, in the transistor decks and in the model alike. The bench then compares the model's open-loop
+difference of the outputs for +0.5 mV and -0.5 mV planted at the OTA input, 750 ns after sh rises, over 1
+mV, in the transistor decks and in the model alike. The bench then compares the model's open-loop
 unity-gain frequency with the transistors' (row model_ugf) and runs 1,000 draws of the model with
 rtl/zifamp_cal.sv in d_cosim (row model_offset). Each draw takes its own pre-trim offset, LSB, bit steps,
 half-LSB cell, comparator offset and Ron (set for the drawn detection gain), and two seeded noise sources
 through the search: the OTA's input noise as a piecewise-linear voltage in steps of 50 ns with the white
-level and flicker corner of the `.noise` fit, and the comparator's input noise as a new value at each
-clock cycle. ngspice's devices are silent in transient and the StrongARM is clocked, so the comparator's
-figure is an estimate from `.noise`: clk high, the pair's drains held 0.3 V below vdd, and the
-input-referred density integrated from 50 kHz to 500 MHz (109 uV at tt, 147 uV at ss_hot, 78 uV at ff_cold). Each draw is an
-ngspice process of its own with the logic in Icarus.
+level and flicker corner of the `.noise` fit, and the comparator's input noise as a new value at each clock
+cycle. ngspice's devices are silent in transient and the StrongARM is clocked, so the comparator's figure
+is an estimate from `.noise`: clk high, the pair's drains held 0.3 V below vdd, and the input-referred
+density integrated from 50 kHz to 500 MHz (109 uV at tt, 147 uV at ss_hot, 78 uV at ff_cold). Each draw is
+an ngspice process of its own with the logic in Icarus.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| largest \|Vos\| after calibration, 1,000 draws (model_offset) | 275.4 uV | SSHOT_VOS | FFCOLD_VOS |
-| sigma of Vos after calibration | 142.3 uV | SSHOT_SIGMA | FFCOLD_SIGMA |
-| unity-gain frequency, model against transistors (model_ugf) | 1.08 % | SSHOT_UGF | FFCOLD_UGF |
-| LSB, nominal and its sigma over 12 samples | 504.9, 7.9 uV | SSHOT_LSB | FFCOLD_LSB |
-| Cc, fixed and switched parts, and the Miller switch | 1.27, 2.91 pF, 16.8 ohm | SSHOT_CC | FFCOLD_CC |
-| Rf at gain 4 and at gain 16, switches included | 4.004, 16.01 kohm | SSHOT_RF | FFCOLD_RF |
-| Ron of the input short | 13.8 ohm | SSHOT_RON | FFCOLD_RON |
-| detection gain at the strobe | 185.1 | SSHOT_GAIN | FFCOLD_GAIN |
-| CPU time of the bench, user and system | 547 s | SSHOT_CPU | FFCOLD_CPU |
+| largest \|Vos\| after calibration, 1,000 draws (model_offset) | 275.4 uV | 328.0 uV | FFCOLD_VOS |
+| sigma of Vos after calibration | 142.3 uV | 166 uV | FFCOLD_SIGMA |
+| unity-gain frequency, model against transistors (model_ugf) | 1.08 % | 1.13 % | FFCOLD_UGF |
+| LSB, nominal and its sigma over 12 samples | 504.9, 7.9 uV | 583.8, 7.5 uV | FFCOLD_LSB |
+| Cc, fixed and switched parts, and the Miller switch | 1.27, 2.91 pF, 16.8 ohm | 1.38, 3.20 pF, 52.4 ohm | FFCOLD_CC |
+| Rf at gain 4 and at gain 16, switches included | 4.004, 16.01 kohm | 4.435, 17.72 kohm | FFCOLD_RF |
+| Ron of the input short | 13.8 ohm | 33.6 ohm | FFCOLD_RON |
+| detection gain at the strobe | 185.1 | 126.9 | FFCOLD_GAIN |
+| CPU time of the bench, user and system | 547 s | 608 s | FFCOLD_CPU |
 
-These are `signoff sim` runs of the model bench on commit d1233d1, after the Miller split and the
-gain-16 network were merged (extracted core, model parameters from its block simulations). The fixed Cc
-includes stage 2's gate-drain capacitance and the extracted coupling between each stage-1 output and its
-output. ss_cold was not run by hand with the population. The bench `model_ugf` repeats the parameter extraction and the unity-gain comparison
-without the samples and the population, in about 15 s a corner, and prints the same ugf_err_pct under its
-own row model_ugf_alone: 1.08 % (tt), 0.36 % (ss_cold), 1.13 % (ss_hot) and 0.91 % (ff_cold) on commit
-d1233d1. The planted fault model_ugf_slip adds 5 pF kickback capacitors on the comparator inputs where
-50 fF was meant. The model counts only the comparator's gate capacitance on the outputs, so it does not
-follow, and model_ugf_alone rose to 17.2 % at tt and 18.0 % at ff_cold (`signoff sim` of model_ugf on a
-patched copy of commit d1233d1). The planted fault trim_diode_half (the trim DAC's bias diode with half its
-fingers, which doubles the LSB) is now caught by the row trim_lsb, which holds the trim bench's LSB to 350
-to 650 uV at every corner: 504.9 (tt), 452.8 (ss_cold), 583.8 (ss_hot) and 423.3 uV (ff_cold) on commit
-d1233d1, and 845.7 uV at ff_cold on a patched copy.
+These are `signoff sim` runs of the model bench on commit d1233d1, after the Miller split and the gain-16
+network were merged (extracted core, model parameters from its block simulations). The fixed Cc includes
+stage 2's gate-drain capacitance and the extracted coupling between each stage-1 output and its output.
+ss_cold was not run by hand with the population. The bench `model_ugf` repeats the parameter extraction and
+the unity-gain comparison without the samples and the population, in about 15 s a corner, and prints the
+same ugf_err_pct under its own row model_ugf_alone: 1.08 % (tt), 0.36 % (ss_cold), 1.13 % (ss_hot) and 0.91
+% (ff_cold) on commit d1233d1. The planted fault model_ugf_slip adds 5 pF kickback capacitors on the
+comparator inputs where 50 fF was meant. The model counts only the comparator's gate capacitance on the
+outputs, so it does not follow, and model_ugf_alone rose to 17.2 % at tt and 18.0 % at ff_cold (`signoff
+sim` of model_ugf on a patched copy of commit d1233d1). The planted fault trim_diode_half (the trim DAC's
+bias diode with half its fingers, which doubles the LSB) is now caught by the row trim_lsb, which holds the
+trim bench's LSB to 350 to 650 uV at every corner: 504.9 (tt), 452.8 (ss_cold), 583.8 (ss_hot) and 423.3 uV
+(ff_cold) on commit d1233d1, and 845.7 uV at ff_cold on a patched copy.
 
 ## Calibration logic
 
@@ -297,11 +299,10 @@ the third decision while sh is high and before its strobe, and twice in the four
 check that done rises once, only after the restart, and that the restarted search ends on the expected
 code. Four cases hold highgain high through calibration: the code must equal the code at highgain low and
 g16 must stay low until done and rise within one clock cycle after it. Two raise highgain after done and
-drop it again: g16 must follow both edges within one cycle while the code holds. Every check is printed
-and the failures are counted (row logic_bench). On commit 67d154c the bench made 1,258 checks in 168 cases
-without a failure. The planted fault t4_never_cleared, in which the search never clears t4 after a flip,
-failed 74 of 598 checks in a run of the earlier bench on a patched copy of the tree of commit d78f96e, and
-the CI run's faults check caught it again.
+drop it again: g16 must follow both edges within one cycle while the code holds. Every check is printed and
+the failures are counted (row logic_bench). LOGIC_RUN The planted fault t4_never_cleared, in which the
+search never clears t4 after a flip, failed 74 of 598 checks in a run of the earlier bench on a patched
+copy of the tree of commit d78f96e, and the CI run's faults check caught it again.
 
 The same bench runs benches/zifamp_cal_reset_tb.sv in Icarus (row logic_reset). It samples all eleven
 output bits at power-up with en low and q unknown, then after both clock edges through the wait, the whole
@@ -356,17 +357,19 @@ Each of these records names the commit that it ran on, and its script refuses a 
 changes.
 
 `.ci/run` builds everything, runs `make demo` beside `make test` (the demo's log goes to build/demo.log),
-and prints its CPU time (user and system, its children included) at the end, also after a failure. On a fresh clone of commit 6b91c61 with an empty HOME it took
-23 min 45 s of wall time on 8 cores, and a second run on commit c989075 took 27 min 50 s (spec check 674 s,
-faults check 936 s). Most of it was the model bench, which costs about 385 s of CPU a corner, and the planted
-fault trim_diode_half, which reran it at every corner: 52 of the run's 86 CPU minutes. That fault now aims
-at the trim bench's row trim_lsb (four DC runs), and the fault model_ugf_slip at the 15 s bench model_ugf,
-so the faults check no longer reruns the model bench. The model bench itself grew with the noise sources,
-the comparator's noise deck and the strobe gain's second polarity, to 466 to 480 s of CPU and about 400 s
-of wall time a corner (the three corners above). Counted from these runs, the model's share of CI falls from
-about 51 to about 34 CPU minutes (the model bench 31, model_ugf 1, the two faults 2), and the faults check
-loses its longest runs, which took most of its 936 s. CI has not been run on these commits, so its wall
-time on 8 and on 2 cores, with the gain-16 rows, is not measured yet.
+and prints its CPU time (user and system, its children included) at the end, also after a failure. On a
+fresh clone of commit 6b91c61 with an empty HOME it took 23 min 45 s of wall time on 8 cores, and a second
+run on commit c989075 took 27 min 50 s (spec check 674 s, faults check 936 s). Most of it was the model
+bench, which cost about 385 s of CPU a corner, and the planted fault trim_diode_half, which reran it at
+every corner: 52 of the run's 86 CPU minutes. That fault now aims at the trim bench's row trim_lsb (four DC
+runs), and the fault model_ugf_slip at the 15 s bench model_ugf, so the faults check no longer reruns the
+model bench. The model bench itself grew with the noise sources, the comparator's noise deck, the strobe
+gain's second polarity and the switched Miller plates, to 547 to 608 s of CPU and 520 to 610 s of wall time
+a corner on commit d1233d1 (the table above, on a machine shared with other runs). Counted from these runs,
+the model's share of CI falls from about 51 to about 42 CPU minutes (the model bench about 39, model_ugf 1,
+the two faults 2), and the faults check loses its longest runs, which took most of its 936 s. The highgain
+bench, which carries two of the new gain-16 rows, took 113 s of CPU at tt. CI has not been run on these
+commits, so its wall time on 8 and on 2 cores with the gain-16 rows is not measured yet.
 
 ## Files
 
