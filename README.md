@@ -263,15 +263,15 @@ an ngspice process of its own with the logic in Icarus.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| largest \|Vos\| after calibration, 1,000 draws (model_offset) | 275.4 uV | 328.0 uV | FFCOLD_VOS |
-| sigma of Vos after calibration | 142.3 uV | 166 uV | FFCOLD_SIGMA |
-| unity-gain frequency, model against transistors (model_ugf) | 1.08 % | 1.13 % | FFCOLD_UGF |
-| LSB, nominal and its sigma over 12 samples | 504.9, 7.9 uV | 583.8, 7.5 uV | FFCOLD_LSB |
-| Cc, fixed and switched parts, and the Miller switch | 1.27, 2.91 pF, 16.8 ohm | 1.38, 3.20 pF, 52.4 ohm | FFCOLD_CC |
-| Rf at gain 4 and at gain 16, switches included | 4.004, 16.01 kohm | 4.435, 17.72 kohm | FFCOLD_RF |
-| Ron of the input short | 13.8 ohm | 33.6 ohm | FFCOLD_RON |
-| detection gain at the strobe | 185.1 | 126.9 | FFCOLD_GAIN |
-| CPU time of the bench, user and system | 547 s | 608 s | FFCOLD_CPU |
+| largest \|Vos\| after calibration, 1,000 draws (model_offset) | 275.4 uV | 328.0 uV | 231.2 uV |
+| sigma of Vos after calibration | 142.3 uV | 166 uV | 124.9 uV |
+| unity-gain frequency, model against transistors (model_ugf) | 1.08 % | 1.13 % | 0.91 % |
+| LSB, nominal and its sigma over 12 samples | 504.9, 7.9 uV | 583.8, 7.5 uV | 423.3, 8.6 uV |
+| Cc, fixed and switched parts, and the Miller switch | 1.27, 2.91 pF, 16.8 ohm | 1.38, 3.20 pF, 52.4 ohm | 1.15, 2.62 pF, 8.9 ohm |
+| Rf at gain 4 and at gain 16, switches included | 4.004, 16.01 kohm | 4.435, 17.72 kohm | 3.593, 14.37 kohm |
+| Ron of the input short | 13.8 ohm | 33.6 ohm | 8.2 ohm |
+| detection gain at the strobe | 185.1 | 126.9 | 248.0 |
+| CPU time of the bench, user and system | 547 s | 608 s | 600 s |
 
 These are `signoff sim` runs of the model bench on commit d1233d1, after the Miller split and the gain-16
 network were merged (extracted core, model parameters from its block simulations). The fixed Cc includes
@@ -300,9 +300,10 @@ check that done rises once, only after the restart, and that the restarted searc
 code. Four cases hold highgain high through calibration: the code must equal the code at highgain low and
 g16 must stay low until done and rise within one clock cycle after it. Two raise highgain after done and
 drop it again: g16 must follow both edges within one cycle while the code holds. Every check is printed and
-the failures are counted (row logic_bench). LOGIC_RUN The planted fault t4_never_cleared, in which the
-search never clears t4 after a flip, failed 74 of 598 checks in a run of the earlier bench on a patched
-copy of the tree of commit d78f96e, and the CI run's faults check caught it again.
+the failures are counted (row logic_bench). On commit 3cba683 (`signoff sim` of the logic bench) it made
+1,258 checks in 157 cases without a failure, and the reset test found no unknown bit. The planted fault
+t4_never_cleared, in which the search never clears t4 after a flip, failed 79 of the 1,258 checks on a
+patched copy of the same tree.
 
 The same bench runs benches/zifamp_cal_reset_tb.sv in Icarus (row logic_reset). It samples all eleven
 output bits at power-up with en low and q unknown, then after both clock edges through the wait, the whole
