@@ -3,6 +3,9 @@ zifamp input-referred noise in closed loop, code 0
 .include ../spice/zifamp.spice
 .include bench_code.inc
 .options klu=0
+* the split miller plates float at dc while g16 is high, and the operating point at ss_cold then fails
+* without a path to ground on every node
+.options rshunt=1e10
 
 * supplies and references
 Vdd vdd 0 {vdd}

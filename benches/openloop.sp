@@ -8,6 +8,9 @@ zifamp open-loop gain and unity-gain frequency
 .include ../spice/zifamp_comp.spice
 .include ../spice/zifamp.spice
 .include bench_supplies.inc
+* the split miller plates float at dc while g16 is high, and the operating point at ss_cold then fails
+* without a path to ground on every node
+.options rshunt=1e10
 
 * ota inputs broken from the network
 Lbp gpn gpo 1e9

@@ -9,6 +9,9 @@ zifamp loop stability by tian's two-injection method
 .include ../spice/zifamp_comp.spice
 .include ../spice/zifamp.spice
 .include bench_supplies.inc
+* the split miller plates float at dc while g16 is high, and the operating point at ss_cold then fails
+* without a path to ground on every node
+.options rshunt=1e10
 
 Xcore vdd 0 gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb outpl outnl g16 zifamp_core
 Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
