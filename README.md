@@ -84,6 +84,25 @@ figure. The openloop, stability and noise benches repeat their analyses with `g1
 openloop_ac_g16.dat and noise_input_g16.dat beside the gain-4 curves. The openloop bench also prints the
 pair's and the tail's drain room at gain 16 (vsd_pair_min_g16_v, vsd_tail_g16_v).
 
+The figures below are from `signoff sim` of each bench at each corner on commit 3473d34, with the core
+extracted (capacitance only) and the other blocks as schematics. offset_stage takes the worse of the two
+fixed-seed samples and of the two gains, and gain_step the slower of the two directions.
+
+| row | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|
+| function_g16 (V/V) | 15.81 | 15.86 | 15.77 | 15.83 | 15.52 to 16.48 |
+| gain_step (us) | 0.68 | 0.73 | 0.89 | 0.50 | at most 2 |
+| pm_diff_g16 (deg) | 64.1 | 63.9 | 68.0 | 59.2 | at least 55 |
+| pm_cmfb_g16 (deg) | 69.0 | 72.9 | 72.0 | 66.1 | at least 55 |
+| noise_1mhz_g16 (nV/rtHz) | 9.24 | 8.13 | 10.70 | 7.63 | at most 12 |
+| offset_stage (uV) | 420 | 251 | 536 | 291 | at most 500 |
+| hd3_g16 (dBc) | -65.5 | | | | at most -60 |
+
+offset_stage is missed at ss_hot on sample 2 and stands in signoff/pending. There the calibration leaves
+255 uV at the OTA input and the network's own term adds about 280 uV at gain 4, while the same sample
+gives 289 uV at gain 16. At gain 16 the pair keeps at least 0.244 V from source to drain and the tail at
+least 0.243 V (openloop bench, ss_hot at vicm 0.20 V and ss_cold at vicm 0.30 V).
+
 ## Results
 
 The table is signoff's spec/table.md from the CI run of commit 6b91c61 on a clean clone, the

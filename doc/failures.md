@@ -219,4 +219,18 @@ gain 16 of 47.0 deg at ff_cold and 51.6 deg at tt (57.0 and 58.6 deg at ss_hot a
 17.1 kohm instead of 5.1 kohm. The common-mode loop's DC gain rose by about 3 dB and its output pole fell,
 so the crossover moved from 0.71 to 0.91 MHz at ff_cold. The output common mode sees (1 + I2/I1) Cc, so the
 part of Cc that the OTA switches out at gain 16 raises that pole again. In a scratch copy of the OTA with Cc
-cut to 1.35 pF (schematic core) the margin at gain 16 was 69.4 deg at ff_cold and 71.8 deg at tt.
+cut to 1.35 pF (schematic core) the margin at gain 16 was 69.4 deg at ff_cold and 71.8 deg at tt. With the
+Miller split as merged (1.18 pF left at gain 16), the stability bench gave 66.1 to 72.9 deg at gain 16 over the
+four corners (commit 3473d34, extracted core).
+
+## Operating point at gain 16 with the split Miller plates
+
+After the Miller split, the openloop bench's second operating point, with `g16` high, failed to converge at
+ss_cold. ngspice fell back to a transient operating point, which with the bench's 1e9 H loop-break inductors
+left the OTA inputs near 7 mV and an open-loop gain of 32 dB at vicm 0.20 and 0.30 V, and at vicm 0.25 V the
+whole run stopped with "timestep too small", so dc_gain lost its gain-4 figure as well. The stability and noise
+benches fell back the same way at ss_cold, with plausible figures. While `g16` is high the switched part of
+each Miller capacitor hangs between its own plate and an off switch, so the plate has no DC path. Every node of
+the openloop, stability and noise benches now has 10 Gohm to ground (`.options rshunt=1e10`). No fallback is
+left at the four corners, and the gain-4 figures moved by at most 0.003 dB and 0.01 deg. 1 Tohm was not enough
+at vicm 0.25 V.
