@@ -211,9 +211,11 @@ With the switches open, the switched plates x1s and x2s float on leakage. An ope
 difference into stage 1. A scratch transient at tt with g16 falling at 2 us kicked the output common mode by
 81 mV, and 2 us later it was 0.13 mV from its earlier value. The kick is common mode while the halves match.
 
-## Common-mode margin at gain 16 on the gain-4 Miller capacitor
+## Gain 16 on the gain-4 Miller capacitor
 
-With the first gain-16 network on the OTA of gain 4 alone, the stability bench gave a common-mode margin at
+With the first gain-16 network on the OTA of gain 4 alone, the highgain bench gave a gain of 14.99 V/V at
+ss_hot and 15.34 V/V at tt against at least 15.52, because the loop's crossover at gain 16 sat near 3 to 5 MHz.
+The stability bench gave a common-mode margin at
 gain 16 of 47.0 deg at ff_cold and 51.6 deg at tt (57.0 and 58.6 deg at ss_hot and ss_cold), against 62 to
 66 deg at gain 4 (extracted core, other blocks schematic). At gain 16 the network loads each output with
 17.1 kohm instead of 5.1 kohm. The common-mode loop's DC gain rose by about 3 dB and its output pole fell,
@@ -234,3 +236,13 @@ each Miller capacitor hangs between its own plate and an off switch, so the plat
 the openloop, stability and noise benches now has 10 Gohm to ground (`.options rshunt=1e10`). No fallback is
 left at the four corners, and the gain-4 figures moved by at most 0.003 dB and 0.01 deg. 1 Tohm was not enough
 at vicm 0.25 V.
+
+## Whole-stage offset at gain 4 on the second mismatch sample
+
+The calibrate bench at ss_hot gave a whole-stage offset of 536 uV at gain 4 on sample 2 (commit 3473d34),
+against 500 uV. The search left 255 uV at the OTA input, close to half an LSB of about 0.58 mV, and the
+network's own term added about 280 uV of the same sign. That term is the 0.35 V between the input and output
+common modes across mismatched Rin and Rf units, which Ssh hides from the calibration. At gain 16 the same
+sample gave 289 uV, since the feedback factor is 3.4 times smaller there. A scratch copy with units of 4 um by
+15.16 um (four times the area, 34 units) gave 431 uV at gain 4 on the same sample. The units stay at 2 um by
+7.47 um as planned, and the row is pending.
