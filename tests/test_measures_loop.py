@@ -12,6 +12,7 @@ from measures_common import BENCHES, INCLUDE, run_case, run_text  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases" / "measures_loop"
 
 OPENLOOP_OP = re.compile(r"^op\n(.*?^print [^\n]*\n)", re.M | re.S)
+OPENLOOP_G16_OP = re.compile(r"^(alter vg16 .*?^print vsd_pair_min_g16_v[^\n]*\n)", re.M | re.S)
 HEADROOM_MARK = "* open-loop bench operating-point figures\n"
 HEADROOM_PARAMS = ".param vx1=0.40 vx2=0.45"
 STABILITY_CONTROL = re.compile(r"^\.control\n.*?^\.endc\n", re.M | re.S)
@@ -52,7 +53,8 @@ def notch_loop(s):
 
 
 def run_headroom(folder, params=HEADROOM_PARAMS, drop=None):
-    lines = OPENLOOP_OP.search((BENCHES / "openloop.sp").read_text()).group(1)
+    deck = (BENCHES / "openloop.sp").read_text()
+    lines = OPENLOOP_OP.search(deck).group(1) + OPENLOOP_G16_OP.search(deck).group(1)
     text = (CASES / "headroom.sp").read_text().replace(HEADROOM_MARK, lines).replace(HEADROOM_PARAMS, params)
     if drop:
         text = text.replace(drop, "")
@@ -177,11 +179,16 @@ def test_openloop_least_pair_room_in_both_orders(tmp_path, params):
     assert figures["vsd_pair_min_v"] == [pytest.approx(0.33, abs=1e-9)], log
     assert figures["v_tail_v"] == [pytest.approx(0.78, abs=1e-9)], log
     assert figures["vsd_tail_v"] == [pytest.approx(0.42, abs=1e-9)], log
+    # the made-up nodes do not follow g16, so the gain-16 pass reads the same room
+    assert figures["vsd_pair_min_g16_v"] == [pytest.approx(0.33, abs=1e-9)], log
+    assert figures["vsd_tail_g16_v"] == [pytest.approx(0.42, abs=1e-9)], log
+    assert figures["v_gp_g16_v"] == [pytest.approx(0.25, abs=1e-9)], log
 
 
 def test_openloop_missing_drain_fails(tmp_path):
     figures, log = run_headroom(tmp_path, drop="Vx2 x2 0 {vx2}\n")
     assert "vsd_pair_min_v" not in figures, log
+    assert "vsd_pair_min_g16_v" not in figures, log
 
 
 def test_spot_known_values(spot):

@@ -2,6 +2,8 @@ pair and tail headroom of the open-loop bench on fixed node voltages
 
 * the pair's drains 0.40 and 0.45 V under a 0.78 V tail on 1.2 V, so 0.33 V is the least source-to-drain
 Vdd vdd 0 1.2
+Vg16 g16 0 0
+Vgpo gpo 0 0.25
 Xcore vdd fake_core
 
 .subckt fake_core vdd
