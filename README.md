@@ -180,6 +180,7 @@ core one corner at a time with `signoff sim`:
 | noise, ss_hot | noise_1mhz 12.38 nV/rtHz, noise_100khz 16.23 nV/rtHz |
 | startup, ss_cold | startup 6.46 us, cm_startup 4.52 mV |
 | calibrate, ss_hot, two samples | offset_cal 255.3 uV (sample 2), cal_time 19.71 us, cm_calibrate 5.81 mV |
+| function, tt | function_tt 3.974 V/V, supply_current 1.907 mA, cm_function 0.71 mV |
 
 ## Model
 
