@@ -228,9 +228,11 @@ With the switches open, the switched plates x1s and x2s float on leakage. An ope
 difference into stage 1. A scratch transient at tt with g16 falling at 2 us kicked the output common mode by
 81 mV, and 2 us later it was 0.13 mV from its earlier value. The kick is common mode while the halves match.
 
-## Common-mode margin at gain 16 on the gain-4 Miller capacitor
+## Gain 16 on the gain-4 Miller capacitor
 
-With the first gain-16 network on the OTA of gain 4 alone, the stability bench gave a common-mode margin at
+With the first gain-16 network on the OTA of gain 4 alone, the highgain bench gave a gain of 14.99 V/V at
+ss_hot and 15.34 V/V at tt against at least 15.52, because the loop's crossover at gain 16 sat near 3 to 5 MHz.
+The stability bench gave a common-mode margin at
 gain 16 of 47.0 deg at ff_cold and 51.6 deg at tt (57.0 and 58.6 deg at ss_hot and ss_cold), against 62 to
 66 deg at gain 4 (extracted core, other blocks schematic). At gain 16 the network loads each output with
 17.1 kohm instead of 5.1 kohm. The common-mode loop's DC gain rose by about 3 dB and its output pole fell,
@@ -249,3 +251,29 @@ its gds at the operating point, and powers the network. zifamp_ota_va holds the 
 node of its own behind that resistance, opened by g16. The error is 1.08 % at tt, 1.13 % at ss_hot,
 0.91 % at ff_cold and 0.36 % at ss_cold (bench model_ugf), against 0.06 to 0.37 % before the split. The
 plate's junction and wiring capacitance are not in the model.
+
+cut to 1.35 pF (schematic core) the margin at gain 16 was 69.4 deg at ff_cold and 71.8 deg at tt. With the
+Miller split as merged (1.18 pF left at gain 16), the stability bench gave 66.1 to 72.9 deg at gain 16 over the
+four corners (commit 3473d34, extracted core).
+
+## Operating point at gain 16 with the split Miller plates
+
+After the Miller split, the openloop bench's second operating point, with `g16` high, failed to converge at
+ss_cold. ngspice fell back to a transient operating point, which with the bench's 1e9 H loop-break inductors
+left the OTA inputs near 7 mV and an open-loop gain of 32 dB at vicm 0.20 and 0.30 V, and at vicm 0.25 V the
+whole run stopped with "timestep too small", so dc_gain lost its gain-4 figure as well. The stability and noise
+benches fell back the same way at ss_cold, with plausible figures. While `g16` is high the switched part of
+each Miller capacitor hangs between its own plate and an off switch, so the plate has no DC path. Every node of
+the openloop, stability and noise benches now has 10 Gohm to ground (`.options rshunt=1e10`). No fallback is
+left at the four corners, and the gain-4 figures moved by at most 0.003 dB and 0.01 deg. 1 Tohm was not enough
+at vicm 0.25 V.
+
+## Whole-stage offset at gain 4 on the second mismatch sample
+
+The calibrate bench at ss_hot gave a whole-stage offset of 536 uV at gain 4 on sample 2 (commit 3473d34),
+against 500 uV. The search left 255 uV at the OTA input, close to half an LSB of about 0.58 mV, and the
+network's own term added about 280 uV of the same sign. That term is the 0.35 V between the input and output
+common modes across mismatched Rin and Rf units, which Ssh hides from the calibration. At gain 16 the same
+sample gave 289 uV, since the feedback factor is 3.4 times smaller there. A scratch copy with units of 4 um by
+15.16 um (four times the area, 34 units) gave 431 uV at gain 4 on the same sample. The units stay at 2 um by
+7.47 um as planned, and the row is pending.
