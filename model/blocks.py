@@ -229,10 +229,11 @@ print fb_out16
     return rin, rf, rf16, 1 / conductance
 
 
-# The StrongARM is clocked and ngspice's devices are silent in transient, so its input noise is an estimate
+# the StrongARM is clocked and ngspice's devices are silent in transient, so its input noise is an estimate
 # from .noise: clk high with the pair's drains held 0.3 V below vdd, as early in the integration, and the
 # input-referred density integrated from 50 kHz (slower noise stays within a calibration and acts as offset)
-# up to 1/(2 x 1 ns), the integration time of a decision
+# up to 1/(2 x 1 ns), the integration time of a decision. The deck reaches the comparator's inner nets da
+# and db by name
 COMP_NOISE_BAND = (50e3, 500e6)
 
 

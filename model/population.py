@@ -26,7 +26,7 @@ T_CAL = 20.9e-6
 
 # input noise: the ota's from its .noise fit, the comparator's a fresh value for each decision. Both run
 # through the search alone, from just before its first trial code to just after its last decision, so
-# that vos_pre and vos_cal read offsets, and the draws stay short. Steps of 50 ns carry the noise far past
+# that vos_pre and vos_cal read offsets, and the draws stay short. steps of 50 ns carry the noise far past
 # the band of a 750 ns detection
 NOISE_STEP = 50e-9
 NOISE_START = 11.0e-6

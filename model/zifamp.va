@@ -138,9 +138,9 @@ module zifamp_comp_va(vdd, vss, clk, inp, inn, q);
 
     real decision, on;
 
-    // The input is held from the rising clock edge, where the StrongARM latches, and q takes the decision on
+    // the input is held from the rising clock edge, where the StrongARM latches, and q takes the decision on
     // the held input while clk is high and keeps it while clk is low. Without the hold q would follow the
-    // input for the whole high phase.
+    // input for the whole high phase
     analog begin
         on = `LEVEL(V(clk, vss), V(vdd, vss) / 2, vsmooth);
         I(held, vss) <+ 1e-6 * (tau * ddt(V(held, vss)) - (1 - on + 1e-9) * (V(inp, inn) - V(held, vss)));
