@@ -278,34 +278,34 @@ through the search: the OTA's input noise as a piecewise-linear voltage in steps
 level and flicker corner of the `.noise` fit, and the comparator's input noise as a new value at each clock
 cycle. ngspice's devices are silent in transient and the StrongARM is clocked, so the comparator's figure
 is an estimate from `.noise`: clk high, the pair's drains held 0.3 V below vdd, and the input-referred
-density integrated from 50 kHz to 500 MHz (109 uV at tt, 147 uV at ss_hot, 78 uV at ff_cold). Each draw is
-an ngspice process of its own with the logic in Icarus.
+density integrated from 50 kHz to 500 MHz (109 uV at tt, 99 uV at ss_cold, 147 uV at ss_hot, 78 uV at
+ff_cold). Each draw is an ngspice process of its own with the logic in Icarus.
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| largest \|Vos\| after calibration, 1,000 draws (model_offset) | 275.4 uV | 328.0 uV | 231.2 uV |
-| sigma of Vos after calibration | 142.3 uV | 166 uV | 124.9 uV |
-| unity-gain frequency, model against transistors (model_ugf) | 1.08 % | 1.13 % | 0.91 % |
-| LSB, nominal and its sigma over 12 samples | 504.9, 7.9 uV | 583.8, 7.5 uV | 423.3, 8.6 uV |
-| Cc, fixed and switched parts, and the Miller switch | 1.27, 2.91 pF, 16.8 ohm | 1.38, 3.20 pF, 52.4 ohm | 1.15, 2.62 pF, 8.9 ohm |
-| Rf at gain 4 and at gain 16, switches included | 4.004, 16.01 kohm | 4.435, 17.72 kohm | 3.593, 14.37 kohm |
-| Ron of the input short | 13.8 ohm | 33.6 ohm | 8.2 ohm |
-| detection gain at the strobe | 185.1 | 126.9 | 248.0 |
-| CPU time of the bench, user and system | 547 s | 608 s | 600 s |
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| largest \|Vos\| after calibration, 1,000 draws (model_offset) | 275.4 uV | 248.0 uV | 328.0 uV | 231.2 uV |
+| sigma of Vos after calibration | 142.3 uV | 131 uV | 166 uV | 124.9 uV |
+| unity-gain frequency, model against transistors (model_ugf) | 1.08 % | 0.36 % | 1.13 % | 0.91 % |
+| LSB, nominal and its sigma over 12 samples | 504.9, 7.9 uV | 452.8, 9.2 uV | 583.8, 7.5 uV | 423.3, 8.6 uV |
+| Cc, fixed and switched parts, and the Miller switch | 1.27, 2.91 pF, 16.8 ohm | 1.38, 3.20 pF, 91.1 ohm | 1.38, 3.20 pF, 52.4 ohm | 1.15, 2.62 pF, 8.9 ohm |
+| Rf at gain 4 and at gain 16, switches included | 4.004, 16.01 kohm | 4.365, 17.44 kohm | 4.435, 17.72 kohm | 3.593, 14.37 kohm |
+| Ron of the input short | 13.8 ohm | 41.0 ohm | 33.6 ohm | 8.2 ohm |
+| detection gain at the strobe | 185.1 | 140.2 | 126.9 | 248.0 |
+| CPU time of the bench, user and system | 547 s | 570 s | 608 s | 600 s |
 
 These are `signoff sim` runs of the model bench on commit d1233d1, after the Miller split and the gain-16
 network were merged (extracted core, model parameters from its block simulations). The fixed Cc includes
-stage 2's gate-drain capacitance and the extracted coupling between each stage-1 output and its output.
-ss_cold was not run by hand with the population. The bench `model_ugf` repeats the parameter extraction and
-the unity-gain comparison without the samples and the population, in about 15 s a corner, and prints the
-same ugf_err_pct under its own row model_ugf_alone: 1.08 % (tt), 0.36 % (ss_cold), 1.13 % (ss_hot) and 0.91
-% (ff_cold) on commit d1233d1. The planted fault model_ugf_slip adds 5 pF kickback capacitors on the
-comparator inputs where 50 fF was meant. The model counts only the comparator's gate capacitance on the
-outputs, so it does not follow, and model_ugf_alone rose to 17.2 % at tt and 18.0 % at ff_cold (`signoff
-sim` of model_ugf on a patched copy of commit d1233d1). The planted fault trim_diode_half (the trim DAC's
-bias diode with half its fingers, which doubles the LSB) is now caught by the row trim_lsb, which holds the
-trim bench's LSB to 350 to 650 uV at every corner: 504.9 (tt), 452.8 (ss_cold), 583.8 (ss_hot) and 423.3 uV
-(ff_cold) on commit d1233d1, and 845.7 uV at ff_cold on a patched copy.
+stage 2's gate-drain capacitance and the extracted coupling between each stage-1 output and its output. The
+bench `model_ugf` repeats the parameter extraction and the unity-gain comparison without the samples and
+the population, in about 15 s a corner, and prints the same ugf_err_pct under its own row model_ugf_alone:
+1.08 % (tt), 0.36 % (ss_cold), 1.13 % (ss_hot) and 0.91 % (ff_cold) on commit d1233d1. The planted fault
+model_ugf_slip adds 5 pF kickback capacitors on the comparator inputs where 50 fF was meant. The model
+counts only the comparator's gate capacitance on the outputs, so it does not follow, and model_ugf_alone
+rose to 17.2 % at tt and 18.0 % at ff_cold (`signoff sim` of model_ugf on a patched copy of commit
+d1233d1). The planted fault trim_diode_half (the trim DAC's bias diode with half its fingers, which doubles
+the LSB) is now caught by the row trim_lsb, which holds the trim bench's LSB to 350 to 650 uV at every
+corner: 504.9 (tt), 452.8 (ss_cold), 583.8 (ss_hot) and 423.3 uV (ff_cold) on commit d1233d1, and 845.7 uV
+at ff_cold on a patched copy.
 
 ## Calibration logic
 
@@ -386,7 +386,7 @@ bench, which cost about 385 s of CPU a corner, and the planted fault trim_diode_
 every corner: 52 of the run's 86 CPU minutes. That fault now aims at the trim bench's row trim_lsb (four DC
 runs), and the fault model_ugf_slip at the 15 s bench model_ugf, so the faults check no longer reruns the
 model bench. The model bench itself grew with the noise sources, the comparator's noise deck, the strobe
-gain's second polarity and the switched Miller plates, to 547 to 608 s of CPU and 520 to 610 s of wall time
+gain's second polarity and the switched Miller plates, to 547 to 608 s of CPU and 500 to 610 s of wall time
 a corner on commit d1233d1 (the table above, on a machine shared with other runs). Counted from these runs,
 the model's share of CI falls from about 51 to about 42 CPU minutes (the model bench about 39, model_ugf 1,
 the two faults 2), and the faults check loses its longest runs, which took most of its 936 s. The highgain
