@@ -112,6 +112,7 @@ AVT_PMOS_VUM = 2.2e-3  # kit mismatch model
 
 # feedback network, gain switches and calibration short
 UNIT_OHM = 1e3  # Rin, and each unit of the two Rf strings
+NETWORK_RPPD_UM = 4.0  # four times the 2 um unit's area halves the network's own offset term at the pins
 STRING_UNITS = 16  # Rf at gain 16
 TAP_UNITS = 4  # Rf at gain 4
 SHORT_W_UM = 90.0  # 43 ohm simulated at ss_cold, where 40 um gave 97 ohm against a 50 ohm budget
@@ -433,7 +434,7 @@ def fbnet(table):
              "gain4_gate_f": 2 * GAIN4_SWITCH_W_UM * SHORT_L_UM * GATE_F_PER_UM2}
     notes["gain4_error"] = GAIN4_SIMULATED_OHM / (TAP_UNITS * UNIT_OHM)
     notes["gain16_error"] = GAIN16_SIMULATED_OHM / (STRING_UNITS * UNIT_OHM)
-    return Block([resistor(cell, units, UNIT_OHM, WIDE_RPPD_UM, role="network unit"), short, gain4, gain16]
+    return Block([resistor(cell, units, UNIT_OHM, NETWORK_RPPD_UM, role="network unit"), short, gain4, gain16]
                  + inverter, notes)
 
 
@@ -729,7 +730,7 @@ def render(result, netlist):
         "## Feedback network (zifamp_fbnet)",
         "",
         f"Rin is one {UNIT_OHM / 1e3:g} kOhm rppd unit, and Rf a string of {STRING_UNITS} units from each "
-        f"output, all {WIDE_RPPD_UM:g} um wide. An NMOS switch joins the node after unit {TAP_UNITS} to the OTA "
+        f"output, all {NETWORK_RPPD_UM:g} um wide. An NMOS switch joins the node after unit {TAP_UNITS} to the OTA "
         "input for gain 4, and another joins the string's end for gain 16. Both sit at the virtual ground, "
         "so their gates swing the whole supply while their channels stay near the input common mode. "
         "The gain-16 switch takes `g16`, and a small inverter in the network drives the gain-4 switches "

@@ -46,8 +46,10 @@ by Ron/2(Rin + 100 ohm) of Ssh, so the mixer must be quiet (LO off) until `done`
 
 ## Gain select
 
-The stage also has a gain of 16. Each Rf is one string of sixteen 1 kohm rppd units from its output, the
-same unit as Rin, so both gains are counts of units. An NMOS switch joins the node after the fourth unit to
+The stage also has a gain of 16. Each Rf is one string of sixteen 1 kohm rppd units (4 um by 15.16 um) from
+its output, the same unit as Rin, so both gains are counts of units. The unit is four times the area of a
+2 um unit because the units' mismatch, across the 0.35 V between the input and output common modes, adds
+to the calibrated offset at the pins and Ssh hides it from the calibration. An NMOS switch joins the node after the fourth unit to
 the OTA input for gain 4, and a second switch joins the end of the string for gain 16. Both switches sit at
 the virtual ground, where only the input's error voltage appears across them, so they add Ron/Rf to the gain
 error and no distortion of their own. The network drives the gain-4 switches through an inverter of its own
@@ -84,24 +86,9 @@ figure. The openloop, stability and noise benches repeat their analyses with `g1
 openloop_ac_g16.dat and noise_input_g16.dat beside the gain-4 curves. The openloop bench also prints the
 pair's and the tail's drain room at gain 16 (vsd_pair_min_g16_v, vsd_tail_g16_v).
 
-The figures below are from `signoff sim` of each bench at each corner on commit 3473d34, with the core
-extracted (capacitance only) and the other blocks as schematics. offset_stage takes the worse of the two
-fixed-seed samples and of the two gains, and gain_step the slower of the two directions.
-
-| row | tt | ss_cold | ss_hot | ff_cold | limit |
-|---|---|---|---|---|---|
-| function_g16 (V/V) | 15.81 | 15.86 | 15.77 | 15.83 | 15.52 to 16.48 |
-| gain_step (us) | 0.68 | 0.73 | 0.89 | 0.50 | at most 2 |
-| pm_diff_g16 (deg) | 64.1 | 63.9 | 68.0 | 59.2 | at least 55 |
-| pm_cmfb_g16 (deg) | 69.0 | 72.9 | 72.0 | 66.1 | at least 55 |
-| noise_1mhz_g16 (nV/rtHz) | 9.24 | 8.13 | 10.70 | 7.63 | at most 12 |
-| offset_stage (uV) | 420 | 251 | 536 | 291 | at most 500 |
-| hd3_g16 (dBc) | -65.5 | | | | at most -60 |
-
-offset_stage is missed at ss_hot on sample 2 and stands in signoff/pending. There the calibration leaves
-255 uV at the OTA input and the network's own term adds about 280 uV at gain 4, while the same sample
-gives 289 uV at gain 16. At gain 16 the pair keeps at least 0.244 V from source to drain and the tail at
-least 0.243 V (openloop bench, ss_hot at vicm 0.20 V and ss_cold at vicm 0.30 V).
+The pair keeps at least 0.244 V from source to drain at gain 16 and the tail at least 0.243 V (openloop
+bench, ss_hot at vicm 0.20 V and ss_cold at vicm 0.30 V, 2 um units). The gain-16 rows' figures at every
+corner are in the results table below.
 
 ## Results
 

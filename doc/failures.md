@@ -244,5 +244,6 @@ against 500 uV. The search left 255 uV at the OTA input, close to half an LSB of
 network's own term added about 280 uV of the same sign. That term is the 0.35 V between the input and output
 common modes across mismatched Rin and Rf units, which Ssh hides from the calibration. At gain 16 the same
 sample gave 289 uV, since the feedback factor is 3.4 times smaller there. A scratch copy with units of 4 um by
-15.16 um (four times the area, 34 units) gave 431 uV at gain 4 on the same sample. The units stay at 2 um by
-7.47 um as planned, and the row is pending.
+15.16 um (four times the area, 34 units) gave 431 uV at gain 4 on the same sample, and the network now uses
+that unit. On the extracted core the 4 um units gave 431 uV at ss_hot, 300 uV at tt and 148 uV at ss_cold
+(calibrate, two samples each), and pm_diff_g16 at ff_cold fell from 59.2 to 58.2 deg.

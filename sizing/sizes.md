@@ -78,7 +78,7 @@ The diode is 12 unit fingers of 2 um, so a unit carries 0.833 uA and the half ce
 
 ## Feedback network (zifamp_fbnet)
 
-Rin is one 1 kOhm rppd unit, and Rf a string of 16 units from each output, all 2 um wide. An NMOS switch joins the node after unit 4 to the OTA input for gain 4, and another joins the string's end for gain 16. Both sit at the virtual ground, so their gates swing the whole supply while their channels stay near the input common mode. The gain-16 switch takes `g16`, and a small inverter in the network drives the gain-4 switches with its complement (1.6 pF of gate at 15 fF/um2). Every switch is 0.13 um long in fingers of 5 um.
+Rin is one 1 kOhm rppd unit, and Rf a string of 16 units from each output, all 4 um wide. An NMOS switch joins the node after unit 4 to the OTA input for gain 4, and another joins the string's end for gain 16. Both sit at the virtual ground, so their gates swing the whole supply while their channels stay near the input common mode. The gain-16 switch takes `g16`, and a small inverter in the network drives the gain-4 switches with its complement (1.6 pF of gate at 15 fF/um2). Every switch is 0.13 um long in fingers of 5 um.
 
 | instances | role | W (um) | ng | channel (V) | estimate (ohm) | simulated at ss_cold (ohm) | gain error |
 |---|---|---|---|---|---|---|---|
@@ -116,7 +116,7 @@ The drawn columns are read from spice/.
 | XRSD | transconductor degeneration | 2.5 kOhm | 0.5 | 4.65 | 4.65 | 2.501 kOhm |
 | XCY | dominant pole | 10.1 pF | 82 | 82 | 82 | 10.1 pF |
 | XRB | gate shift | 15 kOhm | 0.5 | 29.26 | 29.26 | 15 kOhm |
-| XRIP, XRIN, XRFP1, XRFP2, XRFP3, XRFP4, XRFP5, XRFP6, XRFP7, XRFP8, XRFP9, XRFP10, XRFP11, XRFP12, XRFP13, XRFP14, XRFP15, XRFP16, XRFN1, XRFN2, XRFN3, XRFN4, XRFN5, XRFN6, XRFN7, XRFN8, XRFN9, XRFN10, XRFN11, XRFN12, XRFN13, XRFN14, XRFN15, XRFN16 | network unit | 1 kOhm | 2 | 7.47 | 7.47 | 1 kOhm |
+| XRIP, XRIN, XRFP1, XRFP2, XRFP3, XRFP4, XRFP5, XRFP6, XRFP7, XRFP8, XRFP9, XRFP10, XRFP11, XRFP12, XRFP13, XRFP14, XRFP15, XRFP16, XRFN1, XRFN2, XRFN3, XRFN4, XRFN5, XRFN6, XRFN7, XRFN8, XRFN9, XRFN10, XRFN11, XRFN12, XRFN13, XRFN14, XRFN15, XRFN16 | network unit | 1 kOhm | 4 | 15.16 | 15.16 | 1 kOhm |
 
 ## First cut
 
