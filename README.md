@@ -292,7 +292,8 @@ rose to 17.2 % at tt and 18.0 % at ff_cold (`signoff sim` of model_ugf on a patc
 d1233d1). The planted fault trim_diode_half (the trim DAC's bias diode with half its fingers, which doubles
 the LSB) is now caught by the row trim_lsb, which holds the trim bench's LSB to 350 to 650 uV at every
 corner: 504.9 (tt), 452.8 (ss_cold), 583.8 (ss_hot) and 423.3 uV (ff_cold) on commit d1233d1, and 845.7 uV
-at ff_cold on a patched copy.
+at ff_cold on a patched copy. With the network's 4 um units merged (commit 16cc418), model_ugf_alone read
+1.12 % at tt, 17.2 % with the planted slip, and trim_lsb 504.9 uV at tt.
 
 ## Calibration logic
 
