@@ -38,6 +38,8 @@ SOURCES = {
     "ugf": CORE,
     "pm_diff": CORE,
     "pm_cmfb": CORE,
+    "pm_cm1": CORE,
+    "pm_cm1_ring": CORE,
     "cal_time": CORE,
     "supply_current": CORE,
     "function_tt": CORE,
