@@ -142,3 +142,145 @@ cases are named as in ``signoff/zifamp.toml``. Results are in ``spec/table.md`` 
      - low
      - The bench prints hd3_dbc only when vout_pp is within 5 % of 1 V, and says why otherwise.
      - hd3 (stretch); the hd3 gate cases in ``tests/test_measures.py``.
+
+Gain select
+-----------
+
+The sections on gain select and offset tracking were reviewed once more from the plan and the
+specification alone. Findings 9 and 10 of that review concern the offset tracker, which is not built yet.
+The plan's first second gain was 1, and the rows below are numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A gain of 1 lifts the OTA's input common mode to 0.41 to 0.46 V. At ss_cold with vicm 0.30 V the tail
+       keeps 0.11 V, below its saturation voltage, and an NMOS switch at 0.46 V sits at threshold.
+     - high
+     - The second setting is a gain of 16, which puts the OTA's inputs at 0.226 to 0.319 V. Rf is one string
+       of sixteen units from each output, tapped after four, with an NMOS switch at the virtual ground for
+       each tap (7.0 ohm for gain 4 and 15.3 ohm for gain 16 at ss_cold).
+     - The openloop bench's vsd_pair_min_g16_v and vsd_tail_g16_v at every corner and vicm; function_g16
+       at every corner.
+   * - 12
+     - Ssh hides the network's own offset term, (0.6 V - vicm) beta (dRin - dRf), from the calibration, so
+       one calibration may not hold the whole stage within 0.5 mV.
+     - high
+     - The whole-stage offset at the pins is measured after one calibration at both gains. With 2 um units
+       it was 536 uV at gain 4 on the second sample at ss_hot, so the network's units became 4 um by
+       15.16 um (``doc/failures.md``).
+     - offset_stage on the calibrate bench's two fixed-seed samples at every corner, both gains.
+   * - 13
+     - Calibrating at gain 16 divides the detection gain by Ron/(2 Rf + Ron) with 16 kohm in the loop.
+     - high
+     - zifamp_cal loads ``g16`` with ``done & highgain`` on each rising clock edge, so the search always
+       runs at gain 4.
+     - The logic bench's gain-select cases (``highgain`` high through calibration, changed after
+       ``done``); offset_cal unchanged; function_g16 calibrates with ``highgain`` high.
+
+Drawn core, model and logic
+---------------------------
+
+A review of the drawn core's extraction, of the model and of the logic found the faults below. Each row
+gives the repair and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Finding
+     - Repair
+     - Covered by
+   * - R1
+     - Gain 16 on the gain-4 Miller capacitor was 3.4 to 4.8 % low at 1 MHz, and its common-mode margin
+       47 deg at ff_cold.
+     - Each Miller capacitor is 1.18 pF fixed and 2.91 pF switched out by an NMOS on the stage-1 side while
+       ``g16`` is high, with the OTA's own inverter.
+     - function_g16, pm_diff_g16 and pm_cmfb_g16 at every corner; every locked row at gain 4.
+   * - R2
+     - Every line from the centre column ran under Cc1 only, so z1 had 63.9 fF against 36.9 fF and outn
+       reached gp through 5.6 fF against 0.17 fF.
+     - Metal4 vss shields under both Miller stacks, and the two halves routed as mirror images.
+     - ``layout/pairs.py`` in ``make test`` (z1 and z2, gp and gn within 5 %).
+   * - R3
+     - outp ran 205 um under both Miller capacitors while outn left locally (154.2 against 128.5 fF).
+     - Both output tracks run the whole width from the stage-2 loads, each with its own Rz.
+     - ``layout/pairs.py`` (outp and outn).
+   * - R4
+     - The stage-1 loads and stage 2 were interleaved AABBBBAA without dummies.
+     - Every interdigitated or mirrored diffusion ends in a dummy finger at each end.
+     - The layout script; LVS drops the dummies as shorted devices.
+   * - R5
+     - Each output's 0.65 mA ran on 0.38 um of Metal4 with two cuts at each end.
+     - DC wires at most half the density of the kit's standard-cell technology LEF, with cuts to match.
+     - The README's list of DC wires with their current and width.
+   * - R6
+     - Neighbours differed between the halves of each pair, and the sense capacitors covered two of the four
+       sense resistors.
+     - Trunks reordered so that each half has the same neighbours, and the sense capacitors cover no sense
+       resistor.
+     - ``layout/pairs.py``. Some single couplings still differ between halves while the totals stay within
+       3 % (README, section Layout).
+   * - R7
+     - No script compared the extracted capacitances of the pairs.
+     - ``layout/pairs.py`` sums each pair from the extraction and fails past 5 %, a missing net or an
+       unparsed line.
+     - ``tests/test_pairs.py``; ``make pairs`` in ``make test``.
+   * - R8
+     - Stage 1's own common-mode loop had no row, though it rang at 1.3 MHz before its bypass capacitors.
+     - The cm1loop bench breaks the loop at the load gates (Tian's method) and kicks the closed loop's
+       load drains, at both gains.
+     - pm_cm1 and pm_cm1_ring at every corner; ``tests/test_cm1loop.py``.
+   * - R9
+     - The openloop and stability benches built the top level by hand without its wire loads.
+     - The wire loads are one subcircuit, zifamp_wires, shared by the top level and both benches.
+     - pm_diff, pm_cmfb, ugf and dc_gain.
+   * - R10
+     - The comparator model followed its input for the whole clock-high time, so the model's strobe gain
+       was 21 % higher.
+     - The model latches at the rising edge, and the strobe gain has one definition in the model and the
+       transistor decks.
+     - model_offset; the comparator model's tests.
+   * - R11
+     - The population's transients were noiseless, each draw used one LSB for every step, and stage 2's
+       gate-drain overlap was counted twice.
+     - Seeded OTA and comparator input noise in each draw (estimates from ``.noise``), the LSB drawn from its
+       spread, the overlap counted in cc only.
+     - model_offset, model_ugf.
+   * - R12
+     - model/nominal.inc called typed-in figures the transistors' tt figures.
+     - The file names them as round values for the logic bench.
+     - Review of the file.
+   * - R13
+     - The reset test never reached done and sampled at one edge only; an unknown logic output read as 0.
+     - The reset test runs past done with q changing and samples after both edges; the bridges put an
+       unknown bit at half the supply, which the bench checks.
+     - logic_reset, logic_bench.
+   * - R14
+     - The flow's slack was called a tt figure; the datasheet typed in the done time, Ron and the core's
+       size; three generated records named no commit.
+     - The flow's corner and check are named, and the datasheet takes each figure from the run. The
+       generators stamp their commit and refuse a tree with uncommitted changes.
+     - ``tests/test_datasheet.py``; the generators' tests.
+   * - R15
+     - The en drop of the logic bench fell in the third decision, always before the strobe, and a check on
+       outputs low while en was low could not fail.
+     - A drop while cclk is high is added, the text says where each drop falls, and only checks that can
+       fail are kept. The SDC says exactly which registers hold at the release of en.
+     - logic_bench; the planted fault t4_never_cleared.
+   * - R16
+     - ``make demo`` failed on a fresh clone without the compiled model, and CI did not run it.
+     - ``make demo`` builds what it needs, and ``.ci/run`` runs it.
+     - ``.ci/run``.
+   * - R17
+     - The model bench and a fault that reran it at every corner took 52 of CI's 86 CPU minutes.
+     - The model's unity-gain comparison has a short bench of its own with a planted slip that the model
+       does not follow (model_ugf_slip), and trim_diode_half is caught by the trim LSB row.
+     - model_ugf_alone, trim_lsb; the CI times in the README.
