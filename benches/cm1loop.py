@@ -20,19 +20,19 @@ KICK_START = 2e-6
 KICK_WIDTH = 10e-9
 RECORD_END = 5e-6
 
-# the blocks of zifamp around the core, with the top level's wire loads; the loads' drains are reachable here
+# the blocks of zifamp around the core, with the top level's wire loads; the loads' drains are reachable here.
+# the switched Miller plates float at gain 16, so every node gets 10 gohm to ground as in the stability bench
 SURROUNDINGS = """
-.include {benches}/bench_supplies.inc
+.include {root}/spice/zifamp.spice
+.include {root}/benches/bench_supplies.inc
+.options rshunt=1e10
 Xcore vdd 0 gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn g16 zifamp_core
 Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
 Xfb vdd 0 inp inn gp gn outp outn 0 g16 zifamp_fbnet
 Xcompload vdd 0 0 outp outn qx zifamp_comp
+Xwires 0 outp outn trimp trimn qx zifamp_wires
 Vg16 g16 0 {g16_level}
-Cw1 outp 0 30f
-Cw2 outn 0 30f
-Cw3 trimp 0 20f
-Cw4 trimn 0 20f
 CLp outp 0 1p
 CLn outn 0 1p
 """
@@ -110,7 +110,7 @@ def loop_deck(header, cells_path, g16_level, path, net):
     return f"""zifamp stage-1 common-mode loop broken at the load gates
 .include {header}
 .include {cells_path}
-{SURROUNDINGS.format(benches=ROOT / 'benches', g16_level=g16_level)}
+{SURROUNDINGS.format(root=ROOT, g16_level=g16_level)}
 .control
 set num_threads=1
 op
@@ -141,7 +141,7 @@ def ring_deck(header, cells_path, g16_level, path, sense_net, record):
     return f"""zifamp stage-1 common-mode kick on the closed loop
 .include {header}
 .include {cells_path}
-{SURROUNDINGS.format(benches=ROOT / 'benches', g16_level=g16_level)}
+{SURROUNDINGS.format(root=ROOT, g16_level=g16_level)}
 Ikickp 0 trimp {kick}
 Ikickn 0 trimn {kick}
 .control
