@@ -1,14 +1,15 @@
 # libzifamp
 
-libzifamp is a fully differential baseband gain stage with a gain of 4 for the zero-IF receiver of a
-2.4 GHz radio on IHP SG13G2. It uses sg13_lv devices only and runs from 1.08 to 1.32 V over -40 to
+libzifamp is a fully differential baseband gain stage with a gain of 4 or 16 for the zero-IF receiver of
+a 2.4 GHz radio on IHP SG13G2. It uses sg13_lv devices only and runs from 1.08 to 1.32 V over -40 to
 85 C. A two-stage Miller OTA with a PMOS input pair is closed around rppd resistors of 1 kohm and
-4 kohm, and a continuous-time CMFB holds the output common mode at the 0.6 V reference. At power-up
+4 kohm (16 kohm at gain 16), and a continuous-time CMFB holds the output common mode at the 0.6 V
+reference. At power-up
 a SystemVerilog successive-approximation search trims the OTA's offset through a 6-bit sign-magnitude
 current DAC in the first-stage load, with a half-LSB cell that makes the search round.
 
 ```
-mixer, 100 ohm a side                 Rf 4 kohm
+mixer, 100 ohm a side                 Rf 4 or 16 kohm
 inp -- Rin 1 kohm --+-------------------------------+
                     gp --+   Ssh shorts gp and gn    |                 zifamp_fbnet
 inn -- Rin 1 kohm --+ gn +   while sh is high        |
@@ -20,7 +21,7 @@ inn -- Rin 1 kohm --+ gn +   while sh is high        |
 zifamp_bias   ibias (10 uA) -> ib_ota (20 uA), ib_cmfb (10 uA), ib_trim (10 uA), off while en is low
 zifamp_trim   t5 (sign), t4..t0 (magnitude), half -> current into trimp or trimn
 zifamp_comp   StrongARM, reads outp and outn on cclk, q high when outp > outn
-zifamp_cal    2 MHz clk, en, q -> sh, cclk, half, done, t5..t0 (rtl/zifamp_cal.sv)
+zifamp_cal    2 MHz clk, en, q, highgain -> sh, cclk, half, done, g16, t5..t0 (rtl/zifamp_cal.sv)
 ```
 
 ## Ports
@@ -32,7 +33,7 @@ zifamp_cal    2 MHz clk, en, q -> sh, cclk, half, done, t5..t0 (rtl/zifamp_cal.s
 | ibias | input | 10 uA into the bias network |
 | vcmref | input | output common-mode reference, 0.6 V |
 | inp, inn | input | from the mixer, 0.20 to 0.30 V common mode |
-| outp, outn | output | gain of 4 (inverting), 1 pF load a side |
+| outp, outn | output | gain of 4, or 16 while g16 is high (inverting), 1 pF load a side |
 | sh | input | shorts the OTA inputs for a decision |
 | cclk | input | comparator clock |
 | half | input | half-LSB cell on, opposite the sign |
@@ -42,7 +43,8 @@ zifamp_cal    2 MHz clk, en, q -> sh, cclk, half, done, t5..t0 (rtl/zifamp_cal.s
 | g16 | input | gain 16 while high, from the g16 output of zifamp_cal |
 
 The calibration logic (`zifamp_cal`) drives sh, cclk, half and t5..t0 from a 2 MHz clock, and raises
-`done` 19.25 us after `en` (logic bench). A differential input at the mixer port is rejected during calibration only
+`done` 19.25 us after `en` (logic bench). It passes the host's `highgain` on to `g16` only while `done` is
+high. A differential input at the mixer port is rejected during calibration only
 by Ron/2(Rin + 100 ohm) of Ssh, so the mixer must be quiet (LO off) until `done`.
 
 ## Gain select
