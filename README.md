@@ -95,55 +95,68 @@ corner are in the results table below.
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run of commit 6b91c61 on a clean clone, the
-`signoff run signoff/zifamp.toml` that `make test` makes. It ended SIGNOFF PASS, with every row met and the
-three planted faults of that configuration caught. The OTA and CMFB core is simulated from its extracted
-layout (capacitance only) and every other block from its schematic, which is why signoff's status column
-reads "on the schematic". The two model rows are figures of the Verilog-A model, whose parameters come
-from block simulations of that same netlist at each corner: model_ugf compares the model's unity-gain
-frequency with the transistors', and model_offset is the largest |Vos| after calibration over 1,000 draws
-of the model. The logic rows come from the RTL in Icarus (around the model) and the flow rows from the
-routed logic. "Where" names the corner, the common-mode point or the mismatch sample of the worst value,
-except for the logic and flow rows, which run once and are filed under tt. The flow's 0.1338 ns is the hold
-slack at the kit's fast corner (1.32 V, -40 C), the least of the four slacks in the flow's own table below.
-The rows trim_lsb and model_ugf_alone were added after that run and are not in the table.
-The calibrate, function and startup benches start with en low, where the bias is off and several nodes
-float, so ngspice finds their operating point by its transient fallback, as signoff notes. The datasheet
-(doc/datasheet.md) gives min, typical and max of the same run.
+The table is signoff's spec/table.md from the CI run of commit 9d70d7f on a clean clone with an empty HOME,
+the `signoff run signoff/zifamp.toml` that `make test` makes. It ended SIGNOFF PASS, with every row met and
+the four planted faults of that configuration caught, and `signoff run signoff/zifamp_core.toml` ended
+SIGNOFF PASS as well. The OTA and CMFB core is simulated from its extracted layout (capacitance only) and
+every other block from its schematic, which is why signoff's status column reads "on the schematic". The
+model rows are figures of the Verilog-A model, whose parameters come from block simulations of that same
+netlist at each corner: model_ugf and model_ugf_alone compare the model's unity-gain frequency with the
+transistors' (in the model bench and in the shorter model_ugf bench), and model_offset is the largest |Vos|
+after calibration over 1,000 draws of the model. The logic rows come from the RTL in Icarus (around the
+model) and the flow rows from the routed logic. "Where" names the corner, the common-mode point or the
+mismatch sample of the worst value, except for the logic and flow rows, which run once and are filed under
+tt. The flow's 0.1344 ns is the hold slack at the kit's fast corner (1.32 V, -40 C), the least of the four
+slacks in the flow's own table below. The rows after the half-LSB row are the shorter model comparison,
+the trim LSB, the gain-16 rows and stage 1's own common-mode loop. The calibrate, function, startup and
+highgain benches start with en low, where the bias is off and several nodes float, so ngspice finds their
+operating point by its transient fallback, as signoff notes. The datasheet (doc/datasheet.md) gives min,
+typical and max of the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred differential noise at 1 MHz, gain resistors included (.noise, extracted core) | at most 15 | 12.375 | nV/rtHz | ss_hot | 8.8265 | 12.375 | met on the schematic |
-| OTA input offset after calibration, \|Vos\|, transistors with the logic in d_cosim, fixed-seed mismatch | at most 500 | 270.73 | uV | ss_hot sample 1 | 5.9999 | 270.73 | met on the schematic |
-| Pre-trim OTA offset over the trim reach on the side that opposes it (the trim range covers every sample) | at most 1 | 0.071166 | ratio | ff_cold sample 10 | 0.00111 | 0.071166 | met on the schematic |
-| Open-loop DC gain, loaded by the feedback network and 1 pF per side, across the input common-mode range | at least 55 | 58.184 | dB | ss_hot vicm=0.2 | 58.184 | 63.862 | met on the schematic |
-| Open-loop unity-gain frequency (extracted core) | at least 30 | 43.108 | MHz | ss_hot | 43.108 | 79.582 | met on the schematic |
-| Phase margin of the differential loop at gain 4 | at least 55 | 68.774 | deg | ff_cold | 68.774 | 74.925 | met on the schematic |
-| Phase margin of the common-mode feedback loop | at least 55 | 62.359 | deg | ff_cold | 62.359 | 66.188 | met on the schematic |
-| From enable to calibration done and both outputs settled within 1% of their final values | at most 50 | 19.704 | us | ss_hot | 19.494 | 19.704 | met on the schematic |
+| Input-referred differential noise at 1 MHz, gain resistors included (.noise, extracted core) | at most 15 | 12.379 | nV/rtHz | ss_hot | 8.8157 | 12.379 | met on the schematic |
+| OTA input offset after calibration, \|Vos\|, transistors with the logic in d_cosim, fixed-seed mismatch | at most 500 | 255.9 | uV | ss_hot sample 2 | 0.91102 | 255.9 | met on the schematic |
+| Pre-trim OTA offset over the trim reach on the side that opposes it (the trim range covers every sample) | at most 1 | 0.096292 | ratio | ff_cold sample 6 | 0.0071078 | 0.096292 | met on the schematic |
+| Open-loop DC gain, loaded by the feedback network and 1 pF per side, across the input common-mode range | at least 55 | 58.191 | dB | ss_hot vicm=0.2 | 58.191 | 63.868 | met on the schematic |
+| Open-loop unity-gain frequency (extracted core) | at least 30 | 42.459 | MHz | ss_hot | 42.459 | 77.945 | met on the schematic |
+| Phase margin of the differential loop at gain 4 | at least 55 | 64.887 | deg | ff_cold | 64.887 | 72.191 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 55 | 62.246 | deg | ff_cold | 62.246 | 65.948 | met on the schematic |
+| From enable to calibration done and both outputs settled within 1% of their final values | at most 50 | 19.716 | us | ss_hot | 19.502 | 19.716 | met on the schematic |
 | Supply current while amplifying, typical | at most 3 | 1.9074 | mA | tt | 1.9074 | 1.9074 | met on the schematic |
-| Whole circuit with its logic: powers up, calibrates, then amplifies a 1 MHz tone by 4 (+-3%) | at least 3.88, at most 4.12 | 3.9736 | V/V | tt | 3.9736 | 3.9736 | met on the schematic |
-| The same whole-circuit run at every corner | at least 3.88, at most 4.12 | 3.964 | V/V | ss_hot | 3.964 | 3.9796 | met on the schematic |
-| From enable, with both outputs first at ground and then at the supply, until the output common mode stays within 6 mV (1 %) of its final value | at most 10 | 6.4539 | us | ss_cold | 4.2435 | 6.4539 | met on the schematic |
-| Verilog-A model's unity-gain frequency against the transistors' at the same corner, \|error\| | at most 10 | 0.4834 | % | ff_cold | 0.15012 | 0.4834 | met on the schematic |
-| Largest \|Vos\| after calibration over a large population on the model, at each corner | at most 500 | 308.8 | uV | ss_hot | 234.7 | 308.8 | met on the schematic |
+| Whole circuit with its logic: powers up, calibrates, then amplifies a 1 MHz tone by 4 (+-3%) | at least 3.88, at most 4.12 | 3.9787 | V/V | tt | 3.9787 | 3.9787 | met on the schematic |
+| The same whole-circuit run at every corner | at least 3.88, at most 4.12 | 3.9731 | V/V | ss_hot | 3.9731 | 3.9886 | met on the schematic |
+| From enable, with both outputs first at ground and then at the supply, until the output common mode stays within 6 mV (1 %) of its final value | at most 10 | 6.4535 | us | ss_cold | 4.2514 | 6.4535 | met on the schematic |
+| Verilog-A model's unity-gain frequency against the transistors' at the same corner, \|error\| | at most 10 | 1.1643 | % | ss_hot | 0.39392 | 1.1643 | met on the schematic |
+| Largest \|Vos\| after calibration over a large population on the model, at each corner | at most 500 | 327 | uV | ss_hot | 232.8 | 327 | met on the schematic |
 | Self-checking bench of the calibration logic around the model: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs that are unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Worst setup and hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1338 | ns | tt | 0.1338 | 0.1338 | met |
+| Worst setup and hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1344 | ns | tt | 0.1344 | 0.1344 | met |
 | Routing and antenna violations left in the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
-| HD3 at 1 Vpp differential output, 1 MHz | at most -60 | -71.905 | dBc | tt | -71.905 | -71.905 | met on the schematic (stretch) |
-| Input-referred differential noise at 100 kHz | at most 40 | 16.233 | nV/rtHz | ss_hot | 12.105 | 16.233 | met on the schematic (stretch) |
-| Open-loop DC gain at ff, 85 C and 1.08 V, across the input common-mode range | at least 55 | 55.993 | dB | ff_cold temp=85 vdd=1.08 vicm=0.2 | 55.993 | 57.856 | met on the schematic |
-| Settled output common mode against vcmref after start-up from either rail, at codes 0 and +-31 | at most 25 | 4.5182 | mV | ss_cold | 0.020343 | 4.5182 | met on the schematic |
-| Settled output common mode against vcmref after calibration | at most 25 | 4.9715 | mV | tt sample 1 | 0.048 | 4.9715 | met on the schematic |
-| Output common mode against vcmref while amplifying | at most 25 | 3.0124 | mV | ss_cold | 0.0219 | 3.0124 | met on the schematic |
-| Output common mode against vcmref at codes 0 and +-31, mismatch samples | at most 25 | 11.098 | mV | tt sample 4 | 0.025013 | 11.098 | met on the schematic |
+| HD3 at 1 Vpp differential output, 1 MHz | at most -60 | -71.518 | dBc | tt | -71.518 | -71.518 | met on the schematic (stretch) |
+| Input-referred differential noise at 100 kHz | at most 40 | 16.218 | nV/rtHz | ss_hot | 12.057 | 16.218 | met on the schematic (stretch) |
+| Open-loop DC gain at ff, 85 C and 1.08 V, across the input common-mode range | at least 55 | 55.988 | dB | ff_cold temp=85 vdd=1.08 vicm=0.2 | 55.988 | 57.855 | met on the schematic |
+| Settled output common mode against vcmref after start-up from either rail, at codes 0 and +-31 | at most 25 | 4.517 | mV | ss_cold | 0.025518 | 4.517 | met on the schematic |
+| Settled output common mode against vcmref after calibration | at most 25 | 6.8476 | mV | tt sample 1 | 1.4277 | 6.8476 | met on the schematic |
+| Output common mode against vcmref while amplifying | at most 25 | 3.0107 | mV | ss_cold | 0.027 | 3.0107 | met on the schematic |
+| Output common mode against vcmref at codes 0 and +-31, mismatch samples | at most 25 | 8.3491 | mV | tt sample 1 | 0.16234 | 8.3491 | met on the schematic |
 | Comparator input offset, sigma over mismatch samples | at most 3 | 1.6321 | mV | tt, sigma of 10 samples | 1.6321 | 1.6321 | met on the schematic |
 | Comparator decision time for +1 mV at 0.6 V common mode | at most 150 | 2.879 | ns | ss_hot | 1.397 | 2.879 | met on the schematic |
 | Comparator decision time for -1 mV at 0.6 V common mode | at most 150 | 2.779 | ns | ss_hot | 1.36 | 2.779 | met on the schematic |
 | Comparator decides +-1 mV correctly | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| Trim DAC step error at the carries 7 to 8 and 15 to 16 of either sign, mismatch samples | at most 0.25 | 0.074338 | LSB | tt sample 3 | 0.00041632 | 0.074338 | met on the schematic |
-| Half-LSB cell against half the average LSB, mismatch samples | at most 0.15 | 0.0055462 | LSB | tt sample 6 | 0.00057312 | 0.0055462 | met on the schematic |
+| Trim DAC step error at the carries 7 to 8 and 15 to 16 of either sign, mismatch samples | at most 0.25 | 0.10045 | LSB | tt sample 7 | 0.0013446 | 0.10045 | met on the schematic |
+| Half-LSB cell against half the average LSB, mismatch samples | at most 0.15 | 0.0079456 | LSB | tt sample 7 | 2.2236e-05 | 0.0079456 | met on the schematic |
+| Verilog-A model's unity-gain frequency against the transistors' at the same corner, \|error\|, from the block simulations alone | at most 10 | 1.1643 | % | ss_hot | 0.39392 | 1.1643 | met on the schematic |
+| Trim DAC LSB at the OTA input, from codes +31 and -31 in closed loop | at least 350, at most 650 | 583.81 | uV | ss_hot | 423.34 | 583.81 | met on the schematic |
+| Whole circuit with its logic: calibrates at gain 4, then amplifies a 1 MHz tone by 16 (+-3%) with highgain high | at least 15.52, at most 16.48 | 15.774 | V/V | ss_hot | 15.774 | 15.867 | met on the schematic |
+| From a change of highgain in either direction while a 1 MHz tone is amplified, until both outputs stay within 1% of their steady waveforms | at most 2 | 0.89 | us | ss_hot | 0.36 | 0.89 | met on the schematic |
+| Phase margin of the differential loop at gain 16 | at least 55 | 58.228 | deg | ff_cold | 58.228 | 67.188 | met on the schematic |
+| Phase margin of the common-mode feedback loop at gain 16 | at least 55 | 66.064 | deg | ff_cold | 66.064 | 72.877 | met on the schematic |
+| Input-referred differential noise at 1 MHz and gain 16, gain resistors included | at most 12 | 10.705 | nV/rtHz | ss_hot | 7.6245 | 10.705 | met on the schematic |
+| Whole-stage offset at the pins after one calibration, at gain 4 and at gain 16, fixed-seed mismatch | at most 500 | 430.55 | uV | ss_hot sample 2 | 4.4024 | 430.55 | met on the schematic |
+| HD3 at 1 Vpp differential output, 1 MHz, gain 16 | at most -60 | -65.499 | dBc | tt | -65.499 | -65.499 | met on the schematic |
+| Phase margin of stage 1's own common-mode loop, broken at the load gates, at gains 4 and 16 | at least 55 | 76.25 | deg | ss_cold | 76.25 | 107.91 | met on the schematic |
+| Phase margin implied by the ring-down of a common-mode kick into stage 1's loads, closed loop, at gains 4 and 16 | at least 55 | 67.227 | deg | ss_cold | 67.227 | 71.309 | met on the schematic |
 
 ## Layout
 
@@ -326,14 +339,14 @@ ihp-sg13g2) at the 2 MHz clock, repaired at the slow and fast corners, and then 
 only its own Liberty loaded and a 5 % derate on cells and nets. flow/zifamp_cal.sdc gives the reasons for
 its port delays. The flow takes about a minute.
 
-In the CI run above the flow gave:
+In the CI run above (commit 9d70d7f, with the gain select in the logic) the flow gave:
 
 | figure | value |
 |---|---|
 | die | 100 x 100 um, standard cells inside a 65 x 65 um core |
-| standard cells | 130, fill cells not counted |
-| slow corner (1.08 V, 125 C) | setup slack 24.009 ns, hold slack 0.387 ns |
-| fast corner (1.32 V, -40 C) | setup slack 24.476 ns, hold slack 0.134 ns |
+| standard cells | 154, fill cells not counted |
+| slow corner (1.08 V, 125 C) | setup slack 23.964 ns, hold slack 0.388 ns |
+| fast corner (1.32 V, -40 C) | setup slack 24.457 ns, hold slack 0.134 ns |
 | routing and antenna violations | 0 and 0 |
 
 ## Use
@@ -343,7 +356,7 @@ GDS (build/gds/zifamp_core.gds).
 `make demo` builds what it needs (the logic, the model, which signoff/zifamp.toml loads in every run, and
 the core's GDS), runs the whole circuit at tt (power-up, calibration, then a 1 MHz tone) and writes
 doc/function_tt.png. On a fresh clone of commit f7e29ab it ran in 4 min 5 s with signoff on one core
-(gain 3.9786 V/V). `make test` runs the unit tests and the own rule check on the core, prints
+(gain 3.9786 V/V). `make test` runs the unit tests, the own rule check and the pair check on the core, prints
 signoff/pending and then runs `signoff run` on each configuration in signoff/. Longer runs outside CI write
 their records into doc/:
 
@@ -370,18 +383,16 @@ changes.
 
 `.ci/run` builds everything, runs `make demo` beside `make test` (the demo's log goes to build/demo.log),
 and prints its CPU time (user and system, its children included) at the end, also after a failure. On a
-fresh clone of commit 6b91c61 with an empty HOME it took 23 min 45 s of wall time on 8 cores, and a second
-run on commit c989075 took 27 min 50 s (spec check 674 s, faults check 936 s). Most of it was the model
-bench, which cost about 385 s of CPU a corner, and the planted fault trim_diode_half, which reran it at
-every corner: 52 of the run's 86 CPU minutes. That fault now aims at the trim bench's row trim_lsb (four DC
-runs), and the fault model_ugf_slip at the 15 s bench model_ugf, so the faults check no longer reruns the
-model bench. The model bench itself grew with the noise sources, the comparator's noise deck, the strobe
-gain's second polarity and the switched Miller plates, to 547 to 608 s of CPU and 500 to 610 s of wall time
-a corner on commit d1233d1 (the table above, on a machine shared with other runs). Counted from these runs,
-the model's share of CI falls from about 51 to about 42 CPU minutes (the model bench about 39, model_ugf 1,
-the two faults 2), and the faults check loses its longest runs, which took most of its 936 s. The highgain
-bench, which carries two of the new gain-16 rows, took 113 s of CPU at tt. CI has not been run on these
-commits, so its wall time on 8 and on 2 cores with the gain-16 rows is not measured yet.
+fresh clone of commit 9d70d7f with an empty HOME and 8 cores it took 14 min 22 s of wall time and
+92 min 56 s of CPU time (85 min 47 s user, 7 min 9 s system). The spec check took 744 s and the faults
+check 59 s. A run on commit 6bc0c7e, which judged offset_stage at tt only and was otherwise the same, took
+18 min 4 s of wall time and 103 min 10 s of CPU time. The model bench is the largest part, about 550 to 610 s of CPU a corner (block simulations, twelve
+mismatch samples and 1,000 draws). The faults check no longer reruns it: trim_diode_half aims at the trim
+bench's row trim_lsb and model_ugf_slip at the short model_ugf bench. CI was not run on 2 cores. Its CPU
+time of 93 minutes bounds a 2-core run at about that much wall time even if nothing ran in parallel, so it
+is expected within 120 minutes, but this is an estimate, not a measurement. Earlier runs, before the gain-16
+rows, took 23 min 45 s (commit 6b91c61) and 27 min 50 s (commit c989075) on 8 cores, most of it the model
+bench and trim_diode_half rerunning it at every corner.
 
 ## Files
 
