@@ -561,7 +561,7 @@ def gain16_table(specs, results):
 
 
 DIAGRAM = """\
-mixer, 100 ohm a side                 Rf 4 kohm
+mixer, 100 ohm a side                 Rf 4 or 16 kohm
 inp -- Rin 1 kohm --+-------------------------------+
                     gp --+   Ssh shorts gp and gn    |                 zifamp_fbnet
 inn -- Rin 1 kohm --+ gn +   while sh is high        |
@@ -573,7 +573,7 @@ inn -- Rin 1 kohm --+ gn +   while sh is high        |
 zifamp_bias   ibias (10 uA) -> ib_ota (20 uA), ib_cmfb (10 uA), ib_trim (10 uA), off while en is low
 zifamp_trim   t5 (sign), t4..t0 (magnitude), half -> current into trimp or trimn
 zifamp_comp   StrongARM, reads outp and outn on cclk, q high when outp > outn
-zifamp_cal    2 MHz clk, en, q -> sh, cclk, half, done, t5..t0 (rtl/zifamp_cal.sv)"""
+zifamp_cal    2 MHz clk, en, q, highgain -> sh, cclk, half, done, g16, t5..t0 (rtl/zifamp_cal.sv)"""
 
 
 def caption(text, labels, source=CORE):
@@ -589,12 +589,12 @@ def write_doc(path, label, sims_label, specs, results, figures, notes, facts):
         "",
         generated + ". Edit the script, not this file.",
         "",
-        "libzifamp is a fully differential baseband gain stage with an inverting gain of 4 for the zero-IF receiver",
-        "of a 2.4 GHz radio on IHP SG13G2. It uses sg13_lv devices only. A two-stage Miller OTA with a PMOS input",
-        "pair is closed around rppd resistors of 1 kohm and 4 kohm, and a continuous-time CMFB holds the output",
-        "common mode at the vcmref input. At power-up the calibration logic (zifamp_cal) trims the OTA offset by a",
-        "successive-approximation search through a 6-bit sign-magnitude current DAC in the first-stage load, with a",
-        "half-LSB cell that makes the search round to the nearest code.",
+        "libzifamp is a fully differential baseband gain stage with an inverting gain of 4 or 16 for the zero-IF",
+        "receiver of a 2.4 GHz radio on IHP SG13G2. It uses sg13_lv devices only. A two-stage Miller OTA with a PMOS",
+        "input pair is closed around rppd resistors of 1 kohm and 4 kohm (16 kohm at gain 16), and a continuous-time",
+        "CMFB holds the output common mode at the vcmref input. At power-up the calibration logic (zifamp_cal) trims",
+        "the OTA offset by a successive-approximation search through a 6-bit sign-magnitude current DAC in the",
+        "first-stage load, with a half-LSB cell that makes the search round to the nearest code.",
         "",
         "## Block diagram",
         "",
@@ -613,7 +613,7 @@ def write_doc(path, label, sims_label, specs, results, figures, notes, facts):
         "| ibias | input | bias current into the bias network |",
         "| vcmref | input | output common-mode reference |",
         "| inp, inn | input | from the mixer |",
-        "| outp, outn | output | inverting gain of 4 |",
+        "| outp, outn | output | inverting gain of 4, or 16 while g16 is high |",
         "| sh | input | shorts the OTA inputs for a decision |",
         "| cclk | input | comparator clock |",
         "| half | input | half-LSB cell on, opposite the sign |",
