@@ -5,6 +5,11 @@ zifamp power-up calibration with the logic in d_cosim
 .include zifamp_cal_logic.inc
 .include bench_top.inc
 
+* en starts low, where the outputs, the network and stage 1 float together. 10 gohm on every node gives
+* them a dc level: without it the operating point of a mismatch sample at tt put volts across the network's
+* units and the transient stopped
+.options rshunt=1e10
+
 * quiet mixer
 Vip mixp 0 {vicm}
 Vin mixn 0 {vicm}

@@ -4,6 +4,11 @@ zifamp whole circuit: power-up, calibration, then a 1 MHz tone
 .include zifamp_cal_logic.inc
 .include bench_top.inc
 
+* en starts low, where the outputs, the network and stage 1 float together. 10 gohm on every node gives
+* them a dc level: without it the operating point of a mismatch sample at tt put volts across the network's
+* units and the transient stopped
+.options rshunt=1e10
+
 * mixer, 50 mV peak differential from 21 us
 Vip mixp 0 sin({vicm} 25m 1meg 21u)
 Vin mixn 0 sin({vicm} -25m 1meg 21u)

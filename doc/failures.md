@@ -278,3 +278,15 @@ sample gave 289 uV, since the feedback factor is 3.4 times smaller there. A scra
 15.16 um (four times the area, 34 units) gave 431 uV at gain 4 on the same sample, and the network now uses
 that unit. On the extracted core the 4 um units gave 431 uV at ss_hot, 300 uV at tt and 148 uV at ss_cold
 (calibrate, two samples each), and pm_diff_g16 at ff_cold fell from 59.2 to 58.2 deg.
+
+## Calibrate runs that stopped on two of thirty mismatch samples
+
+`make mismatch` on commit 7e19069 stopped at tt, where samples 7 and 27 of the calibrate bench ended with
+"timestep too small" at 0.5 us on a node of the gain-16 string (xdut.xfb.fp11). The bench starts with en
+low, so the bias is off and the outputs, the network and stage 1 float together. ngspice's operating point
+fell back to source stepping and landed on a solution with volts across the network's units (the kit's
+rppd model warned that its vmax was exceeded), from which the transient could not proceed. CI's two samples
+did not meet it. The calibrate, function and highgain benches now put 10 Gohm from every node to ground
+(`.options rshunt=1e10`), as the AC benches already did for the floating Miller plates at gain 16. Sample 7
+then ran through, and the two CI samples at tt moved by at most 0.03 uV (offset_cal 129.05 against
+129.03 uV, offset_stage 299.75 against 299.74 uV).
