@@ -3,6 +3,7 @@
 The sign-off corners pair slow transistors with a low supply and worst-case passives, and fast
 transistors with a high supply and best-case passives. The crossings below are other combinations that
 the specification's ranges allow. Each block's shortest bench runs once at each of them, outside CI.
+The runs below were made on commit 7e19069.
 
 The corners are defined in crossings/zifamp_crossings.toml, which includes signoff/zifamp.toml and adds
 corners only, so every row and limit is the one that CI holds the design to (the specification's limits
@@ -26,37 +27,45 @@ schematics, which is why signoff's result column reads 'on the schematic'. This 
 | block | bench | corner | row | limit | worst | where | result | run |
 |---|---|---|---|---|---|---|---|---|
 | core | openloop | ss_cold_lowcm | dc_gain | at least 55 dB | 62.26 | ss_cold_lowcm vicm=0.2 | met on the schematic | build/crossings/openloop-ss_cold_lowcm |
-| core | openloop | ss_cold_lowcm | ugf | at least 30 MHz | 61.27 | ss_cold_lowcm | met on the schematic | build/crossings/openloop-ss_cold_lowcm |
+| core | openloop | ss_cold_lowcm | ugf | at least 30 MHz | 62.6 | ss_cold_lowcm | met on the schematic | build/crossings/openloop-ss_cold_lowcm |
 | core | openloop | ff_hot_low | dc_gain | at least 55 dB | 55.99 | ff_hot_low vicm=0.2 | met on the schematic | build/crossings/openloop-ff_hot_low |
-| core | openloop | ff_hot_low | ugf | at least 30 MHz | 54.18 | ff_hot_low | met on the schematic | build/crossings/openloop-ff_hot_low |
+| core | openloop | ff_hot_low | ugf | at least 30 MHz | 52.68 | ff_hot_low | met on the schematic | build/crossings/openloop-ff_hot_low |
 | core | openloop | ss_hot_bcs | dc_gain | at least 55 dB | 56.89 | ss_hot_bcs vicm=0.2 | met on the schematic | build/crossings/openloop-ss_hot_bcs |
-| core | openloop | ss_hot_bcs | ugf | at least 30 MHz | 50.84 | ss_hot_bcs | met on the schematic | build/crossings/openloop-ss_hot_bcs |
-| core | openloop | ff_cold_wcs | dc_gain | at least 55 dB | 63.07 | ff_cold_wcs vicm=0.2 | met on the schematic | build/crossings/openloop-ff_cold_wcs |
-| core | openloop | ff_cold_wcs | ugf | at least 30 MHz | 68.83 | ff_cold_wcs | met on the schematic | build/crossings/openloop-ff_cold_wcs |
-| core | stability | ss_cold_lowcm | pm_diff | at least 55 deg | 73.15 | ss_cold_lowcm | met on the schematic | build/crossings/stability-ss_cold_lowcm |
-| core | stability | ss_cold_lowcm | pm_cmfb | at least 55 deg | 66.84 | ss_cold_lowcm | met on the schematic | build/crossings/stability-ss_cold_lowcm |
-| core | stability | ff_hot_low | pm_diff | at least 55 deg | 71.8 | ff_hot_low | met on the schematic | build/crossings/stability-ff_hot_low |
-| core | stability | ff_hot_low | pm_cmfb | at least 55 deg | 67.42 | ff_hot_low | met on the schematic | build/crossings/stability-ff_hot_low |
-| core | stability | ss_hot_bcs | pm_diff | at least 55 deg | 72.89 | ss_hot_bcs | met on the schematic | build/crossings/stability-ss_hot_bcs |
-| core | stability | ss_hot_bcs | pm_cmfb | at least 55 deg | 63.72 | ss_hot_bcs | met on the schematic | build/crossings/stability-ss_hot_bcs |
-| core | stability | ff_cold_wcs | pm_diff | at least 55 deg | 71.39 | ff_cold_wcs | met on the schematic | build/crossings/stability-ff_cold_wcs |
-| core | stability | ff_cold_wcs | pm_cmfb | at least 55 deg | 66.4 | ff_cold_wcs | met on the schematic | build/crossings/stability-ff_cold_wcs |
-| bias and core | startup | ss_cold_lowcm | startup | at most 10 us | 6.457 | ss_cold_lowcm | met on the schematic | build/crossings/startup-ss_cold_lowcm |
-| bias and core | startup | ss_cold_lowcm | cm_startup | at most 25 mV | 5.303 | ss_cold_lowcm | met on the schematic | build/crossings/startup-ss_cold_lowcm |
-| bias and core | startup | ff_hot_low | startup | at most 10 us | 5.126 | ff_hot_low | met on the schematic | build/crossings/startup-ff_hot_low |
+| core | openloop | ss_hot_bcs | ugf | at least 30 MHz | 49.59 | ss_hot_bcs | met on the schematic | build/crossings/openloop-ss_hot_bcs |
+| core | openloop | ff_cold_wcs | dc_gain | at least 55 dB | 63.06 | ff_cold_wcs vicm=0.2 | met on the schematic | build/crossings/openloop-ff_cold_wcs |
+| core | openloop | ff_cold_wcs | ugf | at least 30 MHz | 68.07 | ff_cold_wcs | met on the schematic | build/crossings/openloop-ff_cold_wcs |
+| core | stability | ss_cold_lowcm | pm_diff | at least 55 deg | 70.29 | ss_cold_lowcm | met on the schematic | build/crossings/stability-ss_cold_lowcm |
+| core | stability | ss_cold_lowcm | pm_cmfb | at least 55 deg | 66.68 | ss_cold_lowcm | met on the schematic | build/crossings/stability-ss_cold_lowcm |
+| core | stability | ss_cold_lowcm | pm_diff_g16 | at least 55 deg | 62.78 | ss_cold_lowcm | met on the schematic | build/crossings/stability-ss_cold_lowcm |
+| core | stability | ss_cold_lowcm | pm_cmfb_g16 | at least 55 deg | 74.44 | ss_cold_lowcm | met on the schematic | build/crossings/stability-ss_cold_lowcm |
+| core | stability | ff_hot_low | pm_diff | at least 55 deg | 68.58 | ff_hot_low | met on the schematic | build/crossings/stability-ff_hot_low |
+| core | stability | ff_hot_low | pm_cmfb | at least 55 deg | 67.23 | ff_hot_low | met on the schematic | build/crossings/stability-ff_hot_low |
+| core | stability | ff_hot_low | pm_diff_g16 | at least 55 deg | 64.88 | ff_hot_low | met on the schematic | build/crossings/stability-ff_hot_low |
+| core | stability | ff_hot_low | pm_cmfb_g16 | at least 55 deg | 68.82 | ff_hot_low | met on the schematic | build/crossings/stability-ff_hot_low |
+| core | stability | ss_hot_bcs | pm_diff | at least 55 deg | 70.12 | ss_hot_bcs | met on the schematic | build/crossings/stability-ss_hot_bcs |
+| core | stability | ss_hot_bcs | pm_cmfb | at least 55 deg | 63.52 | ss_hot_bcs | met on the schematic | build/crossings/stability-ss_hot_bcs |
+| core | stability | ss_hot_bcs | pm_diff_g16 | at least 55 deg | 65.59 | ss_hot_bcs | met on the schematic | build/crossings/stability-ss_hot_bcs |
+| core | stability | ss_hot_bcs | pm_cmfb_g16 | at least 55 deg | 67.44 | ss_hot_bcs | met on the schematic | build/crossings/stability-ss_hot_bcs |
+| core | stability | ff_cold_wcs | pm_diff | at least 55 deg | 67.5 | ff_cold_wcs | met on the schematic | build/crossings/stability-ff_cold_wcs |
+| core | stability | ff_cold_wcs | pm_cmfb | at least 55 deg | 66.23 | ff_cold_wcs | met on the schematic | build/crossings/stability-ff_cold_wcs |
+| core | stability | ff_cold_wcs | pm_diff_g16 | at least 55 deg | 60.09 | ff_cold_wcs | met on the schematic | build/crossings/stability-ff_cold_wcs |
+| core | stability | ff_cold_wcs | pm_cmfb_g16 | at least 55 deg | 71.63 | ff_cold_wcs | met on the schematic | build/crossings/stability-ff_cold_wcs |
+| bias and core | startup | ss_cold_lowcm | startup | at most 10 us | 6.443 | ss_cold_lowcm | met on the schematic | build/crossings/startup-ss_cold_lowcm |
+| bias and core | startup | ss_cold_lowcm | cm_startup | at most 25 mV | 5.302 | ss_cold_lowcm | met on the schematic | build/crossings/startup-ss_cold_lowcm |
+| bias and core | startup | ff_hot_low | startup | at most 10 us | 5.073 | ff_hot_low | met on the schematic | build/crossings/startup-ff_hot_low |
 | bias and core | startup | ff_hot_low | cm_startup | at most 25 mV | 3.505 | ff_hot_low | met on the schematic | build/crossings/startup-ff_hot_low |
-| bias and core | startup | ss_hot_bcs | startup | at most 10 us | 5.303 | ss_hot_bcs | met on the schematic | build/crossings/startup-ss_hot_bcs |
+| bias and core | startup | ss_hot_bcs | startup | at most 10 us | 5.233 | ss_hot_bcs | met on the schematic | build/crossings/startup-ss_hot_bcs |
 | bias and core | startup | ss_hot_bcs | cm_startup | at most 25 mV | 1.733 | ss_hot_bcs | met on the schematic | build/crossings/startup-ss_hot_bcs |
-| bias and core | startup | ff_cold_wcs | startup | at most 10 us | 5.665 | ff_cold_wcs | met on the schematic | build/crossings/startup-ff_cold_wcs |
-| bias and core | startup | ff_cold_wcs | cm_startup | at most 25 mV | 2.754 | ff_cold_wcs | met on the schematic | build/crossings/startup-ff_cold_wcs |
-| trim | dacsteps | ss_cold_lowcm | dac_dnl | at most 0.25 LSB | 0.08421 | ss_cold_lowcm sample 3 | met on the schematic | build/crossings/dacsteps-ss_cold_lowcm |
-| trim | dacsteps | ss_cold_lowcm | dac_half | at most 0.15 LSB | 0.006062 | ss_cold_lowcm sample 6 | met on the schematic | build/crossings/dacsteps-ss_cold_lowcm |
-| trim | dacsteps | ff_hot_low | dac_dnl | at most 0.25 LSB | 0.06863 | ff_hot_low sample 3 | met on the schematic | build/crossings/dacsteps-ff_hot_low |
-| trim | dacsteps | ff_hot_low | dac_half | at most 0.15 LSB | 0.004586 | ff_hot_low sample 9 | met on the schematic | build/crossings/dacsteps-ff_hot_low |
-| trim | dacsteps | ss_hot_bcs | dac_dnl | at most 0.25 LSB | 0.06895 | ss_hot_bcs sample 3 | met on the schematic | build/crossings/dacsteps-ss_hot_bcs |
-| trim | dacsteps | ss_hot_bcs | dac_half | at most 0.15 LSB | 0.006229 | ss_hot_bcs sample 9 | met on the schematic | build/crossings/dacsteps-ss_hot_bcs |
-| trim | dacsteps | ff_cold_wcs | dac_dnl | at most 0.25 LSB | 0.08181 | ff_cold_wcs sample 3 | met on the schematic | build/crossings/dacsteps-ff_cold_wcs |
-| trim | dacsteps | ff_cold_wcs | dac_half | at most 0.15 LSB | 0.008898 | ff_cold_wcs sample 6 | met on the schematic | build/crossings/dacsteps-ff_cold_wcs |
+| bias and core | startup | ff_cold_wcs | startup | at most 10 us | 5.617 | ff_cold_wcs | met on the schematic | build/crossings/startup-ff_cold_wcs |
+| bias and core | startup | ff_cold_wcs | cm_startup | at most 25 mV | 2.753 | ff_cold_wcs | met on the schematic | build/crossings/startup-ff_cold_wcs |
+| trim | dacsteps | ss_cold_lowcm | dac_dnl | at most 0.25 LSB | 0.1174 | ss_cold_lowcm sample 7 | met on the schematic | build/crossings/dacsteps-ss_cold_lowcm |
+| trim | dacsteps | ss_cold_lowcm | dac_half | at most 0.15 LSB | 0.008937 | ss_cold_lowcm sample 7 | met on the schematic | build/crossings/dacsteps-ss_cold_lowcm |
+| trim | dacsteps | ff_hot_low | dac_dnl | at most 0.25 LSB | 0.09037 | ff_hot_low sample 7 | met on the schematic | build/crossings/dacsteps-ff_hot_low |
+| trim | dacsteps | ff_hot_low | dac_half | at most 0.15 LSB | 0.009005 | ff_hot_low sample 7 | met on the schematic | build/crossings/dacsteps-ff_hot_low |
+| trim | dacsteps | ss_hot_bcs | dac_dnl | at most 0.25 LSB | 0.08858 | ss_hot_bcs sample 7 | met on the schematic | build/crossings/dacsteps-ss_hot_bcs |
+| trim | dacsteps | ss_hot_bcs | dac_half | at most 0.15 LSB | 0.01072 | ss_hot_bcs sample 7 | met on the schematic | build/crossings/dacsteps-ss_hot_bcs |
+| trim | dacsteps | ff_cold_wcs | dac_dnl | at most 0.25 LSB | 0.1176 | ff_cold_wcs sample 7 | met on the schematic | build/crossings/dacsteps-ff_cold_wcs |
+| trim | dacsteps | ff_cold_wcs | dac_half | at most 0.15 LSB | 0.00703 | ff_cold_wcs sample 9 | met on the schematic | build/crossings/dacsteps-ff_cold_wcs |
 | comparator | comparator | ss_cold_lowcm | comp_offset | at most 3 mV | 1.409 | ss_cold_lowcm, sigma of 10 samples | met on the schematic | build/crossings/comparator-ss_cold_lowcm |
 | comparator | comparator | ss_cold_lowcm | comp_decision | at most 150 ns | 2.486 | ss_cold_lowcm | met on the schematic | build/crossings/comparator-ss_cold_lowcm |
 | comparator | comparator | ss_cold_lowcm | comp_decision_neg | at most 150 ns | 2.382 | ss_cold_lowcm | met on the schematic | build/crossings/comparator-ss_cold_lowcm |

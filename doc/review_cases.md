@@ -1,7 +1,7 @@
 # Design review cases
 
-Written by `make review-cases` (tests/review_cases.py) from runs with no mismatch, with the core from its
-extracted layout (capacitance only) and the other blocks as schematics.
+Written by `make review-cases` (tests/review_cases.py) from runs on commit 7e19069 with no mismatch, with
+the core from its extracted layout (capacitance only) and the other blocks as schematics.
 
 ## Planted offset
 
@@ -15,17 +15,17 @@ into trimp removes.
 | corner | target (LSB) | LSB (uV) | pre-trim (uV) | expected code | code | \|Vos\| after (uV) | limit (uV) | result |
 |---|---|---|---|---|---|---|---|---|
 | tt | 7.98 | 504.9 | 4013.6 | 8 | 8 | 24.0 | 322.5 | met |
-| ss_cold | 7.98 | 452.8 | 3602.9 | 8 | 8 | 17.2 | 296.4 | met |
+| ss_cold | 7.98 | 452.8 | 3602.7 | 8 | 8 | 17.2 | 296.4 | met |
 | tt | 8.02 | 504.9 | 4033.7 | 8 | 8 | 3.9 | 322.5 | met |
-| ss_cold | 8.02 | 452.8 | 3620.9 | 8 | 8 | 0.9 | 296.4 | met |
-| ss_hot | -7.98 | 583.8 | 4637.6 | -8 | -8 | 29.4 | 361.9 | met |
-| ss_hot | -8.02 | 583.8 | 4660.9 | -8 | -8 | 6.2 | 361.9 | met |
+| ss_cold | 8.02 | 452.8 | 3620.8 | 8 | 8 | 0.8 | 296.4 | met |
+| ss_hot | -7.98 | 583.8 | 4637.5 | -8 | -8 | 29.5 | 361.9 | met |
+| ss_hot | -8.02 | 583.8 | 4660.8 | -8 | -8 | 6.2 | 361.9 | met |
 | ff_cold | -7.98 | 423.3 | 3366.0 | -8 | -8 | 17.4 | 281.7 | met |
-| ff_cold | -8.02 | 423.3 | 3382.9 | -8 | -8 | 0.5 | 281.7 | met |
-| ss_hot | 30.98 | 583.8 | 18006.1 | 31 | 31 | 126.2 | 361.9 | met |
-| ss_hot | -30.98 | 583.8 | 18002.8 | -31 | -31 | 70.6 | 361.9 | met |
-| ff_cold | 30.98 | 423.3 | 13068.7 | 31 | 31 | 59.9 | 281.7 | met |
-| ff_cold | -30.98 | 423.3 | 13066.9 | -31 | -31 | 53.8 | 281.7 | met |
+| ff_cold | -8.02 | 423.3 | 3382.8 | -8 | -8 | 0.5 | 281.7 | met |
+| ss_hot | 30.98 | 583.8 | 18005.8 | 31 | 31 | 126.2 | 361.9 | met |
+| ss_hot | -30.98 | 583.8 | 18002.5 | -31 | -31 | 70.7 | 361.9 | met |
+| ff_cold | 30.98 | 423.3 | 13068.5 | 31 | 31 | 60.0 | 281.7 | met |
+| ff_cold | -30.98 | 423.3 | 13066.7 | -31 | -31 | 53.9 | 281.7 | met |
 
 ## Comparator alone
 
@@ -42,7 +42,7 @@ source to drain and the tail 0.12 V, with the open-loop gain at least 55 dB.
 
 | corner | vicm (V) | pair vsd (V) | tail vsd (V) | A0 (dB) | result |
 |---|---|---|---|---|---|
-| tt | 0.2 | 0.321 | 0.458 | 60.4 | met |
+| tt | 0.2 | 0.320 | 0.458 | 60.4 | met |
 | tt | 0.3 | 0.399 | 0.382 | 62.1 | met |
 | ss_cold | 0.2 | 0.342 | 0.276 | 62.3 | met |
 | ss_cold | 0.3 | 0.421 | 0.200 | 63.9 | met |
