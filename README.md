@@ -95,7 +95,7 @@ corner are in the results table below.
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run of commit 9d70d7f on a clean clone with an empty HOME,
+The table is signoff's spec/table.md from the CI run of commit 2609163 on a clean clone with an empty HOME,
 the `signoff run signoff/zifamp.toml` that `make test` makes. It ended SIGNOFF PASS, with every row met and
 the four planted faults of that configuration caught, and `signoff run signoff/zifamp_core.toml` ended
 SIGNOFF PASS as well. The OTA and CMFB core is simulated from its extracted layout (capacitance only) and
@@ -116,15 +116,15 @@ typical and max of the same run.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Input-referred differential noise at 1 MHz, gain resistors included (.noise, extracted core) | at most 15 | 12.379 | nV/rtHz | ss_hot | 8.8157 | 12.379 | met on the schematic |
-| OTA input offset after calibration, \|Vos\|, transistors with the logic in d_cosim, fixed-seed mismatch | at most 500 | 255.9 | uV | ss_hot sample 2 | 0.91102 | 255.9 | met on the schematic |
+| OTA input offset after calibration, \|Vos\|, transistors with the logic in d_cosim, fixed-seed mismatch | at most 500 | 255.91 | uV | ss_hot sample 2 | 0.94624 | 255.91 | met on the schematic |
 | Pre-trim OTA offset over the trim reach on the side that opposes it (the trim range covers every sample) | at most 1 | 0.096292 | ratio | ff_cold sample 6 | 0.0071078 | 0.096292 | met on the schematic |
 | Open-loop DC gain, loaded by the feedback network and 1 pF per side, across the input common-mode range | at least 55 | 58.191 | dB | ss_hot vicm=0.2 | 58.191 | 63.868 | met on the schematic |
 | Open-loop unity-gain frequency (extracted core) | at least 30 | 42.459 | MHz | ss_hot | 42.459 | 77.945 | met on the schematic |
 | Phase margin of the differential loop at gain 4 | at least 55 | 64.887 | deg | ff_cold | 64.887 | 72.191 | met on the schematic |
 | Phase margin of the common-mode feedback loop | at least 55 | 62.246 | deg | ff_cold | 62.246 | 65.948 | met on the schematic |
-| From enable to calibration done and both outputs settled within 1% of their final values | at most 50 | 19.716 | us | ss_hot | 19.502 | 19.716 | met on the schematic |
-| Supply current while amplifying, typical | at most 3 | 1.9074 | mA | tt | 1.9074 | 1.9074 | met on the schematic |
-| Whole circuit with its logic: powers up, calibrates, then amplifies a 1 MHz tone by 4 (+-3%) | at least 3.88, at most 4.12 | 3.9787 | V/V | tt | 3.9787 | 3.9787 | met on the schematic |
+| From enable to calibration done and both outputs settled within 1% of their final values | at most 50 | 19.712 | us | ss_hot | 19.502 | 19.712 | met on the schematic |
+| Supply current while amplifying, typical | at most 3 | 1.9085 | mA | tt | 1.9085 | 1.9085 | met on the schematic |
+| Whole circuit with its logic: powers up, calibrates, then amplifies a 1 MHz tone by 4 (+-3%) | at least 3.88, at most 4.12 | 3.9788 | V/V | tt | 3.9788 | 3.9788 | met on the schematic |
 | The same whole-circuit run at every corner | at least 3.88, at most 4.12 | 3.9731 | V/V | ss_hot | 3.9731 | 3.9886 | met on the schematic |
 | From enable, with both outputs first at ground and then at the supply, until the output common mode stays within 6 mV (1 %) of its final value | at most 10 | 6.4535 | us | ss_cold | 4.2514 | 6.4535 | met on the schematic |
 | Verilog-A model's unity-gain frequency against the transistors' at the same corner, \|error\| | at most 10 | 1.1643 | % | ss_hot | 0.39392 | 1.1643 | met on the schematic |
@@ -137,8 +137,8 @@ typical and max of the same run.
 | Input-referred differential noise at 100 kHz | at most 40 | 16.218 | nV/rtHz | ss_hot | 12.057 | 16.218 | met on the schematic (stretch) |
 | Open-loop DC gain at ff, 85 C and 1.08 V, across the input common-mode range | at least 55 | 55.988 | dB | ff_cold temp=85 vdd=1.08 vicm=0.2 | 55.988 | 57.855 | met on the schematic |
 | Settled output common mode against vcmref after start-up from either rail, at codes 0 and +-31 | at most 25 | 4.517 | mV | ss_cold | 0.025518 | 4.517 | met on the schematic |
-| Settled output common mode against vcmref after calibration | at most 25 | 6.8476 | mV | tt sample 1 | 1.4277 | 6.8476 | met on the schematic |
-| Output common mode against vcmref while amplifying | at most 25 | 3.0107 | mV | ss_cold | 0.027 | 3.0107 | met on the schematic |
+| Settled output common mode against vcmref after calibration | at most 25 | 6.8644 | mV | tt sample 1 | 1.4445 | 6.8644 | met on the schematic |
+| Output common mode against vcmref while amplifying | at most 25 | 3.04 | mV | ss_cold | 0.0426 | 3.04 | met on the schematic |
 | Output common mode against vcmref at codes 0 and +-31, mismatch samples | at most 25 | 8.3491 | mV | tt sample 1 | 0.16234 | 8.3491 | met on the schematic |
 | Comparator input offset, sigma over mismatch samples | at most 3 | 1.6321 | mV | tt, sigma of 10 samples | 1.6321 | 1.6321 | met on the schematic |
 | Comparator decision time for +1 mV at 0.6 V common mode | at most 150 | 2.879 | ns | ss_hot | 1.397 | 2.879 | met on the schematic |
@@ -148,12 +148,12 @@ typical and max of the same run.
 | Half-LSB cell against half the average LSB, mismatch samples | at most 0.15 | 0.0079456 | LSB | tt sample 7 | 2.2236e-05 | 0.0079456 | met on the schematic |
 | Verilog-A model's unity-gain frequency against the transistors' at the same corner, \|error\|, from the block simulations alone | at most 10 | 1.1643 | % | ss_hot | 0.39392 | 1.1643 | met on the schematic |
 | Trim DAC LSB at the OTA input, from codes +31 and -31 in closed loop | at least 350, at most 650 | 583.81 | uV | ss_hot | 423.34 | 583.81 | met on the schematic |
-| Whole circuit with its logic: calibrates at gain 4, then amplifies a 1 MHz tone by 16 (+-3%) with highgain high | at least 15.52, at most 16.48 | 15.774 | V/V | ss_hot | 15.774 | 15.867 | met on the schematic |
+| Whole circuit with its logic: calibrates at gain 4, then amplifies a 1 MHz tone by 16 (+-3%) with highgain high | at least 15.52, at most 16.48 | 15.775 | V/V | ss_hot | 15.775 | 15.868 | met on the schematic |
 | From a change of highgain in either direction while a 1 MHz tone is amplified, until both outputs stay within 1% of their steady waveforms | at most 2 | 0.89 | us | ss_hot | 0.36 | 0.89 | met on the schematic |
 | Phase margin of the differential loop at gain 16 | at least 55 | 58.228 | deg | ff_cold | 58.228 | 67.188 | met on the schematic |
 | Phase margin of the common-mode feedback loop at gain 16 | at least 55 | 66.064 | deg | ff_cold | 66.064 | 72.877 | met on the schematic |
 | Input-referred differential noise at 1 MHz and gain 16, gain resistors included | at most 12 | 10.705 | nV/rtHz | ss_hot | 7.6245 | 10.705 | met on the schematic |
-| Whole-stage offset at the pins after one calibration, at gain 4 and at gain 16, fixed-seed mismatch | at most 500 | 430.55 | uV | ss_hot sample 2 | 4.4024 | 430.55 | met on the schematic |
+| Whole-stage offset at the pins after one calibration, at gain 4 and at gain 16, fixed-seed mismatch | at most 500 | 430.54 | uV | ss_hot sample 2 | 4.3999 | 430.54 | met on the schematic |
 | HD3 at 1 Vpp differential output, 1 MHz, gain 16 | at most -60 | -65.499 | dBc | tt | -65.499 | -65.499 | met on the schematic |
 | Phase margin of stage 1's own common-mode loop, broken at the load gates, at gains 4 and 16 | at least 55 | 76.25 | deg | ss_cold | 76.25 | 107.91 | met on the schematic |
 | Phase margin implied by the ring-down of a common-mode kick into stage 1's loads, closed loop, at gains 4 and 16 | at least 55 | 67.227 | deg | ss_cold | 67.227 | 71.309 | met on the schematic |
@@ -339,7 +339,7 @@ ihp-sg13g2) at the 2 MHz clock, repaired at the slow and fast corners, and then 
 only its own Liberty loaded and a 5 % derate on cells and nets. flow/zifamp_cal.sdc gives the reasons for
 its port delays. The flow takes about a minute.
 
-In the CI run above (commit 9d70d7f, with the gain select in the logic) the flow gave:
+In the CI run above (commit 2609163, with the gain select in the logic) the flow gave:
 
 | figure | value |
 |---|---|
@@ -383,13 +383,14 @@ changes.
 
 `.ci/run` builds everything, runs `make demo` beside `make test` (the demo's log goes to build/demo.log),
 and prints its CPU time (user and system, its children included) at the end, also after a failure. On a
-fresh clone of commit 9d70d7f with an empty HOME and 8 cores it took 14 min 22 s of wall time and
-92 min 56 s of CPU time (85 min 47 s user, 7 min 9 s system). The spec check took 744 s and the faults
-check 59 s. A run on commit 6bc0c7e, which judged offset_stage at tt only and was otherwise the same, took
-18 min 4 s of wall time and 103 min 10 s of CPU time. The model bench is the largest part, about 550 to 610 s of CPU a corner (block simulations, twelve
+fresh clone of commit 2609163 with an empty HOME and 8 cores it took 13 min 59 s of wall time and
+95 min 37 s of CPU time (89 min 27 s user, 6 min 10 s system). The spec check took 729 s and the faults
+check 56 s. Two earlier runs of this work were green as well: commit 6bc0c7e, which judged offset_stage at
+tt only, in 18 min 4 s and 103 min 10 s of CPU, and commit 9d70d7f, before the transient benches' 10 Gohm
+shunts, in 14 min 22 s and 92 min 56 s of CPU. The model bench is the largest part, about 550 to 610 s of CPU a corner (block simulations, twelve
 mismatch samples and 1,000 draws). The faults check no longer reruns it: trim_diode_half aims at the trim
 bench's row trim_lsb and model_ugf_slip at the short model_ugf bench. CI was not run on 2 cores. Its CPU
-time of 93 minutes bounds a 2-core run at about that much wall time even if nothing ran in parallel, so it
+time of 96 minutes bounds a 2-core run at about that much wall time even if nothing ran in parallel, so it
 is expected within 120 minutes, but this is an estimate, not a measurement. Earlier runs, before the gain-16
 rows, took 23 min 45 s (commit 6b91c61) and 27 min 50 s (commit c989075) on 8 cores, most of it the model
 bench and trim_diode_half rerunning it at every corner.
