@@ -290,3 +290,16 @@ did not meet it. The calibrate, function and highgain benches now put 10 Gohm fr
 (`.options rshunt=1e10`), as the AC benches already did for the floating Miller plates at gain 16. Sample 7
 then ran through, and the two CI samples at tt moved by at most 0.03 uV (offset_cal 129.05 against
 129.03 uV, offset_stage 299.75 against 299.74 uV).
+
+## Whole-stage offset over thirty mismatch samples (open)
+
+After the shunts above, the calibrate bench ran on all thirty fixed-seed samples at tt (`signoff sim` of
+calibrate with 30 samples, as `make mismatch` runs it, on commit 54355da). offset_cal held on every sample
+(worst 259 uV), but the whole-stage offset at gain 4 exceeded 500 uV on two of them: 588 uV on sample 30,
+where the search left only 43 uV at the OTA input, and 531 uV on sample 18. At gain 16 every sample stayed
+below 250 uV. The excess is the network's own term, which Ssh hides from the calibration, so the 4 um units
+leave it too large for every sample at gain 4. The row offset_stage is judged on the calibrate bench's two
+CI samples at each corner and is met there (430.6 uV at worst); the thirty-sample figure is not a row. Larger
+units are the planned remedy, chosen with the network's layout from offset_stage and the rejection curve,
+and were not tried here. `make mismatch` stops on the missed figure and wrote no new doc/mismatch.md, which
+still shows the gain-4 circuit of an earlier commit.
