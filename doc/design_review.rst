@@ -175,7 +175,9 @@ The plan's first second gain was 1, and the rows below are numbered as in that r
      - The whole-stage offset at the pins is measured after one calibration at both gains. With 2 um units
        it was 536 uV at gain 4 on the second sample at ss_hot, so the network's units became 4 um by
        15.16 um (``doc/failures.md``).
-     - offset_stage on the calibrate bench's two fixed-seed samples at every corner, both gains.
+     - offset_stage on the calibrate bench's two fixed-seed samples at every corner, both gains. Over
+       thirty samples at tt two exceed 500 uV at gain 4 (588 uV at worst), so the finding is not closed for
+       every sample (``doc/failures.md``).
    * - 13
      - Calibrating at gain 16 divides the detection gain by Ron/(2 Rf + Ron) with 16 kohm in the loop.
      - high
