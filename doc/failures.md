@@ -300,6 +300,8 @@ where the search left only 43 uV at the OTA input, and 531 uV on sample 18. At g
 below 250 uV. The excess is the network's own term, which Ssh hides from the calibration, so the 4 um units
 leave it too large for every sample at gain 4. The row offset_stage is judged on the calibrate bench's two
 CI samples at each corner and is met there (430.6 uV at worst); the thirty-sample figure is not a row. Larger
-units are the planned remedy, chosen with the network's layout from offset_stage and the rejection curve,
-and were not tried here. `make mismatch` stops on the missed figure and wrote no new doc/mismatch.md, which
+units are the planned remedy, chosen with the network's layout from offset_stage and the rejection curve.
+Units of 8 um by 30.55 um (a scratch copy of commit 466036e) cost the gain-16 loop its margin: pm_diff_g16
+fell to 54.5 deg at ff_cold (stability bench, extracted core), because the string's body capacitance grows
+with the area, so they were not adopted. A larger unit needs the gain-16 compensation revisited with it. `make mismatch` stops on the missed figure and wrote no new doc/mismatch.md, which
 still shows the gain-4 circuit of an earlier commit.
