@@ -90,10 +90,11 @@ openloop_ac_g16.dat and noise_input_g16.dat beside the gain-4 curves. The openlo
 pair's and the tail's drain room at gain 16 (vsd_pair_min_g16_v, vsd_tail_g16_v).
 
 The pair keeps at least 0.244 V from source to drain at gain 16 and the tail at least 0.243 V (openloop
-bench, ss_hot at vicm 0.20 V and ss_cold at vicm 0.30 V, 2 um units). The gain-16 rows' figures at every
-corner are in the results table below. The whole-stage offset at gain 4 is met on the calibrate bench's
-two samples at each corner but not on every one of thirty samples at tt (588 uV on the worst, against
-500 uV), because the network's own term stays outside the calibration (doc/failures.md).
+bench on commit 3473d34, extracted core, ss_hot at vicm 0.20 V and ss_cold at vicm 0.30 V, 2 um units).
+The gain-16 rows' figures at every corner are in the results table below. The whole-stage offset at gain 4
+is met on the calibrate bench's two samples at each corner but not on every one of thirty samples at tt
+(588 uV on the worst, against 500 uV), because the network's own term stays outside the calibration
+(doc/failures.md).
 
 ## Results
 
