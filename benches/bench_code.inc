@@ -1,6 +1,7 @@
 * static logic inputs: detection short open, comparator idle, trim code from sources
 Vsh sh 0 0
 Vcclk cclk 0 0
+Vchop chop 0 0
 Vhalf half 0 0
 Vt5 t5 0 0
 Vt4 t4 0 0

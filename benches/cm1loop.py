@@ -30,7 +30,7 @@ Xcore vdd 0 gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn g16 zifa
 Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
 Xfb vdd 0 inp inn gp gn outp outn 0 g16 zifamp_fbnet
-Xcompload vdd 0 0 outp outn qx zifamp_comp
+Xcompload vdd 0 0 0 outp outn qx zifamp_comp
 Xwires 0 outp outn trimp trimn qx zifamp_wires
 Vg16 g16 0 {g16_level}
 CLp outp 0 1p

@@ -23,7 +23,7 @@ Rsrcn srcn inn 1k
 Cloadp inp 0 1p
 Cloadn inn 0 1p
 
-Xcomp vdd 0 clk inp inn q zifamp_comp
+Xcomp vdd 0 clk 0 inp inn q zifamp_comp
 
 * logic input
 * estimated wire load

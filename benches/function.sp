@@ -15,9 +15,12 @@ Vin mixn 0 sin({vicm} -25m 1meg 21u)
 Rsp mixp inp 100
 Rsn mixn inn 100
 
-Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 zifamp
+Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 chop zifamp
 Vhighgain highgain 0 0
-Xlogic vddl 0 clk en q highgain sh cclk half done g16 t5 t4 t3 t2 t1 t0 zifamp_cal_logic
+Vtrack track 0 0
+Vrate1 rate1 0 0
+Vrate0 rate0 0 0
+Xlogic vddl 0 clk en q highgain track rate1 rate0 sh cclk chop half done g16 t5 t4 t3 t2 t1 t0 zifamp_cal_logic
 
 .tran 5n 26u
 .save v(vdd) v(inp) v(inn) v(outp) v(outn) v(done) v(vcmref) i(vdd) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)

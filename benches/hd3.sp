@@ -16,7 +16,7 @@ Vin mixn 0 sin({vicm} -68.75m 1meg 0)
 Rsp mixp inp 100
 Rsn mixn inn 100
 
-Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 zifamp
+Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 chop zifamp
 CLp outp 0 1p
 CLn outn 0 1p
 

@@ -12,6 +12,7 @@ Rcm vcmsrc vcmref 500
 * logic inputs held, gain 16
 Vsh sh 0 0
 Vcclk cclk 0 0
+Vchop chop 0 0
 Vhalf half 0 0
 Vt5 t5 0 0
 Vt4 t4 0 0
@@ -27,7 +28,7 @@ Vin mixn 0 sin({vicm} -17.1875m 1meg 0)
 Rsp mixp inp 100
 Rsn mixn inn 100
 
-Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 zifamp
+Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 chop zifamp
 CLp outp 0 1p
 CLn outn 0 1p
 

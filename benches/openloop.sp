@@ -26,7 +26,7 @@ Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
 Xfb vdd 0 inp inn gpn gnn outp outn 0 g16 zifamp_fbnet
 Vg16 g16 0 0
-Xcompload vdd 0 0 outp outn qx zifamp_comp
+Xcompload vdd 0 0 0 outp outn qx zifamp_comp
 Xwires 0 outp outn trimp trimn qx zifamp_wires
 CLp outp 0 1p
 CLn outn 0 1p

@@ -27,7 +27,7 @@ Vicmn mixnc mixn {vicm}
 Rsp mixpc inp 100
 Rsn mixnc inn 100
 
-Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 zifamp
+Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 chop zifamp
 CLp outp 0 1p
 CLn outn 0 1p
 

@@ -18,7 +18,7 @@ Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
 Xfb vdd 0 inp inn gp gn outpl outnl 0 g16 zifamp_fbnet
 Vg16 g16 0 0
-Xcompload vdd 0 0 outpl outnl qx zifamp_comp
+Xcompload vdd 0 0 0 outpl outnl qx zifamp_comp
 Xwires 0 outpl outnl trimp trimn qx zifamp_wires
 CLp outpl 0 1p
 CLn outnl 0 1p

@@ -8,6 +8,7 @@ zifamp start-up from enable with the outputs held at either rail
 * logic inputs; the trim code follows vmag (0 or 1) and vsign (0 or 1)
 Vsh sh 0 0
 Vcclk cclk 0 0
+Vchop chop 0 0
 Vhalf half 0 0
 Vg16 g16 0 0
 Vmag mag 0 0
@@ -21,7 +22,7 @@ Bt0 t0 0 v = v(vdd) * v(mag)
 
 * enable at 1 us instead of the static enable of bench_supplies.inc
 .param t_en = 1u
-Xdut vdd 0 enr ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 zifamp
+Xdut vdd 0 enr ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 chop zifamp
 Venr ens 0 pulse(0 {vdd} {t_en} 1n 1n 1 2)
 Renr ens enr 50
 CLp outp 0 1p

@@ -4,7 +4,7 @@ zifamp trim reach in closed loop, codes 0, +31 and -31
 .include bench_supplies.inc
 .include bench_code.inc
 
-Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 zifamp
+Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 chop zifamp
 CLp outp 0 1p
 CLn outn 0 1p
 

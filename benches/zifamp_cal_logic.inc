@@ -1,22 +1,26 @@
-.subckt zifamp_cal_logic vdd vss clk en q highgain sh cclk half done g16 t5 t4 t3 t2 t1 t0
+.subckt zifamp_cal_logic vdd vss clk en q highgain track rate1 rate0 sh cclk chop half done g16 t5 t4 t3 t2 t1 t0
 
 * inputs
 Aclk [clk] [dclk] adc_in
 Aen [en] [den] adc_in
 Aq [q] [dq] adc_in
 Ahighgain [highgain] [dhighgain] adc_in
+Atrack [track] [dtrack] adc_in
+Arate1 [rate1] [drate1] adc_in
+Arate0 [rate0] [drate0] adc_in
 * Equal thresholds leave no unknown band. Verilog counts 0 to x to 1 on clk
 * as two rising edges.
 .model adc_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
 * sequencer
-Acal [dclk den dq dhighgain] [dsh dcclk dhalf ddone dg16 dt5 dt4 dt3 dt2 dt1 dt0] cal_rtl
+Acal [dclk den dq dhighgain dtrack drate1 drate0] [dsh dcclk dchop dhalf ddone dg16 dt5 dt4 dt3 dt2 dt1 dt0] cal_rtl
 .model cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zifamp_cal_cosim.vvp"]
 
 * outputs
 Adone [ddone] [adone] dac_out
 Ag16 [dg16] [ag16] dac_out
 Acclk [dcclk] [acclk] dac_out
+Achop [dchop] [achop] dac_out
 Ahalf [dhalf] [ahalf] dac_out
 Ash [dsh] [ash] dac_out
 At5 [dt5] [at5] dac_out
@@ -31,6 +35,7 @@ At0 [dt0] [at0] dac_out
 Xbdone done adone vdd vss sg13g2_buf_2
 Xbg16 g16 ag16 vdd vss sg13g2_buf_2
 Xbcclk cclk acclk vdd vss sg13g2_buf_2
+Xbchop chop achop vdd vss sg13g2_buf_2
 Xbhalf half ahalf vdd vss sg13g2_buf_2
 Xbsh sh ash vdd vss sg13g2_buf_2
 Xbt5 t5 at5 vdd vss sg13g2_buf_2

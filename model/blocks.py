@@ -51,7 +51,7 @@ def around_core(gp, gn, outp, outn, sh="0"):
     return f"""Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
 Xfb vdd 0 inp inn {gp} {gn} {outp} {outn} {sh} 0 zifamp_fbnet
-Xcompload vdd 0 0 {outp} {outn} qx zifamp_comp
+Xcompload vdd 0 0 0 {outp} {outn} qx zifamp_comp
 CLp {outp} 0 1p
 CLn {outn} 0 1p
 """
@@ -249,7 +249,7 @@ Vcm cm 0 0.6
 Vd vd 0 dc 0 ac 1
 Ep inp cm vd 0 0.5
 En inn cm vd 0 -0.5
-Xcomp vdd 0 clk inp inn q zifamp_comp
+Xcomp vdd 0 clk 0 inp inn q zifamp_comp
 Vda xcomp.da 0 {drains}
 Vdb xcomp.db 0 {drains}
 Hda sa 0 vda 1k

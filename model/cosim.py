@@ -20,6 +20,9 @@ CIRCUIT = """\
 .param en_again = {en_again}
 .param highgain_on = {highgain_on}
 .param highgain_off = {highgain_off}
+.param track_on = {track_on}
+.param track_off = {track_off}
+.param rate = {rate}
 .temp {temp}
 
 Vdd vdd 0 {{vdd}}
@@ -31,18 +34,21 @@ Rsn mixn inn 100
 Vclk clk 0 pulse(0 {{vdd}} 250n 1n 1n 249n 500n)
 Ven en 0 pwl(0 0 {{en_rise}} 0 {{en_rise + 1n}} {{vdd}} {{en_drop}} {{vdd}} {{en_drop + 1n}} 0 {{en_again}} 0 {{en_again + 1n}} {{vdd}})
 Vhighgain highgain 0 pwl(0 0 {{highgain_on}} 0 {{highgain_on + 1n}} {{vdd}} {{highgain_off}} {{vdd}} {{highgain_off + 1n}} 0)
-Xdut vdd 0 en 0 vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 zifamp_model
+Vtrack track 0 pwl(0 0 {{track_on}} 0 {{track_on + 1n}} {{vdd}} {{track_off}} {{vdd}} {{track_off + 1n}} 0)
+Vrate1 rate1 0 {{vdd * floor(rate / 2)}}
+Vrate0 rate0 0 {{vdd * (rate - 2 * floor(rate / 2))}}
+Xdut vdd 0 en 0 vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 chop zifamp_model
 CLp outp 0 1p
 CLn outn 0 1p
 
-Ain [clk en q highgain] [dclk den dq dhighgain] adc_in
+Ain [clk en q highgain track rate1 rate0] [dclk den dq dhighgain dtrack drate1 drate0] adc_in
 .model adc_in adc_bridge in_low={{vdd / 2}} in_high={{vdd / 2}} rise_delay=100p fall_delay=100p
-Acal [dclk den dq dhighgain] [dsh dcclk dhalf ddone dg16 dt5 dt4 dt3 dt2 dt1 dt0] cal_rtl
+Acal [dclk den dq dhighgain dtrack drate1 drate0] [dsh dcclk dchop dhalf ddone dg16 dt5 dt4 dt3 dt2 dt1 dt0] cal_rtl
 .model cal_rtl d_cosim simulation="ivlng" sim_args=["{logic}"]
-Aout [dsh dcclk dhalf ddone dg16 dt5 dt4 dt3 dt2 dt1 dt0] [sh cclk half done g16 t5 t4 t3 t2 t1 t0] dac_out
+Aout [dsh dcclk dchop dhalf ddone dg16 dt5 dt4 dt3 dt2 dt1 dt0] [sh cclk chop half done g16 t5 t4 t3 t2 t1 t0] dac_out
 .model dac_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd / 2}} t_rise=1n t_fall=1n
 
-.save v(vdd) v(xdut.gp) v(xdut.gn) v(outp) v(outn) v(en) v(q) v(highgain) v(g16) v(sh) v(cclk) v(half) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+.save v(vdd) v(xdut.gp) v(xdut.gn) v(outp) v(outn) v(en) v(q) v(highgain) v(g16) v(sh) v(cclk) v(chop) v(half) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 """
 
 # signed code from the bits at the last time point, positive when t5 is low
@@ -55,11 +61,13 @@ let code = (1 - 2 * (v(t5)[last] gt level)) * magnitude
 """
 
 
-def circuit(params, vdd, vicm=0.25, temp=27, en_drop=1, en_again=2, highgain_on=1, highgain_off=2):
+def circuit(params, vdd, vicm=0.25, temp=27, en_drop=1, en_again=2, highgain_on=1, highgain_off=2, track_on=1,
+            track_off=2, rate=0):
     """The circuit around the model, with .param lines for every zm_* figure (a dict of name to value)."""
     lines = [f".param {name} = {value}" for name, value in params.items()]
     return CIRCUIT.format(model=ROOT / "model/zifamp_model.spice", vdd=vdd, vicm=vicm, temp=temp, logic=LOGIC,
-                          en_drop=en_drop, en_again=en_again, highgain_on=highgain_on, highgain_off=highgain_off) \
+                          en_drop=en_drop, en_again=en_again, highgain_on=highgain_on, highgain_off=highgain_off,
+                          track_on=track_on, track_off=track_off, rate=rate) \
         + "\n".join(lines) + "\n"
 
 

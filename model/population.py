@@ -150,7 +150,7 @@ def gain_deck(params, ron, plant, vdd, vicm, temp):
         "Rsn mixn inn 100",
         "Vsh sh 0 pwl(0 0 1u 0 1.001u {vdd})",
         "Vz z 0 0",
-        "Xdut vdd 0 vdd 0 vcmref inp inn outp outn sh z z z z z z z z q z zifamp_model",
+        "Xdut vdd 0 vdd 0 vcmref inp inn outp outn sh z z z z z z z z q z z zifamp_model",
         "CLp outp 0 1p",
         "CLn outn 0 1p",
         ".control",

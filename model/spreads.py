@@ -38,7 +38,7 @@ def trim_deck(corner, header, directory):
 .include {ROOT / 'spice' / 'zifamp.spice'}
 .include {BENCHES / 'bench_supplies.inc'}
 .include {BENCHES / 'bench_code.inc'}
-Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 zifamp
+Xdut vdd 0 en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 chop zifamp
 CLp outp 0 1p
 CLn outn 0 1p
 """
@@ -107,7 +107,7 @@ Rsrcp srcp inp 1k
 Rsrcn srcn inn 1k
 Cloadp inp 0 1p
 Cloadn inn 0 1p
-Xcomp vdd 0 clk inp inn q zifamp_comp
+Xcomp vdd 0 clk 0 inp inn q zifamp_comp
 Cwire q 0 5f
 """
     control = f"""save v(clk) v(q) v(inp) v(inn)

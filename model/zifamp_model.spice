@@ -8,7 +8,7 @@
 * population); left undriven they read 0 V
 .global zm_ota_noise zm_comp_noise
 
-.subckt zifamp_model vdd vss en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16
+.subckt zifamp_model vdd vss en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 chop
 Eota_noise gpa gp zm_ota_noise 0 1
 Nota vdd vss gpa gn outp outn vcmref half t5 t4 t3 t2 t1 t0 g16 zifamp_ota_m
 Nfb vdd vss inp inn gp gn outp outn sh g16 zifamp_fbnet_m

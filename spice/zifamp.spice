@@ -1,9 +1,9 @@
 * zifamp top level
-.subckt zifamp vdd vss en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16
+.subckt zifamp vdd vss en ibias vcmref inp inn outp outn sh cclk half t5 t4 t3 t2 t1 t0 q g16 chop
 Xcore vdd vss gp gn outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn g16 zifamp_core
 Xbias vdd vss en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd vss ib_trim half t5 t4 t3 t2 t1 t0 trimp trimn zifamp_trim
-Xcomp vdd vss cclk outp outn q zifamp_comp
+Xcomp vdd vss cclk chop outp outn q zifamp_comp
 Xfb vdd vss inp inn gp gn outp outn sh g16 zifamp_fbnet
 Xwires vss outp outn trimp trimn q zifamp_wires
 .ends zifamp

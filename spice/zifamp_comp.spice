@@ -1,4 +1,4 @@
-.subckt zifamp_comp vdd vss clk inp inn q
+.subckt zifamp_comp vdd vss clk chop inp inn q
 
 * input pair and clocked tail
 * pair area from the offset budget, 3.9 mV*um / sqrt(24u*1u) * sqrt(2) = 1.1 mV sigma at the input.

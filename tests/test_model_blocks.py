@@ -368,7 +368,7 @@ Vcm vcmref 0 0.6
 Vg16 g16 0 {g16}
 Vip inp 0 0.255
 Vin inn 0 0.245
-Xdut vdd 0 vdd 0 vcmref inp inn outp outn 0 0 0 0 0 0 0 0 0 q g16 zifamp_model
+Xdut vdd 0 vdd 0 vcmref inp inn outp outn 0 0 0 0 0 0 0 0 0 q g16 0 zifamp_model
 .control
 op
 let model_gain = (v(outn) - v(outp)) / 10m

@@ -20,11 +20,14 @@ Rsn mixn inn 100
 Xcore vdd 0 gpo gn outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn 0 zifamp_core
 Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim half t5 t4 t3 t2 t1 t0 trimp trimn zifamp_trim
-Xcomp vdd 0 cclk outp outn q zifamp_comp
+Xcomp vdd 0 cclk chop outp outn q zifamp_comp
 Xfb vdd 0 inp inn gp gn outp outn sh 0 zifamp_fbnet
 Vplant gpo gp {vplant}
 Vhighgain highgain 0 0
-Xlogic vddl 0 clk en q highgain sh cclk half done g16 t5 t4 t3 t2 t1 t0 zifamp_cal_logic
+Vtrack track 0 0
+Vrate1 rate1 0 0
+Vrate0 rate0 0 0
+Xlogic vddl 0 clk en q highgain track rate1 rate0 sh cclk chop half done g16 t5 t4 t3 t2 t1 t0 zifamp_cal_logic
 
 .tran 10n 24u
 .save v(vdd) v(gp) v(gn) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(done)

@@ -1,7 +1,7 @@
 * comparator that decides high at the clock's rising edge once inp - inn passes +1.3 mV
 * a master tracks while the clock is low and a slave copies it while the clock is high, then 2 ns of rc
 * delay it as a latch would
-.subckt zifamp_comp vdd vss clk inp inn q
+.subckt zifamp_comp vdd vss clk chop inp inn q
 Bdecide d vss v = v(inp, inn) > 1.3m ? v(vdd, vss) : 0
 Smaster d master clk vss low
 Cmaster master vss 1p
