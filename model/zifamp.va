@@ -126,9 +126,9 @@ module zifamp_fbnet_va(vdd, vss, inp, inn, gp, gn, outp, outn, sh, g16);
     end
 endmodule
 
-module zifamp_comp_va(vdd, vss, clk, inp, inn, q);
-    inout vdd, vss, clk, inp, inn, q;
-    electrical vdd, vss, clk, inp, inn, q;
+module zifamp_comp_va(vdd, vss, clk, chop, inp, inn, q);
+    inout vdd, vss, clk, chop, inp, inn, q;
+    electrical vdd, vss, clk, chop, inp, inn, q;
     electrical held, state;
 
     parameter real vos = 0;
@@ -136,14 +136,15 @@ module zifamp_comp_va(vdd, vss, clk, inp, inn, q);
     parameter real vres = 10e-6 from (0:inf);
     parameter real vsmooth = 0.02 from (0:inf);
 
-    real decision, on;
+    real decision, on, crossed;
 
     // the input is held from the rising clock edge, where the StrongARM latches, and q takes the decision on
     // the held input while clk is high and keeps it while clk is low. Without the hold q would follow the
-    // input for the whole high phase
+    // input for the whole high phase. chop crosses the inputs ahead of the pair, so vos stays put
     analog begin
         on = `LEVEL(V(clk, vss), V(vdd, vss) / 2, vsmooth);
-        I(held, vss) <+ 1e-6 * (tau * ddt(V(held, vss)) - (1 - on + 1e-9) * (V(inp, inn) - V(held, vss)));
+        crossed = 1 - 2 * `LEVEL(V(chop, vss), V(vdd, vss) / 2, vsmooth);
+        I(held, vss) <+ 1e-6 * (tau * ddt(V(held, vss)) - (1 - on + 1e-9) * (crossed * V(inp, inn) - V(held, vss)));
         decision = V(vdd, vss) * `LEVEL(V(held, vss), vos, vres);
         I(state, vss) <+ 1e-6 * (tau * ddt(V(state, vss)) - (on + 1e-9) * (decision - V(state, vss)));
         V(q, vss) <+ V(state, vss);

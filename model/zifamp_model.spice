@@ -13,7 +13,7 @@ Eota_noise gpa gp zm_ota_noise 0 1
 Nota vdd vss gpa gn outp outn vcmref half t5 t4 t3 t2 t1 t0 g16 zifamp_ota_m
 Nfb vdd vss inp inn gp gn outp outn sh g16 zifamp_fbnet_m
 Ecomp_noise outpc outp zm_comp_noise 0 1
-Ncomp vdd vss cclk outpc outn q zifamp_comp_m
+Ncomp vdd vss cclk chop outpc outn q zifamp_comp_m
 Rota_noise zm_ota_noise 0 1g noisy=0
 Rcomp_noise zm_comp_noise 0 1g noisy=0
 .ends zifamp_model

@@ -322,19 +322,22 @@ def test_split_miller_capacitor_and_its_switch():
     assert unsplit.switched == {"p": [], "n": []} and unsplit.switches == {"p": [], "n": []}
 
 
-def test_comparator_model_decides_at_the_rising_edge(tmp_path, monkeypatch):
-    # the input changes sign 100 ns after each rising clock edge; q must keep the sign of the edge
+@pytest.mark.parametrize("chop", [0.0, 1.2])
+def test_comparator_model_decides_at_the_rising_edge(tmp_path, monkeypatch, chop):
+    # the input changes sign 100 ns after each rising clock edge; q must keep the sign of the edge, inverted
+    # while chop crosses the inputs
     osdi = ROOT / "build" / "model" / "zifamp.osdi"
     assert osdi.is_file(), "make model first"
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     deck = tmp_path / "latch.sp"
-    deck.write_text("""comparator model, decision at the rising edge
+    deck.write_text(f"""comparator model, decision at the rising edge
 Vdd vdd 0 1.2
 Vclk clk 0 pulse(0 1.2 250n 1n 1n 249n 500n)
 Vinp inp 0 pwl(0 0.6 350n 0.6 351n 0.59 500n 0.59 501n 0.6 850n 0.6 851n 0.61)
 Vinn inn 0 pwl(0 0.6 200n 0.6 201n 0.599 700n 0.599 701n 0.601)
-Ncomp vdd 0 clk inp inn q comp
+Vchop chop 0 {chop}
+Ncomp vdd 0 clk chop inp inn q comp
 .model comp zifamp_comp_va vos=0
 .control
 tran 1n 1u
@@ -347,10 +350,11 @@ print q_first q_second
 .end
 """)
     figures = blocks.run_deck(deck)
+    high, low = ("q_first", "q_second") if chop == 0 else ("q_second", "q_first")
     # at 250 ns inp - inn = +1 mV (q high) though it is -9 mV later in that phase
-    assert one(figures, "q_first") > 1.1
+    assert one(figures, high) > 1.1
     # at 750 ns it is -1 mV (q low) though +9 mV later in that phase
-    assert one(figures, "q_second") < 0.1
+    assert one(figures, low) < 0.1
 
 
 @pytest.mark.parametrize("g16, gain", [(0.0, 4.0), (1.2, 16.0)])
