@@ -6,6 +6,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
+# the kit is checked before any tool starts, for the targets that simulate or draw
+KIT_GOALS := all demo test layout review-cases crossings mismatch datasheet
+ifneq ($(filter $(KIT_GOALS),$(if $(MAKECMDGOALS),$(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds the IHP SG13G2 kit (ihp-sg13g2))
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no IHP SG13G2 kit (ihp-sg13g2/libs.tech))
+endif
+endif
+
 .PHONY: all venv demo test review-cases clean
 
 all: venv rtl model sizing layout
@@ -33,6 +44,7 @@ $(VENV)/.installed: requirements.txt
 demo: venv rtl model layout
 	$(SIGNOFF) sim signoff/zifamp.toml function --corner tt --samples 2
 	$(PYTHON) doc/plot_function.py build/signoff/zifamp.sim.function/spec/function/tt_sample_1/function_tt.dat doc/function_tt.png
+	@echo "make demo wrote doc/function_tt.png from build/signoff/zifamp.sim.function/spec/function/tt_sample_1"
 
 test: venv rtl model layout rules pairs
 	$(PYTHON) -m pytest -q tests

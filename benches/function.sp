@@ -44,6 +44,6 @@ let t_done_us = t_done * 1e6
 print gain_vv idd_ma vcm_err_mv t_done_us
 set wr_singlescale
 set wr_vecnames
-wrdata function_tt.dat vout v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata function_tt.dat vout vin v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

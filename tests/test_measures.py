@@ -180,3 +180,30 @@ def test_highgain_bench_reads_gain_and_both_steps(tmp_path):
     assert figures["gain_low_vv"] == [pytest.approx(4.0, rel=2e-3)], log
     # the fall first, then the rise, each from g16's crossing on a 5 ns grid
     assert figures["t_step_us"] == [pytest.approx(0.595, abs=6e-3), pytest.approx(1.295, abs=6e-3)], log
+
+
+TRACK_STEP_MARK = "* track_step bench analysis and control section\n"
+
+
+def run_track_step(folder, moving, vend, drop=()):
+    analysis = HD3_ANALYSIS.search((BENCHES / "track_step.sp").read_text()).group(0)
+    text = (CASES / "track_step_gate.sp").read_text().replace(TRACK_STEP_MARK, analysis)
+    text = text.replace(".param moving = 0", f".param moving = {moving}").replace(".param vend = -4m", f".param vend = {vend}")
+    for line in drop:
+        text = text.replace(line, "")
+    return run_text(text, "track_step_gate.sp", folder)
+
+
+@pytest.mark.parametrize("moving, vend, moves, residual", [(0, -4e-3, 0, 1.0), (1, 4e-3, 1, 1.0), (0, 8e-3, 0, 2.0)])
+def test_track_step_bench_reads_hold_and_residual(tmp_path, moving, vend, moves, residual):
+    figures, log = run_track_step(tmp_path, moving, vend)
+    assert figures["hold_moves"] == [moves], log
+    assert figures["track_residual_mv"] == [pytest.approx(residual, abs=1e-3)]
+    assert figures["step_pins_mv"] == [pytest.approx(4.0, abs=1e-3)]
+    assert figures["trim_code"] == [-6]
+    assert figures["t_done_us"] == [pytest.approx(20.255, abs=0.01)]
+
+
+def test_track_step_bench_missing_output_fails(tmp_path):
+    figures, log = run_track_step(tmp_path, 0, -4e-3, drop=("Von cm outn pwl(0 0 45u 0 46u 20m 100u 10m 115u {vend / 2} 125u {vend / 2})\n",))
+    assert "track_residual_mv" not in figures

@@ -24,6 +24,24 @@ zifamp_comp   StrongARM, reads outp and outn on cclk, q high when outp > outn
 zifamp_cal    2 MHz clk, en, q, highgain -> sh, cclk, half, done, g16, t5..t0 (rtl/zifamp_cal.sv)
 ```
 
+## Set-up
+
+Two commands cover the IP, both from the project's root:
+
+| command | what it does | time |
+|---|---|---|
+| `make demo` | builds the logic, the model and the core's layout, runs the whole circuit at tt (power-up, calibration, then a 1 MHz tone) and writes doc/function_tt.png | about 4 minutes on one core |
+| `make test` | the sign-off: unit tests, the own layout checks on the core, then `signoff run` on each configuration in signoff/ | about 15 minutes on 8 cores |
+
+They need `$PDK_ROOT` naming the folder that holds the IHP SG13G2 kit (ihp-sg13g2), the sign-off command
+`signoff`, ngspice with OSDI and XSPICE (d_cosim with Icarus), Icarus Verilog, OpenVAF, Yosys, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), and a Python with the klayout module in
+`$PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's device cells. Both targets set up their own
+Python environment in .venv from requirements.txt. With `$PDK_ROOT` unset, or naming a folder without the
+kit, make stops with one line that says so before any tool starts. `signoff run` ends with one verdict
+line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which `make test` prints before the sign-off runs.
+
 ## Ports
 
 | pin | direction | function |
@@ -373,13 +391,6 @@ their records into doc/:
 | `make datasheet DATASHEET_RUN="..."` | the rejection and HD3-sweep benches at tt, then doc/datasheet.py on the last `signoff run` | doc/datasheet.md, doc/datasheet/ |
 
 Each target sets up its own Python environment in .venv from requirements.txt.
-
-The project needs the sign-off command `signoff`, ngspice with OSDI and XSPICE (d_cosim with Icarus),
-Icarus Verilog, OpenVAF, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default
-/opt/orfs/flow), the IHP SG13G2 kit in `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE`
-(default /opt/eda/bin/python3) for the kit's device cells. `signoff run` ends with one verdict line, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending.
 
 Each of these records names the commit that it ran on, and its script refuses a tree with uncommitted
 changes.
