@@ -71,6 +71,9 @@ SOURCES = {
     "logic_reset": RTL,
     "flow_slack": ROUTED,
     "flow_violations": ROUTED,
+    "track_step_hold": CORE,
+    "track_step": CORE,
+    "track_spur": CORE,
 }
 
 # gain-16 rows, beside the gain-4 row of the same figure where there is one
