@@ -575,8 +575,8 @@ inn -- Rin 1 kohm --+ gn +   while sh is high        |
      trimp, trimn --------->+-------------------------------------+
 zifamp_bias   ibias (10 uA) -> ib_ota (20 uA), ib_cmfb (10 uA), ib_trim (10 uA), off while en is low
 zifamp_trim   t5 (sign), t4..t0 (magnitude), half -> current into trimp or trimn
-zifamp_comp   StrongARM, reads outp and outn on cclk, q high when outp > outn
-zifamp_cal    2 MHz clk, en, q, highgain -> sh, cclk, half, done, g16, t5..t0 (rtl/zifamp_cal.sv)"""
+zifamp_comp   StrongARM, reads outp and outn on cclk, q high when outp > outn (crossed while chop is high)
+zifamp_cal    2 MHz clk, en, q, highgain, track, rate -> sh, cclk, chop, half, done, g16, t5..t0 (rtl/zifamp_cal.sv)"""
 
 
 def caption(text, labels, source=CORE):
@@ -624,6 +624,7 @@ def write_doc(path, label, sims_label, specs, results, figures, notes, facts):
         "| t4..t0 | input | trim magnitude |",
         "| q | output | comparator decision, high when outp > outn |",
         "| g16 | input | gain 16 while high, gain 4 while low |",
+        "| chop | input | crosses the comparator's inputs while high, so q is high when outn > outp |",
         "",
         "| zifamp_cal pin | Direction | Function |",
         "|---|---|---|",
@@ -631,7 +632,9 @@ def write_doc(path, label, sims_label, specs, results, figures, notes, facts):
         "| en | input | starts calibration on its rising edge. Low resets the logic and clears every output |",
         "| q | input | comparator decision |",
         "| highgain | input | selects gain 16 once calibration is done |",
-        "| sh, cclk, half, t[5:0] | output | to the pins of the same names on zifamp |",
+        "| track | input | offset tracking while high, after done; low holds the code |",
+        "| rate[1:0] | input | pairs of decisions in each tracking window: 4, 16, 64 or 256 |",
+        "| sh, cclk, chop, half, t[5:0] | output | to the pins of the same names on zifamp |",
         "| done | output | high once calibration has finished, until en falls |",
         "| g16 | output | to g16 on zifamp. Loaded with done and highgain at each rising clk edge, low while en is low |",
         "",
@@ -665,9 +668,10 @@ def write_doc(path, label, sims_label, specs, results, figures, notes, facts):
         "| end | | | sh and half fall, done rises and the code is held until en falls |",
         "",
         "Each decision takes 3 cycles. In the first the trial code is applied with sh low, so the loop is closed and",
-        "the output settles to the residual of the trial. Then sh is high for 1.5 cycles, which shorts the OTA",
-        "inputs and opens the differential loop, cclk rises at the falling clock edge of the third cycle and q is",
-        f"sampled at the next rising edge. done rises {facts.done_us:.2f} us after en (logic bench). The time from en",
+        "the output settles to the residual of the trial. Then sh is high for two cycles, which shorts the OTA",
+        "inputs and opens the differential loop. cclk rises 1.5 cycles after sh, at the falling clock edge of the",
+        "third cycle, and q is sampled at the next rising edge, where sh falls and the next trial code is applied",
+        f"(rtl/zifamp_cal.sv). done rises {facts.done_us:.2f} us after en (logic bench). The time from en",
         "until done and both outputs settled within 1 % is the row of the electrical characteristics below.",
         "",
         "The mixer must be quiet (LO off) until done is high. During a decision the input short (Ssh) rejects a",
