@@ -147,8 +147,8 @@ Gain select
 -----------
 
 The sections on gain select and offset tracking were reviewed once more from the plan and the
-specification alone. Findings 9 and 10 of that review concern the offset tracker, which is not built yet.
-The plan's first second gain was 1, and the rows below are numbered as in that review.
+specification alone. Findings 9 and 10 of that review concern the offset tracker, which has its own
+section below. The plan's first second gain was 1, and the rows below are numbered as in that review.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +185,62 @@ The plan's first second gain was 1, and the rows below are numbered as in that r
        runs at gain 4.
      - The logic bench's gain-select cases (``highgain`` high through calibration, changed after
        ``done``); offset_cal unchanged; function_g16 calibrates with ``highgain`` high.
+
+Offset tracking
+---------------
+
+The tracker was reviewed with the modes plan (findings 9 and 10), and again after the gain-16 landing
+with a numerical model of the loop (finding 14) and from the revised plan (finding 20). The rows are
+numbered as in those reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - With the loop closed, ``q`` is the sign of the output plus the comparator's offset, so tracking
+       drives the output to minus that offset (sigma 0.49 mV at the pins at gain 4), worse than what the
+       calibration left. A run without mismatch sees no comparator offset and cannot show it.
+     - high
+     - zifamp_comp crosses its inputs through a switch pair while ``chop`` is high, and zifamp_cal takes
+       its decisions in pairs, the second with ``chop`` high and ``q`` inverted. Only a pair that agrees
+       is a vote, so the comparator's offset becomes a dead band.
+     - track_step and track_step_hold on transistors with the logic, on two fixed-seed mismatch samples at
+       tt; track_settle and track_settle_g16 on the model's population with its comparator offsets, every
+       corner; the comparator rows with ``chop`` low and high; the logic bench's dead-band cases and the
+       planted fault chop_not_inverted.
+   * - 10
+     - Decisions on the clock grid sample a 1 MHz tone at two phases only, so with a large tone each
+       decision is a fair coin and the code walks (88 % of 2 ms runs left +-1 LSB at 16 decisions a step
+       in a numerical model).
+     - high
+     - A window of M pairs steps the code only when at least 7/8 of its pairs vote the same way, and the
+       decision instant within each window of two clock cycles is drawn by an LFSR.
+     - track_hold on the model at every corner, with a 1 Vpp output tone at 1 MHz and 1.0137 MHz at
+       M = 16 and 256 (M = 4 printed without a row); the logic bench's split-vote cases; track_spur on
+       transistors.
+   * - 14
+     - With the output between two codes and the comparator's offset smaller than one step, every window
+       agrees and the code toggles in every window, a 2.3 mV square wave at the output inside the channel.
+     - high
+     - A step against the last step's direction waits for a run of agreeing windows that starts at one and
+       doubles at each such reversal, up to 64. A step in the last direction resets it to one.
+     - track_quiet on the model at every corner (code changes in the last 2 ms of a 2.2 ms record, offsets
+       over +-20 mV at the output); the logic bench's reversal cases, whose runs double and stop at 64.
+   * - 20
+     - After the run has grown to 64 windows, a retune that steps the mixer's offset against the last
+       toggle waits 64 windows (512 us at M = 4) before its first step.
+     - high
+     - The run restarts at one when ``track`` rises and when ``g16`` or ``rate`` changes, and the host
+       raises ``track`` again after a retune. An unannounced step may still wait up to 64 windows, which
+       the datasheet says.
+     - track_settle and track_settle_g16, each from a rise of ``track``; the logic bench's restart cases
+       on ``track``, ``g16`` and ``rate``.
 
 Drawn core, model and logic
 ---------------------------
