@@ -50,8 +50,9 @@ module zifamp_cal (
     logic       high0, high1, high0_seen, high1_seen;
     logic       low_arm, low_seen;
     logic       chop_reg;
-    logic       window_q;
-    logic       window_chop;
+    logic       restart_seen;
+    logic       done_seen;
+    logic [5:0] trim;
     logic       first_vote;
     logic [8:0] pairs;
     logic [8:0] votes_up;
@@ -135,16 +136,18 @@ module zifamp_cal (
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            track_reg <= 1'b0;
-            rate_reg  <= 2'b00;
-            running   <= 1'b0;
+            track_reg    <= 1'b0;
+            rate_reg     <= 2'b00;
+            restart_seen <= 1'b0;
+            running      <= 1'b0;
             cycle     <= 1'b0;
             slot      <= 2'd0;
             lfsr      <= 16'hace1;
         end else begin
-            track_reg <= track;
-            rate_reg  <= rate;
-            running   <= running_next;
+            track_reg    <= track;
+            rate_reg     <= rate;
+            restart_seen <= restart;
+            running      <= running_next;
             if (running_next && (!running || cycle)) begin
                 cycle <= 1'b0;
                 slot  <= slot_draw;
@@ -185,25 +188,20 @@ module zifamp_cal (
         end
     end
 
-    // q at the end of each window, with the chop of that window; the comparator's latch holds q until the
-    // next decision. chop changes here, a quarter cycle before the next window can fire
+    // chop changes with the last decision of each window, a quarter cycle before the next window can fire
     always_ff @(negedge clk or negedge en) begin
-        if (!en) begin
-            window_q    <= 1'b0;
-            window_chop <= 1'b0;
-            chop_reg    <= 1'b0;
-        end else if (running && cycle) begin
-            window_q    <= q;
-            window_chop <= chop_reg;
-            chop_reg    <= ~chop_reg;
-        end else if (!running) begin
+        if (!en)
             chop_reg <= 1'b0;
-        end
+        else if (running && cycle)
+            chop_reg <= ~chop_reg;
+        else if (!running)
+            chop_reg <= 1'b0;
     end
 
-    // votes: a pair whose plain and chopped decisions agree; decision high means outp above outn
-    assign decision = window_q ^ window_chop;
-    assign pair_done = running && running_next && cycle && window_chop;
+    // votes: a pair whose plain and chopped decisions agree; decision high means outp above outn. q is read
+    // on the falling edge after the window's last strobe, while the comparator's latch holds it
+    assign decision = q ^ chop_reg;
+    assign pair_done = running && running_next && cycle && chop_reg;
     assign pair_up = pair_done && !first_vote && !decision;
     assign pair_down = pair_done && first_vote && decision;
 
@@ -222,14 +220,27 @@ module zifamp_cal (
     assign want_up = window_end && {window_up, 3'b000} >= pairs_per_window * 4'd7;
     assign want_down = window_end && {window_down, 3'b000} >= pairs_per_window * 4'd7;
 
-    // code: the signed code (t5 low is positive) steps up when the output is low, so the trim pulls it up
-    assign magnitude = code[4:0];
-    assign at_top = !code[5] && magnitude == 5'd31;
-    assign at_bottom = code[5] && magnitude == 5'd31;
-
+    // search code
     always_ff @(posedge clk or negedge en) begin
+        if (!en)
+            code <= '0;
+        else if (search && step[2])
+            code <= code_next;
+    end
+
+    // tracked code: the signed code (t5 low is positive) steps up when the output is low, so the trim pulls
+    // it up
+    assign magnitude = trim[4:0];
+    assign at_top = !trim[5] && magnitude == 5'd31;
+    assign at_bottom = trim[5] && magnitude == 5'd31;
+
+    // The tracked code steps on the falling edge, so the output has settled on it before the next window's
+    // first strobe. On the rising edge a step would meet a strobe in the first slot at the same instant, and
+    // that decision would still see the old code.
+    always_ff @(negedge clk or negedge en) begin
         if (!en) begin
-            code       <= '0;
+            done_seen  <= 1'b0;
+            trim       <= '0;
             first_vote <= 1'b0;
             pairs      <= '0;
             votes_up   <= '0;
@@ -238,20 +249,20 @@ module zifamp_cal (
             last_up    <= 1'b0;
             run_needed <= 7'd1;
             run_count  <= '0;
-        end else if (search) begin
-            if (step[2])
-                code <= code_next;
-        end else if (!running_next) begin
+        end else if (!done_seen) begin
+            done_seen <= done_reg;
+            trim      <= code;
+        end else if (!running) begin
             first_vote <= 1'b0;
             pairs      <= '0;
             votes_up   <= '0;
             votes_down <= '0;
-            if (restart) begin
+            if (restart_seen) begin
                 run_needed <= 7'd1;
                 run_count  <= '0;
             end
-        end else if (running && cycle) begin
-            if (!window_chop)
+        end else if (cycle && running_next) begin
+            if (!chop_reg)
                 first_vote <= decision;
             if (window_end) begin
                 pairs      <= '0;
@@ -266,13 +277,13 @@ module zifamp_cal (
             // a step against the last one waits for a run of such windows, which doubles at each reversal
             if ((want_up && !at_top) || (want_down && !at_bottom)) begin
                 if (!moved || last_up == want_up) begin
-                    code       <= step_code(code, want_up);
+                    trim       <= step_code(trim, want_up);
                     moved      <= 1'b1;
                     last_up    <= want_up;
                     run_needed <= 7'd1;
                     run_count  <= '0;
                 end else if (run_count + 1'b1 >= run_needed) begin
-                    code       <= step_code(code, want_up);
+                    trim       <= step_code(trim, want_up);
                     last_up    <= want_up;
                     run_needed <= (run_needed >= RUN_LIMIT / 2) ? RUN_LIMIT : run_needed << 1;
                     run_count  <= '0;
@@ -284,6 +295,7 @@ module zifamp_cal (
             end
         end
     end
+
 
     // one lsb up or down as a sign-magnitude code, through zero
     function automatic logic [5:0] step_code(input logic [5:0] value, input logic up);
@@ -304,6 +316,6 @@ module zifamp_cal (
     assign half = en & half_reg;
     assign done = en & done_reg;
     assign g16  = en & g16_reg;
-    assign t    = {6{en}} & code;
+    assign t    = {6{en}} & (done_seen ? trim : code);
 
 endmodule

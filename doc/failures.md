@@ -305,3 +305,13 @@ Units of 8 um by 30.55 um (a scratch copy of commit 466036e) cost the gain-16 lo
 fell to 54.5 deg at ff_cold (stability bench, extracted core), because the string's body capacitance grows
 with the area, so they were not adopted. A larger unit needs the gain-16 compensation revisited with it. `make mismatch` stops on the missed figure and wrote no new doc/mismatch.md, which
 still shows the gain-4 circuit of an earlier commit.
+
+## Tracker decision taken on the old code
+
+The first tracking records at M = 4 stepped one window late after some reversals, so the reversal runs
+read 1, 3, 4 windows instead of 1, 2, 4. The tracked code stepped on the rising clock edge that also starts
+the next window, and a strobe drawn in that window's first slot latched the output of the old code (+1.6 mV
+where the new code gave -0.7 mV). That pair disagreed, and the whole window lost its vote. The tracked code
+now steps on the falling edge after the window's last strobe, a quarter cycle before the next window can
+fire, and the search's code is taken over on the first falling edge after done. A `let` named `c` in the
+same records clashed with ngspice's constant of that name, so the trace vector is called `tcode`.
