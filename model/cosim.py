@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -62,13 +63,21 @@ let code = (1 - 2 * (v(t5)[last] gt level)) * magnitude
 
 
 def circuit(params, vdd, vicm=0.25, temp=27, en_drop=1, en_again=2, highgain_on=1, highgain_off=2, track_on=1,
-            track_off=2, rate=0):
-    """The circuit around the model, with .param lines for every zm_* figure (a dict of name to value)."""
+            track_off=2, rate=0, waves=None):
+    """The circuit around the model, with .param lines for every zm_* figure (a dict of name to value).
+
+    waves maps a source of the circuit (Vtrack, Vrate1, ...) to a waveform that replaces its own.
+    """
     lines = [f".param {name} = {value}" for name, value in params.items()]
-    return CIRCUIT.format(model=ROOT / "model/zifamp_model.spice", vdd=vdd, vicm=vicm, temp=temp, logic=LOGIC,
+    text = CIRCUIT.format(model=ROOT / "model/zifamp_model.spice", vdd=vdd, vicm=vicm, temp=temp, logic=LOGIC,
                           en_drop=en_drop, en_again=en_again, highgain_on=highgain_on, highgain_off=highgain_off,
-                          track_on=track_on, track_off=track_off, rate=rate) \
-        + "\n".join(lines) + "\n"
+                          track_on=track_on, track_off=track_off, rate=rate)
+    for source, wave in (waves or {}).items():
+        text, count = re.subn(rf"^({re.escape(source)} \S+ \S+) .*$", lambda match: f"{match[1]} {wave}", text,
+                              flags=re.M)
+        if count != 1:
+            raise ValueError(f"the circuit has no source {source}")
+    return text + "\n".join(lines) + "\n"
 
 
 def read_params(path):
