@@ -8,7 +8,7 @@ export VERILOG_FILES = $(abspath $(CONFIG_DIR)/../rtl/zifamp_cal.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(CONFIG_DIR)zifamp_cal.sdc
 
-# floorplan: the tracker's counters and thresholds bring the cells to about 12,000 um2, which needs a
+# floorplan: the tracker's counters and thresholds bring the cells to about 12,800 um2, which needs a
 # core of 155 x 155 um to stay near half full
 export DIE_AREA  = 0 0 190 190
 export CORE_AREA = 17.5 17.5 172.5 172.5

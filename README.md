@@ -41,10 +41,20 @@ zifamp_cal    2 MHz clk, en, q, highgain -> sh, cclk, half, done, g16, t5..t0 (r
 | t4..t0 | input | trim magnitude |
 | q | output | comparator decision |
 | g16 | input | gain 16 while high, from the g16 output of zifamp_cal |
+| chop | input | crosses the comparator's inputs while high, from the chop output of zifamp_cal |
+
+zifamp_cal has three more inputs from the host, which set its offset tracker:
+
+| pin | direction | function |
+|---|---|---|
+| track | input | while high after `done`, the tracker follows the output's offset; a rising edge restarts it |
+| rate[1:0] | input | pairs of decisions in each of the tracker's windows: 4, 16, 64 or 256 for 0 to 3 |
 
 The calibration logic (`zifamp_cal`) drives sh, cclk, half and t5..t0 from a 2 MHz clock, and raises
 `done` 19.25 us after `en` (logic bench). It passes the host's `highgain` on to `g16` only while `done` is
-high. A differential input at the mixer port is rejected during calibration only
+high. While `track` is high after `done`, it takes one comparator decision in each 1 us window with the
+loop closed and steps the code by one LSB after a window of 4 to 256 decision pairs (see Calibration
+logic). A differential input at the mixer port is rejected during calibration only
 by Ron/2(Rin + 100 ohm) of Ssh, so the mixer must be quiet (LO off) until `done`.
 
 ## Gain select
@@ -325,31 +335,81 @@ the third decision while sh is high and before its strobe, and twice in the four
 check that done rises once, only after the restart, and that the restarted search ends on the expected
 code. Four cases hold highgain high through calibration: the code must equal the code at highgain low and
 g16 must stay low until done and rise within one clock cycle after it. Two raise highgain after done and
-drop it again: g16 must follow both edges within one cycle while the code holds. Every check is printed and
-the failures are counted (row logic_bench). On commit 3cba683 (`signoff sim` of the logic bench) it made
-1,258 checks in 157 cases without a failure, and the reset test found no unknown bit. The planted fault
-t4_never_cleared, in which the search never clears t4 after a flip, failed 79 of the 1,258 checks on a
-patched copy of the same tree.
+drop it again: g16 must follow both edges within one cycle while the code holds.
 
-The same bench runs benches/zifamp_cal_reset_tb.sv in Icarus (row logic_reset). It samples all eleven
+### Offset tracker
+
+After done, while track is high, the logic takes one decision in each window of two clock cycles (1 us),
+with cclk high for half a cycle in a slot drawn by a 16-bit LFSR: the high half of the first cycle, its low
+half, or the high half of the second. sh and half stay low, so the loop stays closed and q is the sign of
+the output. Decisions come in pairs. The second of each pair is taken with chop high, which crosses the
+comparator's inputs, and the logic inverts its q. A pair whose two decisions agree is a vote for that
+sign, so the comparator's own offset becomes a dead band. After M pairs (M = 4, 16, 64 or 256 for rate 0
+to 3) the window ends, and the signed code steps by one LSB toward a zero output if at least 7/8 of the
+pairs voted that way. It saturates at +-31 and steps through zero. The step lands on the falling clock edge
+after the window's last strobe, a quarter cycle before the next window can fire.
+
+A step against the direction of the last one (a reversal) needs a run of R windows in a row that qualify in
+that direction. R starts at 1, doubles after each reversal up to 64, and returns to 1 after a step in the
+same direction as the last. track low holds the code, the last direction and R. A rising track, a change of
+g16 or a change of rate drops the window in progress, sets R to 1 and starts a new window one clock cycle
+later. en low clears everything, and calibration always runs at gain 4.
+
+| rate | pairs a window | window | 8 LSB of offset tracked in |
+|---|---|---|---|
+| 0 | 4 | 8 us | 64 us |
+| 1 | 16 | 32 us | 256 us |
+| 2 | 64 | 128 us | 1.02 ms |
+| 3 | 256 | 512 us | 4.10 ms |
+
+The logic bench runs 26 tracking cases around the model, with the offset at the OTA input driven through
+the model's noise input as a piecewise constant wave. Their expected done edges, code changes and g16 edges
+come from a Python reference of the rules above at the level of clock edges, without the RTL. The
+reference takes the output as -(1 + Rf/(Rin + 100 ohm)) times the residual offset and refuses a case in
+which a decision falls within 0.15 mV of a comparator threshold or an input changes within 20 ns of a clock
+edge. The cases cover quiet offsets of both signs from 1 to 18 LSB, comparator offsets of +-2 mV wider than
+the residual (the code holds until the offset leaves the dead band), split votes (3 of 4 pairs and 13 of 16
+hold, 14 of 16 steps), pairs that disagree, both ends of the range, steps through zero both ways, every
+rate, a reversal sequence of 1.6 ms whose runs double to 64 and stay there, and restarts on a rising track
+(dropped and raised mid-window), on a change of g16 and on a change of rate. Further cases drop en while
+tracking and while g16 is high (a new search follows, with g16 low until done), change highgain while
+tracking with a 4 mV comparator offset (the dead band narrows from 1.7 to 0.5 LSB at gain 16), and toggle
+highgain during the search (the code equals the code at highgain low, and g16 stays low until done). Each
+case checks every done edge and its code (within 0.1 us), the sequence of code changes while done is high
+and the time of each (within 0.5 us), the final code, every g16 edge (within 0.1 us), sh and half low while
+done is high, and every output at a rail at the end.
+
+Every check is printed and the failures are counted (row logic_bench). On commit b1a4272 (`signoff sim` of
+the logic bench, two ngspice processes, 96 s) it made 1,440 checks in 183 cases without a failure, and the
+reset test found no unknown bit. The planted fault t4_never_cleared, in which the search never clears t4
+after a flip, failed 79 of the 1,258 checks of commit 3cba683 on a patched copy of that tree; it was not
+rerun with the tracking cases. The planted
+fault chop_not_inverted, in which the chopped decision's q is not inverted, failed 58 of the 1,440 checks
+on a patched copy of commit b1a4272: the code changes, their times and the final code of every tracking case
+that steps.
+
+The same bench runs benches/zifamp_cal_reset_tb.sv in Icarus (row logic_reset). It samples all twelve
 output bits at power-up with en low and q unknown, then after both clock edges through the wait, the whole
-search (q changes at each decision) and done, with highgain raised and dropped after done, through a
-restart with highgain high that en ends mid-search, and with en low again. It counts every x or z bit. The
-bench fails unless the test took all 167 samples, saw nine decisions and one rising edge of done.
+search (q changes at each decision) and done, with highgain raised and dropped after done. It goes on
+through tracking with track high, a change of rate, track dropped and raised, highgain raised while
+tracking, en dropped while tracking, a restart with highgain and track high that en ends mid-search, and en
+low again. It counts every x or z bit. The bench fails unless the test took all 273 samples, saw 31
+decisions, 11 rising edges of chop and one rising edge of done.
 
 flow/run_flow.py takes rtl/zifamp_cal.sv through the kit's OpenROAD flow ($FLOW_HOME, platform
 ihp-sg13g2) at the 2 MHz clock, repaired at the slow and fast corners, and then reports each corner with
 only its own Liberty loaded and a 5 % derate on cells and nets. flow/zifamp_cal.sdc gives the reasons for
-its port delays. The flow takes about a minute.
+its port delays. The flow takes about two and a half minutes.
 
-In the CI run above (commit 2609163, with the gain select in the logic) the flow gave:
+The tracker's counters, its LFSR and its thresholds brought the logic from 154 to 951 cells (about
+12,800 um2 after synthesis), so the die grew from 100 to 190 um a side. On commit b1a4272 the flow gave:
 
 | figure | value |
 |---|---|
-| die | 100 x 100 um, standard cells inside a 65 x 65 um core |
-| standard cells | 154, fill cells not counted |
-| slow corner (1.08 V, 125 C) | setup slack 23.964 ns, hold slack 0.388 ns |
-| fast corner (1.32 V, -40 C) | setup slack 24.457 ns, hold slack 0.134 ns |
+| die | 190 x 190 um, standard cells inside a 155 x 155 um core |
+| standard cells | 951, fill cells not counted |
+| slow corner (1.08 V, 125 C) | setup slack 23.258 ns, hold slack 0.354 ns |
+| fast corner (1.32 V, -40 C) | setup slack 24.167 ns, hold slack 0.120 ns |
 | routing and antenna violations | 0 and 0 |
 
 ## Use
