@@ -68,6 +68,7 @@ setplot new
 let time = vector(1251) * 100n
 settype time time
 setscale time
+let vdd = interpolate({$run_plot}.v(vdd))
 let vout = interpolate({$run_plot}.vout)
 let t5 = interpolate({$run_plot}.v(t5))
 let t4 = interpolate({$run_plot}.v(t4))
@@ -77,7 +78,7 @@ let t1 = interpolate({$run_plot}.v(t1))
 let t0 = interpolate({$run_plot}.v(t0))
 set wr_singlescale
 set wr_vecnames
-wrdata track_step.dat vout t5 t4 t3 t2 t1 t0
+wrdata track_step.dat vdd vout t5 t4 t3 t2 t1 t0
 setplot $run_plot
 .endc
 .end

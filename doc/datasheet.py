@@ -458,6 +458,22 @@ def plot_calibration(curve, path):
     save(figure, path)
 
 
+def plot_tracking(curve, path):
+    table = curve.table
+    time_us = table["time"] * 1e6
+    shown = time_us >= 15
+    figure, (output, code) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.5), dpi=100,
+                                          gridspec_kw={"height_ratios": [2, 1]})
+    output.plot(time_us[shown], table["vout"][shown] * 1e3, lw=0.8)
+    output.set_ylabel("outp - outn (mV)")
+    code.step(time_us[shown], trim_code(table)[shown], where="post", lw=0.8)
+    code.set_ylabel("code")
+    code.set_xlabel("time (us)")
+    for axis in (output, code):
+        axis.grid(alpha=0.3)
+    save(figure, path)
+
+
 def plot_population(population, path, limit):
     figure, axis = figure_axes()
     top = max(np.max(np.abs(table["vos_cal_uv"])) for table in population.values())
@@ -685,6 +701,39 @@ def write_doc(path, label, sims_label, specs, results, figures, notes, facts):
         "follows highgain within one clock cycle after done and falls with en. The code holds when the gain",
         "changes.",
         "",
+        "## Offset tracking",
+        "",
+        "After done, while track is high, zifamp_cal follows a DC offset at the output while the stage amplifies:",
+        "the mixer's own offset, which changes with the LO and the gain, and the OTA's drift after power-up. Each",
+        "window of two clock cycles holds one decision, with sh low so that the loop stays closed, at an instant",
+        "that an LFSR draws within the window (one of three half cycles). Decisions come in pairs. For the second",
+        "of each pair chop is high, which crosses the comparator's inputs, and the logic inverts q. A pair whose",
+        "two decisions agree is a vote. After M pairs the code steps by one LSB toward a zero output if at least",
+        "7/8 of the pairs voted the same way, and holds otherwise. The code steps through zero as a sign-magnitude",
+        "code and stops at +-31. half stays low.",
+        "",
+        "| rate[1:0] | Pairs a window (M) | Window at 2 MHz | 8 LSB removed in |",
+        "|---|---|---|---|",
+        "| 0 | 4 | 8 us | 64 us |",
+        "| 1 | 16 | 32 us | 256 us |",
+        "| 2 | 64 | 128 us | 1.02 ms |",
+        "| 3 | 256 | 512 us | 4.1 ms |",
+        "",
+        "One LSB of the code moves the output by the LSB at the OTA input times the noise gain (1/beta, about 4.6",
+        "at gain 4 and 15.5 at gain 16). A pair that disagrees means that the output lies within the comparator's",
+        "own offset, so the comparator's offset is a dead band and not a target, and the tracked output ends",
+        "within it. Rate 0 acquires fast and is meant for a quiet input, for example between packets. Under a",
+        "large tone four pairs agree by chance about once in 128 windows, so at rate 0 the code can walk by an LSB",
+        "or more. From rate 1 on the code holds under a 1 Vpp output tone (row track_hold).",
+        "",
+        "A step against the direction of the last step waits for a run of windows in a row that agree on it: one",
+        "window for the first such reversal, and twice the last reversal's run for each further one, up to 64. A",
+        "step in the last direction resets the run to one. This keeps a quiet input whose offset lies between two",
+        "codes from toggling the code in every window. A rise of track, a change of g16 and a change of rate",
+        "restart the run at one, so the host must raise track again after it retunes the LO. An offset change",
+        "that comes unannounced, against the last reversal, may wait up to 64 windows (512 us at rate 0) before",
+        "its first step. track low holds the code and the back-off state, and en low clears them.",
+        "",
         "## Electrical characteristics",
         "",
         f"The figures are those of the {label}, over the four corners. Typ is the value at tt. Where tt has",
@@ -741,6 +790,8 @@ def build(args):
     calibration = find_curve(sources, "calibrate", "tt_sample_1", "calibrate_tran.dat",
                              ["time", "vdd", "outp", "outn", "done", "t5", "t4", "t3", "t2", "t1", "t0"], 100)[0]
     hd3 = find_curve(sources, "hd3sweep", "tt", "hd3_sweep.dat", ["vout_pp", "hd3_dbc"], 3)[0]
+    tracking = find_curve(sources, "track_step", "tt_sample_1", "track_step.dat",
+                          ["time", "vdd", "vout", "t5", "t4", "t3", "t2", "t1", "t0"], 100)[0]
     rejection = find_curve(sources, "rejection", "tt_sample_*", "rejection_ac.dat",
                            ["frequency", "cmrr_db", "psrr_db"], 20)
     population, missing = find_population(spec_dir, args.min_draws)
@@ -784,6 +835,11 @@ def build(args):
         "Power-up calibration at tt on fixed-seed mismatch sample 1, with en rising at 1 us and a quiet "
         "mixer: outputs, trim code (negative when t5 sends the magnitude to trimn) and done (calibrate "
         "testbench, logic in d_cosim).", [calibration.label])))
+    plot_tracking(tracking, plots / "tracking.png")
+    figures.append(("tracking.png", "offset tracking on transistors", caption(
+        "Offset tracking at rate 0 (M = 4) at tt on fixed-seed mismatch sample 1: calibration, track high "
+        "from 21 us with a quiet mixer, then a step of 4 mV at the pins at 45 us, which the code removes "
+        "(track_step testbench, logic in d_cosim).", [tracking.label])))
     hd3_limit = next((spec.high for spec in specs if spec.name == "hd3"), None)
     plot_hd3(hd3, plots / "hd3.png", hd3_limit)
     figures.append(("hd3.png", "HD3 against output amplitude", caption(
@@ -815,7 +871,7 @@ def build(args):
                      "calibration over the population is not drawn.")
 
     curves = [*openloop.values(), *noise.values(), *openloop16.values(), *noise16.values(), calibration, hd3,
-              *rejection]
+              tracking, *rejection]
     sims_label = args.sims_label if any(curve.label != args.label for curve in curves) else ""
     write_doc(args.out, args.label, sims_label, specs, results, figures, notes, facts)
     return missing
