@@ -58,6 +58,8 @@ SOURCES = {
     "offset_stage": CORE,
     "hd3_g16": CORE,
     "comp_offset": SCHEMATIC,
+    "comp_offset_chop": SCHEMATIC,
+    "comp_chop_inverts": SCHEMATIC,
     "comp_decision": SCHEMATIC,
     "comp_decision_neg": SCHEMATIC,
     "comp_correct": SCHEMATIC,
@@ -572,7 +574,8 @@ inn -- Rin 1 kohm --+ gn +   while sh is high        |
      trimp, trimn --------->+-------------------------------------+
 zifamp_bias   ibias (10 uA) -> ib_ota (20 uA), ib_cmfb (10 uA), ib_trim (10 uA), off while en is low
 zifamp_trim   t5 (sign), t4..t0 (magnitude), half -> current into trimp or trimn
-zifamp_comp   StrongARM, reads outp and outn on cclk, q high when outp > outn
+zifamp_comp   StrongARM behind chop switches, reads outp and outn on cclk, q high when outp > outn
+              with chop low and when outn > outp with chop high
 zifamp_cal    2 MHz clk, en, q, highgain -> sh, cclk, half, done, g16, t5..t0 (rtl/zifamp_cal.sv)"""
 
 

@@ -70,11 +70,30 @@ Xcore vdd 0 gpo gno outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn 0 zifa
 
 
 def comparator_inputs(cells):
+    """devices that load inp and inn with chop low, each returned with the input it loads as its gate"""
+    # the chop switches on an input load it directly, and the pair's gate loads it through the switches
+    # closed with chop low (pmos on chop, nmos on its complement) and the rppd in series
     flat = core_netlist.flatten(cells, "zifamp_comp", ports=None)
-    gates = [d for d in flat.devices if d.model in core_netlist.MOS_MODELS and d.gate in ("inp", "inn")]
-    if {d.gate for d in gates} != {"inp", "inn"}:
-        raise MeasureError("no comparator input devices on inp and inn")
-    return gates
+    mos = [d for d in flat.devices if d.model in core_netlist.MOS_MODELS]
+    resistors = [d for d in flat.devices if d.model == "rppd"]
+    loads = []
+    for port in ("inp", "inn"):
+        switches = [d for d in mos if port in d.channel()]
+        closed = [d for d in switches if (d.gate == "chop") == (d.model == "sg13_lv_pmos")]
+        reached, frontier = {port}, [port]
+        while frontier:
+            net = frontier.pop()
+            links = [d.channel() for d in closed if net in d.channel()]
+            links += [set(r.nets[:2]) for r in resistors if net in r.nets[:2]]
+            for other in set().union(*links) - reached:
+                reached.add(other)
+                frontier.append(other)
+        pair = [d for d in mos if d.gate in reached]
+        if not pair:
+            raise MeasureError(f"no comparator input device behind {port}")
+        loads += [core_netlist.Device(d.path, d.model, [d.drain, port] + d.nets[2:], d.params)
+                  for d in switches + pair]
+    return loads
 
 
 def operating_point(corner, topology, comparator):

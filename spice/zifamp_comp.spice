@@ -1,10 +1,35 @@
 .subckt zifamp_comp vdd vss clk chop inp inn q
 
+* chop switches, straight while chop is low, crossed while chop is high
+* l=0.5u for its lower nmos vth, which keeps ron at or below 14 kohm over 0.35 to 0.85 V at ss -40 C
+* (90 kohm at 0.55 V with l=0.13u). nmos and pmos of equal area so that their channel charge and
+* overlap feedthrough cancel, and all eight alike so both inputs see the same
+XMSAN sga chopb inp vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSAP sga chop inp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSBN sgb chopb inn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSBP sgb chop inn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCAN sga chop inn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCAP sga chopb inn vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCBN sgb chop inp vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCBP sgb chopb inp vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* gate resistors
+* the clocked tail kicks both pair gates down by about 0.18 V, and the gates recover through the switches
+* while the pair integrates. 1u switches alone left 2.4 mV sigma of offset common to both chop states
+* from their ron mismatch (tt), so 20 kohm of rppd sets the recovery instead. the gates still settle a
+* swap of 1 V to 100 uV within 14 ns of a chop edge (ss 85 C)
+XRGA sga ga vss rppd w=1u l=77.57u
+XRGB sgb gb vss rppd w=1u l=77.57u
+
+* chop inverter, minimum devices for about 40 fF of switch gates
+XMCIP chopb chop vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCIN chopb chop vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * input pair and clocked tail
 * pair area from the offset budget, 3.9 mV*um / sqrt(24u*1u) * sqrt(2) = 1.1 mV sigma at the input.
 * l=1u has the lower vth (0.35 V against 0.53 V at 0.13u, ss -40 C), so the pair still conducts near 0.3 V
-XM1 da inp tail vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-XM2 db inn tail vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+XM1 da ga tail vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+XM2 db gb tail vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 * about 200 uA at vgs=vdd (210 uA/um, ss -40 C) decides 1 mV in 2.5 ns there. a stronger tail
 * drags outa and outb further down together before they separate
 XM0 tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

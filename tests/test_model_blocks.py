@@ -225,6 +225,30 @@ def test_netlist_faults_fail():
         core_netlist.flatten(text.replace("sensep sensen", "sensep"))
 
 
+# comparator load on the outputs
+
+def comparator_loads(text):
+    return sorted((d.gate, d.path[-1]) for d in blocks.comparator_inputs(text))
+
+
+def test_comparator_inputs_through_chop_switches():
+    loads = comparator_loads((ROOT / "spice" / "zifamp_comp.spice").read_text())
+    assert loads == sorted([("inp", "xmsan"), ("inp", "xmsap"), ("inp", "xmcbn"), ("inp", "xmcbp"), ("inp", "xm1"),
+                            ("inn", "xmsbn"), ("inn", "xmsbp"), ("inn", "xmcan"), ("inn", "xmcap"), ("inn", "xm2")])
+
+
+def test_comparator_inputs_on_the_pair():
+    assert comparator_loads((CASES / "comparator_direct.spice").read_text()) == [("inn", "xm2"), ("inp", "xm1")]
+
+
+def test_comparator_inputs_broken_path_fails():
+    text = (ROOT / "spice" / "zifamp_comp.spice").read_text()
+    with pytest.raises(MeasureError):
+        blocks.comparator_inputs(text.replace("XRGA sga ga vss", "XRGA sga gx vss"))
+    with pytest.raises(MeasureError):
+        blocks.comparator_inputs((CASES / "comparator_ideal.spice").read_text())
+
+
 def test_drain_capacitance_either_order():
     values = {"cjd": 1.0, "cgdol": 0.1, "cjs": 2.0, "cgsol": 0.2}
     for nets in (["tail", "gp", "x1", "tail"], ["x1", "gp", "tail", "tail"]):

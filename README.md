@@ -20,7 +20,8 @@ inn -- Rin 1 kohm --+ gn +   while sh is high        |
      trimp, trimn --------->+-------------------------------------+
 zifamp_bias   ibias (10 uA) -> ib_ota (20 uA), ib_cmfb (10 uA), ib_trim (10 uA), off while en is low
 zifamp_trim   t5 (sign), t4..t0 (magnitude), half -> current into trimp or trimn
-zifamp_comp   StrongARM, reads outp and outn on cclk, q high when outp > outn
+zifamp_comp   StrongARM behind chop switches, reads outp and outn on cclk, q high when outp > outn
+              with chop low and when outn > outp with chop high
 zifamp_cal    2 MHz clk, en, q, highgain -> sh, cclk, half, done, g16, t5..t0 (rtl/zifamp_cal.sv)
 ```
 
@@ -95,6 +96,38 @@ The gain-16 rows' figures at every corner are in the results table below. The wh
 is met on the calibrate bench's two samples at each corner but not on every one of thirty samples at tt
 (588 uV on the worst, against 500 uV), because the network's own term stays outside the calibration
 (doc/failures.md).
+
+## Comparator
+
+zifamp_comp is a StrongARM latch that precharges while cclk is low and decides on its rising edge, with a
+NOR set-reset latch that holds q until the next decision. Transmission gates at its inputs pass outp to
+the pair's first gate and outn to the second while chop is low, and cross them while chop is high. The
+tracker in zifamp_cal raises chop for the second decision of each pair and inverts q, so the comparator's
+own offset changes sign between the two decisions and becomes a dead band. Each switch path reaches its
+gate through a 20 kohm rppd. The clocked tail kicks both gates down by about 0.18 V while the pair
+integrates, and the matched resistors, not the switches' Ron, set how the two gates recover
+(doc/failures.md). A swap of 1 V at the inputs settles at the gates to 100 uV within 14 ns of a chop
+edge, against the quarter cycle (125 ns) between a chop edge and the next decision.
+
+| pin | function |
+|---|---|
+| vdd, vss | supply |
+| clk | cclk, precharge while low, decision on the rising edge |
+| chop | crosses inp and inn while high |
+| inp, inn | outp and outn of the stage |
+| q | high when inp > inn with chop low, or when inn > inp with chop high |
+
+The comparator bench runs its stimulus twice, with chop low and then high, and prints the decision figures
+under the same names for both runs. Seen from inp - inn, the pair's offset changes sign with chop high,
+and each state adds the mismatch of its own switches.
+
+| row | bench figure | limit | corners |
+|---|---|---|---|
+| comp_offset | comparator.vos_mv, chop low, from a ramp in 0.5 mV steps | sigma at most 3 mV | tt, 10 samples |
+| comp_offset_chop | comparator.vos_chop_mv, the same with chop high | sigma at most 3 mV | tt, 10 samples |
+| comp_decision, comp_decision_neg | t_dec_pos_ns and t_dec_neg_ns at +1 and -1 mV, 0.6 V common mode, both chop states | at most 150 ns | all |
+| comp_correct | dec_ok, both decisions right in both chop states | at least 1 | all |
+| comp_chop_inverts | chop_inverts, q at -5.25 and +5.25 mV opposite between the two chop states | at least 1 | all |
 
 ## Results
 

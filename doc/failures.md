@@ -305,3 +305,16 @@ Units of 8 um by 30.55 um (a scratch copy of commit 466036e) cost the gain-16 lo
 fell to 54.5 deg at ff_cold (stability bench, extracted core), because the string's body capacitance grows
 with the area, so they were not adopted. A larger unit needs the gain-16 compensation revisited with it. `make mismatch` stops on the missed figure and wrote no new doc/mismatch.md, which
 still shows the gain-4 circuit of an earlier commit.
+
+## Comparator offset from the chop switches' resistance
+
+The first chop switches were transmission gates of 1u/0.5u straight onto the pair's gates. On the comparator
+bench at tt with ten samples the offset reached 2.65 mV sigma with chop low and 3.90 mV with chop high,
+against 3 mV, and the part common to both states (their mean) had a sigma of 2.4 mV. When cclk rises the
+tail pulls its node down from about 0.57 V, which kicks both gates down by about 0.18 V, and the gates
+recover through the switches while the pair is still integrating. The switches' Ron mismatch makes the two
+recoveries differ, and chopping does not remove this because each state uses its own pair of switches.
+Ideal matched 6 kohm resistors in their place gave 1.78 mV, close to the comparator without switches.
+A 20 kohm rppd now sits in series with each switch path, with 2u/0.5u switches, so the matched resistor
+sets the recovery. The common part then stayed within 0.5 mV at tt and within 1.25 mV at ss_cold over the
+ten samples (10 kohm left up to 2.25 mV at ss_cold, where the switches' Ron reaches 14 kohm).
