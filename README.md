@@ -129,6 +129,32 @@ and each state adds the mismatch of its own switches.
 | comp_correct | dec_ok, both decisions right in both chop states | at least 1 | all |
 | comp_chop_inverts | chop_inverts, q at -5.25 and +5.25 mV opposite between the two chop states | at least 1 | all |
 
+These are `signoff sim` runs of one bench at one corner on commit c657fd1. The offsets are read in the
+ramp's 0.5 mV steps, and the common part (the mean of the two states, vos_common_mv) stayed within 0.5 mV on
+every sample at tt.
+
+| bench, corner | figures, chop low then high |
+|---|---|
+| comparator, tt, 10 samples | comp_offset 1.918 mV, comp_offset_chop 1.904 mV (sigma) |
+| comparator, tt | t_dec_pos 3.043 and 2.982 ns, t_dec_neg 2.980 and 3.040 ns, dec_ok 1, chop_inverts 1 |
+| comparator, ss_cold | t_dec_pos 3.864 and 3.751 ns, t_dec_neg 3.745 and 3.846 ns, dec_ok 1, chop_inverts 1 |
+| comparator, ff_cold | t_dec_pos 2.513 and 2.475 ns, t_dec_neg 2.471 and 2.507 ns, dec_ok 1, chop_inverts 1 |
+
+The switches load outp and outn, so the stage's rows were run again on the same commit. The earlier
+figures are those of the CI run of commit 2609163 in the results table below.
+
+| bench, corner | figures | before |
+|---|---|---|
+| openloop, tt | dc_gain 60.40 dB (vicm 0.2 V), ugf 55.74 MHz | no tt figure in the table |
+| openloop, ff_cold | dc_gain 62.06 dB, ugf 77.67 MHz, dc_gain_ff_hot 55.99 dB | 77.95 MHz, 55.99 dB |
+| stability, tt | pm_diff 68.89 deg, pm_cmfb 65.39 deg, pm_diff_g16 63.17 deg, pm_cmfb_g16 68.95 deg | no tt figure in the table |
+| stability, ff_cold | pm_diff 64.83 deg, pm_cmfb 62.23 deg, pm_diff_g16 58.14 deg, pm_cmfb_g16 66.02 deg | 64.89, 62.25, 58.23, 66.06 deg |
+| noise, ss_hot | noise_1mhz 12.379 nV/rtHz, noise_100khz 16.218, noise_1mhz_g16 10.705 | 12.379, 16.218, 10.705 |
+| function, tt | function_tt 3.9787 V/V, supply_current 1.9085 mA, cm_function 0.695 mV | 3.9788 V/V, 1.9085 mA |
+
+The spurs that the charge of the chop and cclk edges leaves on the outputs while the stage amplifies were
+not measured here.
+
 ## Results
 
 The table is signoff's spec/table.md from the CI run of commit 2609163 on a clean clone with an empty HOME,
