@@ -20,8 +20,9 @@ inn -- Rin 1 kohm --+ gn +   while sh is high        |
      trimp, trimn --------->+-------------------------------------+
 zifamp_bias   ibias (10 uA) -> ib_ota (20 uA), ib_cmfb (10 uA), ib_trim (10 uA), off while en is low
 zifamp_trim   t5 (sign), t4..t0 (magnitude), half -> current into trimp or trimn
-zifamp_comp   StrongARM, reads outp and outn on cclk, q high when outp > outn
-zifamp_cal    2 MHz clk, en, q, highgain -> sh, cclk, half, done, g16, t5..t0 (rtl/zifamp_cal.sv)
+zifamp_comp   StrongARM behind chop switches, reads outp and outn on cclk, q high when outp > outn
+              with chop low and when outn > outp with chop high
+zifamp_cal    2 MHz clk, en, q, highgain, track, rate -> sh, cclk, chop, half, done, g16, t5..t0 (rtl/zifamp_cal.sv)
 ```
 
 ## Set-up
@@ -123,6 +124,64 @@ The gain-16 rows' figures at every corner are in the results table below. The wh
 is met on the calibrate bench's two samples at each corner but not on every one of thirty samples at tt
 (588 uV on the worst, against 500 uV), because the network's own term stays outside the calibration
 (doc/failures.md).
+
+## Comparator
+
+zifamp_comp is a StrongARM latch that precharges while cclk is low and decides on its rising edge, with a
+NOR set-reset latch that holds q until the next decision. Transmission gates at its inputs pass outp to
+the pair's first gate and outn to the second while chop is low, and cross them while chop is high. The
+tracker in zifamp_cal raises chop for the second decision of each pair and inverts q, so the comparator's
+own offset changes sign between the two decisions and becomes a dead band. Each switch path reaches its
+gate through a 20 kohm rppd. The clocked tail kicks both gates down by about 0.18 V while the pair
+integrates, and the matched resistors, not the switches' Ron, set how the two gates recover
+(doc/failures.md). A swap of 1 V at the inputs settles at the gates to 100 uV within 14 ns of a chop
+edge, against the quarter cycle (125 ns) between a chop edge and the next decision.
+
+| pin | function |
+|---|---|
+| vdd, vss | supply |
+| clk | cclk, precharge while low, decision on the rising edge |
+| chop | crosses inp and inn while high |
+| inp, inn | outp and outn of the stage |
+| q | high when inp > inn with chop low, or when inn > inp with chop high |
+
+The comparator bench runs its stimulus twice, with chop low and then high, and prints the decision figures
+under the same names for both runs. Seen from inp - inn, the pair's offset changes sign with chop high,
+and each state adds the mismatch of its own switches.
+
+| row | bench figure | limit | corners |
+|---|---|---|---|
+| comp_offset | comparator.vos_mv, chop low, from a ramp in 0.5 mV steps | sigma at most 3 mV | tt, 10 samples |
+| comp_offset_chop | comparator.vos_chop_mv, the same with chop high | sigma at most 3 mV | tt, 10 samples |
+| comp_decision, comp_decision_neg | t_dec_pos_ns and t_dec_neg_ns at +1 and -1 mV, 0.6 V common mode, both chop states | at most 150 ns | all |
+| comp_correct | dec_ok, both decisions right in both chop states | at least 1 | all |
+| comp_chop_inverts | chop_inverts, q at -5.25 and +5.25 mV opposite between the two chop states | at least 1 | all |
+
+These are `signoff sim` runs of one bench at one corner on commit c657fd1. The offsets are read in the
+ramp's 0.5 mV steps, and the common part (the mean of the two states, vos_common_mv) stayed within 0.5 mV on
+every sample at tt.
+
+| bench, corner | figures, chop low then high |
+|---|---|
+| comparator, tt, 10 samples | comp_offset 1.918 mV, comp_offset_chop 1.904 mV (sigma) |
+| comparator, tt | t_dec_pos 3.043 and 2.982 ns, t_dec_neg 2.980 and 3.040 ns, dec_ok 1, chop_inverts 1 |
+| comparator, ss_cold | t_dec_pos 3.864 and 3.751 ns, t_dec_neg 3.745 and 3.846 ns, dec_ok 1, chop_inverts 1 |
+| comparator, ff_cold | t_dec_pos 2.513 and 2.475 ns, t_dec_neg 2.471 and 2.507 ns, dec_ok 1, chop_inverts 1 |
+
+The switches load outp and outn, so the stage's rows were run again on the same commit. The earlier
+figures are those of the CI run of commit 2609163 in the results table below.
+
+| bench, corner | figures | before |
+|---|---|---|
+| openloop, tt | dc_gain 60.40 dB (vicm 0.2 V), ugf 55.74 MHz | no tt figure in the table |
+| openloop, ff_cold | dc_gain 62.06 dB, ugf 77.67 MHz, dc_gain_ff_hot 55.99 dB | 77.95 MHz, 55.99 dB |
+| stability, tt | pm_diff 68.89 deg, pm_cmfb 65.39 deg, pm_diff_g16 63.17 deg, pm_cmfb_g16 68.95 deg | no tt figure in the table |
+| stability, ff_cold | pm_diff 64.83 deg, pm_cmfb 62.23 deg, pm_diff_g16 58.14 deg, pm_cmfb_g16 66.02 deg | 64.89, 62.25, 58.23, 66.06 deg |
+| noise, ss_hot | noise_1mhz 12.379 nV/rtHz, noise_100khz 16.218, noise_1mhz_g16 10.705 | 12.379, 16.218, 10.705 |
+| function, tt | function_tt 3.9787 V/V, supply_current 1.9085 mA, cm_function 0.695 mV | 3.9788 V/V, 1.9085 mA |
+
+The spurs that the charge of the chop and cclk edges leaves on the outputs while the stage amplifies were
+not measured here.
 
 ## Results
 
