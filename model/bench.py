@@ -32,9 +32,9 @@ def main(ugf_only=False):
     figure("gm2_ms", params["gm2"] * 1e3)
     figure("cdg1_pf", params["cdg1"] * 1e12)
     figure("cdg2_pf", params["cdg2"] * 1e12)
-    figure("cc_pf", extra["cc_mim"] * 1e12)
-    figure("cc_total_pf", params["cc"] * 1e12)
+    figure("cc_pf", params["cc"] * 1e12)
     figure("ccw_pf", params["ccw"] * 1e12)
+    figure("cx_pf", params["cx"] * 1e12)
     figure("rw_ohm", params["rw"])
     figure("c1_pf", params["c1"] * 1e12)
     figure("cout_pf", params["cout"] * 1e12)
@@ -74,10 +74,12 @@ def main(ugf_only=False):
 
 
 def compare_ugf(corner, params_path):
-    f_model, f_transistors, error = ugf.compare(corner, params_path)
-    figure("ugf_model_mhz", f_model / 1e6)
-    figure("ugf_transistors_mhz", f_transistors / 1e6)
-    figure("ugf_err_pct", error)
+    # one ugf_err_pct for each gain, so that the row judges both
+    for g16, tag in ugf.GAINS:
+        f_model, f_transistors, error = ugf.compare(corner, params_path, g16)
+        figure(f"ugf_model_{tag}_mhz", f_model / 1e6)
+        figure(f"ugf_transistors_{tag}_mhz", f_transistors / 1e6)
+        figure("ugf_err_pct", error)
 
 
 if __name__ == "__main__":

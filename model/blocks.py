@@ -46,27 +46,28 @@ Vd vd 0 dc 0 ac 1
 """
 
 
-def around_core(gp, gn, outp, outn, sh="0"):
+def around_core(gp, gn, outp, outn, sh="0", g16="0"):
     """the other blocks as in zifamp, with the network's side of the inputs and the loaded outputs named"""
     return f"""Xbias vdd 0 en ibias ib_ota ib_cmfb ib_trim zifamp_bias
 Xtrim vdd 0 ib_trim 0 0 0 0 0 0 0 trimp trimn zifamp_trim
-Xfb vdd 0 inp inn {gp} {gn} {outp} {outn} {sh} 0 zifamp_fbnet
+Xfb vdd 0 inp inn {gp} {gn} {outp} {outn} {sh} {g16} zifamp_fbnet
 Xcompload vdd 0 0 0 {outp} {outn} qx zifamp_comp
 CLp {outp} 0 1p
 CLn {outn} 0 1p
 """
 
 
-def open_loop_circuit(corner):
-    """the transistors with the loop broken at the ota inputs, as in benches/openloop.sp"""
+def open_loop_circuit(corner, g16="0"):
+    """the transistors with the loop broken at the ota inputs, as in benches/openloop.sp; g16 names the node or
+    level of the gain select"""
     return f"""
 .include {corner.header}
 .include {corner.netlist}
 .include {BENCHES / 'bench_supplies.inc'}
 
 {LOOP_BREAK}
-Xcore vdd 0 gpo gno outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn 0 zifamp_core
-{around_core("gpn", "gnn", "outp", "outn")}"""
+Xcore vdd 0 gpo gno outp outn trimp trimn vcmref ib_ota ib_cmfb outp outn {g16} zifamp_core
+{around_core("gpn", "gnn", "outp", "outn", g16=g16)}"""
 
 
 def comparator_inputs(cells):
@@ -309,9 +310,10 @@ def extract(corner, nominal=AC_NOMINAL):
         g_out = sum(v(d)["gds"] for d in topology.out_devices[side])
         r2 = parallel(1 / g_out, sense_resistance)
 
-        # stage-2 gate-drain charge sits across cc, the rest of its gate on stage 1
-        miller_extra = sum(v(d)["cgd"] + v(d)["cgdol"] for d in topology.stage2[side])
-        miller_extra += core_netlist.coupling_capacitance(flat, x, out)
+        # stage 2's gate-drain charge and the wiring from x to out join those nets directly, beside the
+        # miller branch and not through rz; the rest of its gate sits on stage 1
+        cx = sum(v(d)["cgd"] + v(d)["cgdol"] for d in topology.stage2[side])
+        cx += core_netlist.coupling_capacitance(flat, x, out)
         c1 = sum(v(d)["cgs"] + v(d)["cgb"] + v(d)["cgsol"] for d in topology.stage2[side])
         c1 += sum(drain_capacitance(v(d), d, x) for d in topology.x_devices[side])
         c1 += core_netlist.wiring_capacitance(flat, x, exclude=(out,))
@@ -319,7 +321,7 @@ def extract(corner, nominal=AC_NOMINAL):
 
         # comparator input gates load both outputs
         comp_gate = "inp" if out == "outp" else "inn"
-        # stage 2's gate-drain overlap is already in cc
+        # stage 2's gate-drain overlap is already in cx
         stage2 = {id(d) for d in topology.stage2[side]}
         cout = sum(drain_capacitance(v(d), d, out) - (v(d)["cgdol"] if id(d) in stage2 else 0.0)
                    for d in topology.out_devices[side])
@@ -331,7 +333,7 @@ def extract(corner, nominal=AC_NOMINAL):
         switch_conductance = sum(v(d)["gds"] for d in topology.switches[side])
         rw = 1 / switch_conductance if switch_conductance > 0 else 1.0
         per_side[side] = dict(gm1=gm1, gm2=gm2, cdg1=cdg1, cdg2=cdg2, gx=gx, r2=r2, c1=c1, cout=cout,
-                              cc=cc_mim + miller_extra, rw=rw)
+                              cx=cx, rw=rw)
 
     def mean(key):
         return (per_side["p"][key] + per_side["n"][key]) / 2
@@ -349,18 +351,19 @@ def extract(corner, nominal=AC_NOMINAL):
     vx = (one(figures, "vx_p") + one(figures, "vx_n")) / 2
 
     params = dict(gm1=mean("gm1"), cdg1=mean("cdg1"), cdg2=mean("cdg2"), r1=r1, c1=mean("c1"), gx=gx, vx=vx,
-                  cc=mean("cc"), ccw=ccw, rw=mean("rw"), rz=rz, gm2=mean("gm2"), r2=r2, cout=mean("cout"), fcm=common_mode_loop(corner),
+                  cc=cc_mim, ccw=ccw, rw=mean("rw"), rz=rz, cx=mean("cx"), gm2=mean("gm2"), r2=r2, cout=mean("cout"),
+                  fcm=common_mode_loop(corner),
                   vos=nominal["vos"], vn=vn, fcorner=fcorner, lsb=nominal["lsb"],
                   step0=nominal["steps"][0], step1=nominal["steps"][1], step2=nominal["steps"][2],
                   step3=nominal["steps"][3], step4=nominal["steps"][4], stephalf=nominal["stephalf"],
                   rin=rin, rf=rf, rf16=rf16, ron=ron, comp_vos=nominal["comp_vos"])
-    extra = dict(a0_db=20 * math.log10(a0), cc_mim=cc_mim)
+    extra = dict(a0_db=20 * math.log10(a0))
     return params, extra
 
 
-MODEL_PARAMS = ("gm1", "cdg1", "r1", "c1", "gx", "vx", "cc", "ccw", "rw", "rz", "gm2", "cdg2", "r2", "cout", "fcm",
-                "vos", "vn", "fcorner", "lsb", "step0", "step1", "step2", "step3", "step4", "stephalf", "rin", "rf",
-                "rf16", "ron", "comp_vos")
+MODEL_PARAMS = ("gm1", "cdg1", "r1", "c1", "gx", "vx", "cc", "ccw", "rw", "rz", "cx", "gm2", "cdg2", "r2", "cout",
+                "fcm", "vos", "vn", "fcorner", "lsb", "step0", "step1", "step2", "step3", "step4", "stephalf", "rin",
+                "rf", "rf16", "ron", "comp_vos")
 
 
 def write_params(path, params, corner_name):

@@ -11,6 +11,7 @@
 .param zm_ccw = 2.91p
 .param zm_rw = 20
 .param zm_rz = 300
+.param zm_cx = 0.09p
 .param zm_gm2 = 6.3m
 .param zm_cdg2 = 0.82p
 .param zm_r2 = 20k

@@ -23,6 +23,9 @@ module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2,
     parameter real rw = 20 from (0:inf);
     parameter real rz = 300 from (0:inf);
 
+    // stage 2's gate-drain capacitance and the wiring between its gate and drain, across it directly
+    parameter real cx = 0.09e-12 from [0:inf);
+
     // stage 2
     parameter real gm2 = 6.3e-3 from (0:inf);
     parameter real cdg2 = 0.82e-12 from [0:inf);
@@ -85,6 +88,8 @@ module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2,
         I(s2, z2) <+ ddt(ccw * V(s2, z2));
         I(x2, s2) <+ gw * V(x2, s2);
         I(z2, outp) <+ V(z2, outp) / rz;
+        I(x1, outn) <+ ddt(cx * V(x1, outn));
+        I(x2, outp) <+ ddt(cx * V(x2, outp));
 
         // stage 2, each side driven by the opposite stage-1 output
         I(outn, vss) <+ gm2 * (V(x1, vss) - vx) - ddt(cdg2 * V(x1, vss))

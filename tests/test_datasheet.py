@@ -87,7 +87,7 @@ def test_table_marks_rows_not_in_run_and_sources(specs):
 def test_every_row_has_a_source(specs):
     for spec in specs:
         source = datasheet.source_of(spec)
-        if spec.figure.split(".")[0] in ("model", "model_ugf"):
+        if spec.figure.split(".")[0] in ("model", "model_ugf", "track"):
             assert source == datasheet.MODEL
         elif spec.figure.startswith("logic."):
             assert source == datasheet.RTL

@@ -303,7 +303,17 @@ def test_model_ugf_known_answer(tmp_path, monkeypatch):
     blocks.write_params(path, params, "tt")
     f_model = ugf.model(corner(tmp_path, "fbnet_ideal.spice"), path)
     assert f_model == pytest.approx(1e-3 / (2 * math.pi * 4e-12), rel=0.01)
-    params.update(cc=4e-12, ccw=0)
+
+    # g16 high opens the switch and leaves cc alone
+    f_model = ugf.model(corner(tmp_path, "fbnet_ideal.spice"), path, g16=True)
+    assert f_model == pytest.approx(1e-3 / (2 * math.pi * 1e-12), rel=0.02)
+
+    # cx joins x and the output directly; behind an rz of 1 Mohm cc no longer counts
+    params.update(cc=4e-12, ccw=0, rz=1e6, cx=2e-12)
+    blocks.write_params(path, params, "tt")
+    f_model = ugf.model(corner(tmp_path, "fbnet_ideal.spice"), path)
+    assert f_model == pytest.approx(1e-3 / (2 * math.pi * 2e-12), rel=0.02)
+    params.update(rz=1, cx=0)
 
     # the pair's transcapacitance adds j w cdg1 to gm1, so unity gain moves to gm1 / sqrt(cc^2 - cdg1^2)
     params["cdg1"] = 2e-12
