@@ -269,7 +269,7 @@ transistors.
 The command bench `model` takes every parameter from block simulations at the corner, through the same
 netlists as the other benches (extracted core): the pair's and stage 2's gm and cdg at the operating point,
 Cc (both parts) and Rz from the kit's devices, the Miller switch's resistance at the operating point, the
-stage-1 and output resistances and capacitances (stage 2's gate-drain overlap counted once, in Cc), Rf at
+stage-1 and output resistances and capacitances (stage 2's gate-drain overlap counted once, in Cx), Rf at
 both gains from the network's port currents, the noise from `.noise`, the LSB and each bit's step from DC
 runs, Ron and the common-mode loop. Twelve fixed-seed mismatch samples at the same corner give the spreads
 of the pre-trim offset, the LSB, the comparator offset, the bit steps, the half-LSB cell and the detection
@@ -299,8 +299,9 @@ ff_cold). Each draw is an ngspice process of its own with the logic in Icarus.
 | CPU time of the bench, user and system | 547 s | 570 s | 608 s | 600 s |
 
 These are `signoff sim` runs of the model bench on commit d1233d1, after the Miller split and the gain-16
-network were merged (extracted core, model parameters from its block simulations). The fixed Cc includes
-stage 2's gate-drain capacitance and the extracted coupling between each stage-1 output and its output. The
+network were merged (extracted core, model parameters from its block simulations). In those runs the fixed
+Cc also held stage 2's gate-drain capacitance and the extracted coupling between each stage-1 output and its
+output, in series with Rz. The
 bench `model_ugf` repeats the parameter extraction and the unity-gain comparison without the samples and
 the population, in about 15 s a corner, and prints the same ugf_err_pct under its own row model_ugf_alone:
 1.08 % (tt), 0.36 % (ss_cold), 1.13 % (ss_hot) and 0.91 % (ff_cold) on commit d1233d1. The planted fault
@@ -312,6 +313,52 @@ the LSB) is now caught by the row trim_lsb, which holds the trim bench's LSB to 
 corner: 504.9 (tt), 452.8 (ss_cold), 583.8 (ss_hot) and 423.3 uV (ff_cold) on commit d1233d1, and 845.7 uV
 at ff_cold on a patched copy. With the network's 4 um units merged (commit 16cc418), model_ugf_alone read
 1.12 % at tt, 17.2 % with the planted slip, and trim_lsb 504.9 uV at tt.
+
+Since commit 575680e, Cc is the fixed MIM capacitor alone, and a capacitance Cx (stage 2's gate-drain
+capacitance and the extracted x-to-output coupling, 0.087 pF at tt) joins each stage-1 output to its output
+directly, as in the circuit. The unity-gain comparison runs with g16 low and with g16 high, in both decks
+with 10 Gohm on every node for the floating Miller plates, and prints ugf_err_pct once for each gain, so the
+rows model_ugf and model_ugf_alone judge both. The frequencies are printed as ugf_model_g4_mhz,
+ugf_transistors_g4_mhz, ugf_model_g16_mhz and ugf_transistors_g16_mhz.
+
+| model_ugf on commit 575680e | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| error at gain 4 | 1.04 % | 0.12 % | 1.16 % | 0.70 % |
+| error at gain 16 | 9.83 % | 7.55 % | 9.39 % | 9.89 % |
+| model and transistors at gain 16 | 139.8, 127.3 MHz | 153.4, 142.6 MHz | 107.4, 98.2 MHz | 191.2, 174.0 MHz |
+
+The margin at gain 16 is thin. The pair's gm is taken at the gain-4 operating point, and at gain 16 the
+inputs sit 50 mV lower (0.27 against 0.32 V at tt), where the transistors' pair gives 4 % less gm; the
+rest of the error is not yet traced. Moving Cx out of the Rz branch changed the gain-16 figure by 0.7 %
+(140.8 against 139.8 MHz at tt). The planted fault model_ugf_slip still applies, and on a patched copy
+model_ugf_alone read 17.1 % at gain 4 and 81.4 % at gain 16 at tt.
+
+### Tracker bench
+
+The command bench `track` (model/track.py) takes the model's parameters and spreads as the model bench
+does (block extraction, the twelve fixed-seed samples and the comparator's noise estimate) and runs the
+model with rtl/zifamp_cal.sv in d_cosim. Each draw calibrates at gain 4 from en at 1 us, and track rises
+at 22 us. Each draw takes its pre-trim offset, LSB, bit steps, half cell, comparator offset and Ron from
+population.py's draws, with its own seeded noise. The rows are:
+
+| row | record | limit |
+|---|---|---|
+| track_settle | 8 LSB step at the pins at 22 us with track rising, M = 4, gain 4, residual over the last 8 us of a 222 us record | 1.5 mV |
+| track_settle_g16 | the same at gain 16 | 0.6 mV |
+| track_quiet | quiet input, offset uniform over +-20 mV at the output, M = 4, code changes from 0.2 to 2.2 ms | 8 |
+| track_hold | 1 Vpp output tone from 21 us at 1 MHz and 1.0137 MHz, M = 16 and 256, largest code excursion over 2 ms | 1 LSB |
+
+The step is eight trim LSBs referred to the pins: a trim LSB moves the output by lsb (1 + G), where
+G = Rf / (Rin + 100 ohm) is the gain from the mixer's voltage, so the step is 8 lsb (1 + G) / G with the
+corner's nominal LSB, Rin and Rf (5.10 mV at gain 4 and 4.27 mV at gain 16 at tt). The residual is the
+time average of the differential output over the gain G. The same tone records at M = 4 are printed as
+track_hold_m4_lsb, with no row. Each tone case runs one draw.
+
+To keep the records short, the bench drives the logic's clock from a digital source instead of the analog
+pulse, steps the transient at 250 ns instead of 10 ns, draws the OTA's noise on a 250 ns grid that holds
+its density up to 2 MHz, and changes the comparator's noise 125 ns after each rising clock edge, away
+from every decision. `model/track.py --compare N` reruns the first N settle draws and one quiet draw with
+the analog clock at `tran 10n` and prints both figures.
 
 ## Calibration logic
 

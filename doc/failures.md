@@ -305,3 +305,24 @@ Units of 8 um by 30.55 um (a scratch copy of commit 466036e) cost the gain-16 lo
 fell to 54.5 deg at ff_cold (stability bench, extracted core), because the string's body capacitance grows
 with the area, so they were not adopted. A larger unit needs the gain-16 compensation revisited with it. `make mismatch` stops on the missed figure and wrote no new doc/mismatch.md, which
 still shows the gain-4 circuit of an earlier commit.
+
+## A tracking decision at the edge of a code step (open)
+
+In a settle record of the track bench (tt, model with the logic, no noise, vos 1.3 mV) the reversal that
+needs a run of two windows took three. The code steps on the rising clock edge that ends a window, and
+when the next window draws slot 0 its comparator clock rises on that same edge, so the first decision of
+the first pair sees the output of the old code (-1.38 mV at 37.75 us, where the new code gives +0.92 mV).
+That pair disagrees and casts no vote, and at M = 4 a window needs all four pairs, so the window is lost.
+A step therefore costs an extra window about one time in three, and 8 LSB take up to 128 us instead of
+64 us at M = 4. The settle record runs 200 us after the step for this reason. Skipping slot 0 in the
+window after a step, or starting the new window one cycle later, would remove it; the logic is not
+changed here.
+
+## Unity-gain frequency at gain 16 (open)
+
+With the comparison run at both gains, the model's unity-gain frequency at gain 16 is 7.5 to 9.9 % above
+the transistors' over the four corners (limit 10 %), against at most 1.2 % at gain 4. The model takes the
+pair's gm at the gain-4 operating point. At gain 16 the OTA's inputs sit about 50 mV lower, and the
+transistors' pair gives 4 % less gm there (tt), which accounts for roughly a third of the error. Taking
+stage 2's gate-drain capacitance out of the Rz branch moved the figure by 0.7 %. An operating point at each
+gain, or gm1's slope with the input common mode, is the next step.
