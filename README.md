@@ -358,7 +358,30 @@ To keep the records short, the bench drives the logic's clock from a digital sou
 pulse, steps the transient at 250 ns instead of 10 ns, draws the OTA's noise on a 250 ns grid that holds
 its density up to 2 MHz, and changes the comparator's noise 125 ns after each rising clock edge, away
 from every decision. `model/track.py --compare N` reruns the first N settle draws and one quiet draw with
-the analog clock at `tran 10n` and prints both figures.
+the analog clock at `tran 10n` and prints both figures. On the partial run's figures at tt, two settle
+draws gave the same residuals (-19.983 and -583.35 uV) and the same code in every cycle at both settings,
+in 3.4 and 2.5 s of wall time against 1.7 and 0.6 s.
+
+The whole bench has not yet run under `signoff sim`, because it does not fit its budget. A partial run at
+tt on commit 575680e (the bench's functions driven by a script in a run folder, the corner's extracted
+netlist, two workers) ran 20 draws of each settle record, 4 quiet draws and every tone case once:
+
+| figure at tt, partial run | value | draws |
+|---|---|---|
+| track_settle_mv | 0.738 mV | 20 of 100 |
+| track_settle_g16_mv | 0.505 mV | 20 of 100 |
+| track_quiet_changes | 0 | 4 of 100 |
+| track_hold_lsb (M = 16 and 256, both tones) | 0 | 4 |
+| track_hold_m4_lsb (1 MHz, 1.0137 MHz) | 7, 3 | 2 |
+| CPU time: block figures and twelve samples | 346 s | |
+| CPU time: the whole partial run | 509 s | |
+
+A settle draw took 1.6 to 4.2 s of CPU, a quiet or tone draw 22 to 43 s, on a shared machine. The full
+bench (200 settle draws, 100 quiet draws and six tone draws) therefore needs about 60 CPU-minutes a
+corner, against a budget of 8, and the block figures and samples alone take 346 s of it. The rows
+track_settle, track_settle_g16, track_quiet and track_hold are written but not met by any run yet. At
+M = 4 a tone at exactly 1 MHz walked the code by 7 LSB, because its phase at the three decision slots
+repeats from window to window.
 
 ## Calibration logic
 
