@@ -328,3 +328,12 @@ Ideal matched 6 kohm resistors in their place gave 1.78 mV, close to the compara
 A 20 kohm rppd now sits in series with each switch path, with 2u/0.5u switches, so the matched resistor
 sets the recovery. The common part then stayed within 0.5 mV at tt and within 1.25 mV at ss_cold over the
 ten samples (10 kohm left up to 2.25 mV at ss_cold, where the switches' Ron reaches 14 kohm).
+
+## Unity-gain frequency at gain 16 (open)
+
+With the comparison run at both gains, the model's unity-gain frequency at gain 16 is 7.5 to 9.9 % above
+the transistors' over the four corners (limit 10 %), against at most 1.2 % at gain 4. The model takes the
+pair's gm at the gain-4 operating point. At gain 16 the OTA's inputs sit about 50 mV lower, and the
+transistors' pair gives 4 % less gm there (tt), which accounts for roughly a third of the error. Taking
+stage 2's gate-drain capacitance out of the Rz branch moved the figure by 0.7 %. An operating point at each
+gain, or gm1's slope with the input common mode, is the next step.
