@@ -111,7 +111,7 @@ def decision_noise(rng, sigma, start=NOISE_START, end=NOISE_END):
 
 
 def pwl(name, node, times, values):
-    points = [f"{t:.6g} {v:.4g}" for t, v in zip(times, values)]
+    points = [f"{t:.10g} {v:.4g}" for t, v in zip(times, values)]
     lines = [f"{name} {node} 0 pwl("]
     for start in range(0, len(points), 8):
         lines.append("+ " + " ".join(points[start:start + 8]))

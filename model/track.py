@@ -37,9 +37,9 @@ SETTLE_DRAWS = 100
 QUIET_DRAWS = 100
 HOLD_DRAWS = 1
 
-# the comparator's noise takes a new value a quarter cycle after each rising clock edge, while no decision can
-# start: tracking decides at both clock edges, and a step at an edge would race the strobe
-NOISE_PHASE = 375e-9
+# the comparator's noise takes a fresh value at every clock edge, where tracking decisions start, and runs
+# straight to the next one, so it adds no corners to the time step besides the clock's own
+NOISE_EDGE = 250e-9
 
 # the ota's noise as a pwl on the clock's 250 ns grid, whose corners fall on the clock's own restarts; it holds
 # the fit's density up to 2 MHz, a quarter of the closed loop's band at gain 4
@@ -48,7 +48,13 @@ OTA_NOISE_STEP = 250e-9
 FAST_STEP = "250n"
 REFERENCE_STEP = "10n"
 
-SAVE = ".save v(vdd) v(outp) v(outn) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)\n"
+SAVE = ".save v(vdd) v(outp) v(outn) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)\n"
+
+# the logic as a Verilator library in ngspice's own thread. Icarus in d_cosim hands every time point to a
+# thread of its own, about 20 futex calls a point, which took more than half of a quiet record's cpu time
+ICARUS_LOGIC = f'.model cal_rtl d_cosim simulation="ivlng" sim_args=["{cosim.LOGIC}"]\n'
+VERILATED = cosim.ROOT / "build/rtl/zifamp_cal_cosim.so"
+VERILATED_LOGIC = f'.model cal_rtl d_cosim simulation="{VERILATED}"\n'
 
 # the clock is a digital source straight into the logic: the analog pulse's 1 ns edges cost four restarts of
 # the time step a cycle and reach nothing else in the model
@@ -57,7 +63,9 @@ ANALOG_BRIDGE = "Ain [clk en q highgain track rate1 rate0] [dclk den"
 DIGITAL_CLOCK = "Aclock [dclk] clock_source\n.model clock_source d_source(input_file=\"{path}\")\n"
 DIGITAL_BRIDGE = "Ain [en q highgain track rate1 rate0] [den"
 
+# the record on the bench's own 250 ns grid, which every figure reads
 CODE = """\
+linearize v(vdd) v(outp) v(outn) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 let level = v(vdd)[0] / 2
 let magnitude = 16 * (v(t4) gt level) + 8 * (v(t3) gt level) + 4 * (v(t2) gt level)
 let magnitude = magnitude + 2 * (v(t1) gt level) + (v(t0) gt level)
@@ -84,19 +92,14 @@ def clock_file(path, stop):
     return Path(path)
 
 
-def comparator_noise(rng, sigma, start, end, phase=NOISE_PHASE, period=population.CLOCK_PERIOD):
-    """a new normal value each cycle at the phase, held for the cycle, 0 V before start and after end"""
-    if sigma < 0 or not 0 < start < end:
+def comparator_noise(rng, sigma, start, end, edge=NOISE_EDGE):
+    """a new normal value at every clock edge from start to end, straight lines between, 0 V outside"""
+    if sigma < 0 or not 0 < start < end - edge:
         raise MeasureError(f"no noise with sigma {sigma} from {start} to {end}")
-    edges = np.arange(phase, end, period)
-    edges = edges[edges >= start]
-    times, values = [0.0], [0.0]
-    for edge, level in zip(edges, rng.normal(0, sigma, len(edges))):
-        times += [edge, edge + 1e-9]
-        values += [values[-1], level]
-    times += [end, end + 1e-9]
-    values += [values[-1], 0.0]
-    return np.array(times), np.array(values)
+    edges = np.arange(np.ceil(start / edge) * edge, end, edge)
+    values = rng.normal(0, sigma, len(edges))
+    times = np.concatenate([[0.0, edges[0] - edge], edges, [edges[-1] + edge]])
+    return times, np.concatenate([[0.0, 0.0], values, [0.0]])
 
 
 def step_sources(vicm, size, at):
@@ -121,6 +124,7 @@ def record_deck(values, corner, case, noise, clock=None):
     if clock is not None:
         text = replace_once(text, ANALOG_CLOCK, DIGITAL_CLOCK.format(path=clock))
         text = replace_once(text, ANALOG_BRIDGE, DIGITAL_BRIDGE)
+        text = replace_once(text, ICARUS_LOGIC, VERILATED_LOGIC)
     step = REFERENCE_STEP if clock is None else FAST_STEP
     return "\n".join([
         f"zifamp model tracking, {case['name']}",

@@ -160,7 +160,7 @@ module zifamp_cal (
 
     // decision instant: the clock-high half of the first cycle (slot 0), its low half (1) or the high half
     // of the second cycle (2); the low half of the second cycle is left for the comparator's precharge
-    assign slot_draw = lfsr[3:0] % 4'd3;
+    assign slot_draw = 2'(lfsr[3:0] % 4'd3);
 
     // each pulse is a set flop and its copy on the other edge, so it ends half a cycle later whatever
     // happens to running meanwhile

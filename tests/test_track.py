@@ -96,13 +96,18 @@ def test_clock_file_edges(tmp_path):
     assert lines[:4] == ["0 0s", "2.5e-07 1s", "5e-07 0s", "7.5e-07 1s"]
 
 
-def test_comparator_noise_changes_mid_high_phase():
-    times, values = track.comparator_noise(np.random.default_rng(1), 1e-4, 1e-6, 3e-6)
-    steps = times[1:-2:2]
-    assert list(steps * 1e9) == pytest.approx([1375, 1875, 2375, 2875])
-    assert values[0] == 0 and values[-1] == 0
+def test_comparator_noise_takes_a_value_at_every_clock_edge():
+    times, values = track.comparator_noise(np.random.default_rng(1), 1e-4, 1e-6, 2.2e-6)
+    assert list(times * 1e9) == pytest.approx([0, 750, 1000, 1250, 1500, 1750, 2000, 2250])
+    assert values[0] == values[1] == values[-1] == 0
+    assert np.all(values[2:-1] != 0)
     with pytest.raises(Exception):
         track.comparator_noise(np.random.default_rng(1), -1e-4, 1e-6, 3e-6)
+
+
+def test_comparator_noise_sigma():
+    values = track.comparator_noise(np.random.default_rng(2), 1e-4, 1e-6, 2.001e-3)[1][2:-1]
+    assert np.std(values) == pytest.approx(1e-4, rel=0.05)
 
 
 def test_step_sources_are_differential():
