@@ -188,7 +188,7 @@ module zifamp_cal (
         end
     end
 
-    // chop changes with the last decision of each window, a quarter cycle before the next window can fire
+    // chop changes with the last decision of each window, half a clock cycle (250 ns) before the next window can fire
     always_ff @(negedge clk or negedge en) begin
         if (!en)
             chop_reg <= 1'b0;

@@ -35,7 +35,8 @@ Two commands cover the IP, both from the project's root:
 | `make test` | the sign-off: unit tests, the own layout checks on the core, then `signoff run` on each configuration in signoff/ | about 15 minutes on 8 cores |
 
 They need `$PDK_ROOT` naming the folder that holds the IHP SG13G2 kit (ihp-sg13g2), the sign-off command
-`signoff`, ngspice with OSDI and XSPICE (d_cosim with Icarus), Icarus Verilog, OpenVAF, Yosys, OpenROAD with
+`signoff`, ngspice with OSDI and XSPICE (d_cosim with Icarus, and with Verilator through ngspice's vlnggen,
+which needs a C++ compiler), Icarus Verilog, Verilator, OpenVAF, Yosys, OpenROAD with
 OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), and a Python with the klayout module in
 `$PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's device cells. Both targets set up their own
 Python environment in .venv from requirements.txt. With `$PDK_ROOT` unset, or naming a folder without the
@@ -135,7 +136,7 @@ own offset changes sign between the two decisions and becomes a dead band. Each 
 gate through a 20 kohm rppd. The clocked tail kicks both gates down by about 0.18 V while the pair
 integrates, and the matched resistors, not the switches' Ron, set how the two gates recover
 (doc/failures.md). A swap of 1 V at the inputs settles at the gates to 100 uV within 14 ns of a chop
-edge, against the quarter cycle (125 ns) between a chop edge and the next decision.
+edge, against the half clock cycle (250 ns) between a chop edge and the next decision.
 
 | pin | function |
 |---|---|
@@ -494,7 +495,7 @@ comparator's inputs, and the logic inverts its q. A pair whose two decisions agr
 sign, so the comparator's own offset becomes a dead band. After M pairs (M = 4, 16, 64 or 256 for rate 0
 to 3) the window ends, and the signed code steps by one LSB toward a zero output if at least 7/8 of the
 pairs voted that way. It saturates at +-31 and steps through zero. The step lands on the falling clock edge
-after the window's last strobe, a quarter cycle before the next window can fire.
+after the window's last strobe, half a clock cycle (250 ns) before the next window can fire.
 
 A step against the direction of the last one (a reversal) needs a run of R windows in a row that qualify in
 that direction. R starts at 1, doubles after each reversal up to 64, and returns to 1 after a step in the

@@ -312,7 +312,7 @@ The first tracking records at M = 4 stepped one window late after some reversals
 read 1, 3, 4 windows instead of 1, 2, 4. The tracked code stepped on the rising clock edge that also starts
 the next window, and a strobe drawn in that window's first slot latched the output of the old code (+1.6 mV
 where the new code gave -0.7 mV). That pair disagreed, and the whole window lost its vote. The tracked code
-now steps on the falling edge after the window's last strobe, a quarter cycle before the next window can
+now steps on the falling edge after the window's last strobe, half a clock cycle (250 ns) before the next window can
 fire, and the search's code is taken over on the first falling edge after done. A `let` named `c` in the
 same records clashed with ngspice's constant of that name, so the trace vector is called `tcode`.
 
