@@ -1,12 +1,15 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import blocks
+import cosim
 import population
 import spreads
+import track
 import ugf
 from measure import MeasureError
 
@@ -53,8 +56,11 @@ def main(ugf_only=False):
     figure("lsb_uv", params["lsb"] * 1e6)
 
     # mismatch samples with fixed seeds
-    samples = [spreads.run_sample(corner, spreads.mismatch_header(header_text, seed), f"sample_{seed}")
-               for seed in range(1, SAMPLES + 1)]
+    def run_sample(seed):
+        return spreads.run_sample(corner, spreads.mismatch_header(header_text, seed), f"sample_{seed}")
+
+    with ThreadPoolExecutor(population.WORKERS) as pool:
+        samples = list(pool.map(run_sample, range(1, SAMPLES + 1)))
     values = spreads.spreads(samples)
     values["comp_noise_v"] = blocks.comparator_noise(corner)
     spreads.write_spreads(corner.dir / "spreads.json", values)
@@ -68,6 +74,9 @@ def main(ugf_only=False):
 
     # post-calibration offset over the model population, with the logic in d_cosim
     population.main(corner.dir)
+
+    # the offset tracker over the population: a step, a quiet input and a full-scale tone
+    track.records(corner, cosim.read_params(params_path), population.read_spreads(corner.dir / "spreads.json"))
     times = os.times()
     print(f"cpu time {times.user + times.system + times.children_user + times.children_system:.0f} s",
           file=sys.stderr)

@@ -11,11 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import cosim  # noqa: E402
 import population  # noqa: E402
-import spreads  # noqa: E402
 import tracking  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-SAMPLES = 12
 WORKERS = 3
 SEED = 2027
 
@@ -187,20 +185,6 @@ def measure(case, times, columns):
     return tracking.excursion(sampled, before[-1])
 
 
-def corner_figures(corner):
-    """block parameters and spreads at the corner, as the model bench takes them"""
-    header_text = corner.header.read_text()
-    nominal = spreads.run_sample(corner, header_text, "nominal")
-    params, _ = blocks.extract(corner, nominal)
-    blocks.write_params(corner.dir / "model_params.inc", params, corner.name)
-    samples = [spreads.run_sample(corner, spreads.mismatch_header(header_text, seed), f"sample_{seed}")
-               for seed in range(1, SAMPLES + 1)]
-    values = spreads.spreads(samples)
-    values["comp_noise_v"] = blocks.comparator_noise(corner)
-    spreads.write_spreads(corner.dir / "spreads.json", values)
-    return cosim.read_params(corner.dir / "model_params.inc"), population.read_spreads(corner.dir / "spreads.json")
-
-
 def jobs(params, spread, corner, seed, only=None, limit=None):
     """(case, index, values, noise) for every draw of every record"""
     work = cosim.prepare(corner.dir / "strobe_gain")
@@ -242,10 +226,9 @@ def write_plot(path, times, columns, gain, count=300):
             handle.write(f"{t:.6e} {int(round(c))} {v:.6e} {v / gain:.6e}\n")
 
 
-def main():
-    corner = blocks.Corner()
+def records(corner, params, spread):
+    """every tracking record of the population at the corner, from the model bench's parameters and spreads"""
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    params, spread = corner_figures(corner)
     listed, gains, steps = jobs(params, spread, corner, seed)
     figure("track_gain_g4", gains["g4"])
     figure("track_gain_g16", gains["g16"])
@@ -289,9 +272,6 @@ def main():
     figure("track_hold_records", len(hold))
     figure("track_hold_lsb", tracking.worst(hold))
     figure("track_hold_m4_lsb", tracking.worst(hold_m4))
-    times = os.times()
-    print(f"cpu time {times.user + times.system + times.children_user + times.children_system:.0f} s",
-          file=sys.stderr)
 
 
 def compare(count):
@@ -318,10 +298,9 @@ def compare(count):
 
 if __name__ == "__main__":
     try:
-        if "--compare" in sys.argv[1:]:
-            compare(int(sys.argv[sys.argv.index("--compare") + 1]))
-        else:
-            main()
+        if len(sys.argv) != 3 or sys.argv[1] != "--compare":
+            sys.exit("usage: track.py --compare COUNT, in the SIGNOFF_DIR of a model bench run")
+        compare(int(sys.argv[2]))
     except (MeasureError, tracking.TrackError, ValueError, RuntimeError) as error:
         print(f"track bench: {error}", file=sys.stderr)
         sys.exit(1)
