@@ -5,6 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build/model/zifamp.osdi"
 LOGIC = ROOT / "build/rtl/zifamp_cal_cosim.vvp"
+VERILATED = ROOT / "build/rtl/zifamp_cal_cosim.so"
 NGSPICE = "ngspice"
 
 # the model with the calibration logic in Icarus. Each case is a process of its own: d_cosim's Icarus
@@ -45,7 +46,7 @@ CLn outn 0 1p
 Ain [clk en q highgain track rate1 rate0] [dclk den dq dhighgain dtrack drate1 drate0] adc_in
 .model adc_in adc_bridge in_low={{vdd / 2}} in_high={{vdd / 2}} rise_delay=100p fall_delay=100p
 Acal [dclk den dq dhighgain dtrack drate1 drate0] [dsh dcclk dchop dhalf ddone dg16 dt5 dt4 dt3 dt2 dt1 dt0] cal_rtl
-.model cal_rtl d_cosim simulation="ivlng" sim_args=["{logic}"]
+.model cal_rtl d_cosim {engine}
 Aout [dsh dcclk dchop dhalf ddone dg16 dt5 dt4 dt3 dt2 dt1 dt0] [sh cclk chop half done g16 t5 t4 t3 t2 t1 t0] dac_out
 .model dac_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd / 2}} t_rise=1n t_fall=1n
 
@@ -63,13 +64,16 @@ let code = (1 - 2 * (v(t5)[last] gt level)) * magnitude
 
 
 def circuit(params, vdd, vicm=0.25, temp=27, en_drop=1, en_again=2, highgain_on=1, highgain_off=2, track_on=1,
-            track_off=2, rate=0, waves=None):
+            track_off=2, rate=0, waves=None, verilated=False):
     """The circuit around the model, with .param lines for every zm_* figure (a dict of name to value).
 
-    waves maps a source of the circuit (Vtrack, Vrate1, ...) to a waveform that replaces its own.
+    waves maps a source of the circuit (Vtrack, Vrate1, ...) to a waveform that replaces its own. verilated
+    runs the logic as the Verilator library in ngspice's own thread, where Icarus hands every time point to a
+    thread of its own (about 20 futex calls a point), which long records and large populations can't afford.
     """
     lines = [f".param {name} = {value}" for name, value in params.items()]
-    text = CIRCUIT.format(model=ROOT / "model/zifamp_model.spice", vdd=vdd, vicm=vicm, temp=temp, logic=LOGIC,
+    engine = f'simulation="{VERILATED}"' if verilated else f'simulation="ivlng" sim_args=["{LOGIC}"]'
+    text = CIRCUIT.format(model=ROOT / "model/zifamp_model.spice", vdd=vdd, vicm=vicm, temp=temp, engine=engine,
                           en_drop=en_drop, en_again=en_again, highgain_on=highgain_on, highgain_off=highgain_off,
                           track_on=track_on, track_off=track_off, rate=rate)
     for source, wave in (waves or {}).items():
@@ -94,7 +98,7 @@ def read_params(path):
 
 def prepare(folder):
     """A run folder whose .spiceinit loads the model; write it before runs share the folder."""
-    for needed in (OSDI, LOGIC):
+    for needed in (OSDI, LOGIC, VERILATED):
         if not needed.is_file():
             raise FileNotFoundError(f"{needed} is missing, run make model rtl")
     folder = Path(folder)

@@ -179,7 +179,7 @@ def draw_deck(params, vdd, vicm, temp, noise=()):
     """One calibration; noise holds (source name, node, times, values) for each seeded noise source."""
     return "\n".join([
         "zifamp model calibration, one draw",
-        cosim.circuit(params, vdd, vicm, temp),
+        cosim.circuit(params, vdd, vicm, temp, verilated=True),
         *(pwl(*source) for source in noise),
         ".control",
         f"tran 10n {T_STOP}",

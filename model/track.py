@@ -48,12 +48,6 @@ REFERENCE_STEP = "10n"
 
 SAVE = ".save v(vdd) v(outp) v(outn) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)\n"
 
-# the logic as a Verilator library in ngspice's own thread. Icarus in d_cosim hands every time point to a
-# thread of its own, about 20 futex calls a point, which took more than half of a quiet record's cpu time
-ICARUS_LOGIC = f'.model cal_rtl d_cosim simulation="ivlng" sim_args=["{cosim.LOGIC}"]\n'
-VERILATED = cosim.ROOT / "build/rtl/zifamp_cal_cosim.so"
-VERILATED_LOGIC = f'.model cal_rtl d_cosim simulation="{VERILATED}"\n'
-
 # the clock is a digital source straight into the logic: the analog pulse's 1 ns edges cost four restarts of
 # the time step a cycle and reach nothing else in the model
 ANALOG_CLOCK = "Vclk clk 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)\n"
@@ -113,16 +107,17 @@ def tone_sources(vicm, amplitude, frequency, at):
 
 
 def record_deck(values, corner, case, noise, clock=None):
-    """one record of the model with the logic; clock names the digital clock file, None keeps the analog clock"""
+    """one record of the model with the logic; clock names the digital clock file for the logic in Verilator,
+    None keeps the analog clock and Icarus"""
     text = cosim.circuit(values, corner.vdd, corner.vicm, corner.temp, highgain_on=case["highgain_on"],
-                         highgain_off=1, track_on=T_TRACK, track_off=1, rate=case["rate"])
+                         highgain_off=1, track_on=T_TRACK, track_off=1, rate=case["rate"],
+                         verilated=clock is not None)
     quiet = "Vip mixp 0 {vicm}\nVin mixn 0 {vicm}\n"
     text = replace_once(text, quiet, case["sources"])
     text = replace_once(text, text[text.index(".save"):text.index("\n", text.index(".save")) + 1], SAVE)
     if clock is not None:
         text = replace_once(text, ANALOG_CLOCK, DIGITAL_CLOCK.format(path=clock))
         text = replace_once(text, ANALOG_BRIDGE, DIGITAL_BRIDGE)
-        text = replace_once(text, ICARUS_LOGIC, VERILATED_LOGIC)
     step = REFERENCE_STEP if clock is None else FAST_STEP
     return "\n".join([
         f"zifamp model tracking, {case['name']}",
