@@ -91,6 +91,7 @@ GAIN16_TWINS = {
     "hd3_g16": "hd3",
     "offset_stage": None,
     "gain_step": None,
+    "track_settle_g16": "track_settle",
 }
 
 SOURCE_WORDS = {
@@ -480,6 +481,21 @@ def plot_tracking(curve, path):
     save(figure, path)
 
 
+def plot_model_tracking(curve, path):
+    table = curve.table
+    time_us = table["time"] * 1e6
+    figure, (offset, code) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.5), dpi=100,
+                                          gridspec_kw={"height_ratios": [2, 1]})
+    offset.plot(time_us, table["offset_pins"] * 1e3, lw=0.8)
+    offset.set_ylabel("offset at pins (mV)")
+    code.step(time_us, table["code"], where="post", lw=0.8)
+    code.set_ylabel("code")
+    code.set_xlabel("time (us)")
+    for axis in (offset, code):
+        axis.grid(alpha=0.3)
+    save(figure, path)
+
+
 def plot_population(population, path, limit):
     figure, axis = figure_axes()
     top = max(np.max(np.abs(table["vos_cal_uv"])) for table in population.values())
@@ -799,6 +815,8 @@ def build(args):
     hd3 = find_curve(sources, "hd3sweep", "tt", "hd3_sweep.dat", ["vout_pp", "hd3_dbc"], 3)[0]
     tracking = find_curve(sources, "track_step", "tt_sample_1", "track_step.dat",
                           ["time", "vdd", "vout", "t5", "t4", "t3", "t2", "t1", "t0"], 100)[0]
+    model_tracking = find_curve(sources, "model", "tt", "track_step.dat",
+                                ["time", "code", "vout", "offset_pins"], 100)[0]
     rejection = find_curve(sources, "rejection", "tt_sample_*", "rejection_ac.dat",
                            ["frequency", "cmrr_db", "psrr_db"], 20)
     population, missing = find_population(spec_dir, args.min_draws)
@@ -847,6 +865,12 @@ def build(args):
         "Offset tracking at rate 0 (M = 4) at tt on fixed-seed mismatch sample 1: calibration, track high "
         "from 21 us with a quiet mixer, then a step of 4 mV at the pins at 45 us, which the code removes "
         "(track_step testbench, logic in d_cosim).", [tracking.label])))
+    plot_model_tracking(model_tracking, plots / "tracking_model.png")
+    figures.append(("tracking_model.png", "offset tracking on the model", caption(
+        "The code's record under a DC step on the model at tt: one draw of the population calibrates at gain 4, "
+        "and an 8 LSB step at the mixer comes with the rise of track at 22 us, at rate 0 (M = 4). The offset is "
+        "the differential output over the gain from the mixer (model testbench, logic in d_cosim).",
+        [model_tracking.label], MODEL)))
     hd3_limit = next((spec.high for spec in specs if spec.name == "hd3"), None)
     plot_hd3(hd3, plots / "hd3.png", hd3_limit)
     figures.append(("hd3.png", "HD3 against output amplitude", caption(
@@ -878,7 +902,7 @@ def build(args):
                      "calibration over the population is not drawn.")
 
     curves = [*openloop.values(), *noise.values(), *openloop16.values(), *noise16.values(), calibration, hd3,
-              tracking, *rejection]
+              tracking, model_tracking, *rejection]
     sims_label = args.sims_label if any(curve.label != args.label for curve in curves) else ""
     write_doc(args.out, args.label, sims_label, specs, results, figures, notes, facts)
     return missing

@@ -216,7 +216,7 @@ def jobs(params, spread, corner, seed, only=None, limit=None):
 def write_plot(path, times, columns, gain, count=300):
     grid, (code, vout) = tracking.decimate(times, [columns["code"], columns["vout"]], count)
     with open(path, "w") as handle:
-        handle.write("# time_s code vout_v offset_pins_v\n")
+        handle.write("time code vout offset_pins\n")
         for t, c, v in zip(grid, code, vout):
             handle.write(f"{t:.6e} {int(round(c))} {v:.6e} {v / gain:.6e}\n")
 

@@ -328,6 +328,28 @@ Ideal matched 6 kohm resistors in their place gave 1.78 mV, close to the compara
 A 20 kohm rppd now sits in series with each switch path, with 2u/0.5u switches, so the matched resistor
 sets the recovery. The common part then stayed within 0.5 mV at tt and within 1.25 mV at ss_cold over the
 ten samples (10 kohm left up to 2.25 mV at ss_cold, where the switches' Ron reaches 14 kohm).
+The first switches also failed the whole circuit: in the track_step bench at tt (`signoff sim` on a scratch
+copy of commit 1d2a1a0 with those switches) the code of mismatch sample 2 stopped three steps after a 4 mV
+step, with 8.2 mV left at the output (2.06 mV at the pins, against 1.5 mV), because the two chop states' own
+offsets left a dead band that wide. With the 20 kohm paths the same bench left 0.21 mV on sample 1 and
+0.003 mV on sample 2 (commit f01eb6c).
+
+## Tracking records of the model too slow for CI
+
+The first whole run of the model's tracking records (`signoff sim` at tt on commit e3bd826, then a bench of
+its own) took 30.7 CPU-minutes for one corner, 725 s of it system time, against about 8 planned. Two causes
+were found. The noise sources' pwl times were written with six digits, which can't resolve the 1 ns edges
+of the comparator's noise past 1 ms, so the 2.2 ms records held non-increasing corners and about 160,000
+time points. And d_cosim runs Icarus in a thread of its own with about 20 futex calls at every time point
+(strace of one record: 2.1 million calls), which took more than half of a record's CPU time. The times are
+now written to ten digits, the comparator's noise takes its value at each clock edge and runs straight to
+the next so that it adds no corners of its own, the records are read on the bench's 250 ns grid, and the
+long records and the population run the logic as a Verilator library in ngspice's own thread (one d_cosim
+instance a process). On the same draws Verilator gave the same code at every grid point and the same
+offsets as Icarus, and a quiet record fell from 12.8 to 2 s of CPU. The records now run in the model bench
+on its own block simulations, which had been repeated, and the whole tt run took 568 s of CPU on commit 771dc2f, before that
+merge (commit 771dc2f). A pwl read from a file (XSPICE filesource) was faster still, but d_cosim then reported time
+reversals, so it is not used.
 
 ## Unity-gain frequency at gain 16 (open)
 
