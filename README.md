@@ -372,7 +372,7 @@ level and flicker corner of the `.noise` fit, and the comparator's input noise a
 cycle. ngspice's devices are silent in transient and the StrongARM is clocked, so the comparator's figure
 is an estimate from `.noise`: clk high, the pair's drains held 0.3 V below vdd, and the input-referred
 density integrated from 50 kHz to 500 MHz (109 uV at tt, 99 uV at ss_cold, 147 uV at ss_hot, 78 uV at
-ff_cold). Each draw is an ngspice process of its own with the logic in Icarus.
+ff_cold). Each draw is an ngspice process of its own with the logic in d_cosim.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -421,55 +421,41 @@ rest of the error is not yet traced. Moving Cx out of the Rz branch changed the 
 (140.8 against 139.8 MHz at tt). The planted fault model_ugf_slip still applies, and on a patched copy
 model_ugf_alone read 17.1 % at gain 4 and 81.4 % at gain 16 at tt.
 
-### Tracker bench
+### Tracking records
 
-The command bench `track` (model/track.py) takes the model's parameters and spreads as the model bench
-does (block extraction, the twelve fixed-seed samples and the comparator's noise estimate) and runs the
-model with rtl/zifamp_cal.sv in d_cosim. Each draw calibrates at gain 4 from en at 1 us, and track rises
-at 22 us. Each draw takes its pre-trim offset, LSB, bit steps, half cell, comparator offset and Ron from
-population.py's draws, with its own seeded noise. The rows are:
+After the population, the model bench runs the offset tracker's records over draws of the same population,
+with rtl/zifamp_cal.sv in d_cosim (model/track.py). Each draw calibrates at gain 4 from en at 1 us, and
+track rises at 22 us. It takes its own pre-trim offset, LSB, bit steps, half cell, comparator offset and Ron
+as the population draws them, and its own seeded OTA and comparator noise, so the comparator's offset and
+noise act through the chop.
 
 | row | record | limit |
 |---|---|---|
-| track_settle | 8 LSB step at the pins at 22 us with track rising, M = 4, gain 4, residual over the last 8 us of a 222 us record | 1.5 mV |
-| track_settle_g16 | the same at gain 16 | 0.6 mV |
-| track_quiet | quiet input, offset uniform over +-20 mV at the output, M = 4, code changes from 0.2 to 2.2 ms | 8 |
-| track_hold | 1 Vpp output tone from 21 us at 1 MHz and 1.0137 MHz, M = 16 and 256, largest code excursion over 2 ms | 1 LSB |
+| track_settle | 8 LSB step at the pins at 22 us with track rising, M = 4, gain 4, residual over the last 8 us of a 222 us record, 100 draws | 1.5 mV |
+| track_settle_g16 | the same at gain 16, 100 draws | 0.6 mV |
+| track_quiet | quiet input, offset uniform over +-20 mV at the output, M = 4, code changes from 0.2 to 2.2 ms, 100 draws | 8 |
+| track_hold | 1 Vpp output tone from 21 us at 1 MHz and 1.0137 MHz, M = 16 and 256, largest code excursion over 2 ms, one draw each | 1 LSB |
 
-The step is eight trim LSBs referred to the pins: a trim LSB moves the output by lsb (1 + G), where
+The step is eight trim LSBs referred to the mixer: a trim LSB moves the output by lsb (1 + G), where
 G = Rf / (Rin + 100 ohm) is the gain from the mixer's voltage, so the step is 8 lsb (1 + G) / G with the
-corner's nominal LSB, Rin and Rf (5.10 mV at gain 4 and 4.27 mV at gain 16 at tt). The residual is the
-time average of the differential output over the gain G. The same tone records at M = 4 are printed as
-track_hold_m4_lsb, with no row. Each tone case runs one draw.
+corner's nominal LSB, Rin and Rf (5.15 mV at gain 4 and 4.32 mV at gain 16 at tt). The residual is the time
+average of the differential output over G, which reads 10 % above the same offset referred to the pins
+through Rf/Rin. The same tone records at M = 4 are printed as track_hold_m4_lsb, with no row: a tone at
+exactly 1 MHz walked the code by several LSB there, because its phase at the three decision slots repeats
+from window to window, which is why M = 4 is meant for a quiet input.
 
-To keep the records short, the bench drives the logic's clock from a digital source instead of the analog
-pulse, steps the transient at 250 ns instead of 10 ns, draws the OTA's noise on a 250 ns grid that holds
-its density up to 2 MHz, and changes the comparator's noise 125 ns after each rising clock edge, away
-from every decision. `model/track.py --compare N` reruns the first N settle draws and one quiet draw with
-the analog clock at `tran 10n` and prints both figures. On the partial run's figures at tt, two settle
-draws gave the same residuals (-19.983 and -583.35 uV) and the same code in every cycle at both settings,
-in 3.4 and 2.5 s of wall time against 1.7 and 0.6 s.
-
-The whole bench has not yet run under `signoff sim`, because it does not fit its budget. A partial run at
-tt on commit 575680e (the bench's functions driven by a script in a run folder, the corner's extracted
-netlist, two workers) ran 20 draws of each settle record, 4 quiet draws and every tone case once:
-
-| figure at tt, partial run | value | draws |
-|---|---|---|
-| track_settle_mv | 0.738 mV | 20 of 100 |
-| track_settle_g16_mv | 0.505 mV | 20 of 100 |
-| track_quiet_changes | 0 | 4 of 100 |
-| track_hold_lsb (M = 16 and 256, both tones) | 0 | 4 |
-| track_hold_m4_lsb (1 MHz, 1.0137 MHz) | 7, 3 | 2 |
-| CPU time: block figures and twelve samples | 346 s | |
-| CPU time: the whole partial run | 509 s | |
-
-A settle draw took 1.6 to 4.2 s of CPU, a quiet or tone draw 22 to 43 s, on a shared machine. The full
-bench (200 settle draws, 100 quiet draws and six tone draws) therefore needs about 60 CPU-minutes a
-corner, against a budget of 8, and the block figures and samples alone take 346 s of it. The rows
-track_settle, track_settle_g16, track_quiet and track_hold are written but not met by any run yet. At
-M = 4 a tone at exactly 1 MHz walked the code by 7 LSB, because its phase at the three decision slots
-repeats from window to window.
+The records are long, so they run the logic as a Verilator library (build/rtl/zifamp_cal_cosim.so, built by
+`make rtl` with ngspice's vlnggen) in ngspice's own thread, drive the logic's clock from a digital source,
+step the transient at 250 ns, and are read on that grid. The OTA's noise is a pwl on the clock's 250 ns
+grid, which holds its density up to 2 MHz. The comparator's noise takes a new value at every clock edge,
+where tracking decisions start, and runs straight to the next. `model/track.py --compare N`, run in the
+folder of a model bench run, reruns the first N settle draws and one quiet draw with the analog clock,
+Icarus and `tran 10n`, and prints both figures. In the folder of the ss_hot run of commit afa9777 it gave
+the same code in every cycle at both settings, residuals of -19.40 and -679.89 uV at `tran 10n` against
+-19.37 and -679.91 uV, and one code change in the quiet draw at both, in 44.5 s of wall time against 2.9 s
+for the quiet record. The population's 1,000 draws run the logic in Verilator
+too, with the analog clock and `tran 10n` as before; on six draws at tt both engines gave the same codes and
+the same offsets to 0.01 uV (doc/failures.md gives the cost that made this change).
 
 ## Calibration logic
 
