@@ -516,8 +516,8 @@ done is high, and every output at a rail at the end.
 Every check is printed and the failures are counted (row logic_bench). On commit b1a4272 (`signoff sim` of
 the logic bench, two ngspice processes, 96 s) it made 1,440 checks in 183 cases without a failure, and the
 reset test found no unknown bit. The planted fault t4_never_cleared, in which the search never clears t4
-after a flip, failed 79 of the 1,258 checks of commit 3cba683 on a patched copy of that tree; it was not
-rerun with the tracking cases. The planted
+after a flip, failed 153 of the 1,440 checks on a patched copy of commit d068232 (`signoff sim` of the
+logic bench). The planted
 fault chop_not_inverted, in which the chopped decision's q is not inverted, failed 58 of the 1,440 checks
 on a patched copy of commit b1a4272: the code changes, their times and the final code of every tracking case
 that steps.
