@@ -129,6 +129,18 @@ print noise_10k noise_1meg
     return figures, device_values
 
 
+def switch_values(corner, topology):
+    """the miller switches' device values at the open-loop operating point with g16 high, where they are open"""
+    names = [d.spice_name("xcore") for side in topology.switches.values() for d in side]
+    if not names:
+        return {}
+    prints = "\n".join(f"print @{name}[{value}]" for name in names for value in MOS_VALUES)
+    deck = write_deck(corner.dir, "blocks_op_g16.sp", "model blocks: open-loop operating point with g16 high",
+                      open_loop_circuit(corner, g16="vdd"), f"op\n{prints}\n")
+    figures = run_deck(deck)
+    return {name: {what: one(figures, f"@{name}[{what}]") for what in MOS_VALUES} for name in names}
+
+
 def passives(corner, resistors, capacitors):
     """each distinct kit resistor and capacitor of the core, alone at the corner"""
     lines, prints = [], []
@@ -249,6 +261,55 @@ print fb_out16
     return rin, rf, rf16, 1 / conductance
 
 
+def network_load(corner):
+    """the strings' capacitance at each output and the resistance in series with it, at gain 4 and at gain 16,
+    from the network's output admittance with its ota side held only at dc, as in the open-loop set-up"""
+    vg = (4 * corner.vicm + 0.6) / 5
+    vg16 = (16 * corner.vicm + 0.6) / 17
+    body = f"""
+.include {corner.header}
+.include {corner.netlist}
+Vdd vdd 0 {corner.vdd}
+Vg16 g16 0 0
+Vmp mixp 0 {corner.vicm}
+Vmn mixn 0 {corner.vicm}
+Rsp mixp inp 100
+Rsn mixn inn 100
+Voutp outp 0 dc 0.6 ac 0.5
+Voutn outn 0 dc 0.6 ac -0.5
+Lgp gp vg 1e9
+Lgn gn vg 1e9
+Vg vg 0 {vg}
+Xfb vdd 0 inp inn gp gn outp outn 0 g16 zifamp_fbnet
+"""
+    # the capacitance from the susceptance well below the strings' corner, the series resistance from the
+    # conductance the output gains well above it
+    measure = """ac dec 1 1meg 1g
+let yout = -i(voutp) / 0.5
+let cnet{tag} = imag(yout[0]) / (2 * pi * 1meg)
+let gnet{tag} = real(yout[length(yout) - 1]) - real(yout[0])
+print cnet{tag} gnet{tag}
+"""
+    control = f"""op
+{measure.format(tag="")}
+alter vg16 dc = {corner.vdd}
+alter vg dc = {vg16}
+op
+{measure.format(tag="16")}
+"""
+    deck = write_deck(corner.dir, "blocks_fbnet_load.sp", "model blocks: gain network's load on the outputs",
+                      body, control)
+    figures = run_deck(deck)
+    values = []
+    for tag in ("", "16"):
+        capacitance, conductance = one(figures, f"cnet{tag}"), one(figures, f"gnet{tag}")
+        if capacitance <= 0 or conductance <= 0:
+            raise MeasureError(f"the network's output admittance at g16 = {bool(tag)} is not a capacitance "
+                               f"behind a resistance ({capacitance:.3e} F, {conductance:.3e} S)")
+        values += [capacitance, 1 / conductance]
+    return tuple(values)
+
+
 # the StrongARM is clocked and ngspice's devices are silent in transient, so its input noise is an estimate
 # from .noise: clk high with the pair's drains held 0.3 V below vdd, as early in the integration, and the
 # input-referred density integrated from 50 kHz (slower noise stays within a calibration and acts as offset)
@@ -303,6 +364,7 @@ def extract(corner, nominal=AC_NOMINAL):
     topology = core_netlist.find_topology(flat)
     comparator = comparator_inputs(corner.cells)
     figures, values = operating_point(corner, topology, comparator)
+    open_switches = switch_values(corner, topology)
 
     # both sides are drawn alike, so the passives of one stand for both
     resistors = [topology.zero["p"][0]] + sense_chain(flat, "sensen")
@@ -319,6 +381,7 @@ def extract(corner, nominal=AC_NOMINAL):
     per_side = {}
     for side in ("p", "n"):
         x, out = topology.x[side], topology.out[side]
+        plates = {net for c in topology.switched[side] for net in c.nets} - set(topology.zero[side][0].nets)
         other_x = topology.x["n" if side == "p" else "p"]
         other_out = topology.out["n" if side == "p" else "p"]
         gm1 = sum(v(d)["gm"] for d in topology.pair[side])
@@ -335,7 +398,7 @@ def extract(corner, nominal=AC_NOMINAL):
         cx += core_netlist.coupling_capacitance(flat, x, out)
         c1 = sum(v(d)["cgs"] + v(d)["cgb"] + v(d)["cgsol"] for d in topology.stage2[side])
         c1 += sum(drain_capacitance(v(d), d, x) for d in topology.x_devices[side])
-        c1 += core_netlist.wiring_capacitance(flat, x, exclude=(out,))
+        c1 += core_netlist.wiring_capacitance(flat, x, exclude=(out, *plates))
         c1 += core_netlist.coupling_capacitance(flat, x, other_x) + c_sense
 
         # comparator input gates load both outputs
@@ -351,13 +414,22 @@ def extract(corner, nominal=AC_NOMINAL):
         # the split part's switch, closed at gain 4 with its channel at stage 1's level
         switch_conductance = sum(v(d)["gds"] for d in topology.switches[side])
         rw = 1 / switch_conductance if switch_conductance > 0 else 1.0
+
+        # with g16 high the open switch leaves its far diffusions and overlaps, the plate's wiring and the
+        # plate's coupling to x on the switched part's free plate
+        cws = sum(open_switches[d.spice_name("xcore")]["cjs"] + open_switches[d.spice_name("xcore")]["cgsol"]
+                  for d in topology.switches[side])
+        miller_node = {net for c in topology.miller[side] for net in c.nets} - {x}
+        cws += sum(core_netlist.wiring_capacitance(flat, plate, exclude=(x, *miller_node)) for plate in plates)
+        cwx = sum(core_netlist.coupling_capacitance(flat, x, plate) for plate in plates)
         per_side[side] = dict(gm1=gm1, gm2=gm2, cdg1=cdg1, cdg2=cdg2, gx=gx, r2=r2, c1=c1, cout=cout,
-                              cx=cx, rw=rw)
+                              cx=cx, rw=rw, cws=cws, cwx=cwx)
 
     def mean(key):
         return (per_side["p"][key] + per_side["n"][key]) / 2
 
     rin, rf, rf16, ron = feedback_network(corner)
+    cnet, rnet, cnet16, rnet16 = network_load(corner)
     a0 = one(figures, "a0")
     r2 = mean("r2")
     # the network and the mixer's 100 ohm load each output in the open-loop set-up
@@ -370,19 +442,21 @@ def extract(corner, nominal=AC_NOMINAL):
     vx = (one(figures, "vx_p") + one(figures, "vx_n")) / 2
 
     params = dict(gm1=mean("gm1"), cdg1=mean("cdg1"), cdg2=mean("cdg2"), r1=r1, c1=mean("c1"), gx=gx, vx=vx,
-                  cc=cc_mim, ccw=ccw, rw=mean("rw"), rz=rz, cx=mean("cx"), gm2=mean("gm2"), r2=r2, cout=mean("cout"),
+                  cc=cc_mim, ccw=ccw, rw=mean("rw"), rz=rz, cws=mean("cws"), cwx=mean("cwx"), cx=mean("cx"),
+                  gm2=mean("gm2"), r2=r2, cout=mean("cout"),
                   fcm=common_mode_loop(corner),
                   vos=nominal["vos"], vn=vn, fcorner=fcorner, lsb=nominal["lsb"],
                   step0=nominal["steps"][0], step1=nominal["steps"][1], step2=nominal["steps"][2],
                   step3=nominal["steps"][3], step4=nominal["steps"][4], stephalf=nominal["stephalf"],
-                  rin=rin, rf=rf, rf16=rf16, ron=ron, comp_vos=nominal["comp_vos"])
+                  rin=rin, rf=rf, rf16=rf16, ron=ron, cnet=cnet, rnet=rnet, cnet16=cnet16, rnet16=rnet16,
+                  comp_vos=nominal["comp_vos"])
     extra = dict(a0_db=20 * math.log10(a0))
     return params, extra
 
 
-MODEL_PARAMS = ("gm1", "cdg1", "r1", "c1", "gx", "vx", "cc", "ccw", "rw", "rz", "cx", "gm2", "cdg2", "r2", "cout",
-                "fcm", "vos", "vn", "fcorner", "lsb", "step0", "step1", "step2", "step3", "step4", "stephalf", "rin",
-                "rf", "rf16", "ron", "comp_vos")
+MODEL_PARAMS = ("gm1", "cdg1", "r1", "c1", "gx", "vx", "cc", "ccw", "rw", "rz", "cws", "cwx", "cx", "gm2", "cdg2",
+                "r2", "cout", "fcm", "vos", "vn", "fcorner", "lsb", "step0", "step1", "step2", "step3", "step4",
+                "stephalf", "rin", "rf", "rf16", "ron", "cnet", "rnet", "cnet16", "rnet16", "comp_vos")
 
 
 def write_params(path, params, corner_name):

@@ -11,6 +11,8 @@
 .param zm_ccw = 2.91p
 .param zm_rw = 20
 .param zm_rz = 300
+.param zm_cws = 0.08p
+.param zm_cwx = 0.02p
 .param zm_cx = 0.09p
 .param zm_gm2 = 6.3m
 .param zm_cdg2 = 0.82p
@@ -31,4 +33,8 @@
 .param zm_rf = 4k
 .param zm_rf16 = 16k
 .param zm_ron = 45
+.param zm_cnet = 0.06p
+.param zm_rnet = 18k
+.param zm_cnet16 = 0.17p
+.param zm_rnet16 = 5.2k
 .param zm_comp_vos = 0

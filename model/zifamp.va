@@ -23,6 +23,10 @@ module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2,
     parameter real rw = 20 from (0:inf);
     parameter real rz = 300 from (0:inf);
 
+    // the switched plate's capacitance to ground and to x, which the open switch leaves on the miller node
+    parameter real cws = 0 from [0:inf);
+    parameter real cwx = 0 from [0:inf);
+
     // stage 2's gate-drain capacitance and the wiring between its gate and drain, across it directly
     parameter real cx = 0.09e-12 from [0:inf);
 
@@ -83,10 +87,16 @@ module zifamp_ota_va(vdd, vss, gp, gn, outp, outn, vcmref, half, t5, t4, t3, t2,
         I(x1, z1) <+ ddt(cc * V(x1, z1));
         I(s1, z1) <+ ddt(ccw * V(s1, z1));
         I(x1, s1) <+ gw * V(x1, s1);
+        // the plate and string loads are referred to ground, because on a branch to vss OpenVAF's code moved
+        // the ac response even with the capacitance at zero
+        I(s1) <+ ddt(cws * V(s1));
+        I(x1, s1) <+ ddt(cwx * V(x1, s1));
         I(z1, outn) <+ V(z1, outn) / rz;
         I(x2, z2) <+ ddt(cc * V(x2, z2));
         I(s2, z2) <+ ddt(ccw * V(s2, z2));
         I(x2, s2) <+ gw * V(x2, s2);
+        I(s2) <+ ddt(cws * V(s2));
+        I(x2, s2) <+ ddt(cwx * V(x2, s2));
         I(z2, outp) <+ V(z2, outp) / rz;
         I(x1, outn) <+ ddt(cx * V(x1, outn));
         I(x2, outp) <+ ddt(cx * V(x2, outp));
@@ -106,6 +116,7 @@ endmodule
 module zifamp_fbnet_va(vdd, vss, inp, inn, gp, gn, outp, outn, sh, g16);
     inout vdd, vss, inp, inn, gp, gn, outp, outn, sh, g16;
     electrical vdd, vss, inp, inn, gp, gn, outp, outn, sh, g16;
+    electrical loadp, loadn;
 
     // rf and rf16 from each output to the ota input at gain 4 and 16, each with its gain switch
     parameter real rin = 1e3 from (0:inf);
@@ -115,7 +126,13 @@ module zifamp_fbnet_va(vdd, vss, inp, inn, gp, gn, outp, outn, sh, g16);
     parameter real roff = 1e12 from (0:inf);
     parameter real vsmooth = 0.02 from (0:inf);
 
-    real gsh, high, gf;
+    // the strings' capacitance as each output sees it, behind a resistance, at gain 4 and at gain 16
+    parameter real cnet = 0 from [0:inf);
+    parameter real rnet = 4e3 from (0:inf);
+    parameter real cnet16 = 0 from [0:inf);
+    parameter real rnet16 = 5e3 from (0:inf);
+
+    real gsh, high, gf, gload, cload;
 
     analog begin
         high = `LEVEL(V(g16, vss), V(vdd, vss) / 2, vsmooth);
@@ -124,6 +141,14 @@ module zifamp_fbnet_va(vdd, vss, inp, inn, gp, gn, outp, outn, sh, g16);
         I(inn, gn) <+ V(inn, gn) / rin + white_noise(4 * `P_K * $temperature / rin, "rin");
         I(gp, outp) <+ V(gp, outp) * gf + white_noise(4 * `P_K * $temperature * gf, "rf");
         I(gn, outn) <+ V(gn, outn) * gf + white_noise(4 * `P_K * $temperature * gf, "rf");
+
+        // output load of the strings, noiseless because rf already carries their noise
+        gload = (1 - high) / rnet + high / rnet16;
+        cload = (1 - high) * cnet + high * cnet16;
+        I(outp, loadp) <+ V(outp, loadp) * gload;
+        I(outn, loadn) <+ V(outn, loadn) * gload;
+        I(loadp) <+ cload * ddt(V(loadp));
+        I(loadn) <+ cload * ddt(V(loadn));
 
         // input short for detection
         gsh = `LEVEL(V(sh, vss), V(vdd, vss) / 2, vsmooth) / ron + 1 / roff;

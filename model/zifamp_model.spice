@@ -19,9 +19,10 @@ Rcomp_noise zm_comp_noise 0 1g noisy=0
 .ends zifamp_model
 
 .model zifamp_ota_m zifamp_ota_va gm1={zm_gm1} cdg1={zm_cdg1} r1={zm_r1} c1={zm_c1} gx={zm_gx} vx={zm_vx}
-+ cc={zm_cc} ccw={zm_ccw} rw={zm_rw} rz={zm_rz} cx={zm_cx} gm2={zm_gm2} cdg2={zm_cdg2} r2={zm_r2} cout={zm_cout} fcm={zm_fcm}
++ cc={zm_cc} ccw={zm_ccw} rw={zm_rw} rz={zm_rz} cws={zm_cws} cwx={zm_cwx} cx={zm_cx} gm2={zm_gm2} cdg2={zm_cdg2} r2={zm_r2} cout={zm_cout} fcm={zm_fcm}
 + vos={zm_vos} vn={zm_vn} fcorner={zm_fcorner}
 + lsb={zm_lsb} step0={zm_step0} step1={zm_step1} step2={zm_step2} step3={zm_step3} step4={zm_step4}
 + stephalf={zm_stephalf}
 .model zifamp_fbnet_m zifamp_fbnet_va rin={zm_rin} rf={zm_rf} rf16={zm_rf16} ron={zm_ron}
++ cnet={zm_cnet} rnet={zm_rnet} cnet16={zm_cnet16} rnet16={zm_rnet16}
 .model zifamp_comp_m zifamp_comp_va vos={zm_comp_vos}

@@ -298,6 +298,20 @@ def test_feedback_network_known_values(tmp_path):
     assert ron == pytest.approx(20, rel=1e-3)
 
 
+def test_network_load_known_values(tmp_path):
+    # each gain sees the capacitor beyond the string that it leaves open, through that string and its switch
+    cnet, rnet, cnet16, rnet16 = blocks.network_load(corner(tmp_path, "fbnet_loaded.spice"))
+    assert cnet == pytest.approx(0.5e-12, rel=5e-3)
+    assert rnet == pytest.approx(16010, rel=5e-3)
+    assert cnet16 == pytest.approx(1e-12, rel=5e-3)
+    assert rnet16 == pytest.approx(4010, rel=5e-3)
+
+
+def test_network_load_without_capacitance_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not a capacitance"):
+        blocks.network_load(corner(tmp_path, "fbnet_ideal.spice"))
+
+
 def test_comparator_offset_from_ramp(tmp_path):
     case = corner(tmp_path, "comparator_ideal.spice")
     figures = blocks.run_deck(spreads.comparator_deck(case, case.header, tmp_path))
@@ -315,8 +329,8 @@ def test_model_ugf_known_answer(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     params = {name: 0.0 for name in blocks.MODEL_PARAMS}
     params.update(gm1=1e-3, r1=1e7, gx=1e-3, vx=0.4, cc=4e-12, rw=20, rz=1, gm2=1.0, r2=1e5, fcm=1e6, vn=1e-9,
-                  lsb=0.5e-3, rin=1e3, rf=4e3, rf16=16e3, ron=20, step0=1, step1=2, step2=4, step3=8, step4=16,
-                  stephalf=0.5)
+                  lsb=0.5e-3, rin=1e3, rf=4e3, rf16=16e3, ron=20, rnet=1e3, rnet16=1e3, step0=1, step1=2, step2=4,
+                  step3=8, step4=16, stephalf=0.5)
     path = tmp_path / "model_params.inc"
     blocks.write_params(path, params, "tt")
     f_model = ugf.model(corner(tmp_path, "fbnet_ideal.spice"), path)
@@ -331,6 +345,16 @@ def test_model_ugf_known_answer(tmp_path, monkeypatch):
     # g16 high opens the switch and leaves cc alone
     f_model = ugf.model(corner(tmp_path, "fbnet_ideal.spice"), path, g16=True)
     assert f_model == pytest.approx(1e-3 / (2 * math.pi * 1e-12), rel=0.02)
+
+    # with g16 high the plate's coupling to x, in series with the floating part, joins cc: 1.5 pF and 3 pF
+    # add 1 pF. At gain 4 the closed switch shorts it
+    params["cwx"] = 1.5e-12
+    blocks.write_params(path, params, "tt")
+    f_model = ugf.model(corner(tmp_path, "fbnet_ideal.spice"), path, g16=True)
+    assert f_model == pytest.approx(1e-3 / (2 * math.pi * 2e-12), rel=0.02)
+    f_model = ugf.model(corner(tmp_path, "fbnet_ideal.spice"), path)
+    assert f_model == pytest.approx(1e-3 / (2 * math.pi * 4e-12), rel=0.01)
+    params["cwx"] = 0
 
     # cx joins x and the output directly; behind an rz of 1 Mohm cc no longer counts
     params.update(cc=4e-12, ccw=0, rz=1e6, cx=2e-12)

@@ -329,11 +329,26 @@ A 20 kohm rppd now sits in series with each switch path, with 2u/0.5u switches, 
 sets the recovery. The common part then stayed within 0.5 mV at tt and within 1.25 mV at ss_cold over the
 ten samples (10 kohm left up to 2.25 mV at ss_cold, where the switches' Ron reaches 14 kohm).
 
-## Unity-gain frequency at gain 16 (open)
+## Unity-gain frequency at gain 16
 
-With the comparison run at both gains, the model's unity-gain frequency at gain 16 is 7.5 to 9.9 % above
-the transistors' over the four corners (limit 10 %), against at most 1.2 % at gain 4. The model takes the
-pair's gm at the gain-4 operating point. At gain 16 the OTA's inputs sit about 50 mV lower, and the
-transistors' pair gives 4 % less gm there (tt), which accounts for roughly a third of the error. Taking
-stage 2's gate-drain capacitance out of the Rz branch moved the figure by 0.7 %. An operating point at each
-gain, or gm1's slope with the input common mode, is the next step.
+With the comparison run at both gains, the model's unity-gain frequency at gain 16 was 7.5 to 10.0 % above
+the transistors' over the four corners (limit 10 %), against at most 1.3 % at gain 4. The operating point
+was not the cause: in the open-loop set-up with g16 high the pair's gm is 0.3 % higher than at gain 4 and
+no device figure moves by more than 1 % (tt). Node by node, the model's stage 2 gave 1.5 dB more gain from
+x to the outputs at 130 MHz, and two loads that the model left out were found by removing them from the
+transistor deck at tt. The gain network is drawn in rppd units with the kit's substrate capacitance, and
+with g16 high the open 400 um gain-4 switch hangs on the tap four units from each output. The network's
+output admittance shows 174 fF at 1 MHz, falling to 120 fF at 130 MHz as the first units isolate it, and
+replacing the network by ideal resistors raised the transistors' figure by 3.4 % (0.3 % at gain 4). The
+switched Miller plate, left floating by the open switch, keeps the switch's far diffusions and overlaps
+(78 fF) and its 21 fF of wiring to x, and removing the floating capacitor raised the figure by 1.6 %.
+
+The network model now loads each output with a capacitance behind a resistance at each gain, taken from
+the network's output admittance at the corner (the susceptance at 1 MHz and the conductance gained by 1
+GHz). The OTA model gives the switched plate its capacitance to ground and to x, from the open switch's
+device values at an operating point with g16 high and from the extracted wiring. These contributions are
+referred to ground: written on the branch to vss, OpenVAF's code changed the ac result by 1.4 % even with
+the capacitance at zero. The error at gain 16 is now 4.28 % (tt), 2.39 % (ss_cold), 4.21 % (ss_hot) and
+3.95 % (ff_cold), and at gain 4 0.76, 0.03, 0.95 and 0.35 % (bench model_ugf). The rest at gain 16 is not
+traced. The comparator's input gates, which the model places on the outputs directly although they sit
+behind 20 kohm, account for about as much in the model as in the transistors.
