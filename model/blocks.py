@@ -212,16 +212,25 @@ print fcm_hz
     return one(run_deck(deck), "fcm_hz")
 
 
-def feedback_network(corner):
-    """input and feedback resistors at both gains and the input short, each from port currents of the network
-    alone, with the ota inputs at each gain's common mode"""
-    vg = (4 * corner.vicm + 0.6) / 5
-    vg16 = (16 * corner.vicm + 0.6) / 17
-    body = f"""
+def network_common_modes(corner):
+    """the ota inputs' common mode in closed loop at gain 4 and at gain 16, with the outputs at 0.6 V"""
+    return (4 * corner.vicm + 0.6) / 5, (16 * corner.vicm + 0.6) / 17
+
+
+def network_supplies(corner):
+    """the network alone at the corner, with g16 low until a deck alters vg16"""
+    return f"""
 .include {corner.header}
 .include {corner.netlist}
 Vdd vdd 0 {corner.vdd}
-Vg16 g16 0 0
+Vg16 g16 0 0"""
+
+
+def feedback_network(corner):
+    """input and feedback resistors at both gains and the input short, each from port currents of the network
+    alone, with the ota inputs at each gain's common mode"""
+    vg, vg16 = network_common_modes(corner)
+    body = f"""{network_supplies(corner)}
 Vinp inp 0 {corner.vicm}
 Vinn inn 0 {corner.vicm}
 Voutp outp 0 0.6
@@ -264,13 +273,8 @@ print fb_out16
 def network_load(corner):
     """the strings' capacitance at each output and the resistance in series with it, at gain 4 and at gain 16,
     from the network's output admittance with its ota side held only at dc, as in the open-loop set-up"""
-    vg = (4 * corner.vicm + 0.6) / 5
-    vg16 = (16 * corner.vicm + 0.6) / 17
-    body = f"""
-.include {corner.header}
-.include {corner.netlist}
-Vdd vdd 0 {corner.vdd}
-Vg16 g16 0 0
+    vg, vg16 = network_common_modes(corner)
+    body = f"""{network_supplies(corner)}
 Vmp mixp 0 {corner.vicm}
 Vmn mixn 0 {corner.vicm}
 Rsp mixp inp 100

@@ -415,11 +415,28 @@ ugf_transistors_g4_mhz, ugf_model_g16_mhz and ugf_transistors_g16_mhz.
 | error at gain 16 | 9.83 % | 7.55 % | 9.39 % | 9.89 % |
 | model and transistors at gain 16 | 139.8, 127.3 MHz | 153.4, 142.6 MHz | 107.4, 98.2 MHz | 191.2, 174.0 MHz |
 
-The margin at gain 16 is thin. The pair's gm is taken at the gain-4 operating point, and at gain 16 the
-inputs sit 50 mV lower (0.27 against 0.32 V at tt), where the transistors' pair gives 4 % less gm; the
-rest of the error is not yet traced. Moving Cx out of the Rz branch changed the gain-16 figure by 0.7 %
-(140.8 against 139.8 MHz at tt). The planted fault model_ugf_slip still applies, and on a patched copy
-model_ugf_alone read 17.1 % at gain 4 and 81.4 % at gain 16 at tt.
+At gain 16 that margin was thin (7.6 to 10.0 %, and 10.03 % at tt in the model bench), because the model
+left out two loads that the transistors carry. The first is the gain network's capacitance on each output:
+the rppd strings' substrate capacitance, with the open gain-4 switch hanging on the tap four units from
+each output at gain 16. The second is the open Miller plate's capacitance, to ground through the open
+switch's diffusion and overlap and to x through the wiring. The pair's gm at the gain-16 operating point is
+within 0.3 % of gain 4's, so one operating point serves both gains. Since commit 03c91c5 the network model
+adds a capacitance behind a resistance on each output at each gain, from the network's output admittance
+at the corner (its susceptance at 1 MHz and the conductance gained by 1 GHz: 64 fF behind 17.7 kohm at
+gain 4 and 174 fF behind 5.2 kohm at gain 16 at tt), and the OTA adds the plate's capacitances, from the
+open switch's device values at an operating point with g16 high and from the extracted wiring (78 and
+21 fF at tt). These capacitances are written to ground in the Verilog-A, because written on a branch to
+vss the compiled model's AC response moved by up to 1.4 % at gain 4 even with them at zero.
+
+| model_ugf_alone on commit 03c91c5 | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| error at gain 4 | 0.76 % | 0.03 % | 0.95 % | 0.35 % |
+| error at gain 16 | 4.28 % | 2.39 % | 4.21 % | 3.95 % |
+| model and transistors at gain 16 | 131.7, 126.3 MHz | 145.3, 141.9 MHz | 101.6, 97.5 MHz | 179.4, 172.5 MHz |
+
+About 4 % at gain 16 is still not traced. The planted fault model_ugf_slip was regenerated for the
+comparator with its chop switches (commit a5fd336), and on a patched copy of commit 03c91c5 model_ugf_alone
+read 16.7 % at gain 4 and 71.4 % at gain 16 at tt.
 
 ### Tracking records
 
