@@ -26,6 +26,9 @@ CIRCUIT = """\
 .param track_off = {track_off}
 .param rate = {rate}
 .temp {temp}
+* gear, as every signoff deck runs: the open miller plate's capacitance behind the closed switch is a pole
+* near 1 ps, on which the trapezoidal rule rang and held a tracking case at femtosecond steps
+.options method=gear
 
 Vdd vdd 0 {{vdd}}
 Vcm vcmref 0 0.6

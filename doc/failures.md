@@ -374,3 +374,16 @@ the capacitance at zero. The error at gain 16 is now 4.28 % (tt), 2.39 % (ss_col
 3.95 % (ff_cold), and at gain 4 0.76, 0.03, 0.95 and 0.35 % (bench model_ugf). The rest at gain 16 is not
 traced. The comparator's input gates, which the model places on the outputs directly although they sit
 behind 20 kohm, account for about as much in the model as in the transistors.
+
+## Whole-stage offset on a fixed-seed sample after the chop switches (open)
+
+In the clean-clone CI run of commit 71b24a5 the row offset_stage read 569.5 uV at gain 4 on sample 2 at
+ss_hot, against 500 uV, where it had read 430.6 uV on commit 2609163. The OTA's residual on that sample is
+unchanged (offset_cal 255.5 against 255.9 uV, code 1), so the excess is the network's own term, which Ssh
+hides from the calibration. Fixed-seed mismatch is drawn in netlist order, and the comparator's chop
+switches, gate resistors and inverter (eighteen devices) come before the network in the top level, so
+every unit of the network now takes another draw: sample 2 at ss_hot became a sample whose network term
+is large, as two of thirty samples at tt were before (see the note on thirty samples above). Ordering the
+netlist to restore the old draws would only hide the term. The remedy is the network in which Rin is
+sixteen units and each gain-4 unit of Rf four units, which is not built yet, so the row stands in
+signoff/pending with its figure.
