@@ -383,7 +383,9 @@ unchanged (offset_cal 255.5 against 255.9 uV, code 1), so the excess is the netw
 hides from the calibration. Fixed-seed mismatch is drawn in netlist order, and the comparator's chop
 switches, gate resistors and inverter (eighteen devices) come before the network in the top level, so
 every unit of the network now takes another draw: sample 2 at ss_hot became a sample whose network term
-is large, as two of thirty samples at tt were before (see the note on thirty samples above). Ordering the
+is large, as two of thirty samples at tt were before (see the note on thirty samples above). On a copy of
+commit 19d1337 with the comparator of commit 84dbd90 in its place (its chop pin added, no new devices), the
+calibrate bench at ss_hot gave 430.5 uV on that sample again (`signoff sim`, two samples). Ordering the
 netlist to restore the old draws would only hide the term. The remedy is the network in which Rin is
 sixteen units and each gain-4 unit of Rf four units, which is not built yet, so the row stands in
 signoff/pending with its figure.
