@@ -122,9 +122,10 @@ pair's and the tail's drain room at gain 16 (vsd_pair_min_g16_v, vsd_tail_g16_v)
 The pair keeps at least 0.244 V from source to drain at gain 16 and the tail at least 0.243 V (openloop
 bench on commit 3473d34, extracted core, ss_hot at vicm 0.20 V and ss_cold at vicm 0.30 V, 2 um units).
 The gain-16 rows' figures at every corner are in the results table below. The whole-stage offset at gain 4
-is met on the calibrate bench's two samples at each corner but not on every one of thirty samples at tt
-(588 uV on the worst, against 500 uV), because the network's own term stays outside the calibration
-(doc/failures.md).
+is not met on every sample, because the network's own term stays outside the calibration: two of thirty
+samples at tt exceeded 500 uV (588 uV on the worst), and since the comparator's chop switches came before
+the network in the netlist, the network's fixed-seed draws changed and sample 2 at ss_hot reads 569.5 uV.
+The row stands in signoff/pending until the larger network is built (doc/failures.md).
 
 ## Comparator
 
