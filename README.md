@@ -187,68 +187,77 @@ not measured here.
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run of commit 2609163 on a clean clone with an empty HOME,
-the `signoff run signoff/zifamp.toml` that `make test` makes. It ended SIGNOFF PASS, with every row met and
-the four planted faults of that configuration caught, and `signoff run signoff/zifamp_core.toml` ended
-SIGNOFF PASS as well. The OTA and CMFB core is simulated from its extracted layout (capacitance only) and
-every other block from its schematic, which is why signoff's status column reads "on the schematic". The
-model rows are figures of the Verilog-A model, whose parameters come from block simulations of that same
-netlist at each corner: model_ugf and model_ugf_alone compare the model's unity-gain frequency with the
-transistors' (in the model bench and in the shorter model_ugf bench), and model_offset is the largest |Vos|
-after calibration over 1,000 draws of the model. The logic rows come from the RTL in Icarus (around the
-model) and the flow rows from the routed logic. "Where" names the corner, the common-mode point or the
-mismatch sample of the worst value, except for the logic and flow rows, which run once and are filed under
-tt. The flow's 0.1344 ns is the hold slack at the kit's fast corner (1.32 V, -40 C), the least of the four
-slacks in the flow's own table below. The rows after the half-LSB row are the shorter model comparison,
-the trim LSB, the gain-16 rows and stage 1's own common-mode loop. The calibrate, function, startup and
-highgain benches start with en low, where the bias is off and several nodes float, so ngspice finds their
-operating point by its transient fallback, as signoff notes. The datasheet (doc/datasheet.md) gives min,
-typical and max of the same run.
+The table is signoff's spec/table.md from the CI run of commit a2c10c3 on a clean clone with an empty HOME,
+the `signoff run signoff/zifamp.toml` that `make test` makes. It ended SIGNOFF OPEN: every row met but
+offset_stage, which signoff/pending lists (569.5 uV on ss_hot sample 2, see Gain select), and the five
+planted faults of that configuration caught. `signoff run signoff/zifamp_core.toml` ended SIGNOFF PASS. The
+OTA and CMFB core is simulated from its extracted layout (capacitance only) and every other block from its
+schematic, which is why signoff's status column reads "on the schematic". The model rows are figures of the
+Verilog-A model, whose parameters come from block simulations of that same netlist at each corner:
+model_ugf and model_ugf_alone compare the model's unity-gain frequency with the transistors' at gain 4 and
+at gain 16 (in the model bench and in the shorter model_ugf bench), model_offset is the largest |Vos| after
+calibration over 1,000 draws of the model, and the four tracking rows come from the model bench's records
+of the tracker over the same population. The logic rows come from the RTL in Icarus (around the model) and
+the flow rows from the routed logic. "Where" names the corner, the common-mode point or the mismatch sample
+of the worst value, except for the logic and flow rows, which run once and are filed under tt. The flow's
+0.1201 ns is the hold slack at the kit's fast corner (1.32 V, -40 C), the least of the four slacks in the
+flow's own table below. In this run signoff noted that the startup bench's operating point converged only
+by ngspice's transient fallback, and no other bench's. The datasheet
+(doc/datasheet.md) gives min, typical and max of the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Input-referred differential noise at 1 MHz, gain resistors included (.noise, extracted core) | at most 15 | 12.379 | nV/rtHz | ss_hot | 8.8157 | 12.379 | met on the schematic |
-| OTA input offset after calibration, \|Vos\|, transistors with the logic in d_cosim, fixed-seed mismatch | at most 500 | 255.91 | uV | ss_hot sample 2 | 0.94624 | 255.91 | met on the schematic |
-| Pre-trim OTA offset over the trim reach on the side that opposes it (the trim range covers every sample) | at most 1 | 0.096292 | ratio | ff_cold sample 6 | 0.0071078 | 0.096292 | met on the schematic |
+| OTA input offset after calibration, \|Vos\|, transistors with the logic in d_cosim, fixed-seed mismatch | at most 500 | 255.46 | uV | ss_hot sample 2 | 0.087642 | 255.46 | met on the schematic |
+| Pre-trim OTA offset over the trim reach on the side that opposes it (the trim range covers every sample) | at most 1 | 0.096087 | ratio | ff_cold sample 6 | 0.0071464 | 0.096087 | met on the schematic |
 | Open-loop DC gain, loaded by the feedback network and 1 pF per side, across the input common-mode range | at least 55 | 58.191 | dB | ss_hot vicm=0.2 | 58.191 | 63.868 | met on the schematic |
-| Open-loop unity-gain frequency (extracted core) | at least 30 | 42.459 | MHz | ss_hot | 42.459 | 77.945 | met on the schematic |
-| Phase margin of the differential loop at gain 4 | at least 55 | 64.887 | deg | ff_cold | 64.887 | 72.191 | met on the schematic |
-| Phase margin of the common-mode feedback loop | at least 55 | 62.246 | deg | ff_cold | 62.246 | 65.948 | met on the schematic |
-| From enable to calibration done and both outputs settled within 1% of their final values | at most 50 | 19.712 | us | ss_hot | 19.502 | 19.712 | met on the schematic |
+| Open-loop unity-gain frequency (extracted core) | at least 30 | 42.349 | MHz | ss_hot | 42.349 | 77.673 | met on the schematic |
+| Phase margin of the differential loop at gain 4 | at least 55 | 64.832 | deg | ff_cold | 64.832 | 72.148 | met on the schematic |
+| Phase margin of the common-mode feedback loop | at least 55 | 62.227 | deg | ff_cold | 62.227 | 65.937 | met on the schematic |
+| From enable to calibration done and both outputs settled within 1% of their final values | at most 50 | 19.712 | us | ss_hot | 19.503 | 19.712 | met on the schematic |
 | Supply current while amplifying, typical | at most 3 | 1.9085 | mA | tt | 1.9085 | 1.9085 | met on the schematic |
-| Whole circuit with its logic: powers up, calibrates, then amplifies a 1 MHz tone by 4 (+-3%) | at least 3.88, at most 4.12 | 3.9788 | V/V | tt | 3.9788 | 3.9788 | met on the schematic |
-| The same whole-circuit run at every corner | at least 3.88, at most 4.12 | 3.9731 | V/V | ss_hot | 3.9731 | 3.9886 | met on the schematic |
-| From enable, with both outputs first at ground and then at the supply, until the output common mode stays within 6 mV (1 %) of its final value | at most 10 | 6.4535 | us | ss_cold | 4.2514 | 6.4535 | met on the schematic |
-| Verilog-A model's unity-gain frequency against the transistors' at the same corner, \|error\| | at most 10 | 1.1643 | % | ss_hot | 0.39392 | 1.1643 | met on the schematic |
-| Largest \|Vos\| after calibration over a large population on the model, at each corner | at most 500 | 327 | uV | ss_hot | 232.8 | 327 | met on the schematic |
+| Whole circuit with its logic: powers up, calibrates, then amplifies a 1 MHz tone by 4 (+-3%) | at least 3.88, at most 4.12 | 3.9787 | V/V | tt | 3.9787 | 3.9787 | met on the schematic |
+| The same whole-circuit run at every corner | at least 3.88, at most 4.12 | 3.9733 | V/V | ss_hot | 3.9733 | 3.9888 | met on the schematic |
+| From enable, with both outputs first at ground and then at the supply, until the output common mode stays within 6 mV (1 %) of its final value | at most 10 | 6.4536 | us | ss_cold | 4.256 | 6.4536 | met on the schematic |
+| Verilog-A model's unity-gain frequency against the transistors' at the same corner, \|error\| | at most 10 | 4.2805 | % | tt | 0.029395 | 4.2805 | met on the schematic |
+| Largest \|Vos\| after calibration over a large population on the model, at each corner | at most 500 | 323.8 | uV | ss_hot | 229.8 | 323.8 | met on the schematic |
 | Self-checking bench of the calibration logic around the model: failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs that are unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Worst setup and hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1344 | ns | tt | 0.1344 | 0.1344 | met |
+| Worst setup and hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1201 | ns | tt | 0.1201 | 0.1201 | met |
 | Routing and antenna violations left in the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
 | HD3 at 1 Vpp differential output, 1 MHz | at most -60 | -71.518 | dBc | tt | -71.518 | -71.518 | met on the schematic (stretch) |
 | Input-referred differential noise at 100 kHz | at most 40 | 16.218 | nV/rtHz | ss_hot | 12.057 | 16.218 | met on the schematic (stretch) |
 | Open-loop DC gain at ff, 85 C and 1.08 V, across the input common-mode range | at least 55 | 55.988 | dB | ff_cold temp=85 vdd=1.08 vicm=0.2 | 55.988 | 57.855 | met on the schematic |
-| Settled output common mode against vcmref after start-up from either rail, at codes 0 and +-31 | at most 25 | 4.517 | mV | ss_cold | 0.025518 | 4.517 | met on the schematic |
-| Settled output common mode against vcmref after calibration | at most 25 | 6.8644 | mV | tt sample 1 | 1.4445 | 6.8644 | met on the schematic |
+| Settled output common mode against vcmref after start-up from either rail, at codes 0 and +-31 | at most 25 | 4.517 | mV | ss_cold | 0.025516 | 4.517 | met on the schematic |
+| Settled output common mode against vcmref after calibration | at most 25 | 6.865 | mV | tt sample 1 | 1.443 | 6.865 | met on the schematic |
 | Output common mode against vcmref while amplifying | at most 25 | 3.04 | mV | ss_cold | 0.0426 | 3.04 | met on the schematic |
-| Output common mode against vcmref at codes 0 and +-31, mismatch samples | at most 25 | 8.3491 | mV | tt sample 1 | 0.16234 | 8.3491 | met on the schematic |
-| Comparator input offset, sigma over mismatch samples | at most 3 | 1.6321 | mV | tt, sigma of 10 samples | 1.6321 | 1.6321 | met on the schematic |
-| Comparator decision time for +1 mV at 0.6 V common mode | at most 150 | 2.879 | ns | ss_hot | 1.397 | 2.879 | met on the schematic |
-| Comparator decision time for -1 mV at 0.6 V common mode | at most 150 | 2.779 | ns | ss_hot | 1.36 | 2.779 | met on the schematic |
-| Comparator decides +-1 mV correctly | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| Trim DAC step error at the carries 7 to 8 and 15 to 16 of either sign, mismatch samples | at most 0.25 | 0.10045 | LSB | tt sample 7 | 0.0013446 | 0.10045 | met on the schematic |
-| Half-LSB cell against half the average LSB, mismatch samples | at most 0.15 | 0.0079456 | LSB | tt sample 7 | 2.2236e-05 | 0.0079456 | met on the schematic |
-| Verilog-A model's unity-gain frequency against the transistors' at the same corner, \|error\|, from the block simulations alone | at most 10 | 1.1643 | % | ss_hot | 0.39392 | 1.1643 | met on the schematic |
+| Output common mode against vcmref at codes 0 and +-31, mismatch samples | at most 25 | 8.3498 | mV | tt sample 1 | 0.16137 | 8.3498 | met on the schematic |
+| Comparator input offset, sigma over mismatch samples | at most 3 | 1.9177 | mV | tt, sigma of 10 samples | 1.9177 | 1.9177 | met on the schematic |
+| Comparator input offset with chop high, seen from inp - inn, sigma over mismatch samples | at most 3 | 1.9039 | mV | tt, sigma of 10 samples | 1.9039 | 1.9039 | met on the schematic |
+| Comparator's q with chop high is the opposite of q with chop low at -5.25 mV and +5.25 mV | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
+| Comparator decision time for +1 mV at 0.6 V common mode, chop low and high | at most 150 | 3.918 | ns | ss_hot | 2.475 | 3.918 | met on the schematic |
+| Comparator decision time for -1 mV at 0.6 V common mode, chop low and high | at most 150 | 3.915 | ns | ss_hot | 2.471 | 3.915 | met on the schematic |
+| Comparator decides +-1 mV correctly, chop low and high | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
+| Trim DAC step error at the carries 7 to 8 and 15 to 16 of either sign, mismatch samples | at most 0.25 | 0.10045 | LSB | tt sample 7 | 0.0013438 | 0.10045 | met on the schematic |
+| Half-LSB cell against half the average LSB, mismatch samples | at most 0.15 | 0.0079455 | LSB | tt sample 7 | 2.2058e-05 | 0.0079455 | met on the schematic |
+| Verilog-A model's unity-gain frequency against the transistors' at the same corner, \|error\|, from the block simulations alone | at most 10 | 4.2805 | % | tt | 0.029395 | 4.2805 | met on the schematic |
+| Offset at the pins 200 us after an 8 LSB step with tracking at M = 4, gain 4, largest over 100 draws | at most 1.5 | 1.3105 | mV | ff_cold | 0.89246 | 1.3105 | met on the schematic |
+| Offset at the pins 200 us after an 8 LSB step with tracking at M = 4, gain 16, largest over 100 draws | at most 0.6 | 0.5055 | mV | ss_hot | 0.33433 | 0.5055 | met on the schematic |
+| Code changes in the last 2 ms of a 2.2 ms quiet record with tracking at M = 4, most over 100 draws | at most 8 | 8 |  | ss_hot | 4 | 8 | met on the schematic |
+| Largest code excursion from the calibrated code over 2 ms with a 1 Vpp output tone at 1 and 1.0137 MHz, M = 16 and 256 | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Trim DAC LSB at the OTA input, from codes +31 and -31 in closed loop | at least 350, at most 650 | 583.81 | uV | ss_hot | 423.34 | 583.81 | met on the schematic |
-| Whole circuit with its logic: calibrates at gain 4, then amplifies a 1 MHz tone by 16 (+-3%) with highgain high | at least 15.52, at most 16.48 | 15.775 | V/V | ss_hot | 15.775 | 15.868 | met on the schematic |
+| Whole circuit with its logic: calibrates at gain 4, then amplifies a 1 MHz tone by 16 (+-3%) with highgain high | at least 15.52, at most 16.48 | 15.775 | V/V | ss_hot | 15.775 | 15.867 | met on the schematic |
 | From a change of highgain in either direction while a 1 MHz tone is amplified, until both outputs stay within 1% of their steady waveforms | at most 2 | 0.89 | us | ss_hot | 0.36 | 0.89 | met on the schematic |
-| Phase margin of the differential loop at gain 16 | at least 55 | 58.228 | deg | ff_cold | 58.228 | 67.188 | met on the schematic |
-| Phase margin of the common-mode feedback loop at gain 16 | at least 55 | 66.064 | deg | ff_cold | 66.064 | 72.877 | met on the schematic |
+| Phase margin of the differential loop at gain 16 | at least 55 | 58.137 | deg | ff_cold | 58.137 | 67.117 | met on the schematic |
+| Phase margin of the common-mode feedback loop at gain 16 | at least 55 | 66.022 | deg | ff_cold | 66.022 | 72.855 | met on the schematic |
 | Input-referred differential noise at 1 MHz and gain 16, gain resistors included | at most 12 | 10.705 | nV/rtHz | ss_hot | 7.6245 | 10.705 | met on the schematic |
-| Whole-stage offset at the pins after one calibration, at gain 4 and at gain 16, fixed-seed mismatch | at most 500 | 430.54 | uV | ss_hot sample 2 | 4.3999 | 430.54 | met on the schematic |
-| HD3 at 1 Vpp differential output, 1 MHz, gain 16 | at most -60 | -65.499 | dBc | tt | -65.499 | -65.499 | met on the schematic |
-| Phase margin of stage 1's own common-mode loop, broken at the load gates, at gains 4 and 16 | at least 55 | 76.25 | deg | ss_cold | 76.25 | 107.91 | met on the schematic |
-| Phase margin implied by the ring-down of a common-mode kick into stage 1's loads, closed loop, at gains 4 and 16 | at least 55 | 67.227 | deg | ss_cold | 67.227 | 71.309 | met on the schematic |
+| Whole-stage offset at the pins after one calibration, at gain 4 and at gain 16, fixed-seed mismatch | at most 500 | 569.51 | uV | ss_hot sample 2 | 46.813 | 569.51 | missed on the schematic |
+| HD3 at 1 Vpp differential output, 1 MHz, gain 16 | at most -60 | -65.496 | dBc | tt | -65.496 | -65.496 | met on the schematic |
+| Trim code bits that move in the 24 us after track rises, quiet input after calibration, whole circuit with its logic | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
+| Offset at the pins 80 us after a +4 mV step at the pins while tracking at m = 4, whole circuit with its logic | at most 1.5 | 0.21313 | mV | tt sample 1 | 0.0025773 | 0.21313 | met on the schematic |
+| Largest spur that is not a harmonic of a 1 MHz tone at 1 Vpp differential output while tracking at m = 4 | at most -70 | -78.706 | dBc | tt sample 2 | -78.83 | -78.706 | met on the schematic |
+| Phase margin of stage 1's own common-mode loop, broken at the load gates, at gains 4 and 16 | at least 55 | 76.306 | deg | ss_cold | 76.306 | 108.01 | met on the schematic |
+| Phase margin implied by the ring-down of a common-mode kick into stage 1's loads, closed loop, at gains 4 and 16 | at least 55 | 67.237 | deg | ss_cold | 67.237 | 71.316 | met on the schematic |
 
 ## Layout
 
@@ -377,20 +386,29 @@ ff_cold). Each draw is an ngspice process of its own with the logic in d_cosim.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest \|Vos\| after calibration, 1,000 draws (model_offset) | 275.4 uV | 248.0 uV | 328.0 uV | 231.2 uV |
-| sigma of Vos after calibration | 142.3 uV | 131 uV | 166 uV | 124.9 uV |
-| unity-gain frequency, model against transistors (model_ugf) | 1.08 % | 0.36 % | 1.13 % | 0.91 % |
-| LSB, nominal and its sigma over 12 samples | 504.9, 7.9 uV | 452.8, 9.2 uV | 583.8, 7.5 uV | 423.3, 8.6 uV |
-| Cc, fixed and switched parts, and the Miller switch | 1.27, 2.91 pF, 16.8 ohm | 1.38, 3.20 pF, 91.1 ohm | 1.38, 3.20 pF, 52.4 ohm | 1.15, 2.62 pF, 8.9 ohm |
-| Rf at gain 4 and at gain 16, switches included | 4.004, 16.01 kohm | 4.365, 17.44 kohm | 4.435, 17.72 kohm | 3.593, 14.37 kohm |
+| largest \|Vos\| after calibration, 1,000 draws (model_offset) | 273.7 uV | 247.1 uV | 323.8 uV | 229.8 uV |
+| sigma of Vos after calibration | 142.4 uV | 130.7 uV | 165.8 uV | 124.7 uV |
+| unity-gain frequency, model against transistors at gain 4 and 16 (model_ugf) | 0.76, 4.28 % | 0.03, 2.39 % | 0.95, 4.21 % | 0.35, 3.95 % |
+| LSB, nominal and its sigma over 12 samples | 504.9, 7.9 uV | 452.8, 9.1 uV | 583.8, 7.5 uV | 423.3, 8.6 uV |
+| comparator offset sigma, 95 % upper bound, and noise estimate | 1.67 mV, 1002 uV | 1.36 mV, 1216 uV | 1.78 mV, 1501 uV | 1.51 mV, 721 uV |
+| Cc, fixed and switched parts, Cx, and the Miller switch | 1.18, 2.91, 0.087 pF, 16.8 ohm | 1.30, 3.20, 0.086 pF, 91.1 ohm | 1.30, 3.20, 0.086 pF, 52.4 ohm | 1.06, 2.62, 0.089 pF, 8.9 ohm |
+| Rf at gain 4 and at gain 16, switches included | 4.003, 16.01 kohm | 4.365, 17.44 kohm | 4.445, 17.76 kohm | 3.579, 14.31 kohm |
 | Ron of the input short | 13.8 ohm | 41.0 ohm | 33.6 ohm | 8.2 ohm |
-| detection gain at the strobe | 185.1 | 140.2 | 126.9 | 248.0 |
-| CPU time of the bench, user and system | 547 s | 570 s | 608 s | 600 s |
+| detection gain at the strobe | 185.0 | 140.1 | 126.9 | 247.6 |
+| tracking: track_settle, track_settle_g16 | 1.197, 0.486 mV | 0.892, 0.387 mV | 1.028, 0.506 mV | 1.311, 0.334 mV |
+| tracking: track_quiet, track_hold, track_hold_m4_lsb | 4, 0, 7 | 4, 0, 7 | 8, 0, 7 | 4, 0, 7 |
+| step of 8 LSB at the mixer, gain 4 and 16 | 5.15, 4.32 mV | 4.61, 3.87 mV | 5.94, 4.99 mV | 4.33, 3.62 mV |
+| CPU time of the bench, its children included | 660 s | 656 s | 636 s | 640 s |
 
-These are `signoff sim` runs of the model bench on commit d1233d1, after the Miller split and the gain-16
-network were merged (extracted core, model parameters from its block simulations). In those runs the fixed
-Cc also held stage 2's gate-drain capacitance and the extracted coupling between each stage-1 output and its
-output, in series with Rz. The
+These are the model bench's figures in the CI run of commit a2c10c3 (extracted core, model parameters from
+its block simulations). The comparator's noise estimate is about ten times what it was before the chop
+switches (109 uV at tt on commit d1233d1): the 20 kohm gate resistors' thermal noise, integrated to
+500 MHz at the pair's input, dominates it. Referred to the input that noise is flat, while at the gates
+the resistors' noise is filtered by the gates' own capacitance, so the figure overstates the noise of a
+decision on a quiet input. The population and the tracking records draw the comparator's noise from this
+figure, and every row holds with it. Earlier runs on commit d1233d1 had Cc hold
+stage 2's gate-drain capacitance and the extracted coupling between each stage-1 output and its output, in
+series with Rz. The
 bench `model_ugf` repeats the parameter extraction and the unity-gain comparison without the samples and
 the population, in about 15 s a corner, and prints the same ugf_err_pct under its own row model_ugf_alone:
 1.08 % (tt), 0.36 % (ss_cold), 1.13 % (ss_hot) and 0.91 % (ff_cold) on commit d1233d1. The planted fault
@@ -591,17 +609,16 @@ changes.
 
 `.ci/run` builds everything, runs `make demo` beside `make test` (the demo's log goes to build/demo.log),
 and prints its CPU time (user and system, its children included) at the end, also after a failure. On a
-fresh clone of commit 2609163 with an empty HOME and 8 cores it took 13 min 59 s of wall time and
-95 min 37 s of CPU time (89 min 27 s user, 6 min 10 s system). The spec check took 729 s and the faults
-check 56 s. Two earlier runs of this work were green as well: commit 6bc0c7e, which judged offset_stage at
-tt only, in 18 min 4 s and 103 min 10 s of CPU, and commit 9d70d7f, before the transient benches' 10 Gohm
-shunts, in 14 min 22 s and 92 min 56 s of CPU. The model bench is the largest part, about 550 to 610 s of CPU a corner (block simulations, twelve
-mismatch samples and 1,000 draws). The faults check no longer reruns it: trim_diode_half aims at the trim
-bench's row trim_lsb and model_ugf_slip at the short model_ugf bench. CI was not run on 2 cores. Its CPU
-time of 96 minutes bounds a 2-core run at about that much wall time even if nothing ran in parallel, so it
-is expected within 120 minutes, but this is an estimate, not a measurement. Earlier runs, before the gain-16
-rows, took 23 min 45 s (commit 6b91c61) and 27 min 50 s (commit c989075) on 8 cores, most of it the model
-bench and trim_diode_half rerunning it at every corner.
+fresh clone of commit a2c10c3 with an empty HOME and 8 cores it passed in 22 min 56 s of wall time and
+132 min 53 s of CPU time (125 min 50 s user, 7 min 3 s system). The spec check of signoff/zifamp.toml took
+1,173 s and its faults check 147 s. The longest single runs are the two track_step samples (125 us of the
+whole circuit with its logic, about ten minutes each under CI's load) and the model bench, about 650 s of
+CPU a corner (block simulations, twelve mismatch samples, 1,000 draws and the tracking records). An earlier
+clean-clone run of commit 71b24a5 failed: a tracking case of the logic bench held ngspice at femtosecond
+steps until signoff's 30-minute time-out (doc/failures.md), and offset_stage missed on ss_hot sample 2. CI
+was not run on 2 cores. Its 133 minutes of CPU time come to about 67 minutes on two busy cores, within the
+120 minutes that CI allows, but they would not fit if the runs could not overlap; this is an estimate from
+the 8-core run, not a measurement.
 
 ## Files
 

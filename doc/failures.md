@@ -389,3 +389,14 @@ calibrate bench at ss_hot gave 430.5 uV on that sample again (`signoff sim`, two
 netlist to restore the old draws would only hide the term. The remedy is the network in which Rin is
 sixteen units and each gain-4 unit of Rf four units, which is not built yet, so the row stands in
 signoff/pending with its figure.
+
+## A tracking case held at femtosecond steps
+
+In the clean-clone CI run of commit 71b24a5 the logic bench did not finish within signoff's 30 minutes.
+One tracking case (track_005, the offset stepped twice while tracking at M = 4) advanced in steps of
+femtoseconds at 46.25 us and never reached its end, alone on an idle machine as well. The model's new
+capacitance of the open Miller plate (cws, 80 fF in model/nominal.inc) sits behind the closed 20 ohm Miller
+switch at gain 4, a pole near 1.6 ps, and the trapezoidal rule, which the model's cosim decks used while
+every signoff deck runs gear, rang on it. With `.options method=gear` in model/cosim.py the case ran
+through, as it also did with cws at zero; the logic bench then made its 1,440 checks without a failure,
+and the model bench gave the same figures at tt and ss_hot as with the trapezoidal rule (commit 19d1337).
