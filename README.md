@@ -185,6 +185,27 @@ figures are those of the CI run of commit 2609163 in the results table below.
 The spurs that the charge of the chop and cclk edges leaves on the outputs while the stage amplifies were
 not measured here.
 
+### Tracking on transistors
+
+Two benches run the whole circuit with its logic on transistors, the only runs in which the comparator's
+kickback and its chop switches act on the stage. Both calibrate, raise track at 21 us with rate 0 (M = 4),
+and run on two fixed-seed mismatch samples at tt. benches/track_step.sp keeps the mixer quiet until 45 us,
+so the code must hold for 24 us, then steps the mixer by 4.4 mV, which is 4 mV at the pins behind the
+100 ohm source, and reads the offset at the pins (the output over the gain of 4) over the last 2 us before
+125 us. benches/track_spur.sp drives a 1 MHz tone to 1 Vpp at the outputs from 21 us, and
+benches/spur.py takes the differential output's spectrum over the 24 whole periods from 26 us (a 4-term
+Blackman-Harris window, padded four times) and reports the largest line that is neither the tone, one of
+its harmonics nor DC, each with four bins of guard, and withholds it away from 1 Vpp.
+
+| row | figure in the CI run of commit a2c10c3 | limit |
+|---|---|---|
+| track_step_hold | no code bit moved on either sample | 0 |
+| track_step | 0.213 mV (sample 1, code 7 at the end) and 0.003 mV (sample 2) | 1.5 mV |
+| track_spur | -78.83 dBc (sample 1) and -78.71 dBc (sample 2), both at 19.30 MHz, with 0.995 Vpp at the outputs | -70 dBc |
+
+A first cut of the chop switches without the 20 kohm gate resistors left 2.06 mV at the pins on sample 2
+(doc/failures.md).
+
 ## Results
 
 The table is signoff's spec/table.md from the CI run of commit a2c10c3 on a clean clone with an empty HOME,
