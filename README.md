@@ -31,8 +31,8 @@ Two commands cover the IP, both from the project's root:
 
 | command | what it does | time |
 |---|---|---|
-| `make demo` | builds the logic, the model and the core's layout, runs the whole circuit at tt (power-up, calibration, then a 1 MHz tone) and writes doc/function_tt.png | about 4 minutes on one core |
-| `make test` | the sign-off: unit tests, the own layout checks on the core, then `signoff run` on each configuration in signoff/ | about 15 minutes on 8 cores |
+| `make demo` | builds the logic, the model and the core's layout, runs the whole circuit at tt (power-up, calibration, then a 1 MHz tone) and writes doc/function_tt.png | about 2.5 minutes |
+| `make test` | the sign-off: unit tests, the own layout checks on the core, then `signoff run` on each configuration in signoff/ | about 23 minutes on 8 cores |
 
 They need `$PDK_ROOT` naming the folder that holds the IHP SG13G2 kit (ihp-sg13g2), the sign-off command
 `signoff`, ngspice with OSDI and XSPICE (d_cosim with Icarus, and with Verilator through ngspice's vlnggen,
@@ -609,8 +609,8 @@ The tracker's counters, its LFSR and its thresholds brought the logic from 154 t
 GDS (build/gds/zifamp_core.gds).
 `make demo` builds what it needs (the logic, the model, which signoff/zifamp.toml loads in every run, and
 the core's GDS), runs the whole circuit at tt (power-up, calibration, then a 1 MHz tone) and writes
-doc/function_tt.png. On a fresh clone of commit f7e29ab it ran in 4 min 5 s with signoff on one core
-(gain 3.9786 V/V). `make test` runs the unit tests, the own rule check and the pair check on the core, prints
+doc/function_tt.png, and says so in its last line. On a fresh clone of commit 50acb2d with an empty HOME it
+ran in 2 min 22 s on 8 cores (gain 3.9787 V/V), building its Python environment as well. `make test` runs the unit tests, the own rule check and the pair check on the core, prints
 signoff/pending and then runs `signoff run` on each configuration in signoff/. Longer runs outside CI write
 their records into doc/:
 
