@@ -187,7 +187,8 @@ def read_values(path):
     for number, fields in enumerate(lines[1:], start=2):
         if not fields:
             continue
-        if len(fields) != len(VALUES_HEADER) or not all(fields[i].strip() for i in (0, 1, 3, 4)):
+        # a row that states no unit has an empty one, which summarize holds to the row's own
+        if len(fields) != len(VALUES_HEADER) or not all(fields[i].strip() for i in (0, 1, 4)):
             raise DataError(f"{path}:{number}: expected {len(VALUES_HEADER)} fields, got {fields}")
         try:
             value = float(fields[2])
@@ -468,7 +469,8 @@ def plot_calibration(curve, path):
 def plot_tracking(curve, path):
     table = curve.table
     time_us = table["time"] * 1e6
-    shown = time_us >= 15
+    # from the rise of track, since the search's open-loop decisions would set the scale
+    shown = time_us >= 21
     figure, (output, code) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.5), dpi=100,
                                           gridspec_kw={"height_ratios": [2, 1]})
     output.plot(time_us[shown], table["vout"][shown] * 1e3, lw=0.8)
@@ -484,11 +486,13 @@ def plot_tracking(curve, path):
 def plot_model_tracking(curve, path):
     table = curve.table
     time_us = table["time"] * 1e6
+    # from just before the step, since the search's open-loop decisions would set the scale
+    shown = time_us >= 20
     figure, (offset, code) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.5), dpi=100,
                                           gridspec_kw={"height_ratios": [2, 1]})
-    offset.plot(time_us, table["offset_pins"] * 1e3, lw=0.8)
+    offset.plot(time_us[shown], table["offset_pins"][shown] * 1e3, lw=0.8)
     offset.set_ylabel("offset at pins (mV)")
-    code.step(time_us, table["code"], where="post", lw=0.8)
+    code.step(time_us[shown], table["code"][shown], where="post", lw=0.8)
     code.set_ylabel("code")
     code.set_xlabel("time (us)")
     for axis in (offset, code):
@@ -862,9 +866,9 @@ def build(args):
         "testbench, logic in d_cosim).", [calibration.label])))
     plot_tracking(tracking, plots / "tracking.png")
     figures.append(("tracking.png", "offset tracking on transistors", caption(
-        "Offset tracking at rate 0 (M = 4) at tt on fixed-seed mismatch sample 1: calibration, track high "
-        "from 21 us with a quiet mixer, then a step of 4 mV at the pins at 45 us, which the code removes "
-        "(track_step testbench, logic in d_cosim).", [tracking.label])))
+        "Offset tracking at rate 0 (M = 4) at tt on fixed-seed mismatch sample 1, from the rise of track at "
+        "21 us after calibration: the code holds with a quiet mixer, then removes a step of 4 mV at the pins "
+        "at 45 us one LSB every 8 us (track_step testbench, logic in d_cosim).", [tracking.label])))
     plot_model_tracking(model_tracking, plots / "tracking_model.png")
     figures.append(("tracking_model.png", "offset tracking on the model", caption(
         "The code's record under a DC step on the model at tt: one draw of the population calibrates at gain 4, "

@@ -354,3 +354,15 @@ def test_gain16_table_beside_gain4():
     main = datasheet.characteristics_table(specs, results)
     assert not any("Gain 16" in line for line in main)
     assert datasheet.gain16_table(specs, datasheet.summaries(specs, [])) == []
+
+
+def test_row_without_a_unit_reads_and_must_match(tmp_path, specs):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ntrack_quiet,tt,4.0,,schematic\ntrack_quiet,ss_hot,8.0,,schematic\n")
+    values = datasheet.read_values(path)
+    assert [(v.unit, v.value) for v in values] == [("", 4.0), ("", 8.0)]
+    result = results_for(specs, values)["track_quiet"]
+    assert (result.worst, result.worst_where) == (8.0, "ss_hot")
+    path.write_text("row,where,value,unit,netlist\ntrack_quiet,tt,4.0,count,schematic\n")
+    with pytest.raises(datasheet.DataError):
+        results_for(specs, datasheet.read_values(path))
