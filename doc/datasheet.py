@@ -466,38 +466,30 @@ def plot_calibration(curve, path):
     save(figure, path)
 
 
-def plot_tracking(curve, path):
-    table = curve.table
-    time_us = table["time"] * 1e6
-    # from the rise of track, since the search's open-loop decisions would set the scale
-    shown = time_us >= 21
-    figure, (output, code) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.5), dpi=100,
+def plot_step_record(time, signal, label, code, start_us, path):
+    """a tracking record from start_us on, since the search's open-loop decisions before it would set the scale"""
+    time_us = time * 1e6
+    shown = time_us >= start_us
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.5), dpi=100,
                                           gridspec_kw={"height_ratios": [2, 1]})
-    output.plot(time_us[shown], table["vout"][shown] * 1e3, lw=0.8)
-    output.set_ylabel("outp - outn (mV)")
-    code.step(time_us[shown], trim_code(table)[shown], where="post", lw=0.8)
-    code.set_ylabel("code")
-    code.set_xlabel("time (us)")
-    for axis in (output, code):
+    upper.plot(time_us[shown], signal[shown], lw=0.8)
+    upper.set_ylabel(label)
+    lower.step(time_us[shown], code[shown], where="post", lw=0.8)
+    lower.set_ylabel("code")
+    lower.set_xlabel("time (us)")
+    for axis in (upper, lower):
         axis.grid(alpha=0.3)
     save(figure, path)
+
+
+def plot_tracking(curve, path):
+    table = curve.table
+    plot_step_record(table["time"], table["vout"] * 1e3, "outp - outn (mV)", trim_code(table), 21, path)
 
 
 def plot_model_tracking(curve, path):
     table = curve.table
-    time_us = table["time"] * 1e6
-    # from just before the step, since the search's open-loop decisions would set the scale
-    shown = time_us >= 20
-    figure, (offset, code) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.5), dpi=100,
-                                          gridspec_kw={"height_ratios": [2, 1]})
-    offset.plot(time_us[shown], table["offset_pins"][shown] * 1e3, lw=0.8)
-    offset.set_ylabel("offset at pins (mV)")
-    code.step(time_us[shown], table["code"][shown], where="post", lw=0.8)
-    code.set_ylabel("code")
-    code.set_xlabel("time (us)")
-    for axis in (offset, code):
-        axis.grid(alpha=0.3)
-    save(figure, path)
+    plot_step_record(table["time"], table["offset_pins"] * 1e3, "offset at pins (mV)", table["code"], 20, path)
 
 
 def plot_population(population, path, limit):
