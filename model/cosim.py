@@ -8,7 +8,7 @@ LOGIC = ROOT / "build/rtl/zifamp_cal_cosim.vvp"
 VERILATED = ROOT / "build/rtl/zifamp_cal_cosim.so"
 NGSPICE = "ngspice"
 
-# the model with the calibration logic in Icarus. Each case is a process of its own: d_cosim's Icarus
+# the model with the calibration logic in d_cosim. Each case is a process of its own: d_cosim's Icarus
 # runs once per process, and cases run one after another behind `reset` with Verilator gave codes that
 # changed with the rest of the deck. en and highgain follow the pwl of .param en_* and highgain_* so a
 # case can drop or raise them. An unknown output bit leaves its bridge at vdd/2, where it reads as
