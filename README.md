@@ -32,7 +32,7 @@ Two commands cover the IP, both from the project's root:
 | command | what it does | time |
 |---|---|---|
 | `make demo` | builds the logic, the model and the core's layout, runs the whole circuit at tt (power-up, calibration, then a 1 MHz tone) and writes doc/function_tt.png | about 2.5 minutes |
-| `make test` | the sign-off: unit tests, the own layout checks on the core, then `signoff run` on each configuration in signoff/ | about 23 minutes on 8 cores |
+| `make test` | the sign-off: unit tests, the own layout checks on the core, then `signoff run` on each configuration in signoff/ | about 25 minutes on 8 cores |
 
 They need `$PDK_ROOT` naming the folder that holds the IHP SG13G2 kit (ihp-sg13g2), the sign-off command
 `signoff`, ngspice with OSDI and XSPICE (d_cosim with Icarus, and with Verilator through ngspice's vlnggen,
@@ -208,8 +208,10 @@ A first cut of the chop switches without the 20 kohm gate resistors left 2.06 mV
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run of commit a2c10c3 on a clean clone with an empty HOME,
-the `signoff run signoff/zifamp.toml` that `make test` makes. It ended SIGNOFF OPEN: every row met but
+The table is signoff's spec/table.md from the CI run of commit 09b579f on a clean clone with an empty HOME,
+the `signoff run signoff/zifamp.toml` that `make test` makes. Its figures equal those of the CI run of commit
+a2c10c3, which the model figures, the tracking tables and the datasheet below quote; only the order of the
+rows differs. It ended SIGNOFF OPEN: every row met but
 offset_stage, which signoff/pending lists (569.5 uV on ss_hot sample 2, see Gain select), and the five
 planted faults of that configuration caught. `signoff run signoff/zifamp_core.toml` ended SIGNOFF PASS. The
 OTA and CMFB core is simulated from its extracted layout (capacitance only) and every other block from its
@@ -248,6 +250,11 @@ by ngspice's transient fallback, and no other bench's. The datasheet
 | Routing and antenna violations left in the routed logic | at most 0 | 0 | count | tt | 0 | 0 | met |
 | HD3 at 1 Vpp differential output, 1 MHz | at most -60 | -71.518 | dBc | tt | -71.518 | -71.518 | met on the schematic (stretch) |
 | Input-referred differential noise at 100 kHz | at most 40 | 16.218 | nV/rtHz | ss_hot | 12.057 | 16.218 | met on the schematic (stretch) |
+| Trim code bits that move in the 24 us after track rises, quiet input after calibration, whole circuit with its logic | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
+| Offset at the pins 80 us after a +4 mV step at the pins while tracking at m = 4, whole circuit with its logic | at most 1.5 | 0.21313 | mV | tt sample 1 | 0.0025773 | 0.21313 | met on the schematic |
+| Largest spur that is not a harmonic of a 1 MHz tone at 1 Vpp differential output while tracking at m = 4 | at most -70 | -78.706 | dBc | tt sample 2 | -78.83 | -78.706 | met on the schematic |
+| Whole circuit with its logic: calibrates at gain 4, then amplifies a 1 MHz tone by 16 (+-3%) with highgain high | at least 15.52, at most 16.48 | 15.775 | V/V | ss_hot | 15.775 | 15.867 | met on the schematic |
+| From a change of highgain in either direction while a 1 MHz tone is amplified, until both outputs stay within 1% of their steady waveforms | at most 2 | 0.89 | us | ss_hot | 0.36 | 0.89 | met on the schematic |
 | Open-loop DC gain at ff, 85 C and 1.08 V, across the input common-mode range | at least 55 | 55.988 | dB | ff_cold temp=85 vdd=1.08 vicm=0.2 | 55.988 | 57.855 | met on the schematic |
 | Settled output common mode against vcmref after start-up from either rail, at codes 0 and +-31 | at most 25 | 4.517 | mV | ss_cold | 0.025516 | 4.517 | met on the schematic |
 | Settled output common mode against vcmref after calibration | at most 25 | 6.865 | mV | tt sample 1 | 1.443 | 6.865 | met on the schematic |
@@ -267,16 +274,11 @@ by ngspice's transient fallback, and no other bench's. The datasheet
 | Code changes in the last 2 ms of a 2.2 ms quiet record with tracking at M = 4, most over 100 draws | at most 8 | 8 |  | ss_hot | 4 | 8 | met on the schematic |
 | Largest code excursion from the calibrated code over 2 ms with a 1 Vpp output tone at 1 and 1.0137 MHz, M = 16 and 256 | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Trim DAC LSB at the OTA input, from codes +31 and -31 in closed loop | at least 350, at most 650 | 583.81 | uV | ss_hot | 423.34 | 583.81 | met on the schematic |
-| Whole circuit with its logic: calibrates at gain 4, then amplifies a 1 MHz tone by 16 (+-3%) with highgain high | at least 15.52, at most 16.48 | 15.775 | V/V | ss_hot | 15.775 | 15.867 | met on the schematic |
-| From a change of highgain in either direction while a 1 MHz tone is amplified, until both outputs stay within 1% of their steady waveforms | at most 2 | 0.89 | us | ss_hot | 0.36 | 0.89 | met on the schematic |
 | Phase margin of the differential loop at gain 16 | at least 55 | 58.137 | deg | ff_cold | 58.137 | 67.117 | met on the schematic |
 | Phase margin of the common-mode feedback loop at gain 16 | at least 55 | 66.022 | deg | ff_cold | 66.022 | 72.855 | met on the schematic |
 | Input-referred differential noise at 1 MHz and gain 16, gain resistors included | at most 12 | 10.705 | nV/rtHz | ss_hot | 7.6245 | 10.705 | met on the schematic |
 | Whole-stage offset at the pins after one calibration, at gain 4 and at gain 16, fixed-seed mismatch | at most 500 | 569.51 | uV | ss_hot sample 2 | 46.813 | 569.51 | missed on the schematic |
 | HD3 at 1 Vpp differential output, 1 MHz, gain 16 | at most -60 | -65.496 | dBc | tt | -65.496 | -65.496 | met on the schematic |
-| Trim code bits that move in the 24 us after track rises, quiet input after calibration, whole circuit with its logic | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
-| Offset at the pins 80 us after a +4 mV step at the pins while tracking at m = 4, whole circuit with its logic | at most 1.5 | 0.21313 | mV | tt sample 1 | 0.0025773 | 0.21313 | met on the schematic |
-| Largest spur that is not a harmonic of a 1 MHz tone at 1 Vpp differential output while tracking at m = 4 | at most -70 | -78.706 | dBc | tt sample 2 | -78.83 | -78.706 | met on the schematic |
 | Phase margin of stage 1's own common-mode loop, broken at the load gates, at gains 4 and 16 | at least 55 | 76.306 | deg | ss_cold | 76.306 | 108.01 | met on the schematic |
 | Phase margin implied by the ring-down of a common-mode kick into stage 1's loads, closed loop, at gains 4 and 16 | at least 55 | 67.237 | deg | ss_cold | 67.237 | 71.316 | met on the schematic |
 
@@ -630,16 +632,19 @@ changes.
 
 `.ci/run` builds everything, runs `make demo` beside `make test` (the demo's log goes to build/demo.log),
 and prints its CPU time (user and system, its children included) at the end, also after a failure. On a
-fresh clone of commit a2c10c3 with an empty HOME and 8 cores it passed in 22 min 56 s of wall time and
-132 min 53 s of CPU time (125 min 50 s user, 7 min 3 s system). The spec check of signoff/zifamp.toml took
-1,173 s and its faults check 147 s. The longest single runs are the two track_step samples (125 us of the
+fresh clone of commit 09b579f with an empty HOME and 8 cores it passed in 26 min 23 s of wall time and
+171 min 42 s of CPU time (163 min 29 s user, 8 min 13 s system). The spec check of signoff/zifamp.toml took
+1,374 s and its faults check 140 s. The run of commit a2c10c3 passed in 22 min 56 s and 132 min 53 s of
+CPU. A run of commit 0f327ea was stopped after 30 minutes with the two track_step samples still running,
+because signoff starts runs in the order of the rows and theirs came last; their rows now come first, and
+track_step started 7 minutes into the run of 09b579f instead of 22. The longest single runs are the two track_step samples (125 us of the
 whole circuit with its logic, about ten minutes each under CI's load) and the model bench, about 650 s of
 CPU a corner (block simulations, twelve mismatch samples, 1,000 draws and the tracking records). An earlier
 clean-clone run of commit 71b24a5 failed: a tracking case of the logic bench held ngspice at femtosecond
 steps until signoff's 30-minute time-out (doc/failures.md), and offset_stage missed on ss_hot sample 2. CI
-was not run on 2 cores. Its 133 minutes of CPU time come to about 67 minutes on two busy cores, within the
-120 minutes that CI allows, but they would not fit if the runs could not overlap; this is an estimate from
-the 8-core run, not a measurement.
+was not run on 2 cores. Its 133 to 172 minutes of CPU time come to 67 to 86 minutes on two busy cores,
+within the 120 minutes that CI allows, but they would not fit if the runs could not overlap; this is an
+estimate from the 8-core runs, not a measurement.
 
 ## Files
 
