@@ -637,7 +637,8 @@ fresh clone of commit 09b579f with an empty HOME and 8 cores it passed in 26 min
 1,374 s and its faults check 140 s. The run of commit a2c10c3 passed in 22 min 56 s and 132 min 53 s of
 CPU. A run of commit 0f327ea was stopped after 30 minutes with the two track_step samples still running,
 because signoff starts runs in the order of the rows and theirs came last; their rows now come first, and
-track_step started 7 minutes into the run of 09b579f instead of 22. The longest single runs are the two track_step samples (125 us of the
+track_step started 7 minutes into the run of 09b579f instead of 22.
+The longest single runs are the two track_step samples (125 us of the
 whole circuit with its logic, about ten minutes each under CI's load) and the model bench, about 650 s of
 CPU a corner (block simulations, twelve mismatch samples, 1,000 draws and the tracking records). An earlier
 clean-clone run of commit 71b24a5 failed: a tracking case of the logic bench held ngspice at femtosecond
