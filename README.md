@@ -635,7 +635,7 @@ and prints its CPU time (user and system, its children included) at the end, als
 fresh clone of commit 09b579f with an empty HOME and 8 cores it passed in 26 min 23 s of wall time and
 171 min 42 s of CPU time (163 min 29 s user, 8 min 13 s system). The spec check of signoff/zifamp.toml took
 1,374 s and its faults check 140 s. The run of commit a2c10c3 passed in 22 min 56 s and 132 min 53 s of
-CPU. A run of commit 0f327ea was stopped after 30 minutes with the two track_step samples still running,
+CPU. A run of commit 0f327ea was stopped after 29 minutes with the two track_step samples still running,
 because signoff starts runs in the order of the rows and theirs came last; their rows now come first, and
 track_step started 7 minutes into the run of 09b579f instead of 22.
 The longest single runs are the two track_step samples (125 us of the
