@@ -647,7 +647,8 @@ def write_doc(path, label, sims_label, specs, results, figures, notes, facts):
         "| zifamp pin | Direction | Function |",
         "|---|---|---|",
         "| vdd, vss | supply | analog supply |",
-        "| en | input | enables the bias. Low turns every block off |",
+        "| en | input | enables the bias. Low turns the bias off but is no power-down, because once the stage has run "
+        "the CMFB keeps the output stage drawing current |",
         "| ibias | input | bias current into the bias network |",
         "| vcmref | input | output common-mode reference |",
         "| inp, inn | input | from the mixer |",

@@ -342,3 +342,8 @@ gives the repair and what covers it.
      - The model's unity-gain comparison has a short bench of its own with a planted slip that the model
        does not follow (model_ugf_slip), and trim_diode_half is caught by the trim LSB row.
      - model_ugf_alone, trim_lsb; the CI times in the README.
+   * - R18
+     - The pin tables called en low a power-down, but after a run the charge on XCY in the CMFB keeps the
+       output stage drawing current. gain_step was described from highgain but is timed from g16.
+     - Words corrected.
+     - None.

@@ -49,7 +49,7 @@ signoff/pending, which `make test` prints before the sign-off runs.
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| en | input | enables the bias; low turns every block off |
+| en | input | enables the bias. Low turns the bias off but is no power-down, because once the stage has run the CMFB keeps the output stage drawing current |
 | ibias | input | 10 uA into the bias network |
 | vcmref | input | output common-mode reference, 0.6 V |
 | inp, inn | input | from the mixer, 0.20 to 0.30 V common mode |
@@ -103,19 +103,19 @@ output with 17.1 kohm instead of 5.1 kohm.
 | row | bench figure | limit | corners |
 |---|---|---|---|
 | function_g16 | highgain.gain_vv, whole circuit with its logic, 1 MHz tone after calibration | 15.52 to 16.48 V/V | all |
-| gain_step | highgain.t_step_us, both directions of `highgain` while the tone is amplified | at most 2 us | all |
+| gain_step | highgain.t_step_us, from the edge of `g16` that follows each change of `highgain` while the tone is amplified | at most 2 us | all |
 | pm_diff_g16, pm_cmfb_g16 | stability.pm_dm_g16_deg and pm_cm_g16_deg | at least 55 deg | all |
 | noise_1mhz_g16 | noise.vn_1mhz_g16_nv, referred to the mixer's EMF as noise_1mhz | at most 12 nV/rtHz | all |
 | offset_stage | calibrate.vos_pins_uv, output offset over the gain at 4 and at 16 after one calibration | at most 500 uV | all, 2 samples |
 | hd3_g16 | hd3_g16.hd3_dbc at 1 Vpp differential output | at most -60 dBc | tt |
 
-The highgain bench runs the whole circuit with `highgain` high, so `g16` rises at the first clock edge
-after `done`. A 1 MHz tone of 12.5 mV peak at the mixer starts at 21 us, `highgain` falls at 26 us and rises
-again at 31 us, and `g16` follows at the next rising clock edge. For each change, benches/measure_steady.inc
-takes each output's steady waveform as its last whole period before the next change, repeated back to the
-change. The settling time runs until the last sample at which either output differs from its steady waveform
-by more than 1 % of that waveform's value, and a record still moving within a period of its end gives no
-figure. The openloop, stability and noise benches repeat their analyses with `g16` high and write
+The highgain bench runs the whole circuit with `highgain` high, so `g16` rises at the first clock edge after
+`done`. A 1 MHz tone of 12.5 mV peak at the mixer starts at 21 us, `highgain` falls at 26 us and rises again
+at 31 us, and `g16` follows at the next rising clock edge. For each edge of `g16`, benches/measure_steady.inc
+takes each output's steady waveform as its last whole period before the next edge, repeated back to the edge.
+The settling time runs from that edge until the last sample at which either output differs from its steady
+waveform by more than 1 % of that waveform's value, and a record still moving within a period of its end gives
+no figure. The openloop, stability and noise benches repeat their analyses with `g16` high and write
 openloop_ac_g16.dat and noise_input_g16.dat beside the gain-4 curves. The openloop bench also prints the
 pair's and the tail's drain room at gain 16 (vsd_pair_min_g16_v, vsd_tail_g16_v).
 
@@ -254,7 +254,7 @@ by ngspice's transient fallback, and no other bench's. The datasheet
 | Offset at the pins 80 us after a +4 mV step at the pins while tracking at m = 4, whole circuit with its logic | at most 1.5 | 0.21313 | mV | tt sample 1 | 0.0025773 | 0.21313 | met on the schematic |
 | Largest spur that is not a harmonic of a 1 MHz tone at 1 Vpp differential output while tracking at m = 4 | at most -70 | -78.706 | dBc | tt sample 2 | -78.83 | -78.706 | met on the schematic |
 | Whole circuit with its logic: calibrates at gain 4, then amplifies a 1 MHz tone by 16 (+-3%) with highgain high | at least 15.52, at most 16.48 | 15.775 | V/V | ss_hot | 15.775 | 15.867 | met on the schematic |
-| From a change of highgain in either direction while a 1 MHz tone is amplified, until both outputs stay within 1% of their steady waveforms | at most 2 | 0.89 | us | ss_hot | 0.36 | 0.89 | met on the schematic |
+| From the edge of g16 that follows a change of highgain (up to one clk cycle after it), in either direction while a 1 MHz tone is amplified, until both outputs stay within 1% of their steady waveforms | at most 2 | 0.89 | us | ss_hot | 0.36 | 0.89 | met on the schematic |
 | Open-loop DC gain at ff, 85 C and 1.08 V, across the input common-mode range | at least 55 | 55.988 | dB | ff_cold temp=85 vdd=1.08 vicm=0.2 | 55.988 | 57.855 | met on the schematic |
 | Settled output common mode against vcmref after start-up from either rail, at codes 0 and +-31 | at most 25 | 4.517 | mV | ss_cold | 0.025516 | 4.517 | met on the schematic |
 | Settled output common mode against vcmref after calibration | at most 25 | 6.865 | mV | tt sample 1 | 1.443 | 6.865 | met on the schematic |

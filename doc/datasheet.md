@@ -35,7 +35,7 @@ The analog macro (zifamp) and the calibration logic (zifamp_cal) are connected a
 | zifamp pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | analog supply |
-| en | input | enables the bias. Low turns every block off |
+| en | input | enables the bias. Low turns the bias off but is no power-down, because once the stage has run the CMFB keeps the output stage drawing current |
 | ibias | input | bias current into the bias network |
 | vcmref | input | output common-mode reference |
 | inp, inn | input | from the mixer |
@@ -205,7 +205,7 @@ The rows below are taken with g16 high, beside the typical value of the same fig
 |---|---|---|---|---|---|---|---|---|
 | Offset at the pins 200 us after an 8 LSB step with tracking at M = 4, gain 16, largest over 100 draws | at most 0.6 | 1.197 | 0.3343 | 0.4856 | 0.5055 | mV | ss_hot | model |
 | Whole circuit with its logic: calibrates at gain 4, then amplifies a 1 MHz tone by 16 (+-3%) with highgain high | 15.52 to 16.48 | 3.979 | 15.78 | 15.81 | 15.87 | V/V | ss_hot | extracted core |
-| From a change of highgain in either direction while a 1 MHz tone is amplified, until both outputs stay within 1% of their steady waveforms | at most 2 |  | 0.36 | 0.68 | 0.89 | us | ss_hot | extracted core |
+| From the edge of g16 that follows a change of highgain (up to one clk cycle after it), in either direction while a 1 MHz tone is amplified, until both outputs stay within 1% of their steady waveforms | at most 2 |  | 0.36 | 0.68 | 0.89 | us | ss_hot | extracted core |
 | Phase margin of the differential loop at gain 16 | at least 55 | 68.89 | 58.14 | 63.17 | 67.12 | deg | ff_cold | extracted core |
 | Phase margin of the common-mode feedback loop at gain 16 | at least 55 | 65.39 | 66.02 | 68.95 | 72.85 | deg | ff_cold | extracted core |
 | Input-referred differential noise at 1 MHz and gain 16, gain resistors included | at most 12 | 10.68 | 7.624 | 9.242 | 10.71 | nV/rtHz | ss_hot | extracted core |
