@@ -208,10 +208,10 @@ A first cut of the chop switches without the 20 kohm gate resistors left 2.06 mV
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run of commit 09b579f on a clean clone with an empty HOME,
-the `signoff run signoff/zifamp.toml` that `make test` makes. Its figures equal those of the CI run of commit
-a2c10c3, which the model figures, the tracking tables and the datasheet below quote; only the order of the
-rows differs. It ended SIGNOFF OPEN: every row met but
+The table is signoff's spec/table.md from the CI run of commit ad3afda on a clean clone with an empty HOME,
+the `signoff run signoff/zifamp.toml` that `make test` makes. Its figures equal those of the CI runs of
+commits 09b579f and a2c10c3, the last of which the model figures, the tracking tables and the datasheet below
+quote; only the order of the rows differs from a2c10c3. It ended SIGNOFF OPEN: every row met but
 offset_stage, which signoff/pending lists (569.5 uV on ss_hot sample 2, see Gain select), and the five
 planted faults of that configuration caught. `signoff run signoff/zifamp_core.toml` ended SIGNOFF PASS. The
 OTA and CMFB core is simulated from its extracted layout (capacitance only) and every other block from its
@@ -632,9 +632,11 @@ changes.
 
 `.ci/run` builds everything, runs `make demo` beside `make test` (the demo's log goes to build/demo.log),
 and prints its CPU time (user and system, its children included) at the end, also after a failure. On a
-fresh clone of commit 09b579f with an empty HOME and 8 cores it passed in 26 min 23 s of wall time and
-171 min 42 s of CPU time (163 min 29 s user, 8 min 13 s system). The spec check of signoff/zifamp.toml took
-1,374 s and its faults check 140 s. The run of commit a2c10c3 passed in 22 min 56 s and 132 min 53 s of
+fresh clone of commit ad3afda with an empty HOME and 8 cores it passed in 32 min 37 s of wall time and
+222 min 27 s of CPU time (212 min 54 s user, 9 min 33 s system), over the 30 minutes that a run on 8 cores
+should take. The spec check of signoff/zifamp.toml took 1,654 s and its faults check 203 s. The same benches
+on a fresh clone of commit 09b579f passed in 26 min 23 s and 171 min 42 s of CPU, and the cause of the longer
+run was not looked into. The run of commit a2c10c3 passed in 22 min 56 s and 132 min 53 s of
 CPU. A run of commit 0f327ea was stopped after 29 minutes with the two track_step samples still running,
 because signoff starts runs in the order of the rows and theirs came last; their rows now come first, and
 track_step started 7 minutes into the run of 09b579f instead of 22.
@@ -643,7 +645,7 @@ whole circuit with its logic, about ten minutes each under CI's load) and the mo
 CPU a corner (block simulations, twelve mismatch samples, 1,000 draws and the tracking records). An earlier
 clean-clone run of commit 71b24a5 failed: a tracking case of the logic bench held ngspice at femtosecond
 steps until signoff's 30-minute time-out (doc/failures.md), and offset_stage missed on ss_hot sample 2. CI
-was not run on 2 cores. Its 133 to 172 minutes of CPU time come to 67 to 86 minutes on two busy cores,
+was not run on 2 cores. Its 133 to 222 minutes of CPU time come to 67 to 111 minutes on two busy cores,
 within the 120 minutes that CI allows, but they would not fit if the runs could not overlap; this is an
 estimate from the 8-core runs, not a measurement.
 
